@@ -1,0 +1,49 @@
+"""Cell build driver."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from blocksynth import lef, layout
+from blocksynth.cells.static import RECIPES
+
+
+def build_cell(recipe, build_dir):
+    start = time.monotonic()
+    run_dir = build_dir / "cells" / recipe.name
+    drawing, cell = layout.build(recipe, run_dir)
+
+    # write the layout and its abstract
+    gds = build_dir / "gds" / f"{recipe.name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    options = layout.db.SaveLayoutOptions()
+    options.write_context_info = False
+    drawing.write(str(gds), options)
+    abstract = build_dir / "lef" / f"{recipe.name}.lef"
+    abstract.parent.mkdir(parents=True, exist_ok=True)
+    abstract.write_text(lef.write(recipe, cell))
+    print(f"built {recipe.name}: {gds} and {abstract} in {time.monotonic() - start:.1f} s", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the library's layouts and LEF abstracts.")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--build", default="build", help="build folder")
+    args = parser.parse_args(argv)
+    names = args.cells or sorted(RECIPES)
+    unknown = [name for name in names if name not in RECIPES]
+    if unknown:
+        parser.error(f"no recipe for {', '.join(unknown)}")
+    build_dir = Path(args.build)
+
+    # write the site once, then each cell
+    (build_dir / "lef").mkdir(parents=True, exist_ok=True)
+    (build_dir / "lef" / "bs_site.lef").write_text(lef.site())
+    for name in names:
+        build_cell(RECIPES[name], build_dir)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+"""Static cell recipes."""
+
+from blocksynth.devices import Device
+from blocksynth.layout import GatePad, Placement, Recipe, Tie
+
+BS_TAP = Recipe(
+    name="bs_tap",
+    sites=2,
+    ports=("VDD", "VSS"),
+    ties=(Tie("VSS", 0.18, 0.78), Tie("VDD", 0.18, 0.78)),
+)
+
+# the generator puts the drain strip left of the gate for one finger
+BS_INV_1 = Recipe(
+    name="bs_inv_1",
+    sites=3,
+    ports=("A", "Y", "VDD", "VSS"),
+    n_row=(Placement(Device("MN", "sg13_lv_nmos", 0.74, 0.13), 0.72, ("Y", "VSS"), "A"),),
+    p_row=(Placement(Device("MP", "sg13_lv_pmos", 0.89, 0.13), 0.72, ("Y", "VDD"), "A"),),
+    pads=(GatePad("A", 0.975, (("MN", 0), ("MP", 0))),),
+)
+
+RECIPES = {recipe.name: recipe for recipe in (BS_TAP, BS_INV_1)}

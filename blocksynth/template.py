@@ -1,0 +1,70 @@
+"""Row cell template."""
+
+from dataclasses import dataclass
+
+# kit layers (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+
+@dataclass(frozen=True)
+class Template:
+    height: float = 2.94
+    track_pitch: float = 0.42
+    site_width: float = 0.48
+    site_name: str = "bs_site"
+    rail_width: float = 0.30
+    first_track: float = 0.42
+    last_track: float = 2.52
+    vrfn_y: float = 0.42
+    vrfp_y: float = 2.52
+    gate_contact_low: float = 1.30
+    gate_contact_high: float = 1.64
+    well_edge: float = 1.47
+    nwell_overhang: float = 0.31
+    tap_pitch: float = 30.0
+
+    @property
+    def tracks(self):
+        count = round((self.last_track - self.first_track) / self.track_pitch) + 1
+        return [round(self.first_track + index * self.track_pitch, 3) for index in range(count)]
+
+    @property
+    def vss_rail(self):
+        return (-self.rail_width / 2, self.rail_width / 2)
+
+    @property
+    def vdd_rail(self):
+        return (self.height - self.rail_width / 2, self.height + self.rail_width / 2)
+
+    @property
+    def nwell(self):
+        return (self.well_edge, self.height + self.nwell_overhang)
+
+    @property
+    def psd(self):
+        return (self.well_edge, self.height)
+
+    @property
+    def gate_contact_y(self):
+        return round((self.gate_contact_low + self.gate_contact_high) / 2, 3)
+
+    def width(self, sites):
+        return round(sites * self.site_width, 3)
+
+
+TEMPLATE = Template()
