@@ -220,17 +220,22 @@ def draw_pad(canvas, drawn, pad):
 
 
 def draw_tie(canvas, tie, width):
-    """Draw a tie centred on its rail, with a column of contacts."""
-    rail_y = 0.0 if tie.net == "VSS" else TEMPLATE.height
+    """Draw a tie beside its rail, wholly inside the cell, with a Metal1 tab to the rail."""
     contact = contact_size()
     space = rules.rule("Cnt.b")
     enclosure = rules.rule("Cnt.c")
-    half = contact / 2 + enclosure
-    if tie.net == "VDD":
-        # keep the tie inside the well by its enclosure
-        top = TEMPLATE.nwell[1] - rules.rule("NW.e")
-        rail_y = snap(min(rail_y, top - half))
-    canvas.rect("Activ", tie.x0, rail_y - half, tie.x1, rail_y + half)
+    tall = contact + 2 * enclosure
+    if tie.net == "VSS":
+        # keep Act.b to the mirrored tie of the row below
+        low = snap(max(rules.rule("pSD.c1"), rules.rule("Act.b") / 2))
+        high = low + tall
+    else:
+        # the row above reaches down with its pSD, so keep Cnt.g1 and pSD.d1 clear of it
+        reach = TEMPLATE.psd[1] - TEMPLATE.height
+        high = snap(TEMPLATE.height - reach - rules.rule("Cnt.g1") - enclosure + rules.rule("Cnt.c"))
+        high = snap(min(high, TEMPLATE.height - reach - rules.rule("pSD.d1")))
+        low = high - tall
+    canvas.rect("Activ", tie.x0, low, tie.x1, high)
 
     # contacts along the tie
     count = int((tie.x1 - tie.x0 - 2 * enclosure + space) // (contact + space))
@@ -238,17 +243,20 @@ def draw_tie(canvas, tie, width):
         raise LayoutError(f"tie {tie.net} is too short for a contact")
     span = count * contact + (count - 1) * space
     start = snap((tie.x0 + tie.x1 - span) / 2)
+    middle = (low + high) / 2
     for index in range(count):
         x = start + index * (contact + space)
-        canvas.rect("Cont", x, rail_y - contact / 2, x + contact, rail_y + contact / 2)
-    metal_half = contact / 2 + rules.rule("M1.c1")
-    canvas.rect("Metal1", start - rules.rule("M1.c1"), rail_y - metal_half,
-                start + span + rules.rule("M1.c1"), rail_y + metal_half)
+        canvas.rect("Cont", x, middle - contact / 2, x + contact, middle + contact / 2)
 
-    # substrate ties take pSD, well ties keep clear of it
+    # tab to the rail
+    cap = rules.rule("M1.c1")
+    rail = 0.0 if tie.net == "VSS" else TEMPLATE.height
+    canvas.rect("Metal1", start - cap, min(rail, middle - contact / 2 - cap),
+                start + span + cap, max(rail, middle + contact / 2 + cap))
+
+    # substrate ties take pSD from the cell edge across the cell, so abutted and mirrored ties merge
     if tie.net == "VSS":
-        grow = rules.rule("pSD.c1")
-        canvas.rect("pSD", tie.x0 - grow, rail_y - half - grow, tie.x1 + grow, rail_y + half + grow)
+        canvas.rect("pSD", 0, 0, width, high + rules.rule("pSD.c1"))
 
 
 class Router:
@@ -261,14 +269,21 @@ class Router:
         self.wire = rules.rule("M1.a")
         self.owner = {}
         self.column_width = {}
+        self.pieces = {"VSS": [], "VDD": []}
         for terminal in terminals:
             column = self.columns.index(round(terminal.x, 4))
             self.column_width[column] = max(self.column_width.get(column, self.wire), terminal.width)
-            for row in self.covered(terminal):
+            rows = self.covered(terminal)
+            if not rows:
+                raise LayoutError(f"terminal of {terminal.net} at x = {terminal.x} covers no track")
+            for row in rows:
                 self.claim((column, row), terminal.net)
-        for column in range(len(self.columns)):
-            self.claim((column, 0), "VSS")
-            self.claim((column, len(self.rows) - 1), "VDD")
+            self.pieces.setdefault(terminal.net, []).append({(column, row) for row in rows})
+        for net, row in (("VSS", 0), ("VDD", len(self.rows) - 1)):
+            rail = {(column, row) for column in range(len(self.columns))}
+            for node in rail:
+                self.claim(node, net)
+            self.pieces[net].append(rail)
         self.check_columns()
 
     def check_columns(self):
@@ -301,44 +316,23 @@ class Router:
                 yield other
 
     def route(self, net):
-        nodes = [node for node, owner in self.owner.items() if owner == net]
-        if not nodes:
+        pieces = [piece for piece in self.pieces.get(net, []) if piece]
+        if not pieces:
             raise LayoutError(f"net {net} has no terminal")
-        groups = self.groups(nodes)
-        tree = set(groups[0])
+        tree = set(pieces[0])
         segments = []
-        for group in groups[1:]:
-            if tree & group:
-                tree |= group
+        for piece in pieces[1:]:
+            if tree & piece:
+                tree |= piece
                 continue
-            path = self.search(tree, group, net)
+            path = self.search(tree, piece, net)
             if path is None:
                 raise LayoutError(f"no route for {net}")
             segments.extend(zip(path, path[1:]))
-            tree |= set(path) | group
+            tree |= set(path) | piece
             for node in path:
                 self.owner[node] = net
         return segments
-
-    def groups(self, nodes):
-        """Split a net's nodes into pieces that are already joined by their own metal."""
-        remaining = set(nodes)
-        pieces = []
-        while remaining:
-            seed = remaining.pop()
-            piece = {seed}
-            queue = deque([seed])
-            while queue:
-                node = queue.popleft()
-                for other in self.neighbours(node):
-                    joined = other[0] == node[0] or other[1] in (0, len(self.rows) - 1)
-                    if other in remaining and joined:
-                        remaining.discard(other)
-                        piece.add(other)
-                        queue.append(other)
-            pieces.append(piece)
-        pieces.sort(key=lambda piece: min(piece))
-        return pieces
 
     def search(self, sources, targets, net):
         previous = {node: None for node in sources}
@@ -422,7 +416,7 @@ def build(recipe, run_dir):
     if drawn.terminals:
         router = Router(recipe, drawn.terminals)
         nets = sorted({terminal.net for terminal in drawn.terminals})
-        for net in nets:
+        for net in nets + [rail for rail in RAILS if rail not in nets]:
             router.draw(canvas, router.route(net))
         anchors = {net: next(t for t in drawn.terminals if t.net == net) for net in nets}
     else:

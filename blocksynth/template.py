@@ -53,11 +53,11 @@ class Template:
 
     @property
     def nwell(self):
-        return (self.well_edge, self.height + self.nwell_overhang)
+        return (self.well_edge, self.vdd_rail[1] + self.nwell_overhang)
 
     @property
     def psd(self):
-        return (self.well_edge, self.height)
+        return (self.well_edge, self.vdd_rail[1])
 
     @property
     def gate_contact_y(self):

@@ -7,7 +7,7 @@ BS_TAP = Recipe(
     name="bs_tap",
     sites=2,
     ports=("VDD", "VSS"),
-    ties=(Tie("VSS", 0.18, 0.78), Tie("VDD", 0.18, 0.78)),
+    ties=(Tie("VSS", 0.18, 0.78), Tie("VDD", 0.24, 0.72)),
 )
 
 # the generator puts the drain strip left of the gate for one finger
