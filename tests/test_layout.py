@@ -1,0 +1,71 @@
+"""Placer, router and abstract."""
+
+import pytest
+
+from blocksynth import devices, layout, lef
+from blocksynth.cells.static import RECIPES
+from blocksynth.layout import LayoutError, Recipe, Router, Terminal
+
+
+def test_unknown_device_kind_fails():
+    with pytest.raises(devices.DeviceError):
+        devices.Device("M1", "nokit_nmos", 1.0, 0.13).tcl()
+
+
+def test_missing_kit_fails():
+    with pytest.raises(devices.DeviceError):
+        devices.magicrc("nokit")
+
+
+def test_device_tcl_names_generator():
+    text = devices.Device("MN", "sg13_lv_nmos", 0.74, 0.13, 2).tcl()
+    assert "sg13g2::sg13_lv_nmos_draw" in text
+    assert "w 0.74 l 0.13 nf 2" in text
+
+
+def test_router_joins_strips_in_one_column():
+    recipe = Recipe("probe", 3, ())
+    terminals = [Terminal("Y", 0.5, 0.40, 1.00, 0.26), Terminal("Y", 0.5, 1.85, 2.60, 0.26)]
+    router = Router(recipe, terminals)
+    segments = router.route("Y")
+    print(f"route of Y: {segments}")
+    assert segments and all(first[0] == second[0] for first, second in segments)
+
+
+def test_router_fails_when_walled_in():
+    # a column of another net from rail to rail leaves no way across
+    recipe = Recipe("probe", 4, ())
+    terminals = [
+        Terminal("A", 0.3, 1.18, 1.34, 0.26),
+        Terminal("B", 0.9, 0.34, 2.60, 0.26),
+        Terminal("A", 1.5, 1.18, 1.34, 0.26),
+    ]
+    router = Router(recipe, terminals)
+    with pytest.raises(LayoutError):
+        router.route("A")
+
+
+def test_terminal_off_tracks_fails():
+    recipe = Recipe("probe", 3, ())
+    with pytest.raises(LayoutError):
+        Router(recipe, [Terminal("A", 0.5, 1.40, 1.55, 0.26)])
+
+
+def test_inverter_layout_and_abstract(tmp_path):
+    recipe = RECIPES["bs_inv_1"]
+    print("building bs_inv_1 in", tmp_path)
+    drawing, cell = layout.build(recipe, tmp_path)
+    labels = {text.text_string for text in cell.each_shape(drawing.layer(8, 25))}
+    assert labels == {"A", "Y", "VDD", "VSS"}
+    assert cell.bbox_per_layer(drawing.layer(189, 4)).width() * drawing.dbu == pytest.approx(1.44)
+    text = lef.write(recipe, cell)
+    assert "SIZE 1.440 BY 2.940 ;" in text
+    assert "PIN A\n    DIRECTION INPUT" in text and "PIN Y\n    DIRECTION OUTPUT" in text
+
+
+def test_abstract_fails_without_pin(tmp_path):
+    recipe = RECIPES["bs_inv_1"]
+    drawing, cell = layout.build(recipe, tmp_path)
+    cell.shapes(drawing.layer(8, 2)).clear()
+    with pytest.raises(lef.AbstractError):
+        lef.write(recipe, cell)
