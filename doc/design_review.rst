@@ -1,0 +1,84 @@
+Design review
+=============
+
+This table keeps the findings of the architecture's design review, the fix for each one and the test or signoff check that covers it. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1
+     - ACTIVE was driven at SRMCML levels. An ACTIVE low of 0.83 V leaves the header on at tt and ss, so the mux never releases Z and ZN, the ebuf never floats Z, and the sleep arcs describe an awake cell.
+     - high
+     - ACTIVE is a CMOS pin. It is driven from 0 to VDD in characterisation and in ``levels``, and the Liberty file and the datasheets state that it needs a CMOS driver.
+     - Signoff ``logic`` with ACTIVE = 0 vectors on bs_mcml_mux2 and bs_mcml_ebuf is not built yet (``project:cell:bs_mcml_mux2``, ``project:cell:bs_mcml_ebuf``).
+   * - O2
+     - With 0.44 um rails a minimum Metal1 wire on the outer tracks comes within 0.12 um of a rail, where M1.b needs 0.18 um. The bias Metal2 over 0.84 and 2.10 um also blocked Via1 on those tracks, which left the mux two tracks for all of its pins.
+     - high
+     - The rails are 0.30 um wide. VRFN and VRFP run on Metal2 over y = 0.42 and 2.52 um, which frees Metal2 from 0.73 to 2.21 um, and gate contacts sit between 1.30 and 1.64 um.
+     - ``tests/test_template.py`` and signoff ``drc`` and ``abutment`` of bs_tap and bs_inv_1 cover the rail width and the track positions today. The mux layout and the routed block are not built yet (``project:cell:bs_mcml_mux2``, ``project:block:routed``).
+   * - O3
+     - When ACTIVE rises with A low, the pre-drivers still see the sleep value and turn the output PMOS on. Z then sits at the wrong rail for roughly 0.3 to 1 ns until the SRMCML stage recovers.
+     - medium
+     - The pre-drivers are enabled from a delayed copy of ACTIVE and disabled at once.
+     - The ``ebuf_wake`` row, which allows Z to move at most 10 % of VDD toward the wrong rail with A at either level, is not built yet (``blocksynth:spec:ebuf_wake``).
+   * - O4
+     - A five-transistor amplifier leaves its low at its tail node (0.17 V at ss up to 0.52 V at ff). The following inverter then draws up to 9.8 uA of crowbar current at ff.
+     - low
+     - A second gain stage with an NMOS sink on VRFN restores a full CMOS low.
+     - The ebuf's leakage and energy tables at ff and a test of the amplifier output level are not built yet (``project:cell:bs_mcml_ebuf``).
+   * - L1
+     - With the planned loop no load size gives the stated swing at both ss and ff. A five-transistor amplifier cannot pull VRFP low enough at ss, and a 3 um load leaves its linear region at ff. The single-switch replica did not match the series stack of stage 2 either, which cut the stage-2 swing to 0.301 V at ff.
+     - high
+     - The replica copies the conducting path of stage 2 with the data gate at the weakest 1. A two-stage amplifier reaches 0.1 V, and the swing bench reports the sensitivity to a 15 mV rail offset, which must stay at 1.5 or below.
+     - The ``mcml_swing_min`` and ``mcml_swing_max`` rows at tt, ss (res wcs) and ff (res bcs) are not built yet (``blocksynth:spec:mcml_swing_min``, ``blocksynth:spec:mcml_swing_max``).
+   * - L2
+     - At gating periods of 100 cycles the transition energy is below 0.4 % of E_AV at α = 0.1, so the 2 % bound passes even with C_G1 at zero or doubled. The formula also leaves out the wake-up recharge of the virtual rail and the stage nodes, which is two to four times the transition term it includes.
+     - high
+     - The sweep adds gating periods of 2, 5 and 10 cycles and measures the wake-up recharge as a term of its own. The energy of one sleep and wake pair is compared with C_G1·VDD² plus that term, and a doubled C_G1 must fail the comparison.
+     - The ``eav_residual`` and ``eav_transition`` rows and the test with a doubled C_G1 are not built yet (``blocksynth:spec:eav_residual``, ``blocksynth:spec:eav_transition``, ``project:study:energy_model``).
+   * - L3
+     - A cell that enters or leaves sleep kicks the shared VRFP. With four of eight muxes switching together VRFP fell by about 73 mV, which cut the swing of an awake stage at ff from 0.322 to 0.176 V.
+     - medium
+     - Each cell isolates its own VRFP node while it sleeps, or the bias cell decouples VRFP and drives it hard enough. The ``neighbour`` bench decides between the two.
+     - The ``mcml_swing_neighbours`` row is not built yet (``blocksynth:spec:mcml_swing_neighbours``).
+   * - L4
+     - Characterisation drove a 0 at 0.37 V below VDD, which is stronger than a legal neighbour delivers. The 30 mV header budget plus the 0.32 V minimum swing puts the weakest legal 0 at 0.35 V below VDD.
+     - medium
+     - Data and select inputs are driven with a 1 at 30 mV below VDD and a 0 at 0.35 V below VDD. The swing bench drives each cell from another SRMCML cell.
+     - The ``swing`` bench and signoff ``logic`` with those ``levels`` are not built yet (``project:bench:swing``, ``project:cell:bs_mcml_mux2``).
+   * - L5
+     - The planted enable-sense fault patched only the ebuf recipe, so LVS would fail and extraction would stop before ``logic`` ran. A crash does not count as a catch.
+     - medium
+     - The patch changes the ebuf schematic and its recipe together, so LVS passes, and the entry says ``fails = "logic"``.
+     - The fault is not planted yet. Its ``[[fault]]`` entry comes with the ebuf, which is not built yet (``project:fault:ebuf_enable_sense_inverted``).
+   * - L6
+     - Removing one header contact can leave the source strip joined to VDD through its other contacts, so LVS still passes.
+     - medium
+     - The patch removes every contact that joins the source of one header finger to VDD.
+     - The fault is not planted yet. Its ``[[fault]]`` entry with ``fails = "lvs"`` comes with the mux, which is not built yet (``project:fault:header_contact_removed``).
+   * - B1
+     - The 0.32 to 0.48 V band breaks on any single error source, because a load near saturation multiplies it five to eight times. A 15 mV virtual-rail offset at ss moves the swing to 0.30 or 0.53 V. Shared headers put the ebuf 14.5 mV above the replica and a three-tail mux4 43 mV below it, and the 3σ mismatch of the loads alone is larger than half the band.
+     - high
+     - Every tail gets its own header slice of the replica's size, and loads and tails are sized for mismatch. The swing row runs over 30 mismatch samples.
+     - The ``mcml_swing_mismatch`` row and the sensitivity figure of the swing bench are not built yet (``blocksynth:spec:mcml_swing_mismatch``, ``project:bench:swing``).
+   * - B2
+     - Characterisation and CI overran their budgets. The planned grids need 3,234 transients plus up to 66 side states for the 4:1 mux, which takes 27 to 54 minutes against a budget of 15. The stated stage budgets already used 56 of the 60 CI minutes.
+     - high
+     - One ngspice process loops over the grid points of an arc, and grids start at 5 × 5. The slowest side state is picked at one typical point, and the E_AV sweep runs only as the signoff bench. Stages run in parallel and print their times.
+     - CI prints the time of every stage that exists today. Characterisation is not built yet, so its time is not printed yet (``project:stage:characterisation``).
+   * - B3
+     - The stated header cannot be drawn, because the template allows PMOS fingers of at most 0.89 um. Four fingers for 4 um do not fit, and 3.56 um drops 32 mV at ss. A long-L lv header needs about 13 um and an hv header about 35 um per 40 uA.
+     - medium
+     - Each tail gets one slice of three 0.89 um fingers at L = 0.13 um. The long-L and hv candidates are drawn as header-only study cells.
+     - The ``header_drop`` row and the header study are not built yet (``blocksynth:spec:header_drop``, ``project:study:header``).
+   * - B4
+     - The bias loop needs 0.3 to 0.7 pF of compensation. With a 10 uA input pair that is 32 to 75 um of PMOS capacitor in the row.
+     - low
+     - The amplifier current is chosen together with the capacitor, and the bias cell stays under 40 um wide.
+     - The ``bias_phase_margin`` row and the bias cell's area in its datasheet are not built yet (``blocksynth:spec:bias_phase_margin``, ``project:cell:bs_mcml_bias``).
