@@ -105,9 +105,6 @@ class Canvas:
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.index[layer]).insert(box(x0, y0, x1, y1))
 
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[layer]).insert(db.Text(text, db.Trans(um(x), um(y))))
-
 
 def contact_size():
     return rules.rule("Cnt.a")
@@ -162,8 +159,10 @@ def place_device(canvas, drawn, placement, row, run_dir):
     dy = um(y_centre) - active_box.center().y
     move = db.Trans(db.Vector(dx, dy))
 
-    # copy active, poly, contacts and metal; wells and implants are the template's
-    for name, layer in (("Activ", active), ("GatPoly", poly), ("Cont", contact), ("Metal1", metal)):
+    # copy active, poly, contacts, metal and the thick-oxide marker; wells and implants are the template's
+    oxide = source.layer(*LAYERS["ThickGateOx"])
+    copied = (("Activ", active), ("GatPoly", poly), ("Cont", contact), ("Metal1", metal), ("ThickGateOx", oxide))
+    for name, layer in copied:
         for shape in top.shapes(layer).each():
             if shape.is_text():
                 continue
@@ -291,8 +290,8 @@ class Router:
         for left, right in zip(range(len(self.columns)), range(1, len(self.columns))):
             gap = (self.columns[right] - self.columns[left]
                    - self.column_width[left] / 2 - self.column_width[right] / 2)
-            if gap < space - 1e-6 and gap < 0 - 1e-6:
-                raise LayoutError(f"columns at {self.columns[left]} and {self.columns[right]} overlap")
+            if gap < space - 1e-6:
+                raise LayoutError(f"columns at {self.columns[left]} and {self.columns[right]} are closer than M1.b")
 
     def covered(self, terminal):
         half = self.wire / 2

@@ -69,3 +69,17 @@ def test_abstract_fails_without_pin(tmp_path):
     cell.shapes(drawing.layer(8, 2)).clear()
     with pytest.raises(lef.AbstractError):
         lef.write(recipe, cell)
+
+
+def test_columns_closer_than_spacing_fail():
+    # strips 0.43 apart leave 0.17 um of Metal1 between them, just under M1.b
+    recipe = Recipe("probe", 3, ())
+    terminals = [Terminal("A", 0.50, 0.40, 1.00, 0.26), Terminal("B", 0.93, 0.40, 1.00, 0.26)]
+    with pytest.raises(LayoutError):
+        Router(recipe, terminals)
+
+
+def test_columns_at_spacing_pass():
+    recipe = Recipe("probe", 3, ())
+    terminals = [Terminal("A", 0.50, 0.40, 1.00, 0.26), Terminal("B", 0.94, 0.40, 1.00, 0.26)]
+    Router(recipe, terminals)
