@@ -21,7 +21,7 @@ This table keeps the findings of the architecture's design review, the fix for e
      - With 0.44 um rails a minimum Metal1 wire on the outer tracks comes within 0.12 um of a rail, where M1.b needs 0.18 um. The bias Metal2 over 0.84 and 2.10 um also blocked Via1 on those tracks, which left the mux two tracks for all of its pins.
      - high
      - The rails are 0.30 um wide. VRFN and VRFP run on Metal2 over y = 0.42 and 2.52 um, which frees Metal2 from 0.73 to 2.21 um, and gate contacts sit between 1.30 and 1.64 um.
-     - ``tests/test_template.py`` and signoff ``drc`` and ``abutment`` of bs_tap and bs_inv_1 cover the rail width and the track positions today. The mux layout and the routed block are not built yet (``project:cell:bs_mcml_mux2``, ``project:block:routed``).
+     - ``tests/test_template.py`` and signoff ``drc`` and ``abutment`` of bs_tap and bs_inv_1 cover the rail width and the track positions today. The mux layout and the routed block are not built yet (``project:cell:bs_mcml_mux2``, ``project:block``).
    * - O3
      - When ACTIVE rises with A low, the pre-drivers still see the sleep value and turn the output PMOS on. Z then sits at the wrong rail for roughly 0.3 to 1 ns until the SRMCML stage recovers.
      - medium
@@ -71,7 +71,7 @@ This table keeps the findings of the architecture's design review, the fix for e
      - Characterisation and CI overran their budgets. The planned grids need 3,234 transients plus up to 66 side states for the 4:1 mux, which takes 27 to 54 minutes against a budget of 15. The stated stage budgets already used 56 of the 60 CI minutes.
      - high
      - One ngspice process loops over the grid points of an arc, and grids start at 5 × 5. The slowest side state is picked at one typical point, and the E_AV sweep runs only as the signoff bench. Stages run in parallel and print their times.
-     - CI prints the time of every stage that exists today. Characterisation is not built yet, so its time is not printed yet (``project:stage:characterisation``).
+     - CI prints the time of every stage that exists today. Characterisation is not built yet, so its time is not printed yet (``project:views:characterisation``).
    * - B3
      - The stated header cannot be drawn, because the template allows PMOS fingers of at most 0.89 um. Four fingers for 4 um do not fit, and 3.56 um drops 32 mV at ss. A long-L lv header needs about 13 um and an hv header about 35 um per 40 uA.
      - medium
