@@ -83,3 +83,11 @@ def test_columns_at_spacing_pass():
     recipe = Recipe("probe", 3, ())
     terminals = [Terminal("A", 0.50, 0.40, 1.00, 0.26), Terminal("B", 0.94, 0.40, 1.00, 0.26)]
     Router(recipe, terminals)
+
+
+def test_hv_pmos_keeps_thick_oxide(tmp_path):
+    device = devices.Device("MH", "sg13_hv_pmos", 0.58, 0.45)
+    print("drawing an hv PMOS with Magic in", tmp_path)
+    paths = devices.generate([device], tmp_path)
+    drawing, cell = devices.read(paths["MH"], device.cell_name)
+    assert not cell.bbox_per_layer(drawing.layer(44, 0)).empty()
