@@ -229,10 +229,9 @@ def draw_tie(canvas, tie, width):
         low = snap(max(rules.rule("pSD.c1"), rules.rule("Act.b") / 2))
         high = low + tall
     else:
-        # the row above reaches down with its pSD, so keep Cnt.g1 and pSD.d1 clear of it
-        reach = TEMPLATE.psd[1] - TEMPLATE.height
-        high = snap(TEMPLATE.height - reach - rules.rule("Cnt.g1") - enclosure + rules.rule("Cnt.c"))
-        high = snap(min(high, TEMPLATE.height - reach - rules.rule("pSD.d1")))
+        # the mirrored row above reaches down with its pSD; keep the whole tie Cnt.g1 and pSD.d1 clear of it
+        edge = TEMPLATE.height - (TEMPLATE.psd[1] - TEMPLATE.height)
+        high = snap(edge - max(rules.rule("Cnt.g1"), rules.rule("pSD.d1")))
         low = high - tall
     canvas.rect("Activ", tie.x0, low, tie.x1, high)
 
