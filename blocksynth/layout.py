@@ -1,5 +1,6 @@
 """Placer and router for row cells."""
 
+import math
 from collections import deque
 from dataclasses import dataclass, field
 
@@ -37,11 +38,9 @@ class GatePad:
 
 @dataclass(frozen=True)
 class Tie:
-    """A substrate (VSS) or well (VDD) tie under a rail, from x0 to x1."""
+    """A substrate (VSS) or well (VDD) tie under its rail, across the cell."""
 
     net: str
-    x0: float
-    x1: float
 
 
 @dataclass
@@ -53,6 +52,8 @@ class Recipe:
     p_row: tuple = ()
     pads: tuple = ()
     ties: tuple = ()
+    function: str = ""
+    counterpart: str = ""
 
     @property
     def devices(self):
@@ -93,6 +94,11 @@ def box(x0, y0, x1, y1):
 def snap(value):
     grid = rules.grid()
     return round(round(value / grid) * grid, 4)
+
+
+def snap_up(value):
+    grid = rules.grid()
+    return round(math.ceil(value / grid - 1e-6) * grid, 4)
 
 
 class Canvas:
@@ -218,12 +224,25 @@ def draw_pad(canvas, drawn, pad):
         db.Box(left, um(middle - half_pad), right, um(middle + half_pad)))
 
 
+def tie_inset(net):
+    """Least distance from a tie's active to the cell's side."""
+    # keep Act.b to an abutted cell's active, which keeps half of it too
+    half_space = rules.rule("Act.b") / 2
+    if net == "VSS":
+        # the tie's own pSD runs to the side and must enclose it
+        return snap_up(max(half_space, rules.rule("pSD.c1")))
+    # the NWell ends at the side of a lone cell, and an abutted cell's pSD runs to its side
+    return snap_up(max(half_space, rules.rule("NW.e"), rules.rule("pSD.d1")))
+
+
 def draw_tie(canvas, tie, width):
     """Draw a tie beside its rail, wholly inside the cell, with a Metal1 tab to the rail."""
     contact = contact_size()
     space = rules.rule("Cnt.b")
     enclosure = rules.rule("Cnt.c")
     tall = contact + 2 * enclosure
+    x0 = tie_inset(tie.net)
+    x1 = snap(width - x0)
     if tie.net == "VSS":
         # keep Act.b to the mirrored tie of the row below
         low = snap(max(rules.rule("pSD.c1"), rules.rule("Act.b") / 2))
@@ -233,14 +252,14 @@ def draw_tie(canvas, tie, width):
         edge = TEMPLATE.height - (TEMPLATE.psd[1] - TEMPLATE.height)
         high = snap(edge - max(rules.rule("Cnt.g1"), rules.rule("pSD.d1")))
         low = high - tall
-    canvas.rect("Activ", tie.x0, low, tie.x1, high)
+    canvas.rect("Activ", x0, low, x1, high)
 
     # contacts along the tie
-    count = int((tie.x1 - tie.x0 - 2 * enclosure + space) // (contact + space))
+    count = int((x1 - x0 - 2 * enclosure + space + 1e-6) // (contact + space))
     if count < 1:
         raise LayoutError(f"tie {tie.net} is too short for a contact")
     span = count * contact + (count - 1) * space
-    start = snap((tie.x0 + tie.x1 - span) / 2)
+    start = snap((x0 + x1 - span) / 2)
     middle = (low + high) / 2
     for index in range(count):
         x = start + index * (contact + space)

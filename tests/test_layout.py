@@ -2,7 +2,7 @@
 
 import pytest
 
-from blocksynth import devices, layout, lef
+from blocksynth import devices, layout, lef, rules
 from blocksynth.cells.static import RECIPES
 from blocksynth.layout import LayoutError, Recipe, Router, Terminal
 
@@ -91,3 +91,30 @@ def test_hv_pmos_keeps_thick_oxide(tmp_path):
     paths = devices.generate([device], tmp_path)
     drawing, cell = devices.read(paths["MH"], device.cell_name)
     assert not cell.bbox_per_layer(drawing.layer(44, 0)).empty()
+
+
+def test_tap_ties_keep_their_insets(tmp_path):
+    drawing, cell = layout.build(RECIPES["bs_tap"], tmp_path)
+    actives = sorted((shape.bbox().to_dtype(drawing.dbu) for shape in cell.shapes(drawing.layer(1, 0)).each()),
+                     key=lambda item: item.bottom)
+    print(f"tie actives: {actives}")
+    substrate, well = actives
+    width = RECIPES["bs_tap"].width
+    assert substrate.left == pytest.approx(layout.tie_inset("VSS"))
+    assert width - substrate.right == pytest.approx(layout.tie_inset("VSS"))
+    assert well.left == pytest.approx(layout.tie_inset("VDD"))
+    assert width - well.right == pytest.approx(layout.tie_inset("VDD"))
+    assert layout.tie_inset("VDD") >= rules.rule("NW.e") - 1e-9
+    assert layout.tie_inset("VSS") >= rules.rule("Act.b") / 2 - 1e-9
+
+
+def test_tie_too_short_fails(tmp_path):
+    # one site leaves the well tie less than a contact and its enclosures
+    recipe = Recipe("probe", 1, ("VDD", "VSS"), ties=(layout.Tie("VDD"),))
+    with pytest.raises(LayoutError, match="too short"):
+        layout.build(recipe, tmp_path)
+
+
+def test_tie_of_two_sites_passes(tmp_path):
+    recipe = Recipe("probe", 2, ("VDD", "VSS"), ties=(layout.Tie("VDD"),))
+    layout.build(recipe, tmp_path)

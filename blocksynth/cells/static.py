@@ -7,7 +7,8 @@ BS_TAP = Recipe(
     name="bs_tap",
     sites=2,
     ports=("VDD", "VSS"),
-    ties=(Tie("VSS", 0.18, 0.78), Tie("VDD", 0.24, 0.72)),
+    ties=(Tie("VSS"), Tie("VDD")),
+    function="well and substrate ties",
 )
 
 # the generator puts the drain strip left of the gate for one finger
@@ -18,6 +19,8 @@ BS_INV_1 = Recipe(
     n_row=(Placement(Device("MN", "sg13_lv_nmos", 0.74, 0.13), 0.72, ("Y", "VSS"), "A"),),
     p_row=(Placement(Device("MP", "sg13_lv_pmos", 0.89, 0.13), 0.72, ("Y", "VDD"), "A"),),
     pads=(GatePad("A", 0.975, (("MN", 0), ("MP", 0))),),
+    function="Y = !A",
+    counterpart="sg13g2_inv_1",
 )
 
 RECIPES = {recipe.name: recipe for recipe in (BS_TAP, BS_INV_1)}
