@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the architecture's design review, the fix for each one and the test or signoff check that covers it. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of both rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,28 @@ This table keeps the findings of the architecture's design review, the fix for e
      - low
      - The amplifier current is chosen together with the capacitor, and the bias cell stays under 40 um wide.
      - The ``bias_phase_margin`` row and the bias cell's area in its datasheet are not built yet (``blocksynth:spec:bias_phase_margin``, ``project:cell:bs_mcml_bias``).
+   * - R1
+     - A plain delayed copy of ACTIVE is still high when a sleep shorter than the ebuf's enable delay ends. The pre-drivers then drive Z at once from an amplifier that still holds its sleep value, and when the delayed low arrives they release Z while ACTIVE is high.
+     - high
+     - Every stage of the enable delay line is reset when ACTIVE falls, so each rise of ACTIVE restarts the whole delay. Not simulated yet, because the ebuf is not built.
+     - ``ebuf_wake`` with sleeps shorter than the delay as well as long ones, A at both levels, is not built yet (``project:bench:ebuf_wake``, ``project:cell:bs_mcml_ebuf``).
+   * - R2
+     - If only the differential stage of the ebuf's amplifier is gated, its mirror node falls with the virtual rail while the second stage's PMOS stays on VDD. That PMOS then conducts into the sleep pull-down, tens of microamps from VDD to VSS, and ``logic``, ``z_leak_na`` and ``ebuf_wake`` all still pass.
+     - high
+     - Both amplifier stages sit under header slices, the second stage's PMOS source included. ``ebuf_release`` prints ``idd_sleep_na``, the VDD current in sleep entered with A at each level, and the project row ``ebuf_sleep_current`` holds it to 10 nA at every corner. Not simulated yet, because the ebuf is not built.
+     - The ``ebuf_sleep_current`` row is not built yet (``blocksynth:spec:ebuf_sleep_current``, ``project:bench:ebuf_release``).
+   * - R3
+     - No largest load was stated for a bias cell. A loop that just holds 45 degrees with its output pole at crossover falls to about 24 degrees (two-pole estimate) with four times the VRFP load, and the kick on VRFP grows with the number of cells that sleep or wake together.
+     - medium
+     - One bias cell serves at most 32 tails and 0.5 pF of wire on each of VRFN and VRFP. ``bias_loop`` and ``neighbour`` run at that load, and the bias cell's datasheet and Liberty (``max_capacitance`` on VRFN and VRFP) state it. Not simulated yet, because the bias cell is not built.
+     - ``bias_phase_margin`` and ``mcml_swing_neighbours`` at the full load are not built yet (``project:bench:bias_loop``, ``project:bench:neighbour``, ``project:cell:bs_mcml_bias``).
+   * - R4
+     - Waking neighbours couple VRFP upward, which weakens the loads of awake cells and enlarges their swing. At the high rppd corner the swing is 0.449 V, and a 30 mV kick at a sensitivity of 1.5 gives 0.494 V, above 0.48 V. ``mcml_swing_max`` reads only the swing bench, where no neighbour switches.
+     - medium
+     - ``neighbour`` prints the awake mux's largest settled swing (``dv_max_v``) beside its smallest, and the project row ``mcml_swing_neighbours_max`` holds it to 0.48 V. Not simulated yet, because the mux and the bias cell are not built.
+     - The ``mcml_swing_neighbours_max`` row is not built yet (``blocksynth:spec:mcml_swing_neighbours_max``, ``project:bench:neighbour``).
+   * - R5
+     - VRFN and VRFP are sent as voltages, so a supply drop between the bias cell and a mux moves the mux's swing, and no row limited that drop. Five muxes (0.2 mA) at the end of 200 um of 0.30 um Metal1 see 14.7 mV on each rail at the kit's typical 110 mohm per square and 18.0 mV at its high-end 135 mohm per square (sheet resistances of the kit's Magic extraction rules, hand calculation). At a sensitivity of 1.5 a mux at 0.335 V falls to 0.313 V and 0.308 V.
+     - medium
+     - VDD and VSS at any SRMCML cell stay within 15 mV of the rails of the bias cell that serves it. The swing bench runs each case with the mux's VDD and VSS moved by +15 mV and -15 mV against the bias cell's, in all four combinations. The block's straps are spaced so that OpenROAD's ``analyze_power_grid`` shows the limit, and a planted removed strap must fail that check.
+     - ``mcml_swing_min`` and ``mcml_swing_max`` over the offset runs, the block's IR-drop check and its planted fault are not built yet (``project:bench:swing``, ``project:block:ir_drop``, ``project:fault:block_strap_removed``).
