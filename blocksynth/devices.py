@@ -1,6 +1,5 @@
 """Kit devices from Magic."""
 
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -8,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-KIT = "ihp-sg13g2"
+from blocksynth.rules import KIT, kit_root
+
 KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
 MAGIC_LIMIT_S = 120
 
@@ -47,8 +47,7 @@ class Device:
 
 
 def magicrc(kit=KIT):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
+    path = kit_root(kit) / "libs.tech" / "magic" / f"{kit}.magicrc"
     if not path.is_file():
         raise DeviceError(f"no Magic set-up for kit {kit} at {path}")
     return path

@@ -50,9 +50,14 @@ class Statement:
     lookups: list[str] = field(default_factory=list)
 
 
+def kit_root(kit: str = KIT) -> Path:
+    """Folder of a kit under $PDK_ROOT, which need not exist."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+
+
 def deck_folder(kit: str = KIT) -> Path:
     """Rule deck folder of a kit under $PDK_ROOT."""
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / DECK_FOLDER
+    folder = kit_root(kit) / DECK_FOLDER
     if not folder.is_dir():
         raise RuleDeckError(f"no KLayout DRC deck for kit {kit!r}: {folder} is missing")
     return folder

@@ -1,16 +1,15 @@
 """Cell sizes from LEF."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 from blocksynth.cells.static import RECIPES
+from blocksynth.rules import KIT, kit_root
 
-KIT = "ihp-sg13g2"
 KIT_LEF = Path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
-PROJECT_LEF = Path("lef")
+PROJECT_LEF = Path(__file__).resolve().parents[1] / "lef"
 BEGIN = "<!-- size table: written by python3 -m blocksynth.sizes (make views) from lef/ and the kit's LEF; do not edit -->"
 END = "<!-- end of size table -->"
 
@@ -39,12 +38,13 @@ def macro_size(path, name):
             inside = match.group(1)
             found = found or inside == name
             continue
+        words = line.split()
         if inside is None:
             continue
-        if line.split() == ["END", inside]:
+        if words == ["END", inside]:
             inside = None
             continue
-        if inside != name or not line.split() or line.split()[0] != "SIZE":
+        if inside != name or words[:1] != ["SIZE"]:
             continue
         match = SIZE.match(line)
         try:
@@ -65,7 +65,7 @@ def macro_size(path, name):
 
 def kit_size(cell, kit=KIT):
     """Size of one of the kit's standard cells, from the kit's own LEF."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    root = kit_root(kit)
     if not root.is_dir():
         raise SizeError(f"no kit {kit} under {root.parent}")
     return macro_size(root / KIT_LEF, cell)
