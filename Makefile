@@ -5,13 +5,14 @@ export PDK_ROOT
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
 
 # put the environment first, so that signoff's fault commands find its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools cells views rules test clean
+.PHONY: all tools cells extract characterise libs models views handcheck rules test clean
 
-all: cells
+all: models
 
 # check the kit and the tools that the build and signoff call
 tools:
@@ -34,16 +35,38 @@ $(VENV)/installed: pyproject.toml | tools
 cells: $(VENV)/installed | tools
 	$(PYTHON) -m blocksynth.build
 
-# copy the rebuilt abstracts over the committed ones and renew the README's size table
-views: cells
+# extract every cell with signoff, which writes the netlists that are characterised
+extract: cells
+	signoff extract signoff/blocksynth.toml
+
+# simulate every arc, capacitance and leakage state at the three corners
+characterise: extract
+	$(PYTHON) -m blocksynth.characterise --jobs $(JOBS)
+
+# write the corner libraries and the Verilog models into build/
+libs: characterise
+	$(PYTHON) -m blocksynth.liberty
+
+models: libs
+	$(PYTHON) -m blocksynth.verilog
+
+# copy the rebuilt views over the committed ones and renew the size table and datasheets
+views: models
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	$(PYTHON) -m blocksynth.sizes README.md
+	$(PYTHON) -m blocksynth.datasheet
+
+# compare the committed typical library with hand figures and second simulations
+handcheck: extract
+	$(PYTHON) -m blocksynth.handcheck
 
 # regenerate the rule table from the kit's deck
 rules: $(VENV)/installed
 	$(PYTHON) -m blocksynth.rules
 
-test: cells
+test: all
 	$(PYTHON) -m pytest
 	signoff run signoff/blocksynth.toml
 

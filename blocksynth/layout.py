@@ -54,6 +54,7 @@ class Recipe:
     ties: tuple = ()
     function: str = ""
     counterpart: str = ""
+    logic: dict = field(default_factory=dict)
 
     @property
     def devices(self):

@@ -21,6 +21,7 @@ BS_INV_1 = Recipe(
     pads=(GatePad("A", 0.975, (("MN", 0), ("MP", 0))),),
     function="Y = !A",
     counterpart="sg13g2_inv_1",
+    logic={"Y": "!A"},
 )
 
 RECIPES = {recipe.name: recipe for recipe in (BS_TAP, BS_INV_1)}
