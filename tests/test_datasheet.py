@@ -1,0 +1,138 @@
+"""Cell datasheets."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from blocksynth import datasheet
+from blocksynth.cells.static import RECIPES
+from blocksynth.datasheet import DatasheetError
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib"
+DOCS = ROOT / "doc" / "datasheets"
+TYPICAL = "blocksynth_typ_1p20V_25C.lib"
+
+
+def copy_libraries(tmp_path):
+    folder = tmp_path / "lib"
+    shutil.copytree(LIB, folder)
+    return folder
+
+
+def edit(path, change):
+    lines = path.read_text(encoding="utf-8").splitlines(keepends=True)
+    path.write_text("".join(change(lines)), encoding="utf-8")
+
+
+def without_cell(name):
+    def change(lines):
+        start = lines.index(f"  cell ({name}) {{\n")
+        end = lines.index("  }\n", start)
+        return lines[:start] + lines[end + 1:]
+    return change
+
+
+def test_inverter_beside_kit_cell():
+    print("writing the datasheet of bs_inv_1 from lib/ and lef/")
+    text = datasheet.text("bs_inv_1")
+    assert "| `sg13g2_inv_1` (kit) | 1.44 x 3.78 | 5.44 |" in text
+    assert "takes 78 % of the area of the kit's `sg13g2_inv_1`" in text
+
+
+def test_every_corner_quoted():
+    text = datasheet.text("bs_inv_1")
+    for _, library in datasheet.CORNERS:
+        print(f"looking for the run of {library}")
+        assert f"Figures from lib/{library}.lib, characterised on " in text
+
+
+def test_tap_has_no_tables():
+    text = datasheet.text("bs_tap")
+    assert "### Leakage" in text
+    assert "### Delay" not in text and "### Internal energy" not in text
+
+
+def test_missing_cell_fails(tmp_path):
+    folder = copy_libraries(tmp_path)
+    edit(folder / TYPICAL, without_cell("bs_inv_1"))
+    print("reading a typical library without bs_inv_1")
+    with pytest.raises(DatasheetError, match=rf"{TYPICAL}, cell bs_inv_1: the library has 0 cells"):
+        datasheet.text("bs_inv_1", lib_folder=folder)
+
+
+def test_missing_library_fails(tmp_path):
+    folder = copy_libraries(tmp_path)
+    (folder / TYPICAL).unlink()
+    with pytest.raises(DatasheetError, match=rf"{TYPICAL}, cell bs_tap: cannot read"):
+        datasheet.text("bs_tap", lib_folder=folder)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda lines: lines[: len(lines) // 2],
+    lambda lines: [line.replace("0.0176985", "0.01769.85") for line in lines],
+    lambda lines: [line.replace('date : "2026-12-22"', 'date : "22.12.2026"') for line in lines],
+    lambda lines: [line.replace("  cell_leakage_power : 51.3282;\n", "  cell_leakage_power : ;\n") for line in lines],
+], ids=["cut short", "bad number", "bad date", "empty leakage"])
+def test_garbled_library_fails(tmp_path, garble):
+    folder = copy_libraries(tmp_path)
+    edit(folder / TYPICAL, garble)
+    print(f"reading a garbled copy of {TYPICAL}")
+    with pytest.raises(DatasheetError, match=rf"{TYPICAL}, cell bs_inv_1"):
+        datasheet.text("bs_inv_1", lib_folder=folder)
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "fall_transition", "fall_power"])
+def test_short_table_fails(tmp_path, kind):
+    def change(lines):
+        # drop the fourth of the table's five rows
+        start = next(i for i, line in enumerate(lines) if line.strip().startswith(f"{kind} ("))
+        row = start + 4 + 3
+        assert lines[row].strip().startswith('"')
+        return lines[:row] + lines[row + 1:]
+
+    folder = copy_libraries(tmp_path)
+    edit(folder / "blocksynth_slow_1p08V_125C.lib", change)
+    print(f"reading a slow library whose {kind} has a row too few")
+    with pytest.raises(DatasheetError, match=rf"blocksynth_slow_1p08V_125C.lib, cell bs_inv_1: {kind} from A has 4 rows"):
+        datasheet.text("bs_inv_1", lib_folder=folder)
+
+
+def test_main_fails_without_writing(tmp_path, capsys):
+    folder = copy_libraries(tmp_path)
+    edit(folder / TYPICAL, without_cell("bs_tap"))
+    out = tmp_path / "doc" / "datasheets"
+    assert datasheet.main(["--lib", str(folder), "--out", str(out), "--no-pictures"]) == 1
+    assert "cell bs_tap" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_gds_fails_after_writing(tmp_path, capsys):
+    out = tmp_path / "doc" / "datasheets"
+    arguments = ["--gds", str(tmp_path / "gds"), "--out", str(out), "--pictures", str(tmp_path / "pictures")]
+    print("asking for pictures without any GDS")
+    assert datasheet.main(arguments) == 1
+    assert "is missing" in capsys.readouterr().err
+    assert sorted(path.stem for path in out.glob("*.md")) == sorted(RECIPES)
+
+
+def test_picture_of_inverter(tmp_path):
+    gds = ROOT / "build" / "gds" / "bs_inv_1.gds"
+    assert gds.is_file(), f"no {gds}: run make first"
+    png = tmp_path / "bs_inv_1.png"
+    print(f"drawing {gds} into {png}")
+    datasheet.draw("bs_inv_1", gds, png)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_committed_datasheets_are_current(tmp_path, capsys):
+    # mirror the project's folders so that the picture links come out the same
+    out = tmp_path / "doc" / "datasheets"
+    assert datasheet.main(["--no-pictures", "--out", str(out), "--pictures", str(tmp_path / "build" / "datasheets")]) == 0
+    assert "skipped the pictures" in capsys.readouterr().out
+    assert sorted(path.name for path in DOCS.glob("*.md")) == sorted(f"{name}.md" for name in RECIPES)
+    for name in sorted(RECIPES):
+        print(f"comparing doc/datasheets/{name}.md")
+        committed = (DOCS / f"{name}.md").read_text(encoding="utf-8")
+        assert committed == (out / f"{name}.md").read_text(encoding="utf-8"), "run make views to renew the datasheets"

@@ -2,22 +2,22 @@
 
 blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a short placement recipe in `blocksynth/cells/`. The synthesiser builds the kit's devices with Magic, places and routes them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
 
-Today the library holds `bs_tap` (well and substrate ties) and `bs_inv_1` (Y = !A). Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
+Today the library holds `bs_tap` (well and substrate ties) and `bs_inv_1` (Y = !A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
 
 ## Set-up
 
 The machine must have the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic 8.3, KLayout, ngspice 45, Python 3.11 and the `signoff` command. Two commands do the rest:
 
-    make        # sets up build/venv and builds every cell into build/gds and build/lef
+    make        # sets up build/venv, builds every cell and its views into build/
     make test   # runs pytest, then signoff run signoff/blocksynth.toml
 
 The first `make` creates a Python environment in `build/venv` and installs the package and its test tools there from PyPI. `make` stops with a message that names the kit or the tool that is missing, and installs `patch` with apt-get where it is absent.
 
-`make views` copies the rebuilt LEF over the committed files in `lef/` and rewrites the size table below. `make rules` regenerates `blocksynth/rules_sg13g2.json` from the kit's DRC deck. The synthesiser takes every width, space and enclosure from that table.
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, rewrites the size table below and writes the datasheets. signoff's `rebuilt` check fails when a committed view differs from the one just built. `make rules` regenerates `blocksynth/rules_sg13g2.json` from the kit's DRC deck. The synthesiser takes every width, space and enclosure from that table.
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It runs the kit's DRC and LVS, extraction, abutment, LEF, logic and the specification benches, and its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `signoff/blocksynth.limits.toml` is the locked specification and must not be edited.
+`signoff` is a tool the project needs. It runs the kit's DRC and LVS, extraction, abutment, LEF, logic, Liberty, the arcs against fresh ngspice runs and the specification benches, and its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `signoff/blocksynth.limits.toml` is the locked specification and must not be edited.
 
 ## Template
 
@@ -46,7 +46,44 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 
 | cell | devices | signoff checks passed (`.ci/run` on a fresh clone, 2026-12-22) |
 |---|---|---|
-| `bs_tap` | a substrate tie with two contacts, a well tie with one | drc, lvs, pex, lef, abutment |
-| `bs_inv_1` | NMOS 0.74/0.13 um, PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic |
+| `bs_tap` | a substrate tie with two contacts, a well tie with one | drc, lvs, pex, lef, abutment, liberty |
+| `bs_inv_1` | NMOS 0.74/0.13 um, PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
 
 `bs_inv_1` takes three sites because its gate contact sits beside the gate, on the source strip, so that the output strip runs straight from the NMOS drain to the PMOS drain.
+
+## Timing and power views
+
+`make` extracts each cell with `signoff extract` and simulates exactly that netlist with ngspice at the three corners of the locked limits. It writes `build/lib/blocksynth_typ_1p20V_25C.lib`, `blocksynth_slow_1p08V_125C.lib` and `blocksynth_fast_1p32V_m40C.lib`, then `build/verilog/CELL.v` with specify delays taken from the typical tables. Each ngspice run has one thread and its own folder under `build/char/`, and a pool of `JOBS` workers (default `nproc`) shares the cores. A run that fails or prints a figure that cannot be read stops the build and names the cell, corner and arc.
+
+| item | value |
+|---|---|
+| delay thresholds | 50 % of VDD at input and output |
+| transition thresholds | 20 % and 80 % of VDD, `slew_derate_from_library` 1 |
+| driver | a straight ramp that takes the transition divided by 0.6 from rail to rail, written in each library as `normalized_driver_waveform` |
+| input transition index | 0.01, 0.04, 0.15, 0.5 and 1.5 ns |
+| load index | 0.001, 0.005, 0.02, 0.06 and 0.15 pF |
+| rise_power | energy drawn from VDD over the edge, less C_load VDD^2 |
+| fall_power | energy drawn from VDD over the edge |
+| leakage | power of every source at the operating point of each input state, so the inputs' gate leakage is counted |
+| pin capacitance | charge over swing of a 0.01 ns edge, with the other inputs at the state of the pin's first arc |
+
+Leakage is taken out of both energies. Two operating points give the VDD current of the states before and after the edge, which is counted up to and after the input's 50 % crossing.
+
+Characterising the two cells at three corners takes 15 ngspice runs. On 2026-12-22 on this machine, `python3 -m blocksynth.characterise --jobs 2` under `taskset -c 0,1` (2 cores) took 15.4 s, and the same command with 8 workers on 8 cores took 6.7 s. The budget for the whole library at three corners is 15 minutes on 2 cores.
+
+## Hand checks
+
+signoff simulates the tables again, and `make handcheck` checks the libraries against figures found another way: the input capacitance and one internal energy at the typical corner, and every leakage state at every corner. The factor in each band is tight enough that a doubled or halved figure, or the rise and fall energies exchanged, falls outside it, which `tests/test_handcheck.py` shows.
+
+| figure of `bs_inv_1` | library | found another way | ratio | band | method |
+|---|---|---|---|---|---|
+| A capacitance | 2.859 fF | 3.51 fF | 0.814 | 0.67 to 1.5 | gate area times the kit's oxide capacitance (toxo of 2.2404 nm and 1.9704 nm) |
+| Y rise internal energy at 0.15 ns and 0.02 pF | 3.516 fJ | 3.513 fJ | 1.001 | 0.9 to 1.1 | VDD charge of a pulse edge in a second deck, less C_load VDD^2 |
+| leakage at tt when !A | 33.34 pW | 33.34 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
+| leakage at tt when A | 69.32 pW | 69.32 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
+| leakage at ss when !A | 130.7 pW | 130.7 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
+| leakage at ss when A | 379.1 pW | 379.1 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
+| leakage at ff when !A | 52.29 pW | 52.29 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
+| leakage at ff when A | 147.3 pW | 147.3 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
+
+These figures come from `make handcheck` on 2026-12-22. The gate capacitance by hand leaves out the overlap and Miller charge and counts the whole gate area as oxide capacitance over the whole swing, so a ratio under 1 is expected.
