@@ -1,6 +1,7 @@
 """Cell characteriser."""
 
 import argparse
+import hashlib
 import itertools
 import json
 import math
@@ -21,6 +22,7 @@ from blocksynth.rules import KIT, kit_root
 LIMITS = Path("signoff", "blocksynth.limits.toml")
 SPICEINIT = Path("libs.tech", "ngspice", ".spiceinit")
 MODELS = Path("libs.tech", "ngspice", "models")
+OSDI = Path("libs.tech", "ngspice", "osdi")
 SUPPLIES = ("VDD", "VSS")
 
 # delay and slew thresholds, shares of VDD; the driver is a straight ramp
@@ -606,6 +608,21 @@ def characterise(cells, corners, build, workers, extracted):
     return results
 
 
+def inputs_digest(names, extracted, limits):
+    """Digest of everything the results depend on: netlists, corners, this module and the kit's models."""
+    digest = hashlib.sha256()
+    paths = [Path(extracted) / f"{name}.spice" for name in names] + [Path(limits), Path(__file__)]
+    paths += sorted((kit_root() / MODELS).glob("*.lib")) + sorted((kit_root() / OSDI).glob("*.osdi"))
+    paths.append(kit_root() / SPICEINIT)
+    for path in paths:
+        try:
+            digest.update(str(path.name).encode() + b"\0" + path.read_bytes() + b"\0")
+        except OSError as error:
+            raise CharacteriseError(f"cannot read {path}: {error}") from error
+    digest.update(" ".join(names).encode())
+    return digest.hexdigest()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the library's cells with ngspice.")
     parser.add_argument("cells", nargs="*", help="cells (default: all)")
@@ -613,6 +630,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
     parser.add_argument("--limits", default=str(LIMITS), help="locked limits with the corners")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    parser.add_argument("--force", action="store_true", help="run even where the inputs are unchanged")
     args = parser.parse_args(argv)
     names = args.cells or sorted(RECIPES)
     unknown = [name for name in names if name not in RECIPES]
@@ -621,8 +639,19 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
+    # skip the runs when the last results came from the same inputs
+    out = Path(args.build) / "char"
     start = time.monotonic()
     try:
+        digest = inputs_digest(names, args.extracted, args.limits)
+        try:
+            last = json.loads((out / "results.json").read_text(encoding="utf-8"))
+        except (OSError, json.JSONDecodeError):
+            last = {}
+        if not args.force and last.get("inputs") == digest:
+            print(f"characterisation is up to date: {out / 'results.json'} ({last['seconds']} s with "
+                  f"{last['jobs']} workers when it ran)", flush=True)
+            return 0
         corners = read_corners(args.limits)
         results = characterise(names, corners, args.build, args.jobs, args.extracted)
     except CharacteriseError as error:
@@ -630,9 +659,9 @@ def main(argv=None):
         return 1
 
     # keep the results for the views
-    out = Path(args.build) / "char"
     out.mkdir(parents=True, exist_ok=True)
     record = {
+        "inputs": digest,
         "corners": [asdict(corner) for corner in corners],
         "slews_ns": SLEWS,
         "loads_pf": LOADS,

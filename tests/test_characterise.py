@@ -327,3 +327,18 @@ def test_run_deck_without_spiceinit_fails(tmp_path, monkeypatch):
 def test_ramp_of_slew():
     print("ramp_ns: 0.6 ns from 20 to 80 % is a 1 ns ramp")
     assert characterise.ramp_ns(0.6) == pytest.approx(1.0)
+
+
+# inputs digest
+
+def test_digest_follows_the_netlist(tmp_path):
+    print("inputs_digest: a changed netlist changes the digest, a missing one fails")
+    limits = ROOT / characterise.LIMITS
+    netlist = tmp_path / "bs_inv_1.spice"
+    netlist.write_text(".subckt bs_inv_1 A Y VDD VSS\n.ends\n")
+    first = characterise.inputs_digest(["bs_inv_1"], tmp_path, limits)
+    assert characterise.inputs_digest(["bs_inv_1"], tmp_path, limits) == first
+    netlist.write_text(".subckt bs_inv_1 A Y VDD VSS\nC1 A 0 1f\n.ends\n")
+    assert characterise.inputs_digest(["bs_inv_1"], tmp_path, limits) != first
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.inputs_digest(["bs_tap"], tmp_path, limits)
