@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from blocksynth import lef, layout
-from blocksynth.cells.static import RECIPES
+from blocksynth.cells.static import RECIPES, chosen
 
 
 def build_cell(recipe, build_dir):
@@ -31,10 +31,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", default="build", help="build folder")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(RECIPES)
-    unknown = [name for name in names if name not in RECIPES]
-    if unknown:
-        parser.error(f"no recipe for {', '.join(unknown)}")
+    names = chosen(parser, args.cells)
     build_dir = Path(args.build)
 
     # write the site once, then each cell

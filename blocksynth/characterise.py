@@ -13,10 +13,10 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from blocksynth.cells.static import RECIPES
+from blocksynth.cells.static import RECIPES, chosen
 from blocksynth.rules import KIT, kit_root
 
 LIMITS = Path("signoff", "blocksynth.limits.toml")
@@ -632,10 +632,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     parser.add_argument("--force", action="store_true", help="run even where the inputs are unchanged")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(RECIPES)
-    unknown = [name for name in names if name not in RECIPES]
-    if unknown:
-        parser.error(f"no recipe for {', '.join(unknown)}")
+    names = chosen(parser, args.cells)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 

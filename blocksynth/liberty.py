@@ -170,8 +170,8 @@ def cell_lines(name, data, record, area):
                 continue
             if set(edges) != {"rise", "fall"}:
                 raise LibertyError(f"{name}: {pin} to {output} has only a {', '.join(edges)} arc")
-            senses = {characterise.Arc(**{k: v for k, v in arc.items() if k != "points"} | {"side": tuple(map(tuple, arc["side"]))}).sense for arc in edges.values()}
-            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            senses = {arc["input_edge"] == arc["output_edge"] for arc in edges.values()}
+            sense = "non_unate" if len(senses) > 1 else ("positive_unate" if senses.pop() else "negative_unate")
             rise, fall = edges["rise"]["points"], edges["fall"]["points"]
             timing = [f'related_pin : "{pin}";', f"timing_sense : {sense};", "timing_type : combinational;"]
             delay = f"delay_{rows}x{columns}"

@@ -25,3 +25,11 @@ BS_INV_1 = Recipe(
 )
 
 RECIPES = {recipe.name: recipe for recipe in (BS_TAP, BS_INV_1)}
+
+
+def chosen(parser, names):
+    """The named cells, or every cell; an unknown name stops the command."""
+    unknown = [name for name in names if name not in RECIPES]
+    if unknown:
+        parser.error(f"no recipe for {', '.join(unknown)}")
+    return list(names) or sorted(RECIPES)
