@@ -136,16 +136,10 @@ def leakage_deck(corner, netlist, ports, level):
 def printed(log, key, where):
     """The one number printed after `key`."""
     characterise.check_log(log, where)
-    values = re.findall(rf"^{key}\s+(\S+)\s*$", log, flags=re.M)
+    values = re.findall(rf"^{key}\s+(.*?)\s*$", log, flags=re.M)
     if len(values) != 1:
         raise HandCheckError(f"{where}: expected one {key} line, read {len(values)}")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise HandCheckError(f"{where}: cannot read {key} {values[0]!r}") from None
-    if value != value:
-        raise HandCheckError(f"{where}: {key} is not a number")
-    return value
+    return characterise.numbers(values[0], 1, f"{where}, {key}")[0]
 
 
 def checks(lib_folder, build, netlist, kit_model=None):

@@ -7,6 +7,7 @@ import pytest
 
 from blocksynth import handcheck, liberty
 from blocksynth.cells.static import RECIPES
+from blocksynth.characterise import CharacteriseError
 from blocksynth.handcheck import Check, HandCheckError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,12 +57,12 @@ def test_bad_model_file_fails(case):
     ("", "expected one ENERGY line, read 0"),
     ("ENERGY 1e-15\nENERGY 2e-15\n", "expected one ENERGY line, read 2"),
     ("ENERGY 1e-1S\n", "cannot read"),
-    ("ENERGY nan\n", "not a number"),
+    ("ENERGY nan\n", "expected 1 numbers"),
     ("Error: no such vector energy\nENERGY 1e-15\n", "ngspice says"),
 ])
 def test_bad_output_fails(log, message):
     print(f"printed figure from {log!r} fails")
-    with pytest.raises(Exception, match=message):
+    with pytest.raises((HandCheckError, CharacteriseError), match=message):
         handcheck.printed(log, "ENERGY", "probe")
 
 
