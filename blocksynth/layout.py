@@ -55,6 +55,7 @@ class Recipe:
     function: str = ""
     counterpart: str = ""
     logic: dict = field(default_factory=dict)
+    role: str = "logic"
 
     @property
     def devices(self):
@@ -225,13 +226,19 @@ def draw_pad(canvas, drawn, pad):
         db.Box(left, um(middle - half_pad), right, um(middle + half_pad)))
 
 
+def psd_inset():
+    """Space from a substrate tie's pSD to the cell's side, half of pSD.b, so that ties side by side
+    or diagonally across a shared VSS rail never meet at a corner."""
+    return snap_up(rules.rule("pSD.b") / 2)
+
+
 def tie_inset(net):
     """Least distance from a tie's active to the cell's side."""
     # keep Act.b to an abutted cell's active, which keeps half of it too
     half_space = rules.rule("Act.b") / 2
     if net == "VSS":
-        # the tie's own pSD runs to the side and must enclose it
-        return snap_up(max(half_space, rules.rule("pSD.c1")))
+        # the tie's own pSD, held back from the side, must enclose it
+        return snap_up(max(half_space, psd_inset() + rules.rule("pSD.c1")))
     # the NWell ends at the side of a lone cell, and an abutted cell's pSD runs to its side
     return snap_up(max(half_space, rules.rule("NW.e"), rules.rule("pSD.d1")))
 
@@ -272,9 +279,10 @@ def draw_tie(canvas, tie, width):
     canvas.rect("Metal1", start - cap, min(rail, middle - contact / 2 - cap),
                 start + span + cap, max(rail, middle + contact / 2 + cap))
 
-    # substrate ties take pSD from the cell edge across the cell, so abutted and mirrored ties merge
+    # substrate ties take pSD from the row's edge, so that mirrored ties merge
     if tie.net == "VSS":
-        canvas.rect("pSD", 0, 0, width, high + rules.rule("pSD.c1"))
+        inset = psd_inset()
+        canvas.rect("pSD", inset, 0, width - inset, high + rules.rule("pSD.c1"))
 
 
 class Router:
@@ -297,11 +305,12 @@ class Router:
             for row in rows:
                 self.claim((column, row), terminal.net)
             self.pieces.setdefault(terminal.net, []).append({(column, row) for row in rows})
+        # start each rail net from its rail, so that every strip drops straight onto it
         for net, row in (("VSS", 0), ("VDD", len(self.rows) - 1)):
             rail = {(column, row) for column in range(len(self.columns))}
             for node in rail:
                 self.claim(node, net)
-            self.pieces[net].append(rail)
+            self.pieces[net].insert(0, rail)
         self.check_columns()
 
     def check_columns(self):
@@ -394,7 +403,9 @@ def draw_template(canvas, recipe):
     canvas.rect("Metal1", 0, TEMPLATE.height - half, width, TEMPLATE.height + half)
     canvas.rect("prBoundary", 0, 0, width, TEMPLATE.height)
     canvas.rect("NWell", 0, TEMPLATE.nwell[0], width, TEMPLATE.nwell[1])
-    if recipe.p_row:
+
+    # a fill carries the logic cells' pSD band across the gap it fills
+    if recipe.p_row or recipe.role == "fill":
         canvas.rect("pSD", 0, TEMPLATE.psd[0], width, TEMPLATE.psd[1])
 
 

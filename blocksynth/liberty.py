@@ -12,7 +12,7 @@ from blocksynth import characterise, sizes
 from blocksynth.cells.static import RECIPES
 
 GENERATOR = "python3 -m blocksynth.liberty"
-FOOTPRINTS = {"bs_tap": "tap", "bs_inv_1": "inv"}
+FOOTPRINTS = {"bs_tap": "tap", "bs_fill_1": "fill", "bs_inv_1": "inv", "bs_buf_1": "buf"}
 
 
 class LibertyError(RuntimeError):

@@ -36,6 +36,7 @@ class Template:
     gate_contact_high: float = 1.64
     well_edge: float = 1.47
     nwell_overhang: float = 0.31
+    psd_overhang: float = 0.16
     tap_pitch: float = 30.0
 
     @property
@@ -57,7 +58,7 @@ class Template:
 
     @property
     def psd(self):
-        return (self.well_edge, self.vdd_rail[1])
+        return (self.well_edge, round(self.height + self.psd_overhang, 3))
 
     @property
     def gate_contact_y(self):

@@ -86,8 +86,9 @@ def test_garbled_library_fails(tmp_path, garble):
 @pytest.mark.parametrize("kind", ["cell_rise", "fall_transition", "fall_power"])
 def test_short_table_fails(tmp_path, kind):
     def change(lines):
-        # drop the fourth of the table's five rows
-        start = next(i for i, line in enumerate(lines) if line.strip().startswith(f"{kind} ("))
+        # drop the fourth of the five rows of bs_inv_1's table
+        cell = next(i for i, line in enumerate(lines) if line.strip() == "cell (bs_inv_1) {")
+        start = next(i for i, line in enumerate(lines) if i > cell and line.strip().startswith(f"{kind} ("))
         row = start + 4 + 3
         assert lines[row].strip().startswith('"')
         return lines[:row] + lines[row + 1:]

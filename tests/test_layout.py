@@ -1,5 +1,8 @@
 """Placer, router and abstract."""
 
+import dataclasses
+import re
+
 import pytest
 
 from blocksynth import devices, layout, lef, rules
@@ -118,3 +121,60 @@ def test_tie_too_short_fails(tmp_path):
 def test_tie_of_two_sites_passes(tmp_path):
     recipe = Recipe("probe", 2, ("VDD", "VSS"), ties=(layout.Tie("VDD"),))
     layout.build(recipe, tmp_path)
+
+
+def test_fill_layout_and_abstract(tmp_path):
+    recipe = RECIPES["bs_fill_1"]
+    print("building bs_fill_1 in", tmp_path)
+    drawing, cell = layout.build(recipe, tmp_path)
+    labels = {text.text_string for text in cell.each_shape(drawing.layer(8, 25))}
+    assert labels == {"VDD", "VSS"}
+    assert cell.bbox_per_layer(drawing.layer(189, 4)).width() * drawing.dbu == pytest.approx(0.48)
+    assert not cell.bbox_per_layer(drawing.layer(31, 0)).empty()
+    assert not cell.bbox_per_layer(drawing.layer(14, 0)).empty()
+    assert cell.bbox_per_layer(drawing.layer(1, 0)).empty()
+    assert "CLASS CORE SPACER ;" in lef.write(recipe, cell)
+
+
+def test_buffer_rails_clear_internal_net(tmp_path):
+    recipe = RECIPES["bs_buf_1"]
+    print("building bs_buf_1 in", tmp_path)
+    drawing, cell = layout.build(recipe, tmp_path)
+    labels = {text.text_string for text in cell.each_shape(drawing.layer(8, 25))}
+    assert labels == {"A", "X", "VDD", "VSS"}
+    text = lef.write(recipe, cell)
+
+    # keep rail pins to the source strips, clear of net n
+    for rail in ("VDD", "VSS"):
+        pin = re.search(rf"^  PIN {rail}\n(.*?)^  END {rail}\n", text, re.M | re.S)
+        assert pin, f"no PIN {rail}"
+        boxes = [tuple(float(number) for number in found)
+                 for found in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", pin.group(1))]
+        strips = [box for box in boxes if not (box[0] == pytest.approx(0) and box[2] == pytest.approx(recipe.width))]
+        print(f"{rail} strips: {strips}")
+        assert len(strips) < len(boxes), f"{rail} has no rail rectangle"
+        assert all(right <= 0.70 or left >= 1.30 for left, _, right, _ in strips)
+
+
+def test_unknown_role_fails(tmp_path):
+    recipe = dataclasses.replace(RECIPES["bs_inv_1"], role="probe")
+    print("an unknown role must fail in lef.write")
+    drawing, cell = layout.build(recipe, tmp_path)
+    with pytest.raises(lef.AbstractError, match="role"):
+        lef.write(recipe, cell)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss F4 of the design review: the router claims grid nodes, not the ends of strips")
+def test_router_keeps_space_to_strip_ends():
+    # B's strip ends at 0.59 um, above the 0.42 um track, so a wire of A on that track under it breaks M1.b
+    recipe = Recipe("probe", 4, ())
+    terminals = [
+        Terminal("A", 0.465, 0.34, 0.50, 0.26),
+        Terminal("B", 0.975, 0.59, 1.00, 0.26),
+        Terminal("A", 1.485, 0.34, 0.50, 0.26),
+    ]
+    router = Router(recipe, terminals)
+    segments = router.route("A")
+    print(f"route of A: {segments}")
+    under_strip = (1, 1)
+    assert all(under_strip not in segment for segment in segments)

@@ -48,10 +48,18 @@ def test_gate_contact_band_clears_actives():
 
 
 def test_well_edges():
-    # NWell reaches past the rail by the row's overhang and pSD stops at the rail edge
+    # NWell reaches past the rail by the row's overhang, and pSD past the row's edge by half of pSD.a
     assert TEMPLATE.nwell == pytest.approx((1.47, 3.40))
-    assert TEMPLATE.psd == pytest.approx((1.47, 3.09))
-    assert TEMPLATE.nwell[1] - TEMPLATE.psd[1] >= rules.rule("NW.c") - 1e-9
+    assert TEMPLATE.psd == pytest.approx((1.47, 3.10))
+    assert TEMPLATE.psd[1] < TEMPLATE.nwell[1]
+
+
+def test_diagonal_psd_keeps_width():
+    # a cell and its mirrored neighbour one site along meet only at a corner; their pSD corners
+    # lie twice the overhang apart, which must keep pSD.a
+    overhang = TEMPLATE.psd[1] - TEMPLATE.height
+    print(f"pSD corners of diagonal neighbours lie {2 * overhang:.2f} um apart")
+    assert 2 * overhang >= rules.rule("pSD.a") - 1e-9
 
 
 def test_bias_tracks_leave_metal2_free():

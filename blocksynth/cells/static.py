@@ -9,6 +9,17 @@ BS_TAP = Recipe(
     ports=("VDD", "VSS"),
     ties=(Tie("VSS"), Tie("VDD")),
     function="well and substrate ties",
+    role="tap",
+)
+
+# rails, NWell and pSD only, so that a row gap keeps its wells and implants
+BS_FILL_1 = Recipe(
+    name="bs_fill_1",
+    sites=1,
+    ports=("VDD", "VSS"),
+    function="row fill",
+    counterpart="sg13g2_fill_1",
+    role="fill",
 )
 
 # the generator puts the drain strip left of the gate for one finger
@@ -24,7 +35,29 @@ BS_INV_1 = Recipe(
     logic={"Y": "!A"},
 )
 
-RECIPES = {recipe.name: recipe for recipe in (BS_TAP, BS_INV_1)}
+# a small first stage turned round so that its output column meets the second stage's gate pad
+BS_BUF_1 = Recipe(
+    name="bs_buf_1",
+    sites=5,
+    ports=("A", "X", "VDD", "VSS"),
+    n_row=(
+        Placement(Device("MN1", "sg13_lv_nmos", 0.55, 0.13), 0.72, ("VSS", "n"), "A"),
+        Placement(Device("MN2", "sg13_lv_nmos", 0.74, 0.13), 1.80, ("VSS", "X"), "n"),
+    ),
+    p_row=(
+        Placement(Device("MP1", "sg13_lv_pmos", 0.74, 0.13), 0.72, ("VDD", "n"), "A"),
+        Placement(Device("MP2", "sg13_lv_pmos", 0.89, 0.13), 1.80, ("VDD", "X"), "n"),
+    ),
+    pads=(
+        GatePad("A", 0.465, (("MN1", 0), ("MP1", 0))),
+        GatePad("n", 1.545, (("MN2", 0), ("MP2", 0))),
+    ),
+    function="X = A",
+    counterpart="sg13g2_buf_1",
+    logic={"X": "A"},
+)
+
+RECIPES = {recipe.name: recipe for recipe in (BS_TAP, BS_FILL_1, BS_INV_1, BS_BUF_1)}
 
 
 def chosen(parser, names):
