@@ -6,11 +6,18 @@ BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
+FLOW_HOME ?= /opt/orfs/flow
+OR_SEED ?= 42
+BLOCK := build/block
+FLOW_RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/bs_block/base
+
+# keep the tools' own PATH for the block flow, whose scripts need the system's python3
+SYSTEM_PATH := $(PATH)
 
 # put the environment first, so that signoff's fault commands find its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools cells extract characterise libs models views handcheck rules test clean
+.PHONY: all tools cells extract characterise libs models views handcheck rules block block-report test clean
 
 all: models
 
@@ -18,7 +25,8 @@ all: models
 tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test -n "$(BASE_PYTHON)" || { echo "missing tool: python3"; exit 1; }
-	@for tool in magic klayout ngspice signoff; do \
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing tool: OpenROAD-flow-scripts under FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+	@for tool in magic klayout ngspice openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@command -v patch >/dev/null || { echo "installing patch"; apt-get update -qq && apt-get install -y -qq patch; }
@@ -66,7 +74,22 @@ handcheck: extract
 rules: $(VENV)/installed
 	$(PYTHON) -m blocksynth.rules
 
-test: all
+# place and route the test block from the committed views on the project's platform
+block: cells
+	$(PYTHON) -m blocksynth.platform --out $(BLOCK)/platform
+	rm -rf $(BLOCK)/flow && mkdir -p $(BLOCK)/flow
+	start=$$(date +%s); cd $(BLOCK)/flow && env PATH="$(SYSTEM_PATH)" $(MAKE) -f $(FLOW_HOME)/Makefile \
+	  FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_HOME=$(CURDIR)/block \
+	  PLATFORM_DIR=$(CURDIR)/$(BLOCK)/platform OR_SEED=$(OR_SEED) NUM_CORES=$(JOBS) \
+	  && echo "$$(( $$(date +%s) - start )) $(JOBS)" > ../flow_time.txt
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(BLOCK)/
+	$(PYTHON) -m blocksynth.block
+
+# write the block's figures into its guide
+block-report: block
+	$(PYTHON) -m blocksynth.block --doc doc/block.md
+
+test: all block
 	$(PYTHON) -m pytest
 	signoff run signoff/blocksynth.toml
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of both rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of both rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table keeps the findings of both rounds of the architecture's design review
      - With 0.44 um rails a minimum Metal1 wire on the outer tracks comes within 0.12 um of a rail, where M1.b needs 0.18 um. The bias Metal2 over 0.84 and 2.10 um also blocked Via1 on those tracks, which left the mux two tracks for all of its pins.
      - high
      - The rails are 0.30 um wide. VRFN and VRFP run on Metal2 over y = 0.42 and 2.52 um, which frees Metal2 from 0.73 to 2.21 um, and gate contacts sit between 1.30 and 1.64 um.
-     - ``tests/test_template.py`` and signoff ``drc`` and ``abutment`` of bs_tap and bs_inv_1 cover the rail width and the track positions today. The mux layout and the routed block are not built yet (``project:cell:bs_mcml_mux2``, ``project:block``).
+     - ``tests/test_template.py``, signoff ``drc`` and ``abutment`` of the static cells, and signoff ``routed`` (DRC and LVS of the routed ``bs_block``) cover the rail width and the track positions today. The mux layout is not built yet (``project:cell:bs_mcml_mux2``).
    * - O3
      - When ACTIVE rises with A low, the pre-drivers still see the sleep value and turn the output PMOS on. Z then sits at the wrong rail for roughly 0.3 to 1 ns until the SRMCML stage recovers.
      - medium
@@ -107,3 +107,23 @@ This table keeps the findings of both rounds of the architecture's design review
      - medium
      - VDD and VSS at any SRMCML cell stay within 15 mV of the rails of the bias cell that serves it. The swing bench runs each case with the mux's VDD and VSS moved by +15 mV and -15 mV against the bias cell's, in all four combinations. The block's straps are spaced so that OpenROAD's ``analyze_power_grid`` shows the limit, and a planted removed strap must fail that check.
      - ``mcml_swing_min`` and ``mcml_swing_max`` over the offset runs, the block's IR-drop check and its planted fault are not built yet (``project:bench:swing``, ``project:block:ir_drop``, ``project:fault:block_strap_removed``).
+   * - F1
+     - Where a cell's pSD ran 0.15 um past its VDD edge, a cell and a mirrored cell one site along in the next row, with a tap in each of the other two places, met only at a corner. Their pSD corners were 0.30 um apart, under the 0.31 um of pSD.a. The first routed block failed the kit's DRC there. Signoff's ``abutment`` places pairs side by side and above one another, so it did not meet this case.
+     - high
+     - pSD runs 0.16 um past the row's edge, half of pSD.a rounded up, so such corners lie 0.32 um apart. The substrate tie's pSD in ``bs_tap`` stops 0.155 um (half of pSD.b) from the cell's sides, so taps side by side or diagonal across a VSS rail keep pSD.b and never meet at a corner.
+     - ``tests/test_template.py::test_diagonal_psd_keeps_width`` and signoff ``routed`` (DRC of ``bs_block``).
+   * - F2
+     - The NWell of a logic cell stops at its side. At the end of a row that leaves the PMOS of ``bs_buf_1`` 0.195 um inside the NWell, under the 0.31 um of NW.c. Signoff's own DRC of a lone cell places it between taps, so it did not show.
+     - medium
+     - ``bs_tap`` ends every row of a block (``tapcell -endcap_master bs_tap`` in ``block/platform/tapcell.tcl``).
+     - ``tests/test_platform.py::test_tapcell_spacing_and_master`` and signoff ``routed``.
+   * - F3
+     - The cell router joined the pieces of a net in list order, so it ran the two VSS source strips of ``bs_buf_1`` together along the lowest track, and the two VDD strips along the highest, over the end of the internal net's strip. The LEF showed the internal net inside the VDD pin.
+     - high
+     - The router starts each rail net from its rail, so every source strip drops straight onto the rail in its own column.
+     - ``tests/test_layout.py::test_buffer_rails_clear_internal_net`` and signoff ``lvs`` of ``bs_buf_1``.
+   * - F4
+     - The cell router claims grid nodes only. A wire on a track next to the end of another net's strip, where that strip covers no node, is not kept M1.b away from it. No built cell shows this today.
+     - low
+     - None yet. The router would need the strips' ends as blocked space beside the nodes.
+     - ``tests/test_layout.py::test_router_keeps_space_to_strip_ends``, which fails today and is kept as a listed miss (``xfail``, strict), and signoff ``drc`` of every cell, which would fail such a cell.

@@ -1,0 +1,7 @@
+# bs_block constraints
+
+# time the lanes against a virtual clock
+create_clock -name vclk -period 2.0
+set_input_delay 0.2 -clock vclk [all_inputs]
+set_output_delay 0.2 -clock vclk [all_outputs]
+set_load 0.005 [all_outputs]

@@ -1,0 +1,153 @@
+"""Routed test block."""
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from blocksynth import block
+from blocksynth.block import BlockError
+from blocksynth.cells.static import RECIPES
+
+ROOT = Path(__file__).resolve().parent.parent
+SYNTH_ODB = block.RESULTS / "1_synth.odb"
+FINAL_ODB = block.BLOCK / "6_final.odb"
+FINAL_DEF = block.RESULTS / "6_final.def"
+PLATFORM_LEF = block.BLOCK / "platform" / "lef" / "blocksynth.lef"
+
+LEF = """MACRO small
+  SIZE 0.480 BY 2.940 ;
+END small
+MACRO wide
+  SIZE 1.440 BY 2.940 ;
+END wide
+"""
+DEF = """UNITS DISTANCE MICRONS 1000 ;
+ROW ROW_0 bs_site 0 0 N DO 10 BY 1 STEP 480 0 ;
+COMPONENTS 3 ;
+- a small + PLACED ( 0 0 ) N ;
+- b wide + PLACED ( 480 0 ) N ;
+- c bs_fill_1 + PLACED ( 1920 0 ) N ;
+END COMPONENTS
+"""
+FILL_LEF = LEF + "MACRO bs_fill_1\n  SIZE 0.480 BY 2.940 ;\nEND bs_fill_1\n"
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make block first")
+    return path
+
+
+# block figures
+
+def test_figures_of_a_small_row():
+    print("area and utilisation of one row of ten sites")
+    data = block.figures(DEF, FILL_LEF)
+    assert data["counts"] == {"bs_fill_1": 1, "small": 1, "wide": 1}
+    assert data["core_um2"] == pytest.approx(4.8 * 2.94)
+    assert data["cell_area_um2"] == pytest.approx(1.92 * 2.94)
+    assert data["utilisation"] == pytest.approx(0.4)
+
+
+def test_component_count_mismatch_fails():
+    with pytest.raises(BlockError, match="declares 4 components and lists 3"):
+        block.figures(DEF.replace("COMPONENTS 3", "COMPONENTS 4"), FILL_LEF)
+
+
+def test_unknown_master_fails():
+    with pytest.raises(BlockError, match="no size for bs_fill_1"):
+        block.figures(DEF, LEF)
+
+
+def test_missing_rows_and_garbled_size_fail():
+    print("a DEF with no row, a LEF with a garbled size")
+    with pytest.raises(BlockError, match="no ROW"):
+        block.figures(DEF.replace("ROW ROW_0", "# ROW"), FILL_LEF)
+    with pytest.raises(BlockError, match="not a number"):
+        block.figures(DEF, FILL_LEF.replace("SIZE 1.440", "SIZE 1.4x0"))
+    with pytest.raises(BlockError, match="no UNITS"):
+        block.figures(DEF.replace("UNITS", "UNIT"), FILL_LEF)
+
+
+def test_utilisation_check_limits():
+    print("utilisation against the flow's figure, just inside and just past the tolerance, both ways")
+    assert block.check_utilisation(0.400, {block.UTILISATION_KEY: 0.4019}) == pytest.approx(0.4019)
+    with pytest.raises(BlockError):
+        block.check_utilisation(0.400, {block.UTILISATION_KEY: 0.4021})
+    with pytest.raises(BlockError):
+        block.check_utilisation(0.4021, {block.UTILISATION_KEY: 0.400})
+    with pytest.raises(BlockError, match="no finish__design"):
+        block.check_utilisation(0.4, {})
+    with pytest.raises(BlockError, match="not a number"):
+        block.check_utilisation(0.4, {block.UTILISATION_KEY: "n/a"})
+
+
+def test_net_dump_reader():
+    print("reading the net dump, and its faults")
+    text = "net spread dont_touch 1 pins fan/X load/A\nend of nets\n"
+    assert block.read_nets(text, ["spread"]) == {"spread": (True, ("fan/X", "load/A"))}
+    with pytest.raises(BlockError, match="not in the block"):
+        block.read_nets("net nonet missing\nend of nets\n", ["nonet"])
+    with pytest.raises(BlockError, match="did not finish"):
+        block.read_nets("net spread dont_touch 1 pins fan/X\n", ["spread"])
+    with pytest.raises(BlockError, match="unread line"):
+        block.read_nets("net spread dont_touch yes pins fan/X\nend of nets\n", ["spread"])
+    with pytest.raises(BlockError, match="no line for net other"):
+        block.read_nets(text, ["spread", "other"])
+
+
+def test_dont_touch_names():
+    assert block.dont_touch_names("export DONT_TOUCH_NETS = spread vrfn\n") == ["spread", "vrfn"]
+    with pytest.raises(BlockError):
+        block.dont_touch_names("export DONT_TOUCH_NETS =\n")
+    with pytest.raises(BlockError):
+        block.dont_touch_names("# none\n")
+
+
+# the routed block of make block
+
+def test_block_uses_every_cell_and_fills_the_core():
+    print(f"reading {FINAL_DEF}")
+    data = block.figures(built(FINAL_DEF).read_text(), built(PLATFORM_LEF).read_text())
+    print(f"instances: {data['counts']}")
+    assert set(data["counts"]) == set(RECIPES)
+    assert data["cell_area_um2"] + data["fill_area_um2"] == pytest.approx(data["core_um2"], rel=1e-6)
+    metrics = json.loads(built(block.METRICS).read_text())
+    block.check_utilisation(data["utilisation"], metrics)
+
+
+def test_dont_touch_net_is_left_as_synthesised():
+    names = block.dont_touch_names(block.CONFIG.read_text())
+    print(f"nets {names} in {SYNTH_ODB} and {FINAL_ODB}")
+    before = block.nets(built(SYNTH_ODB), names)
+    after = block.nets(built(FINAL_ODB), names)
+    for name in names:
+        assert before[name][0] and after[name][0], f"{name} is not marked dont_touch"
+        assert after[name][1] == before[name][1], f"the flow changed the pins on {name}"
+
+
+def test_flow_edits_unmarked_nets():
+    # the flow buffers the ports, so an output net without the mark ends on a different driver
+    print("pins of y[0] before and after the flow")
+    before = block.nets(built(SYNTH_ODB), ["y[0]"])["y[0]"]
+    after = block.nets(built(FINAL_ODB), ["y[0]"])["y[0]"]
+    print(f"before {before[1]}, after {after[1]}")
+    assert not before[0] and not after[0]
+    assert before[1] != after[1]
+
+
+def test_dont_touch_hook_stops_on_a_missing_net(tmp_path):
+    script = tmp_path / "hook.tcl"
+    script.write_text(
+        f"read_liberty {block.BLOCK / 'platform' / 'lib' / 'blocksynth_typ_1p20V_25C.lib'}\n"
+        f"read_db {built(SYNTH_ODB)}\n"
+        f"source {ROOT / 'block' / 'dont_touch.tcl'}\n"
+    )
+    print("the dont_touch hook with a net that the block lacks")
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], capture_output=True, text=True,
+                            env=dict(os.environ, DONT_TOUCH_NETS="nonet"), timeout=300, stdin=subprocess.DEVNULL)
+    assert result.returncode != 0
+    assert "dont_touch net nonet is not in the block" in result.stdout + result.stderr

@@ -2,14 +2,14 @@
 
 blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a short placement recipe in `blocksynth/cells/`. The synthesiser builds the kit's devices with Magic, places and routes them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
 
-Today the library holds `bs_tap` (well and substrate ties) and `bs_inv_1` (Y = !A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
+Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
 
 ## Set-up
 
-The machine must have the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic 8.3, KLayout, ngspice 45, Python 3.11 and the `signoff` command. Two commands do the rest:
+The machine must have the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic 8.3, KLayout, ngspice 45, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 and the `signoff` command. Two commands do the rest:
 
     make        # sets up build/venv, builds every cell and its views into build/
-    make test   # runs pytest, then signoff run signoff/blocksynth.toml
+    make test   # routes the test block, runs pytest, then signoff run signoff/blocksynth.toml
 
 The first `make` creates a Python environment in `build/venv` and installs the package and its test tools there from PyPI. `make` stops with a message that names the kit or the tool that is missing, and installs `patch` with apt-get where it is absent.
 
@@ -30,8 +30,8 @@ The first `make` creates a Python environment in `build/venv` and installs the p
 | bias tracks | Metal2, VRFN over y = 0.42 and VRFP over y = 2.52 |
 | gate contacts | between y = 1.30 and 1.64 |
 | NWell | y = 1.47 to 0.31 um above the VDD rail's edge |
-| pSD | y = 1.47 to the VDD rail's edge, over PMOS active |
-| taps | `bs_tap` at most every 30 um of row |
+| pSD | y = 1.47 to 0.16 um above the row's top edge, over PMOS active |
+| taps | `bs_tap` at most every 30 um of row, and at each end of a row |
 
 ## Cells
 
@@ -40,16 +40,24 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 <!-- size table: written by python3 -m blocksynth.sizes (make views) from lef/ and the kit's LEF; do not edit -->
 | cell | function | size (um) | area (um2) | kit cell | kit size (um) | kit area (um2) | area against the kit cell |
 |---|---|---|---|---|---|---|---|
+| `bs_buf_1` | X = A | 2.4 x 2.94 | 7.06 | `sg13g2_buf_1` | 1.92 x 3.78 | 7.26 | 97 % |
+| `bs_fill_1` | row fill | 0.48 x 2.94 | 1.41 | `sg13g2_fill_1` | 0.48 x 3.78 | 1.81 | 78 % |
 | `bs_inv_1` | Y = !A | 1.44 x 2.94 | 4.23 | `sg13g2_inv_1` | 1.44 x 3.78 | 5.44 | 78 % |
 | `bs_tap` | well and substrate ties | 0.96 x 2.94 | 2.82 | none |  |  |  |
 <!-- end of size table -->
 
 | cell | devices | signoff checks passed (`.ci/run` on a fresh clone, 2026-12-22) |
 |---|---|---|
-| `bs_tap` | a substrate tie with two contacts, a well tie with one | drc, lvs, pex, lef, abutment, liberty |
-| `bs_inv_1` | NMOS 0.74/0.13 um, PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
+| `bs_tap` | a substrate tie and a well tie, one contact each | drc, lvs, pex, lef, abutment, liberty, routed |
+| `bs_fill_1` | none; rails, NWell and pSD only | drc, lvs, pex, lef, abutment, liberty, routed |
+| `bs_inv_1` | NMOS 0.74/0.13 um, PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, routed |
+| `bs_buf_1` | first stage NMOS 0.55/0.13 um and PMOS 0.74/0.13 um, second stage NMOS 0.74/0.13 um and PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, routed |
 
-`bs_inv_1` takes three sites because its gate contact sits beside the gate, on the source strip, so that the output strip runs straight from the NMOS drain to the PMOS drain.
+`bs_inv_1` takes three sites because its gate contact sits beside the gate, on the source strip, so that the output strip runs straight from the NMOS drain to the PMOS drain. `bs_buf_1` turns its first stage round, with the source on the left, so that the first stage's output column meets the second stage's gate contact along one track. It takes five sites, because the two stages' actives must keep Act.b between them.
+
+## Test block
+
+`make block` places and routes `bs_block`, a netlist that uses every logic cell, with OpenROAD-flow-scripts on the platform in `block/platform/`. The flow adds the taps and fill. signoff's `routed` check runs the kit's DRC and LVS on the result. `doc/block.md` describes the platform and the nets that are never buffered, and gives the block's figures.
 
 ## Timing and power views
 
@@ -69,7 +77,7 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 
 Leakage is taken out of both energies. Two operating points give the VDD current of the states before and after the edge, which is counted up to and after the input's 50 % crossing.
 
-Characterising the two cells at three corners takes 15 ngspice runs. On 2026-12-22 on this machine, `python3 -m blocksynth.characterise --jobs 2` under `taskset -c 0,1` (2 cores) took 15.4 s, and the same command with 8 workers on 8 cores took 6.7 s. The budget for the whole library at three corners is 15 minutes on 2 cores.
+Characterising the four cells at three corners takes 30 ngspice runs. On 2026-12-22 on this machine, `python3 -m blocksynth.characterise --jobs 2` under `taskset -c 0,1` (2 cores) took 36.7 s, and `make views` with 8 workers on 8 cores characterised them in 14.9 s. The budget for the whole library at three corners is 15 minutes on 2 cores.
 
 ## Hand checks
 
