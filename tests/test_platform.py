@@ -1,5 +1,6 @@
 """Block flow platform."""
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -9,6 +10,7 @@ import pytest
 from blocksynth import platform
 from blocksynth.cells.static import RECIPES
 from blocksynth.platform import PlatformError
+from blocksynth.rules import kit_root
 from blocksynth.template import TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,8 +18,8 @@ SOURCE = ROOT / "block" / "platform"
 LEF = ROOT / "lef"
 LIB = ROOT / "lib"
 GDS = ROOT / "build" / "gds"
-KIT = Path("/opt/pdk/ihp-sg13g2")
-FLOW = Path("/opt/orfs/flow")
+KIT = kit_root()
+FLOW = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 KLAYOUT_TECH = KIT / "libs.tech" / "klayout" / "tech"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
