@@ -56,6 +56,7 @@ class Recipe:
     counterpart: str = ""
     logic: dict = field(default_factory=dict)
     role: str = "logic"
+    footprint: str = ""
 
     @property
     def devices(self):

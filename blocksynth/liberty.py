@@ -12,7 +12,6 @@ from blocksynth import characterise, sizes
 from blocksynth.cells.static import RECIPES
 
 GENERATOR = "python3 -m blocksynth.liberty"
-FOOTPRINTS = {"bs_tap": "tap", "bs_fill_1": "fill", "bs_inv_1": "inv", "bs_buf_1": "buf"}
 
 
 class LibertyError(RuntimeError):
@@ -121,11 +120,13 @@ def header(corner, record, date):
 
 def cell_lines(name, data, record, area):
     recipe = RECIPES[name]
+    if not recipe.footprint:
+        raise LibertyError(f"{name}: the recipe gives no cell footprint")
     slews, loads = record["slews_ns"], record["loads_pf"]
     rows, columns = len(slews), len(loads)
     leakage = data["leakage"]
     average = sum(entry["power_pw"] for entry in leakage) / len(leakage)
-    lines = [f"cell ({name}) {{", f"  area : {number(area)};", f'  cell_footprint : "{FOOTPRINTS.get(name, name)}";']
+    lines = [f"cell ({name}) {{", f"  area : {number(area)};", f'  cell_footprint : "{recipe.footprint}";']
     if not recipe.logic:
         lines += ["  dont_touch : true;", "  dont_use : true;"]
     lines.append(f"  cell_leakage_power : {number(average)};")

@@ -1,7 +1,7 @@
 """Liberty and Verilog views."""
 
 import re
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import pytest
@@ -81,6 +81,13 @@ def test_only_rise_edge_fails():
     del record["results"]["tt"]["bs_inv_1"]["arcs"]["Ar_Yf"]
     with pytest.raises(LibertyError, match="only a rise arc"):
         liberty.write(record, "tt", LEF, "test")
+
+
+def test_recipe_without_footprint_fails(monkeypatch):
+    print("liberty: a cell whose recipe gives no footprint fails")
+    monkeypatch.setitem(liberty.RECIPES, "bs_tap", replace(liberty.RECIPES["bs_tap"], footprint=""))
+    with pytest.raises(LibertyError, match="bs_tap: the recipe gives no cell footprint"):
+        liberty.write(made_up_record(), "tt", LEF, "test")
 
 
 def test_unknown_corner_fails():

@@ -5,6 +5,7 @@ from blocksynth.layout import GatePad, Placement, Recipe, Tie
 
 BS_TAP = Recipe(
     name="bs_tap",
+    footprint="tap",
     sites=2,
     ports=("VDD", "VSS"),
     ties=(Tie("VSS"), Tie("VDD")),
@@ -15,6 +16,7 @@ BS_TAP = Recipe(
 # rails, NWell and pSD only, so that a row gap keeps its wells and implants
 BS_FILL_1 = Recipe(
     name="bs_fill_1",
+    footprint="fill",
     sites=1,
     ports=("VDD", "VSS"),
     function="row fill",
@@ -22,9 +24,10 @@ BS_FILL_1 = Recipe(
     role="fill",
 )
 
-# the generator puts the drain strip left of the gate for one finger
+# the output strip sits left of the gate, the source strip and gate pad right of it
 BS_INV_1 = Recipe(
     name="bs_inv_1",
+    footprint="inv",
     sites=3,
     ports=("A", "Y", "VDD", "VSS"),
     n_row=(Placement(Device("MN", "sg13_lv_nmos", 0.74, 0.13), 0.72, ("Y", "VSS"), "A"),),
@@ -38,6 +41,7 @@ BS_INV_1 = Recipe(
 # a small first stage turned round so that its output column meets the second stage's gate pad
 BS_BUF_1 = Recipe(
     name="bs_buf_1",
+    footprint="buf",
     sites=5,
     ports=("A", "X", "VDD", "VSS"),
     n_row=(
