@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of both rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of both rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked, and rows S1 to S6 while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table keeps the findings of both rounds of the architecture's design review
      - ACTIVE was driven at SRMCML levels. An ACTIVE low of 0.83 V leaves the header on at tt and ss, so the mux never releases Z and ZN, the ebuf never floats Z, and the sleep arcs describe an awake cell.
      - high
      - ACTIVE is a CMOS pin. It is driven from 0 to VDD in characterisation and in ``levels``, and the Liberty file and the datasheets state that it needs a CMOS driver.
-     - Signoff ``logic`` with ACTIVE = 0 vectors on bs_mcml_mux2 and bs_mcml_ebuf is not built yet (``project:cell:bs_mcml_mux2``, ``project:cell:bs_mcml_ebuf``).
+     - The mux schematic drives its header slices from an in-cell inverter on ACTIVE, and every bench drives ACTIVE from 0 to VDD. Signoff ``logic`` with ACTIVE = 0 vectors needs the mux's Liberty and Verilog and the ebuf, which are not built yet (``project:cell:bs_mcml_mux2``, ``project:cell:bs_mcml_ebuf``).
    * - O2
      - With 0.44 um rails a minimum Metal1 wire on the outer tracks comes within 0.12 um of a rail, where M1.b needs 0.18 um. The bias Metal2 over 0.84 and 2.10 um also blocked Via1 on those tracks, which left the mux two tracks for all of its pins.
      - high
@@ -36,7 +36,7 @@ This table keeps the findings of both rounds of the architecture's design review
      - With the planned loop no load size gives the stated swing at both ss and ff. A five-transistor amplifier cannot pull VRFP low enough at ss, and a 3 um load leaves its linear region at ff. The single-switch replica did not match the series stack of stage 2 either, which cut the stage-2 swing to 0.301 V at ff.
      - high
      - The replica copies the conducting path of stage 2 with the data gate at the weakest 1. A two-stage amplifier reaches 0.1 V, and the swing bench reports the sensitivity to a 15 mV rail offset, which must stay at 1.5 or below.
-     - The ``mcml_swing_min`` and ``mcml_swing_max`` rows at tt, ss (res wcs) and ff (res bcs) are not built yet (``blocksynth:spec:mcml_swing_min``, ``blocksynth:spec:mcml_swing_max``).
+     - The ``swing`` bench on the schematics: ``mcml_swing_min`` is met (0.342 V at ff), ``mcml_swing_max`` misses at ss (0.495 V in the copy with both rails 15 mV low) and the project row ``mcml_swing_sensitivity`` misses (1.62 to 2.29). The bias amplifier reaches 0.03 V. Open until the layout exists (``blocksynth:spec:mcml_swing_min``, ``blocksynth:spec:mcml_swing_max``, ``blocksynth:spec:mcml_swing_sensitivity``).
    * - L2
      - At gating periods of 100 cycles the transition energy is below 0.4 % of E_AV at α = 0.1, so the 2 % bound passes even with C_G1 at zero or doubled. The formula also leaves out the wake-up recharge of the virtual rail and the stage nodes, which is two to four times the transition term it includes.
      - high
@@ -45,13 +45,13 @@ This table keeps the findings of both rounds of the architecture's design review
    * - L3
      - A cell that enters or leaves sleep kicks the shared VRFP. With four of eight muxes switching together VRFP fell by about 73 mV, which cut the swing of an awake stage at ff from 0.322 to 0.176 V.
      - medium
-     - Each cell isolates its own VRFP node while it sleeps, or the bias cell decouples VRFP and drives it hard enough. The ``neighbour`` bench decides between the two.
-     - The ``mcml_swing_neighbours`` row is not built yet (``blocksynth:spec:mcml_swing_neighbours``).
+     - Each cell isolates its own VRFP and VRFN nodes while it sleeps (row S5). The ``neighbour`` bench decided it: without isolation the awake mux's swing ran from 0.152 to 0.735 V at tt.
+     - The ``neighbour`` bench on the schematics at the full load, sleeps of 200 ns and 100 us: ``mcml_swing_neighbours`` is met (0.351 V at ff). Open until the layout exists (``blocksynth:spec:mcml_swing_neighbours``). The long sleep breaks ``mcml_swing_neighbours_max`` (rows R4 and S6).
    * - L4
      - Characterisation drove a 0 at 0.37 V below VDD, which is stronger than a legal neighbour delivers. The 30 mV header budget plus the 0.32 V minimum swing puts the weakest legal 0 at 0.35 V below VDD.
      - medium
      - Data and select inputs are driven with a 1 at 30 mV below VDD and a 0 at 0.35 V below VDD. The swing bench drives each cell from another SRMCML cell.
-     - The ``swing`` bench and signoff ``logic`` with those ``levels`` are not built yet (``project:bench:swing``, ``project:cell:bs_mcml_mux2``).
+     - The ``swing`` bench drives each mux from two muxes whose inputs sit at those levels (``tests/test_benches.py`` checks the states it samples). Signoff ``logic`` with those ``levels`` needs the mux's Liberty and Verilog, which are not built yet (``project:cell:bs_mcml_mux2``).
    * - L5
      - The planted enable-sense fault patched only the ebuf recipe, so LVS would fail and extraction would stop before ``logic`` ran. A crash does not count as a catch.
      - medium
@@ -66,7 +66,7 @@ This table keeps the findings of both rounds of the architecture's design review
      - The 0.32 to 0.48 V band breaks on any single error source, because a load near saturation multiplies it five to eight times. A 15 mV virtual-rail offset at ss moves the swing to 0.30 or 0.53 V. Shared headers put the ebuf 14.5 mV above the replica and a three-tail mux4 43 mV below it, and the 3σ mismatch of the loads alone is larger than half the band.
      - high
      - Every tail gets its own header slice of the replica's size, and loads and tails are sized for mismatch. The swing row runs over 30 mismatch samples.
-     - The ``mcml_swing_mismatch`` row and the sensitivity figure of the swing bench are not built yet (``blocksynth:spec:mcml_swing_mismatch``, ``project:bench:swing``).
+     - The ``swing`` bench over 30 mismatch samples at tt: ``mcml_swing_mismatch`` is met (0.332 V), with a 3-sigma range of 0.348 to 0.483 V for the swing on the bias cell's rails. Its sensitivity figure misses (row S1). Open until the layout exists (``blocksynth:spec:mcml_swing_mismatch``).
    * - B2
      - Characterisation and CI overran their budgets. The planned grids need 3,234 transients plus up to 66 side states for the 4:1 mux, which takes 27 to 54 minutes against a budget of 15. The stated stage budgets already used 56 of the 60 CI minutes.
      - high
@@ -76,12 +76,12 @@ This table keeps the findings of both rounds of the architecture's design review
      - The stated header cannot be drawn, because the template allows PMOS fingers of at most 0.89 um. Four fingers for 4 um do not fit, and 3.56 um drops 32 mV at ss. A long-L lv header needs about 13 um and an hv header about 35 um per 40 uA.
      - medium
      - Each tail gets one slice of three 0.89 um fingers at L = 0.13 um. The long-L and hv candidates are drawn as header-only study cells.
-     - The ``header_drop`` row and the header study are not built yet (``blocksynth:spec:header_drop``, ``project:study:header``).
+     - The ``header`` bench on the schematic: ``header_drop`` is met (17.8 mV at ss). Open until the layout exists (``blocksynth:spec:header_drop``). The header study is not built yet (``project:study:header``).
    * - B4
      - The bias loop needs 0.3 to 0.7 pF of compensation. With a 10 uA input pair that is 32 to 75 um of PMOS capacitor in the row.
      - low
      - The amplifier current is chosen together with the capacitor, and the bias cell stays under 40 um wide.
-     - The ``bias_phase_margin`` row and the bias cell's area in its datasheet are not built yet (``blocksynth:spec:bias_phase_margin``, ``project:cell:bs_mcml_bias``).
+     - The ``bias_loop`` bench on the schematics: ``bias_phase_margin`` is met (49.8 degrees at ss with no load) and ``bias_settle`` too (183.7 ns at tt). The compensation is a 30/1 um PMOS capacitor, about 0.45 pF, with a 10 uA input pair. Open until the layout exists (``blocksynth:spec:bias_phase_margin``, ``blocksynth:spec:bias_settle``). The bias cell's width is known only once it is drawn (``project:cell:bs_mcml_bias``).
    * - R1
      - A plain delayed copy of ACTIVE is still high when a sleep shorter than the ebuf's enable delay ends. The pre-drivers then drive Z at once from an amplifier that still holds its sleep value, and when the delayed low arrives they release Z while ACTIVE is high.
      - high
@@ -95,18 +95,18 @@ This table keeps the findings of both rounds of the architecture's design review
    * - R3
      - No largest load was stated for a bias cell. A loop that just holds 45 degrees with its output pole at crossover falls to about 24 degrees (two-pole estimate) with four times the VRFP load, and the kick on VRFP grows with the number of cells that sleep or wake together.
      - medium
-     - One bias cell serves at most 32 tails and 0.5 pF of wire on each of VRFN and VRFP. ``bias_loop`` and ``neighbour`` run at that load, and the bias cell's datasheet and Liberty (``max_capacitance`` on VRFN and VRFP) state it. Not simulated yet, because the bias cell is not built.
-     - ``bias_phase_margin`` and ``mcml_swing_neighbours`` at the full load are not built yet (``project:bench:bias_loop``, ``project:bench:neighbour``, ``project:cell:bs_mcml_bias``).
+     - One bias cell serves at most 32 tails and 0.5 pF of wire on each of VRFN and VRFP. ``bias_loop`` and ``neighbour`` run at that load, and the bias cell's datasheet and Liberty (``max_capacitance`` on VRFN and VRFP) state it.
+     - ``bias_loop`` and ``neighbour`` at 16 muxes (32 tails) and 0.5 pF on each bias net, met on the schematics: no overshoot at the full load, 49.8 degrees at no load. The datasheet and Liberty are not built yet (``project:cell:bs_mcml_bias``).
    * - R4
      - Waking neighbours couple VRFP upward, which weakens the loads of awake cells and enlarges their swing. At the high rppd corner the swing is 0.449 V, and a 30 mV kick at a sensitivity of 1.5 gives 0.494 V, above 0.48 V. ``mcml_swing_max`` reads only the swing bench, where no neighbour switches.
      - medium
-     - ``neighbour`` prints the awake mux's largest settled swing (``dv_max_v``) beside its smallest, and the project row ``mcml_swing_neighbours_max`` holds it to 0.48 V. Not simulated yet, because the mux and the bias cell are not built.
-     - The ``mcml_swing_neighbours_max`` row is not built yet (``blocksynth:spec:mcml_swing_neighbours_max``, ``project:bench:neighbour``).
+     - ``neighbour`` prints the awake mux's largest settled swing (``dv_max_v``) beside its smallest, and the project row ``mcml_swing_neighbours_max`` holds it to 0.48 V.
+     - The ``neighbour`` bench on the schematics: ``mcml_swing_neighbours_max`` misses at ss after a 100 us sleep (0.532 V), and holds 0.454 V around the 200 ns sleep (row S6, ``blocksynth:spec:mcml_swing_neighbours_max``).
    * - R5
      - VRFN and VRFP are sent as voltages, so a supply drop between the bias cell and a mux moves the mux's swing, and no row limited that drop. Five muxes (0.2 mA) at the end of 200 um of 0.30 um Metal1 see 14.7 mV on each rail at the kit's typical 110 mohm per square and 18.0 mV at its high-end 135 mohm per square (sheet resistances of the kit's Magic extraction rules, hand calculation). At a sensitivity of 1.5 a mux at 0.335 V falls to 0.313 V and 0.308 V.
      - medium
      - VDD and VSS at any SRMCML cell stay within 15 mV of the rails of the bias cell that serves it. The swing bench runs each case with the mux's VDD and VSS moved by +15 mV and -15 mV against the bias cell's, in all four combinations. The block's straps are spaced so that OpenROAD's ``analyze_power_grid`` shows the limit, and a planted removed strap must fail that check.
-     - ``mcml_swing_min`` and ``mcml_swing_max`` over the offset runs, the block's IR-drop check and its planted fault are not built yet (``project:bench:swing``, ``project:block:ir_drop``, ``project:fault:block_strap_removed``).
+     - The ``swing`` bench runs the four offset copies beside the nominal one, and its rows take them in (``mcml_swing_max`` misses at ss, row L1). The block's IR-drop check and its planted fault are not built yet (``project:block:ir_drop``, ``project:fault:block_strap_removed``).
    * - F1
      - Where a cell's pSD ran 0.15 um past its VDD edge, a cell and a mirrored cell one site along in the next row, with a tap in each of the other two places, met only at a corner. Their pSD corners were 0.30 um apart, under the 0.31 um of pSD.a. The first routed block failed the kit's DRC there. Signoff's ``abutment`` places pairs side by side and above one another, so it did not meet this case.
      - high
@@ -127,3 +127,33 @@ This table keeps the findings of both rounds of the architecture's design review
      - low
      - None yet. The router would need the strips' ends as blocked space beside the nodes.
      - ``tests/test_layout.py::test_router_keeps_space_to_strip_ends``, which fails today and is kept as a listed miss (``xfail``, strict), and signoff ``drc`` of every cell, which would fail such a cell.
+   * - S1
+     - The architecture's plain PMOS loads work near saturation, where a load's incremental resistance is about twice its mean. With the 15 mV rail offsets the swing of an early sizing ran from 0.140 to 0.846 V at tt, a sensitivity of up to 20.
+     - high
+     - Each load is a 1.1/0.5 um PMOS in series with an rhigh resistor of about 12 kOhm, and each tail, the bias diode among them, has about 10 kOhm of rhigh in its source. The sensitivity is still 1.62 to 2.29 against 1.5, mostly from VSS, because VRFN is sent as a voltage and the ss corner leaves no drain voltage for more degeneration.
+     - ``swing`` bench, project row ``mcml_swing_sensitivity``, missed on the schematics (``blocksynth:spec:mcml_swing_sensitivity``).
+   * - S2
+     - The feedback device of stage 2 alone leaves the tail more drain voltage than a data pair of two devices, so the tail carried more current while Z was low. Z and ZN differed by 60 mV at ss.
+     - medium
+     - The feedback device sits on a series device whose gate is the stage's virtual rail, so both sides load the tail alike.
+     - ``swing`` bench: Z and ZN now agree within 10 mV at every corner.
+   * - S3
+     - A degenerated tail from VRFN left the amplifier's input pair no drain voltage at ss (its tail node at 0.23 V), and the replica level stood 47 mV from the reference.
+     - high
+     - The input pair takes its 10 uA from a separate low-voltage tail, biased through a copy of the tail current.
+     - ``bias_loop`` and ``swing`` benches. A systematic offset of 8.8 mV (tt) to 14.3 mV (ss) remains, which raises the ss swing to 0.459 V against 0.449 V by hand.
+   * - S4
+     - At the full load the bias cell's output stage slewed VRFP from VDD to its operating point in 257 ns at tt, against 200 ns.
+     - medium
+     - The output stage has four copies of each mirror side, and the mirrors were made smaller to keep the phase margin at no load.
+     - ``bias_loop`` bench, ``bias_settle`` met on the schematics (183.7 ns at tt).
+   * - S5
+     - Fifteen muxes that slept together pulled VRFP from 0.18 to 0.00 V and VRFN from 0.80 to 0.63 V at tt, and waking lifted them to 0.33 and 0.98 V. Isolating VRFP with an NMOS switch alone did not help, because the collapsing rail couples the isolated node below ground, where the switch conducts again.
+     - high
+     - Each mux has its own ``loadbias`` and ``tailbias`` nodes behind switches that open while ACTIVE = 0, and ``loadbias`` carries a 5/1 um PMOS capacitor, so the floating node stays above the switch's threshold and keeps its charge through a sleep.
+     - ``neighbour`` bench, met on the schematics around the 200 ns sleep (0.351 to 0.454 V over the corners).
+   * - S6
+     - The isolated ``loadbias`` node drifts while it floats (-0.04 V at 1 us and 0.18 V at 49 us into a sleep at tt), so after a long sleep a woken cell kicks the shared VRFP. After 100 us of sleep, 15 waking muxes lift the awake mux's swing to 0.532 V at ss.
+     - high
+     - None yet. A weak 0.15/10 um switch in place of the 0.5/0.13 um one kept the ss swing to 0.478 V but let it fall to 0.311 V at tt right after the wake, for a reason not yet found.
+     - ``neighbour`` bench with its 100 us sleep, ``mcml_swing_neighbours_max`` missed on the schematics (``blocksynth:spec:mcml_swing_neighbours_max``). Sleeps longer than 100 us are not simulated.

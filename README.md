@@ -2,7 +2,7 @@
 
 blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a short placement recipe in `blocksynth/cells/`. The synthesiser builds the kit's devices with Magic, places and routes them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
 
-Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
+Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` and its bias cell `bs_mcml_bias` exist as sized schematics with their benches, but not yet as layouts. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -54,6 +54,26 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 | `bs_buf_1` | first stage NMOS 0.55/0.13 um and PMOS 0.74/0.13 um, second stage NMOS 0.74/0.13 um and PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, routed |
 
 `bs_inv_1` takes three sites because its gate contact sits beside the gate, on the source strip, so that the output strip runs straight from the NMOS drain to the PMOS drain. `bs_buf_1` turns its first stage round, with the source on the left, so that the first stage's output column meets the second stage's gate contact along one track. It takes five sites, because the two stages' actives must keep Act.b between them.
+
+## SRMCML circuits
+
+`cells/bs_mcml_mux2.spice` and `cells/bs_mcml_bias.spice` are sized on their schematics, and `studies/mcml_sizing.md` gives the sizes and the figures at tt, ss and ff. The ports are:
+
+| cell | port | kind |
+|---|---|---|
+| `bs_mcml_mux2` | D0, D1, S | SRMCML inputs, a 1 at the driving cell's virtual rail and a 0 about 0.4 V below it; full CMOS levels are legal too |
+| `bs_mcml_mux2` | ACTIVE | CMOS input; 1 wakes the cell, 0 turns its header slices off and opens its bias switches |
+| `bs_mcml_mux2` | Z, ZN | SRMCML outputs, Z = S ? D1 : D0 and ZN = !Z, both released low while ACTIVE = 0 |
+| both | VRFN, VRFP | bias nets from one `bs_mcml_bias` |
+| `bs_mcml_bias` | IREF | 20 uA into the cell, which sits at about 0.9 V at ss |
+
+One bias cell serves at most 32 SRMCML tails (16 muxes) and 0.5 pF of wire on each of VRFN and VRFP. Keep the VDD and VSS of every mux within 15 mV of the bias cell's rails.
+
+The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth.toml`: `swing`, `neighbour`, `header` and `bias_loop`. `python3 -m blocksynth.figures` reads each run's log and waveforms and prints the figures. `benches/decks.py` writes `swing.sp` and `neighbour.sp`, and a test fails when a committed deck differs from its output. While a cell has no layout, run a bench on the schematics with
+
+    signoff sim signoff/blocksynth.toml swing --schematic
+
+`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it.
 
 ## Test block
 
