@@ -90,7 +90,7 @@ A factor of 2 in R_D, or a bench that read the wrong edge, would land far outsid
 
 ## Designs tried
 
-The first four rows are exploratory DC operating points of the mux with the replica loop closed by an ideal amplifier, on 2026-12-22, in scratch decks that are not kept in the repository. They swept the offset copies as the swing bench does, and they only chose the direction of each change. The last two rows are runs of the committed swing and bias_loop benches on the same day with the change applied to the schematics, which were then put back.
+The first four rows are exploratory DC operating points of the mux with the replica loop closed by an ideal amplifier, on 2026-12-22, in scratch decks that are not kept in the repository. They swept the offset copies as the swing bench does, and they only chose the direction of each change. The last three rows are runs of the committed swing and bias_loop benches on the same day with the change applied to the schematics, which were then put back.
 
 | design | swing over the offset copies (V) | sensitivity | why it was left |
 |---|---|---|---|
@@ -100,6 +100,7 @@ The first four rows are exploratory DC operating points of the mux with the repl
 | rhigh in series and as degeneration, feedback device on a series device | tt 0.368 to 0.408, ss 0.394 to 0.441, ff 0.333 to 0.383 | 1.3 to 1.7 | kept; then tuned to the sizes above with the real amplifier |
 | tails 4/2 with 14 kOhm degeneration (committed benches) | ss up to 0.496 | ss 2.17 | VRFN carries twice the gate area, so full-load settling grew to 325 ns at ss |
 | stage-2 pairs 4/0.13 (committed benches) | ss up to 0.520 | ss 2.01 | the ss swing rose further, which was not analysed |
+| NMOS mirror and output copies 4/1 in the bias amplifier (committed benches) | ss up to 0.489 | ss 2.20 | still a miss, and full-load settling at ss grew to 196.6 ns against 200 ns, with the no-load phase margin at 48.8 degrees |
 
 Near the edge of its linear region a PMOS load multiplies any offset of its source-gate voltage, as design review row B1 expected. With the series resistor the PMOS carries less than half of the swing and works deep in its linear region, and the VDD part of the sensitivity falls to about 0.3. What remains is the VSS part, 1.1 to 1.4 in the exploratory runs: VRFN is sent as a voltage, so 15 mV of VSS offset moves every tail's current by the gate-source change over the tail's effective overdrive. More degeneration needs more drain voltage, which the ss corner does not have (the stage-2 tail node sits at 0.37 V there).
 
