@@ -148,12 +148,12 @@ This table keeps the findings of both rounds of the architecture's design review
      - The output stage has four copies of each mirror side, and the mirrors were made smaller to keep the phase margin at no load.
      - ``bias_loop`` bench, ``bias_settle`` met on the schematics (183.7 ns at tt).
    * - S5
-     - Fifteen muxes that slept together pulled VRFP from 0.18 to 0.00 V and VRFN from 0.80 to 0.63 V at tt, and waking lifted them to 0.33 and 0.98 V. Isolating VRFP with an NMOS switch alone did not help, because the collapsing rail couples the isolated node below ground, where the switch conducts again.
+     - Fifteen muxes that slept together pulled VRFP from 0.18 to 0.00 V and VRFN from 0.80 to 0.63 V at tt, and waking lifted them to 0.33 and 0.98 V. Isolating VRFP with an NMOS switch alone was not enough, because the collapsing rail couples the isolated node below ground, where the switch conducts again, and VRFP still fell by 120 mV.
      - high
      - Each mux has its own ``loadbias`` and ``tailbias`` nodes behind switches that open while ACTIVE = 0, and ``loadbias`` carries a 5/1 um PMOS capacitor, so the floating node stays above the switch's threshold and keeps its charge through a sleep.
      - ``neighbour`` bench, met on the schematics around the 200 ns sleep (0.351 to 0.454 V over the corners).
    * - S6
-     - The isolated ``loadbias`` node drifts while it floats (-0.04 V at 1 us and 0.18 V at 49 us into a sleep at tt), so after a long sleep a woken cell kicks the shared VRFP. After 100 us of sleep, 15 waking muxes lift the awake mux's swing to 0.532 V at ss.
+     - The isolated ``loadbias`` node drifts while it floats (-0.04 V at 1 us and 0.18 V at 49 us into a sleep at tt), and ``tailbias`` falls from 0.80 to 0.49 V in the same time, so after a long sleep a woken cell kicks the shared VRFP and VRFN. After 100 us of sleep, 15 waking muxes lift the awake mux's swing to 0.532 V at ss.
      - high
      - None yet. A weak 0.15/10 um switch in place of the 0.5/0.13 um one kept the ss swing to 0.478 V but let it fall to 0.311 V at tt right after the wake, for a reason not yet found.
      - ``neighbour`` bench with its 100 us sleep, ``mcml_swing_neighbours_max`` missed on the schematics (``blocksynth:spec:mcml_swing_neighbours_max``). Sleeps longer than 100 us are not simulated.

@@ -110,7 +110,7 @@ Without isolation, 15 muxes entering sleep together pulled VRFP from 0.18 to 0.0
 
 A switch alone was not enough. The collapsing virtual rail couples `loadbias` below ground, where the NMOS switch conducts again and VRFP still fell by 120 mV. With a local 5/1 um PMOS capacitor on `loadbias`, the floating node stays above the switch's threshold and keeps its charge, so it returns to VRFP when the cell wakes. Around the 200 ns sleep the awake mux then stays within 0.351 to 0.454 V at every corner.
 
-`loadbias` drifts while it floats, because the switch and the capacitor leak. In an exploratory run on 2026-12-22 (not kept), it was -0.04 V 1 us into a sleep at tt and 0.18 V after 49 us. After a long sleep the woken cell therefore returns a charge that no longer matches, and VRFP rises. After the 100 us sleep of the committed bench the awake mux reaches 0.532 V at ss, against 0.48 V, so `mcml_swing_neighbours_max` misses there. The miss is expected to grow with longer sleeps, which were not simulated.
+`loadbias` drifts while it floats, because the switch and the capacitor leak. In an exploratory run on 2026-12-22 (not kept), it was -0.04 V 1 us into a sleep at tt and 0.18 V after 49 us, and `tailbias` fell from 0.80 to 0.49 V in the same time. After a long sleep the woken cell therefore returns a charge that no longer matches, and VRFP rises. After the 100 us sleep of the committed bench the awake mux reaches 0.532 V at ss, against 0.48 V, so `mcml_swing_neighbours_max` misses there. The miss is expected to grow with longer sleeps, which were not simulated.
 
 One fix was tried in the same exploratory way: a weak NMOS switch of 0.15/10 um in place of the 0.5/0.13 um switch, so that the returned charge reaches VRFP slowly. It brought the ss maximum after the long sleep to 0.478 V, but at tt the awake mux fell to 0.311 V right after the wake, and a 0.15/20 um switch did worse (0.283 V). The cause of that dip was not found, so the strong switch stays.
 
