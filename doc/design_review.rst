@@ -141,7 +141,7 @@ This table keeps the findings of both rounds of the architecture's design review
      - A degenerated tail from VRFN left the amplifier's input pair no drain voltage at ss (its tail node at 0.23 V), and the replica level stood 47 mV from the reference.
      - high
      - The input pair takes its 10 uA from a separate low-voltage tail, biased through a copy of the tail current.
-     - ``bias_loop`` and ``swing`` benches. A systematic offset of 8.8 mV (tt) to 14.3 mV (ss) remains, which raises the ss swing to 0.459 V against 0.449 V by hand.
+     - ``bias_loop`` and ``swing`` benches, and the loop-gain check ``studies/bias_loop_ac.py`` (``tests/test_bias_loop_ac.py``). The replica still sits 8.8 mV (tt) to 14.3 mV (ss) from the reference, with a loop gain of only 15.5 to 17.9 dB, which raises the ss swing to 0.459 V against 0.449 V by hand.
    * - S4
      - At the full load the bias cell's output stage slewed VRFP from VDD to its operating point in 257 ns at tt, against 200 ns.
      - medium

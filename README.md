@@ -73,7 +73,7 @@ The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth
 
     signoff sim signoff/blocksynth.toml swing --schematic
 
-`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it.
+`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load.
 
 ## Test block
 

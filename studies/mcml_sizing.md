@@ -68,9 +68,24 @@ The amplifier's output stage pulls VRFP to 0.03 V at tt and ss and 0.05 V at ff 
 
 The swing bench drives each mux from two muxes at the weakest stated levels (1 = VDD - 0.03 V, 0 = VDD - 0.35 V) and loads it with a third. It runs five copies at once: one on the bias cell's rails, and four with their VDD and VSS moved by 15 mV in each combination. `sensitivity` is the largest change of an output's mean swing against the copy on the bias cell's rails, per volt of offset. The miss at ss comes from the copy with both rails 15 mV low, where the tail sees 15 mV more gate voltage and the load 15 mV less: its swing is 0.486 to 0.495 V.
 
-The phase margin comes from the overshoot of VRFP after a 0.2 uA step into the reference node, read as a second-order loop. No overshoot reads as 76.3 degrees, which is a lower bound. The full load is 16 awake muxes (32 tails) with 0.5 pF of wire on each of VRFN and VRFP, and that case does not overshoot at any corner. Settling is timed from power-up and, in a third case, from IREF arriving 300 ns after the supply, both at the full load. It is limited by the slew of the output stage into the full load, which is why the output stage has four copies.
+The phase margin comes from the overshoot of VRFP after a 0.2 uA step into the reference node, read as a second-order loop. No overshoot reads as 76.3 degrees, which is a lower bound. The loop-gain check below compares it with a second simulation. The full load is 16 awake muxes (32 tails) with 0.5 pF of wire on each of VRFN and VRFP, and that case does not overshoot at any corner. Settling is timed from power-up and, in a third case, from IREF arriving 300 ns after the supply, both at the full load. It is limited by the slew of the output stage into the full load, which is why the output stage has four copies.
 
 The neighbour bench runs one awake mux while the other 15 muxes of a full load sleep for 200 ns and then for 100 us, and samples the awake mux's swing in every 2 ns bit from before each sleep to 400 ns after each wake. Its largest time step is 10 ns, so that the long sleep runs in a minute and a half. Around the short sleep it gives the same least swing at tt (0.397 V) as an earlier run of this bench on 2026-12-22 with 1 ns steps and a 10 us long sleep.
+
+## Loop gain
+
+`python3 studies/bias_loop_ac.py` opens the loop at the gate of the replica load, keeps it closed at DC through an inductor, and runs an AC analysis of the loop gain on the schematic, with no load and with the full load. On 2026-12-23 it gave:
+
+| corner | load | loop gain at 1 kHz (dB) | crossover (MHz) | phase margin (deg) | from the bench's overshoot (deg) |
+|---|---|---|---|---|---|
+| tt | no | 15.5 | 35.9 | 74.2 | 67.3 |
+| tt | full | 15.5 | 6.4 | 95.1 | 76.3 or more |
+| ss | no | 17.0 | 43.9 | 56.3 | 49.8 |
+| ss | full | 16.9 | 8.3 | 90.0 | 76.3 or more |
+| ff | no | 17.9 | 51.4 | 67.8 | 63.6 |
+| ff | full | 17.8 | 9.3 | 92.2 | 76.3 or more |
+
+The bench's reading lies 4 to 7 degrees below the open-loop figure, so it errs on the safe side, and a loop near 45 degrees would show in both. The loop gain is low, 15.5 to 17.9 dB. Which part of the loop limits it, the replica's response to VRFP or the output resistance of the amplifier's four output copies, was not measured.
 
 ## Mismatch
 
@@ -86,11 +101,11 @@ The loop sets ΔV = IREF x R_ref. From the kit's rppd sheet resistance (260 ohm 
 | ss | 22.44 kOhm | 0.449 V | 0.459 V | 1.023 |
 | ff | 18.41 kOhm | 0.368 V | 0.365 V | 0.991 |
 
-A factor of 2 in R_D, or a bench that read the wrong edge, would land far outside this agreement. The mux sits 5 mV (tt) and 10 mV (ss) above the hand value, which the systematic offset of the amplifier accounts for. At its DC operating point the replica level lies 8.8 mV (tt) and 14.3 mV (ss) below the reference level, because the NMOS output copies run at 0.13 to 0.19 V of drain voltage against 0.31 to 0.34 V on their diode (exploratory operating point of the bias cell alone on 2026-12-22, not kept in the repository).
+A factor of 2 in R_D, or a bench that read the wrong edge, would land far outside this agreement. The mux sits 5 mV (tt) and 10 mV (ss) above the hand value. At the loop's DC operating point the replica level lies 8.8 mV (tt) and 14.3 mV (ss) below the reference level (exploratory operating point of the bias cell alone on 2026-12-22, not kept in the repository). Two causes were seen and not separated: the low loop gain above, and the NMOS output copies of the amplifier, which run at 0.13 to 0.19 V of drain voltage against 0.31 to 0.34 V on their diode.
 
 ## Designs tried
 
-The first four rows are exploratory DC operating points of the mux with the replica loop closed by an ideal amplifier, on 2026-12-22, in scratch decks that are not kept in the repository. They swept the offset copies as the swing bench does, and they only chose the direction of each change. The last three rows are runs of the committed swing and bias_loop benches on the same day with the change applied to the schematics, which were then put back.
+The first four rows are exploratory DC operating points of the mux with the replica loop closed by an ideal amplifier, on 2026-12-22, in scratch decks that are not kept in the repository. They swept the offset copies as the swing bench does, and they only chose the direction of each change. The last three rows are runs of the committed swing and bias_loop benches on 2026-12-22 and 2026-12-23 with the change applied to the schematics, which were then put back.
 
 | design | swing over the offset copies (V) | sensitivity | why it was left |
 |---|---|---|---|
