@@ -155,5 +155,5 @@ This table keeps the findings of both rounds of the architecture's design review
    * - S6
      - The isolated ``loadbias`` node drifts while it floats (-0.04 V at 1 us and 0.18 V at 49 us into a sleep at tt), and ``tailbias`` falls from 0.80 to 0.49 V in the same time, so after a long sleep a woken cell kicks the shared VRFP and VRFN. After 100 us of sleep, 15 waking muxes lift the awake mux's swing to 0.532 V at ss.
      - high
-     - None yet. A weak 0.15/10 um switch in place of the 0.5/0.13 um one kept the ss swing to 0.478 V but let it fall to 0.311 V at tt right after the wake, for a reason not yet found.
+     - None yet. A weak 0.15/10 um switch in place of the 0.5/0.13 um one kept the ss swing to 0.478 V but let it fall to 0.311 V at tt right after the wake, when VRFP stood 100 mV high and VRFN 95 mV low. A long switch's own gate and the drifted ``tailbias`` nodes are the likely causes, not yet separated.
      - ``neighbour`` bench with its 100 us sleep, ``mcml_swing_neighbours_max`` missed on the schematics (``blocksynth:spec:mcml_swing_neighbours_max``). Sleeps longer than 100 us are not simulated.

@@ -127,7 +127,7 @@ A switch alone was not enough. The collapsing virtual rail couples `loadbias` be
 
 `loadbias` drifts while it floats, because the switch and the capacitor leak. In an exploratory run on 2026-12-22 (not kept), it was -0.04 V 1 us into a sleep at tt and 0.18 V after 49 us, and `tailbias` fell from 0.80 to 0.49 V in the same time. After a long sleep the woken cell therefore returns a charge that no longer matches, and VRFP rises. After the 100 us sleep of the committed bench the awake mux reaches 0.532 V at ss, against 0.48 V, so `mcml_swing_neighbours_max` misses there. The miss is expected to grow with longer sleeps, which were not simulated.
 
-One fix was tried in the same exploratory way: a weak NMOS switch of 0.15/10 um in place of the 0.5/0.13 um switch, so that the returned charge reaches VRFP slowly. It brought the ss maximum after the long sleep to 0.478 V, but at tt the awake mux fell to 0.311 V right after the wake, and a 0.15/20 um switch did worse (0.283 V). The cause of that dip was not found, so the strong switch stays.
+One fix was tried in the same exploratory way: a weak NMOS switch of 0.15/10 um in place of the 0.5/0.13 um switch, so that the returned charge reaches VRFP slowly. It brought the ss maximum after the long sleep to 0.478 V, but at tt the awake mux fell to 0.311 V right after the wake, and a 0.15/20 um switch did worse (0.283 V). In that tt run, 1 ns after the wake VRFP stood 100 mV high and VRFN 95 mV low, and the awake mux recovered within about 30 ns. The likely causes are the 1.5 um² gate of each long switch, which couples the rise of ACTIVE into VRFP, and the drifted `tailbias` nodes, which pull VRFN down when their switches close. Neither was separated, so the strong switch stays.
 
 ## Still open
 
