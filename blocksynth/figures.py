@@ -95,6 +95,19 @@ def grouped(found, prefixes, pattern, form):
     return matches
 
 
+def paired(matches, sides, what):
+    """Both sides' values of each key, from matches of (side, key); a key that lacks a side fails."""
+    pairs = {}
+    for match, value in matches:
+        side, key = match.groups()
+        pairs.setdefault(key, {})[side] = value
+    for key, found in sorted(pairs.items()):
+        for side in sides:
+            if side not in found:
+                raise FigureError(f"{what} {key} has no {side}_{key}")
+    return pairs
+
+
 # swing
 
 def swing(log):
@@ -171,21 +184,9 @@ def neighbour(log):
     if not matches:
         raise FigureError("no hi_<n> or lo_<n> lines")
 
-    # pair each sample's levels
-    levels = {}
-    for match, value in matches:
-        side, sample = match.groups()
-        levels.setdefault(sample, {})[side] = value
-
-    # compute each sample's swing
-    swings = []
-    for sample in sorted(levels, key=int):
-        for side in ("hi", "lo"):
-            if side not in levels[sample]:
-                raise FigureError(f"sample {sample} has no {side}_{sample}")
-
-        # a negative swing is an output in the wrong state, kept for the limit
-        swings.append(levels[sample]["hi"] - levels[sample]["lo"])
+    # a negative swing is an output in the wrong state, kept for the limit
+    levels = paired(matches, ("hi", "lo"), "sample")
+    swings = [levels[sample]["hi"] - levels[sample]["lo"] for sample in sorted(levels, key=int)]
 
     return [("dv_min_v", min(swings)), ("dv_max_v", max(swings)), ("samples", len(swings))]
 
@@ -199,20 +200,9 @@ def header(log):
     if not matches:
         raise FigureError("no vdd_<slice> or vv_<slice> lines")
 
-    # pair each slice's rails
-    rails = {}
-    for match, value in matches:
-        rail, slice_name = match.groups()
-        rails.setdefault(slice_name, {})[rail] = value
-
     # compute each slice's drop
-    drops = []
-    for slice_name in sorted(rails):
-        for rail in ("vdd", "vv"):
-            if rail not in rails[slice_name]:
-                raise FigureError(f"slice {slice_name} has no {rail}_{slice_name}")
-        drops.append(rails[slice_name]["vdd"] - rails[slice_name]["vv"])
-
+    rails = paired(matches, ("vdd", "vv"), "slice")
+    drops = [rails[name]["vdd"] - rails[name]["vv"] for name in sorted(rails)]
     return [("drop_mv", 1000 * max(drops))]
 
 
