@@ -17,7 +17,7 @@ SYSTEM_PATH := $(PATH)
 # put the environment first, so that signoff's fault commands find its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools cells extract characterise libs models views handcheck rules block block-report test clean
+.PHONY: all tools cells cases extract characterise libs models views handcheck rules block block-report test clean
 
 all: models
 
@@ -46,6 +46,11 @@ cells: $(VENV)/installed | tools
 # extract every cell with signoff, which writes the netlists that are characterised
 extract: cells
 	signoff extract signoff/blocksynth.toml
+
+# draw the placement test cases and have signoff judge their drawings
+cases: $(VENV)/installed | tools
+	$(PYTHON) -m blocksynth.cases
+	signoff run signoff/cases.toml --only drc,lvs
 
 # simulate every arc, capacitance and leakage state at the three corners
 characterise: extract
@@ -89,7 +94,7 @@ block: cells
 block-report: block
 	$(PYTHON) -m blocksynth.block --doc doc/block.md
 
-test: all block
+test: all block cases
 	$(PYTHON) -m pytest
 	signoff run signoff/blocksynth.toml
 

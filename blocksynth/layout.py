@@ -1,39 +1,23 @@
-"""Placer and router for row cells."""
+"""Row cell drawing."""
 
-import math
-from collections import deque
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
-from blocksynth import devices, rules
+from blocksynth import place, route, rules
+from blocksynth.rules import KIT
 from blocksynth.template import LAYERS, TEMPLATE
 
 DBU = 0.001
 RAILS = ("VSS", "VDD")
 
+# extra sites tried when a cell does not route at its least width
+WIDEN_LIMIT = 3
+
 
 class LayoutError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Placement:
-    """A device in the n row or the p row, centred on x, with one net per Metal1 strip."""
-
-    device: devices.Device
-    x: float
-    strips: tuple
-    gate: str
-
-
-@dataclass(frozen=True)
-class GatePad:
-    """A poly contact in the middle of the cell, joined to the gates of every finger in `fingers`."""
-
-    net: str
-    x: float
-    fingers: tuple
 
 
 @dataclass(frozen=True)
@@ -45,45 +29,47 @@ class Tie:
 
 @dataclass
 class Recipe:
+    """What the schematic cannot say about a cell."""
+
     name: str
-    sites: int
-    ports: tuple
-    n_row: tuple = ()
-    p_row: tuple = ()
-    pads: tuple = ()
-    ties: tuple = ()
     function: str = ""
     counterpart: str = ""
     logic: dict = field(default_factory=dict)
     role: str = "logic"
     footprint: str = ""
+    sites: int | None = None
+    ties: tuple = ()
+    clear_rail_tracks: bool = False
+    schematic_path: str = ""
+    kit: str = KIT
+
+    def schematic(self):
+        path = Path(self.schematic_path) if self.schematic_path else place.schematic_path(self.name)
+        return place.read_schematic(path, self.kit)
+
+    @property
+    def ports(self):
+        return self.schematic().ports
 
     @property
     def devices(self):
-        return [placement.device for placement in self.n_row + self.p_row]
+        return list(self.schematic().devices)
 
     @property
     def width(self):
-        return TEMPLATE.width(self.sites)
+        return plan(self).width
 
 
 @dataclass
-class Terminal:
-    net: str
-    x: float
-    y0: float
-    y1: float
+class Plan:
+    """A placement that routes, with the wiring it needs."""
+
+    placement: object
     width: float
-
-
-@dataclass
-class Drawn:
-    """What the placer leaves for the router and the abstract."""
-
-    layout: db.Layout
-    cell: db.Cell
-    terminals: list = field(default_factory=list)
-    fingers: dict = field(default_factory=dict)
+    sites: int
+    wires: dict
+    terminals: list
+    seconds: float = 0.0
 
 
 def um(value):
@@ -95,13 +81,11 @@ def box(x0, y0, x1, y1):
 
 
 def snap(value):
-    grid = rules.grid()
-    return round(round(value / grid) * grid, 4)
+    return place.snap(value)
 
 
 def snap_up(value):
-    grid = rules.grid()
-    return round(math.ceil(value / grid - 1e-6) * grid, 4)
+    return place.snap_up(value)
 
 
 class Canvas:
@@ -115,121 +99,175 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(box(x0, y0, x1, y1))
 
 
-def contact_size():
-    return rules.rule("Cnt.a")
+# strips and fingers
+
+def finger_span(finger):
+    return finger.y0, finger.y1
 
 
-def pad_size():
-    return contact_size() + 2 * rules.rule("Cnt.d")
+def strip_contacts(strip, placement, recipe):
+    """Contacts of one strip, kept inside the narrower of its two actives and clear of pads and tracks.
 
-
-def pad_metal():
-    """Metal1 over a gate contact, as tall as it may be between the two rows' strips."""
-    half = contact_size() / 2 + rules.rule("M1.c1")
-    middle = TEMPLATE.gate_contact_y
-    low_track = max(track for track in TEMPLATE.tracks if track < middle)
-    wire = rules.rule("M1.a") / 2
-    return snap(min(middle - half, low_track - wire)), snap(middle + half), half
-
-
-def strip_limits():
-    """Highest n strip top and lowest p strip bottom that keep M1.b to the pad metal."""
-    pad_low, pad_high, _ = pad_metal()
+    Returns the contacts' bottoms and the heights that the strip's Metal1 may span.
+    """
+    contact = rules.rule("Cnt.a")
+    pitch = contact + rules.rule("Cnt.b")
+    enclosure = rules.rule("Cnt.c")
+    cap = rules.rule("M1.c1")
     space = rules.rule("M1.b")
-    return snap(pad_low - space), snap(pad_high + space)
+    half_wire = rules.rule("M1.a") / 2
 
-
-def place_device(canvas, drawn, placement, row, run_dir):
-    device = placement.device
-    source, top = devices.read(run_dir / f"{device.cell_name}.gds", device.cell_name)
-    active = source.layer(*LAYERS["Activ"])
-    poly = source.layer(*LAYERS["GatPoly"])
-    contact = source.layer(*LAYERS["Cont"])
-    metal = source.layer(*LAYERS["Metal1"])
-    active_box = top.bbox_per_layer(active)
-    if active_box.empty():
-        raise LayoutError(f"{device.name} has no active")
-
-    # fit the active between the well edge and the gate contact band
-    strip_boxes = [shape.bbox() for shape in top.shapes(metal).each() if not shape.is_text()]
-    if not strip_boxes:
-        raise LayoutError(f"{device.name} has no Metal1 strips")
-    n_top, p_bottom = strip_limits()
-    inset_top = (active_box.top - max(item.top for item in strip_boxes)) * DBU
-    inset_bottom = (min(item.bottom for item in strip_boxes) - active_box.bottom) * DBU
-    height = active_box.height() * DBU
-    if row == "n":
-        top_edge = min(TEMPLATE.well_edge - rules.rule("NW.d"), n_top + inset_top)
-        y_centre = snap(top_edge - height / 2)
-    else:
-        bottom_edge = max(TEMPLATE.well_edge + rules.rule("NW.c"), p_bottom - inset_bottom)
-        y_centre = snap(bottom_edge + height / 2)
-    dx = um(placement.x) - active_box.center().x
-    dy = um(y_centre) - active_box.center().y
-    move = db.Trans(db.Vector(dx, dy))
-
-    # copy active, poly, contacts, metal and the thick-oxide marker; wells and implants are the template's
-    oxide = source.layer(*LAYERS["ThickGateOx"])
-    copied = (("Activ", active), ("GatPoly", poly), ("Cont", contact), ("Metal1", metal), ("ThickGateOx", oxide))
-    for name, layer in copied:
-        for shape in top.shapes(layer).each():
-            if shape.is_text():
-                continue
-            canvas.cell.shapes(canvas.index[name]).insert(shape.polygon.transformed(move))
-
-    # read strips and fingers in cell coordinates
-    strips = sorted((shape.bbox().transformed(move) for shape in top.shapes(metal).each()
-                     if not shape.is_text()), key=lambda item: item.left)
-    fingers = sorted((shape.bbox().transformed(move) for shape in top.shapes(poly).each()
-                      if not shape.is_text()), key=lambda item: item.left)
-    if len(strips) != len(placement.strips):
-        raise LayoutError(f"{device.name} has {len(strips)} strips, the recipe names {len(placement.strips)}")
-    if len(fingers) != device.nf:
-        raise LayoutError(f"{device.name} has {len(fingers)} gate fingers, expected {device.nf}")
-    for strip, net in zip(strips, placement.strips):
-        drawn.terminals.append(Terminal(net, strip.center().x * DBU, strip.bottom * DBU,
-                                        strip.top * DBU, strip.width() * DBU))
-    for index, finger in enumerate(fingers):
-        drawn.fingers[(device.name, index)] = (finger, row, placement.gate)
-    if row == "n" and active_box.transformed(move).top * DBU > TEMPLATE.gate_contact_low:
-        raise LayoutError(f"{device.name} is too wide for the n row")
-
-
-def draw_pad(canvas, drawn, pad):
-    middle = TEMPLATE.gate_contact_y
-    half_pad = pad_size() / 2
-    half_contact = contact_size() / 2
-    pad_low, pad_high, half_metal = pad_metal()
-
-    # poly landing, contact and metal
-    canvas.rect("GatPoly", pad.x - half_pad, middle - half_pad, pad.x + half_pad, middle + half_pad)
-    canvas.rect("Cont", pad.x - half_contact, middle - half_contact, pad.x + half_contact, middle + half_contact)
-    canvas.rect("Metal1", pad.x - half_metal, pad_low, pad.x + half_metal, pad_high)
-    drawn.terminals.append(Terminal(pad.net, pad.x, pad_low, pad_high, 2 * half_metal))
-
-    # run each finger to the landing and join them with a poly bar
-    left = um(pad.x - half_pad)
-    right = um(pad.x + half_pad)
-    for key in pad.fingers:
-        if key not in drawn.fingers:
-            raise LayoutError(f"pad {pad.net} names a missing finger {key}")
-        finger, row, gate = drawn.fingers[key]
-        if gate != pad.net:
-            raise LayoutError(f"finger {key} is on {gate}, the pad on {pad.net}")
-        if row == "n":
-            stub = db.Box(finger.left, finger.top, finger.right, um(middle + half_pad))
+    # room for contacts in the row: clear of the band pads, and of the rail unless on it
+    low, high = place.contact_zone(strip.row)
+    rail = place.RAILS[strip.row]
+    if strip.net == rail:
+        if strip.row == "n":
+            low = -TEMPLATE.height
+            if recipe.clear_rail_tracks:
+                high = min(high, TEMPLATE.tracks[2] - half_wire - space - cap)
         else:
-            stub = db.Box(finger.left, um(middle - half_pad), finger.right, finger.bottom)
-        canvas.cell.shapes(canvas.index["GatPoly"]).insert(stub)
-        left = min(left, finger.left)
-        right = max(right, finger.right)
-    canvas.cell.shapes(canvas.index["GatPoly"]).insert(
-        db.Box(left, um(middle - half_pad), right, um(middle + half_pad)))
+            high = 2 * TEMPLATE.height
+            if recipe.clear_rail_tracks:
+                low = max(low, TEMPLATE.tracks[3] + half_wire + space + cap)
 
+    # keep M1.b to an outer bias pad's landing beside the strip
+    half_x, half_y = bias_landing()
+    for pad in placement.pads:
+        if pad.where != "outer" or pad.fingers[0].row != strip.row:
+            continue
+        if abs(pad.x - strip.x) < half_x + space + contact / 2 - 1e-9:
+            if strip.row == "n":
+                low = max(low, pad.y + half_y + space + cap)
+            else:
+                high = min(high, pad.y - half_y - space - cap)
+
+    # then inside the narrower of the two actives
+    spans = [finger_span(finger) for finger in (strip.left, strip.right) if finger is not None]
+    first = max(low, max(span[0] for span in spans) + enclosure)
+    last = min(high, min(span[1] for span in spans) - enclosure)
+    length = last - first
+    if length < contact - 1e-9:
+        raise LayoutError(f"{recipe.name}: the {strip.net} strip at x = {strip.x} has no room for a contact")
+    count = int((length - contact) / pitch + 1e-9) + 1
+    span = count * contact + (count - 1) * rules.rule("Cnt.b")
+    start = snap_up(first + (length - span) / 2)
+    return [round(start + index * pitch, 4) for index in range(count)], (low, high)
+
+
+def strip_metal(strip, bottoms, zone):
+    """Metal1 over a strip's contacts, grown along the strip, inside its contact zone, to the least area."""
+    contact = rules.rule("Cnt.a")
+    cap = rules.rule("M1.c1")
+    low = bottoms[0] - cap
+    high = bottoms[-1] + contact + cap
+    shortest = rules.rule("M1.d") / contact
+    if high - low < shortest:
+        grow = snap_up((shortest - (high - low)) / 2)
+        limit_low, limit_high = zone[0] - cap, zone[1] + cap
+        low, high = low - grow, high + grow
+        if low < limit_low:
+            high, low = high + (limit_low - low), limit_low
+        if high > limit_high:
+            low, high = low - (high - limit_high), limit_high
+    return round(low, 4), round(high, 4)
+
+
+def bias_landing():
+    """Half width and half height of the Metal1 under a bias gate's contact and its Via1, long enough
+    for the least Metal1 area."""
+    via = rules.rule("V1.a") / 2
+    half_y = snap_up(via + rules.rule("V1.c"))
+    half_x = max(via + rules.rule("V1.c1"), rules.rule("M1.d") / (4 * half_y))
+    return snap_up(half_x), half_y
+
+
+def draw_actives(canvas, placement):
+    """One rectangle per finger, cut back to Gat.d from a narrower neighbour's gate."""
+    contact_reach = rules.rule("Cnt.a") / 2 + rules.rule("Cnt.c")
+    pad_half = place.pad_half()
+    strips = {}
+    for strip in placement.strips:
+        if strip.left is not None:
+            strips[(id(strip.left), "right")] = strip
+        if strip.right is not None:
+            strips[(id(strip.right), "left")] = strip
+    for fingers in placement.rows.values():
+        for finger in fingers:
+            bottom, top = finger_span(finger)
+            edges = []
+            for side, sign in (("left", -1), ("right", 1)):
+                strip = strips[(id(finger), side)]
+                other = strip.left if side == "left" else strip.right
+                if not strip.contacted:
+                    edges.append(other.x)
+                    continue
+                edge = strip.x + sign * contact_reach
+                if other is not None and other.w < finger.w - 1e-9:
+                    reach = place.poly_reach(other)
+                    cut = other.x - sign * (reach + rules.rule("Gat.d"))
+                    edge = max(edge, cut) if sign < 0 else min(edge, cut)
+                edges.append(edge)
+            canvas.rect("Activ", edges[0], bottom, edges[1], top)
+
+
+def draw_gates(canvas, placement):
+    extension = rules.rule("Gat.c")
+    half_pad = place.pad_half()
+    for fingers in placement.rows.values():
+        for finger in fingers:
+            bottom, top = finger_span(finger)
+            low, high = bottom - extension, top + extension
+            if finger.contact == "band":
+                if finger.row == "n":
+                    high = TEMPLATE.gate_contact_y + half_pad
+                else:
+                    low = TEMPLATE.gate_contact_y - half_pad
+            elif finger.row == "n":
+                low = place.bias_pad_y("n") - half_pad
+            else:
+                high = place.bias_pad_y("p") + half_pad
+            canvas.rect("GatPoly", finger.x - finger.l / 2, low, finger.x + finger.l / 2, high)
+
+
+def draw_pad(canvas, pad, width):
+    """Poly landing, contact and Metal1 of one gate pad, with a poly bar to every finger."""
+    half_pad = place.pad_half()
+    half_contact = rules.rule("Cnt.a") / 2
+    left = min([pad.x - half_pad] + [finger.x - finger.l / 2 for finger in pad.fingers])
+    right = max([pad.x + half_pad] + [finger.x + finger.l / 2 for finger in pad.fingers])
+    canvas.rect("GatPoly", left, pad.y - half_pad, right, pad.y + half_pad)
+    canvas.rect("Cont", pad.x - half_contact, pad.y - half_contact, pad.x + half_contact, pad.y + half_contact)
+    if pad.where == "band":
+        low, high, half = place.pad_metal()
+        canvas.rect("Metal1", pad.x - half, low, pad.x + half, high)
+        return route.Terminal(pad.net, pad.x - half, low, pad.x + half, high)
+
+    # a bias gate drops through Via1 onto its track
+    half_x, half_y = bias_landing()
+    via = rules.rule("V1.a") / 2
+    canvas.rect("Metal1", pad.x - half_x, pad.y - half_y, pad.x + half_x, pad.y + half_y)
+    canvas.rect("Via1", pad.x - via, pad.y - via, pad.x + via, pad.y + via)
+    return None
+
+
+def draw_bias_tracks(canvas, placement, width):
+    """Metal2 bias tracks across the whole cell, for each bias net that a pad drops onto."""
+    half = TEMPLATE.bias_width / 2
+    for net, y in (("VRFN", TEMPLATE.vrfn_y), ("VRFP", TEMPLATE.vrfp_y)):
+        if any(pad.where == "outer" and pad.net == net for pad in placement.pads):
+            canvas.rect("Metal2", 0, y - half, width, y + half)
+
+
+# ties and template
 
 def psd_inset():
     """Space from a substrate tie's pSD to the cell's side, half of pSD.b, so that ties side by side
     or diagonally across a shared VSS rail never meet at a corner."""
+    return snap_up(rules.rule("pSD.b") / 2)
+
+
+def psd_floor():
+    """Bottom of a substrate tie's pSD, half of pSD.b above the VSS rail's centre."""
     return snap_up(rules.rule("pSD.b") / 2)
 
 
@@ -246,15 +284,15 @@ def tie_inset(net):
 
 def draw_tie(canvas, tie, width):
     """Draw a tie beside its rail, wholly inside the cell, with a Metal1 tab to the rail."""
-    contact = contact_size()
+    contact = rules.rule("Cnt.a")
     space = rules.rule("Cnt.b")
     enclosure = rules.rule("Cnt.c")
     tall = contact + 2 * enclosure
     x0 = tie_inset(tie.net)
     x1 = snap(width - x0)
     if tie.net == "VSS":
-        # keep Act.b to the mirrored tie of the row below
-        low = snap(max(rules.rule("pSD.c1"), rules.rule("Act.b") / 2))
+        # hold the tie's pSD half of pSD.b above the rail, so that a mirrored tap keeps pSD.b at any offset
+        low = snap_up(max(psd_floor() + rules.rule("pSD.c1"), rules.rule("Act.b") / 2))
         high = low + tall
     else:
         # the mirrored row above reaches down with its pSD; keep the whole tie Cnt.g1 and pSD.d1 clear of it
@@ -280,185 +318,250 @@ def draw_tie(canvas, tie, width):
     canvas.rect("Metal1", start - cap, min(rail, middle - contact / 2 - cap),
                 start + span + cap, max(rail, middle + contact / 2 + cap))
 
-    # substrate ties take pSD from the row's edge, so that mirrored ties merge
+    # substrate ties carry their own pSD
     if tie.net == "VSS":
         inset = psd_inset()
-        canvas.rect("pSD", inset, 0, width - inset, high + rules.rule("pSD.c1"))
+        top = max(high + rules.rule("pSD.c1"), psd_floor() + rules.rule("pSD.k") / (width - 2 * inset))
+        canvas.rect("pSD", inset, psd_floor(), width - inset, snap_up(top))
 
 
-class Router:
-    """Maze router on the template's tracks, one Metal1 layer, one net at a time."""
-
-    def __init__(self, recipe, terminals):
-        self.width = recipe.width
-        self.rows = [0.0] + TEMPLATE.tracks + [TEMPLATE.height]
-        self.columns = sorted({round(terminal.x, 4) for terminal in terminals})
-        self.wire = rules.rule("M1.a")
-        self.owner = {}
-        self.column_width = {}
-        self.pieces = {"VSS": [], "VDD": []}
-        for terminal in terminals:
-            column = self.columns.index(round(terminal.x, 4))
-            self.column_width[column] = max(self.column_width.get(column, self.wire), terminal.width)
-            rows = self.covered(terminal)
-            if not rows:
-                raise LayoutError(f"terminal of {terminal.net} at x = {terminal.x} covers no track")
-            for row in rows:
-                self.claim((column, row), terminal.net)
-            self.pieces.setdefault(terminal.net, []).append({(column, row) for row in rows})
-        # start each rail net from its rail, so that every strip drops straight onto it
-        for net, row in (("VSS", 0), ("VDD", len(self.rows) - 1)):
-            rail = {(column, row) for column in range(len(self.columns))}
-            for node in rail:
-                self.claim(node, net)
-            self.pieces[net].insert(0, rail)
-        self.check_columns()
-
-    def check_columns(self):
-        space = rules.rule("M1.b")
-        for left, right in zip(range(len(self.columns)), range(1, len(self.columns))):
-            gap = (self.columns[right] - self.columns[left]
-                   - self.column_width[left] / 2 - self.column_width[right] / 2)
-            if gap < space - 1e-6:
-                raise LayoutError(f"columns at {self.columns[left]} and {self.columns[right]} are closer than M1.b")
-
-    def covered(self, terminal):
-        half = self.wire / 2
-        return [index for index, y in enumerate(self.rows)
-                if terminal.y0 - 1e-6 <= y - half and y + half <= terminal.y1 + 1e-6]
-
-    def claim(self, node, net):
-        held = self.owner.get(node)
-        if held is not None and held != net:
-            raise LayoutError(f"{net} and {held} both need the node at {self.point(node)}")
-        self.owner[node] = net
-
-    def point(self, node):
-        return self.columns[node[0]], self.rows[node[1]]
-
-    def neighbours(self, node):
-        column, row = node
-        for step_column, step_row in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            other = (column + step_column, row + step_row)
-            if 0 <= other[0] < len(self.columns) and 0 <= other[1] < len(self.rows):
-                yield other
-
-    def route(self, net):
-        pieces = [piece for piece in self.pieces.get(net, []) if piece]
-        if not pieces:
-            raise LayoutError(f"net {net} has no terminal")
-        tree = set(pieces[0])
-        segments = []
-        for piece in pieces[1:]:
-            if tree & piece:
-                tree |= piece
-                continue
-            path = self.search(tree, piece, net)
-            if path is None:
-                raise LayoutError(f"no route for {net}")
-            segments.extend(zip(path, path[1:]))
-            tree |= set(path) | piece
-            for node in path:
-                self.owner[node] = net
-        return segments
-
-    def search(self, sources, targets, net):
-        previous = {node: None for node in sources}
-        queue = deque(sorted(sources))
-        while queue:
-            node = queue.popleft()
-            if node in targets:
-                path = []
-                while node is not None:
-                    path.append(node)
-                    node = previous[node]
-                return path[::-1]
-            for other in self.neighbours(node):
-                if other in previous:
-                    continue
-                held = self.owner.get(other)
-                if held is not None and held != net:
-                    continue
-                previous[other] = node
-                queue.append(other)
-        return None
-
-    def draw(self, canvas, segments):
-        half = self.wire / 2
-        for first, second in segments:
-            (x0, y0), (x1, y1) = self.point(first), self.point(second)
-            if x0 == x1:
-                column_half = self.column_width.get(first[0], self.wire) / 2
-                canvas.rect("Metal1", x0 - column_half, min(y0, y1) - half,
-                            x0 + column_half, max(y0, y1) + half)
-            else:
-                canvas.rect("Metal1", min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-
-
-def draw_template(canvas, recipe):
-    width = recipe.width
+def draw_template(canvas, recipe, width, has_p):
     half = TEMPLATE.rail_width / 2
 
     # rails, boundary and wells
     canvas.rect("Metal1", 0, -half, width, half)
     canvas.rect("Metal1", 0, TEMPLATE.height - half, width, TEMPLATE.height + half)
     canvas.rect("prBoundary", 0, 0, width, TEMPLATE.height)
-    canvas.rect("NWell", 0, TEMPLATE.nwell[0], width, TEMPLATE.nwell[1])
+    well = place.nwell_overhang()
+    canvas.rect("NWell", -well, TEMPLATE.nwell[0], width + well, TEMPLATE.nwell[1])
 
     # a fill carries the logic cells' pSD band across the gap it fills
-    if recipe.p_row or recipe.role == "fill":
-        canvas.rect("pSD", 0, TEMPLATE.psd[0], width, TEMPLATE.psd[1])
+    if has_p or recipe.role == "fill":
+        implant = place.psd_overhang()
+        canvas.rect("pSD", -implant, TEMPLATE.psd[0], width + implant, TEMPLATE.psd[1])
 
 
-def label_point(recipe, port):
+# pads
+
+def slide_pads(placement, width):
+    """Move each band pad along its net's poly, away from the columns where other nets cross the band.
+
+    A pad's Metal1 and a Metal1 wire crossing the band need M1.b between them. Pads move only
+    within the room their neighbours' poly leaves, left to right, and stay where they are when
+    no position clears every crossing.
+    """
+    rows_of = {}
+    for strip in placement.strips:
+        if strip.contacted and strip.net not in RAILS:
+            rows_of.setdefault(strip.net, set()).add(strip.row)
+    crossings = sorted({strip.x for strip in placement.strips
+                        if strip.contacted and len(rows_of.get(strip.net, ())) == 2})
+    _, _, pad_half_metal = place.pad_metal()
+    clear = pad_half_metal + rules.rule("M1.b") + rules.rule("M1.a") / 2
+    half_pad = place.pad_half()
+    space = rules.rule("Gat.b")
+    step = rules.grid()
+
+    # keep Gat.b to other nets' poly in the band, and to the cell's side
+    fingers = [finger for row in placement.rows.values() for finger in row]
+    placed = []
+    for pad in sorted((item for item in placement.pads if item.where == "band"), key=lambda item: item.x):
+        low = max(half_pad + space / 2, pad_half_metal + rules.rule("M1.b") / 2)
+        high = width - low
+        for finger in fingers:
+            if finger.contact == "band" and finger.gate == pad.net:
+                continue
+            reach = finger.l / 2 + space + half_pad
+            if finger.x < pad.x:
+                low = max(low, finger.x + reach)
+            else:
+                high = min(high, finger.x - reach)
+        for other in placed:
+            right = max([other.x + half_pad] + [finger.x + finger.l / 2 for finger in other.fingers])
+            low = max(low, right + space + half_pad)
+
+        # take the position nearest the fingers that blocks the fewest crossings
+        best = None
+        count = int(round((high - low) / step)) + 1 if high >= low - 1e-9 else 0
+        for index in range(count):
+            x = round(low + index * step, 4)
+            blocked = sum(abs(x - column) < clear - 1e-9 for column in crossings)
+            key = (blocked, abs(x - pad.x), x)
+            if best is None or key < best[0]:
+                best = (key, x)
+        if best is not None:
+            pad.x = snap(best[1])
+        placed.append(pad)
+
+
+# plan and build
+
+def terminals_of(placement, recipe):
+    """Strips and pads as the router's terminals, with the contacts and Metal1 of each strip."""
+    terminals = []
+    contacts = []
+    half = rules.rule("Cnt.a") / 2
+    for strip in placement.strips:
+        if not strip.contacted:
+            continue
+        bottoms, zone = strip_contacts(strip, placement, recipe)
+        low, high = strip_metal(strip, bottoms, zone)
+        terminals.append(route.Terminal(strip.net, strip.x - half, low, strip.x + half, high))
+        contacts += [(strip.x, bottom) for bottom in bottoms]
+    for pad in placement.pads:
+        if pad.where == "band":
+            low, high, half_x = place.pad_metal()
+            terminals.append(route.Terminal(pad.net, pad.x - half_x, low, pad.x + half_x, high))
+    return terminals, contacts
+
+
+def obstacles_of(placement):
+    """Metal1 and Via1 of the bias pads, which the bias tracks join and the router must pass, and
+    Metal2 kept off each input pin, so that a block router can drop a via onto it."""
+    shapes = []
+    ports = set(placement.schematic.ports) - set(RAILS)
+    low, high, half = place.pad_metal()
+    for pad in placement.pads:
+        if pad.where == "band" and pad.net in ports:
+            shapes.append(route.Terminal("(pin access)", pad.x - half, low, pad.x + half, high, "Metal2"))
+    half_x, half_y = bias_landing()
+    via = rules.rule("V1.a") / 2
+    for pad in placement.pads:
+        if pad.where == "outer":
+            shapes.append(route.Terminal(pad.net, pad.x - half_x, pad.y - half_y, pad.x + half_x, pad.y + half_y))
+            shapes.append(route.Terminal(pad.net, pad.x - via, pad.y - via, pad.x + via, pad.y + via, "Via1"))
+    return shapes
+
+
+def plan(recipe):
+    """Place the cell at its least width and route it, widening by a site when it does not route."""
+    key = (recipe.name, recipe.schematic_path, recipe.kit, recipe.sites, recipe.clear_rail_tracks)
+    if key in PLANS:
+        return PLANS[key]
+    schematic = recipe.schematic()
+    if not schematic.devices:
+        if recipe.sites is None:
+            raise LayoutError(f"{recipe.name}: a cell with no device needs its sites in the recipe")
+        result = Plan(None, TEMPLATE.width(recipe.sites), recipe.sites, {}, [])
+        PLANS[key] = result
+        return result
+    # a schematic that the placer refuses stops here with its own message
+    try:
+        place.place(schematic, recipe.sites)
+    except place.PlaceError as error:
+        raise LayoutError(str(error)) from error
+
+    # at the least width that routes, keep the layout with the least Metal2, then the fewest vias;
+    # try the content centred and at either side, pads slid and at their fingers, then spread the
+    # band runs apart
+    failure = None
+    tried = []
+    for spread in SPREADS:
+        least = place.place(schematic, recipe.sites, spread=spread).sites
+        last = least if recipe.sites is not None else least + WIDEN_LIMIT
+        for sites in range(least, last + 1):
+            routed = []
+            for align in ALIGNMENTS:
+                for slide in (True, False):
+                    placement = place.place(schematic, sites, align=align, spread=spread)
+                    if slide:
+                        slide_pads(placement, placement.width)
+                    try:
+                        terminals, _ = terminals_of(placement, recipe)
+                        wires = route.route_cell(placement.width, terminals, obstacles=obstacles_of(placement))
+                    except route.RouteError as error:
+                        failure = error
+                        continue
+                    routed.append((wiring_cost(wires), len(routed), Plan(placement, placement.width, sites, wires, terminals)))
+            tried.append(sites)
+            if routed:
+                result = min(routed, key=lambda item: item[:2])[2]
+                PLANS[key] = result
+                return result
+    raise LayoutError(f"{recipe.name}: {failure}, at {min(tried)} to {max(tried)} sites")
+
+
+def wiring_cost(wires):
+    """Metal2 area, Via1 count and Metal1 area of a cell's wiring, in that order of weight."""
+    totals = {"Metal1": 0.0, "Metal2": 0.0, "Via1": 0.0}
+    for shapes in wires.values():
+        region = {layer: db.Region() for layer in totals}
+        for layer, shape in shapes:
+            region[layer].insert(box(*shape))
+        for layer in totals:
+            merged = region[layer].merged()
+            totals[layer] += merged.count() if layer == "Via1" else merged.area() * DBU * DBU
+    return round(totals["Metal2"], 4), int(totals["Via1"]), round(totals["Metal1"], 4)
+
+
+SPREADS = (0.0, 0.24)
+ALIGNMENTS = (0.5, 0.0, 1.0)
+PLANS = {}
+
+
+def label_point(recipe, result, port):
     if port == "VSS":
-        return db.Point(um(recipe.width / 2), 0)
+        return db.Point(um(result.width / 2), 0)
     if port == "VDD":
-        return db.Point(um(recipe.width / 2), um(TEMPLATE.height))
-    for pad in recipe.pads:
-        if pad.net == port:
+        return db.Point(um(result.width / 2), um(TEMPLATE.height))
+    placement = result.placement
+    for pad in placement.pads if placement else ():
+        if pad.net == port and pad.where == "band":
             return db.Point(um(pad.x), um(TEMPLATE.gate_contact_y))
-    for placement in recipe.n_row + recipe.p_row:
-        if port in placement.strips:
-            return None
-    raise LayoutError(f"{recipe.name}: port {port} is on no pad or strip")
+    strips = [terminal for terminal in result.terminals if terminal.net == port]
+    if not strips:
+        raise LayoutError(f"{recipe.name}: port {port} is on no pad or strip")
+    # label the longest strip of the net that no Metal2 of the cell covers
+    metal2 = [box for shapes in result.wires.values() for layer, box in shapes if layer == "Metal2"]
+
+    def covered(item):
+        return any(route.separation(item.box, box) < 0 for box in metal2)
+
+    strip = min(strips, key=lambda item: (covered(item), -(item.y1 - item.y0), item.x0))
+    return db.Point(um((strip.x0 + strip.x1) / 2), um((strip.y0 + strip.y1) / 2))
 
 
-def build(recipe, run_dir):
+def build(recipe, run_dir=None):
     """Return the finished layout of one cell."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    paths = devices.generate(recipe.devices, run_dir / "devices") if recipe.devices else {}
+    result = plan(recipe)
     canvas = Canvas(recipe.name)
-    drawn = Drawn(canvas.layout, canvas.cell)
+    placement = result.placement
+    width = result.width
+    draw_template(canvas, recipe, width, bool(placement and placement.rows["p"]))
 
-    # place both rows, the gate pads and the ties
-    draw_template(canvas, recipe)
-    for placement in recipe.n_row:
-        place_device(canvas, drawn, placement, "n", paths[placement.device.name].parent)
-    for placement in recipe.p_row:
-        place_device(canvas, drawn, placement, "p", paths[placement.device.name].parent)
-    for pad in recipe.pads:
-        draw_pad(canvas, drawn, pad)
+    # devices, strips and pads
+    if placement:
+        draw_actives(canvas, placement)
+        draw_gates(canvas, placement)
+        half = rules.rule("Cnt.a") / 2
+        terminals, contacts = terminals_of(placement, recipe)
+        for x, bottom in contacts:
+            canvas.rect("Cont", x - half, bottom, x + half, bottom + 2 * half)
+        for terminal in terminals:
+            canvas.rect("Metal1", *terminal.box)
+        for pad in placement.pads:
+            draw_pad(canvas, pad, width)
+        draw_bias_tracks(canvas, placement, width)
+        for net, shapes in result.wires.items():
+            for layer, shape in shapes:
+                canvas.rect(layer, *shape)
     for tie in recipe.ties:
-        draw_tie(canvas, tie, recipe.width)
+        draw_tie(canvas, tie, width)
 
-    # route every net of the strips and pads
-    if drawn.terminals:
-        router = Router(recipe, drawn.terminals)
-        nets = sorted({terminal.net for terminal in drawn.terminals})
-        for net in nets + [rail for rail in RAILS if rail not in nets]:
-            router.draw(canvas, router.route(net))
-        anchors = {net: next(t for t in drawn.terminals if t.net == net) for net in nets}
-    else:
-        anchors = {}
-
-    # label ports on their metal
+    # label bias ports on their Metal2 tracks, the rest on Metal1
     metal = db.Region(canvas.cell.begin_shapes_rec(canvas.index["Metal1"])).merged()
+    tracks = {"VRFN": TEMPLATE.vrfn_y, "VRFP": TEMPLATE.vrfp_y}
+    drawn_tracks = db.Region(canvas.cell.shapes(canvas.index["Metal2"]))
     for port in recipe.ports:
-        probe = label_point(recipe, port)
-        if probe is None:
-            anchor = anchors[port]
-            probe = db.Point(um(anchor.x), um((anchor.y0 + anchor.y1) / 2))
+        if port in tracks:
+            probe = db.Point(um(width / 2), um(tracks[port]))
+            pieces = [polygon for polygon in drawn_tracks.merged().each() if polygon.inside(probe)]
+            if pieces:
+                for polygon in pieces:
+                    canvas.cell.shapes(canvas.index["Metal2.pin"]).insert(polygon)
+                canvas.cell.shapes(canvas.index["Metal2.text"]).insert(db.Text(port, db.Trans(probe.to_v())))
+                continue
+        probe = label_point(recipe, result, port)
         pieces = [polygon for polygon in metal.each() if polygon.inside(probe)]
         if not pieces:
             raise LayoutError(f"{recipe.name}: no metal under port {port}")
@@ -466,8 +569,16 @@ def build(recipe, run_dir):
             canvas.cell.shapes(canvas.index["Metal1.pin"]).insert(polygon)
         canvas.cell.shapes(canvas.index["Metal1.text"]).insert(db.Text(port, db.Trans(probe.to_v())))
 
+        # a signal's own Metal2 is part of its pin, so that a block router may reach it there
+        own = db.Region([box(*shape) for layer, shape in result.wires.get(port, []) if layer == "Metal2"]).merged()
+        if port not in RAILS and not own.is_empty():
+            for polygon in own.each():
+                canvas.cell.shapes(canvas.index["Metal2.pin"]).insert(polygon)
+            anchor = next(box(*shape) for layer, shape in result.wires[port] if layer == "Metal2").center()
+            canvas.cell.shapes(canvas.index["Metal2.text"]).insert(db.Text(port, db.Trans(anchor.to_v())))
+
     # merge each drawing layer into clean polygons
-    for name in ("Activ", "GatPoly", "Metal1", "pSD", "NWell"):
+    for name in ("Activ", "GatPoly", "Metal1", "Metal2", "pSD", "NWell"):
         index = canvas.index[name]
         region = db.Region(canvas.cell.shapes(index)).merged()
         canvas.cell.shapes(index).clear()

@@ -31,23 +31,24 @@ def rectangles(region, dbu):
     for polygon in region.each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not piece.is_box():
-                raise AbstractError(f"Metal1 piece {piece} is not a rectangle")
+                raise AbstractError(f"metal piece {piece} is not a rectangle")
             box = piece.bbox()
             boxes.append((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
     return sorted(boxes)
 
 
 def port_shapes(cell):
-    """Map each label to the pin-purpose Metal1 under it."""
+    """Map each label to {layer: the pin-purpose metal under it} on Metal1 and Metal2."""
     layout = cell.layout()
-    pins = db.Region(cell.shapes(layout.layer(*LAYERS["Metal1.pin"]))).merged()
     shapes = {}
-    for text in cell.shapes(layout.layer(*LAYERS["Metal1.text"])).each():
-        point = db.Point(text.text_pos.x, text.text_pos.y)
-        touched = db.Region([polygon for polygon in pins.each() if polygon.inside(point)])
-        if touched.is_empty():
-            raise AbstractError(f"label {text.text_string} has no pin shape under it")
-        shapes[text.text_string] = touched
+    for layer in ("Metal1", "Metal2"):
+        pins = db.Region(cell.shapes(layout.layer(*LAYERS[f"{layer}.pin"]))).merged()
+        for text in cell.shapes(layout.layer(*LAYERS[f"{layer}.text"])).each():
+            point = db.Point(text.text_pos.x, text.text_pos.y)
+            touched = db.Region([polygon for polygon in pins.each() if polygon.inside(point)])
+            if touched.is_empty():
+                raise AbstractError(f"label {text.text_string} has no pin shape under it")
+            shapes.setdefault(text.text_string, {})[layer] = touched
     return shapes
 
 
@@ -55,7 +56,7 @@ def write(recipe, cell):
     layout = cell.layout()
     dbu = layout.dbu
     width = recipe.width
-    inputs = {pad.net for pad in recipe.pads}
+    inputs = {device.gate for device in recipe.devices}
     shapes = port_shapes(cell)
     missing = [port for port in recipe.ports if port not in shapes]
     if missing:
@@ -74,7 +75,7 @@ def write(recipe, cell):
     lines.append(f"  SITE {TEMPLATE.site_name} ;\n")
 
     # pins in the recipe's port order
-    covered = db.Region()
+    covered = {"Metal1": db.Region(), "Metal2": db.Region()}
     for port in recipe.ports:
         lines.append(f"  PIN {port}\n")
         if port in RAILS:
@@ -84,20 +85,28 @@ def write(recipe, cell):
         else:
             lines.append("    DIRECTION INPUT ;\n" if port in inputs else "    DIRECTION OUTPUT ;\n")
             lines.append("    USE SIGNAL ;\n")
-        lines.append("    PORT\n      LAYER Metal1 ;\n")
-        for box in rectangles(shapes[port], dbu):
-            lines.append("        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;\n".format(*box))
+        lines.append("    PORT\n")
+        for layer, region in sorted(shapes[port].items()):
+            lines.append(f"      LAYER {layer} ;\n")
+            for box in rectangles(region, dbu):
+                lines.append("        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;\n".format(*box))
+            covered[layer] += region
         lines.append("    END\n")
         lines.append(f"  END {port}\n")
-        covered += shapes[port]
 
-    # the rest of Metal1 is an obstruction
-    metal = db.Region(cell.shapes(layout.layer(*LAYERS["Metal1"]))).merged()
-    rest = (metal - covered).merged()
-    if not rest.is_empty():
-        lines.append("  OBS\n    LAYER Metal1 ;\n")
-        for box in rectangles(rest, dbu):
-            lines.append("      RECT {:.3f} {:.3f} {:.3f} {:.3f} ;\n".format(*box))
+    # the rest of each metal is an obstruction
+    blocked = []
+    for layer in ("Metal1", "Metal2"):
+        metal = db.Region(cell.shapes(layout.layer(*LAYERS[layer]))).merged()
+        blocked.append((layer, (metal - covered[layer]).merged()))
+    if any(not region.is_empty() for _, region in blocked):
+        lines.append("  OBS\n")
+        for name, region in blocked:
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {name} ;\n")
+            for box in rectangles(region, dbu):
+                lines.append("      RECT {:.3f} {:.3f} {:.3f} {:.3f} ;\n".format(*box))
         lines.append("  END\n")
     lines.append(f"END {recipe.name}\n\nEND LIBRARY\n")
     return "".join(lines)

@@ -30,8 +30,9 @@ class Template:
     rail_width: float = 0.30
     first_track: float = 0.42
     last_track: float = 2.52
-    vrfn_y: float = 0.42
-    vrfp_y: float = 2.52
+    vrfn_y: float = 0.44
+    vrfp_y: float = 2.50
+    bias_width: float = 0.20
     gate_contact_low: float = 1.30
     gate_contact_high: float = 1.64
     well_edge: float = 1.47
@@ -43,6 +44,18 @@ class Template:
     def tracks(self):
         count = round((self.last_track - self.first_track) / self.track_pitch) + 1
         return [round(self.first_track + index * self.track_pitch, 3) for index in range(count)]
+
+    @property
+    def metal2_tracks(self):
+        """Horizontal Metal2 tracks between the bias tracks, at the least width and space of Metal2."""
+        from blocksynth import rules
+
+        width = rules.rule("Mn.a")
+        pitch = width + rules.rule("Mn.b")
+        first = self.vrfn_y + self.bias_width / 2 + rules.rule("Mn.b") + width / 2
+        last = self.vrfp_y - self.bias_width / 2 - rules.rule("Mn.b") - width / 2
+        count = int((last - first) / pitch + 1e-6) + 1
+        return [round(first + index * pitch, 3) for index in range(count)]
 
     @property
     def vss_rail(self):

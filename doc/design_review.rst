@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of both rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked, and rows S1 to S6 while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the three rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows P1 to P5 come from the third round, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ This table keeps the findings of both rounds of the architecture's design review
    * - O2
      - With 0.44 um rails a minimum Metal1 wire on the outer tracks comes within 0.12 um of a rail, where M1.b needs 0.18 um. The bias Metal2 over 0.84 and 2.10 um also blocked Via1 on those tracks, which left the mux two tracks for all of its pins.
      - high
-     - The rails are 0.30 um wide. VRFN and VRFP run on Metal2 over y = 0.42 and 2.52 um, which frees Metal2 from 0.73 to 2.21 um, and gate contacts sit between 1.30 and 1.64 um.
+     - The rails are 0.30 um wide. VRFN and VRFP run on Metal2 at y = 0.44 and 2.50 um (row P2), which frees Metal2 from 0.75 to 2.19 um, and gate contacts sit between 1.30 and 1.64 um.
      - ``tests/test_template.py``, signoff ``drc`` and ``abutment`` of the static cells, and signoff ``routed`` (DRC and LVS of the routed ``bs_block``) cover the rail width and the track positions today. The mux layout is not built yet (``project:cell:bs_mcml_mux2``).
    * - O3
      - When ACTIVE rises with A low, the pre-drivers still see the sleep value and turn the output PMOS on. Z then sits at the wrong rail for roughly 0.3 to 1 ns until the SRMCML stage recovers.
@@ -123,10 +123,55 @@ This table keeps the findings of both rounds of the architecture's design review
      - The router starts each rail net from its rail, so every source strip drops straight onto the rail in its own column.
      - ``tests/test_layout.py::test_buffer_rails_clear_internal_net`` and signoff ``lvs`` of ``bs_buf_1``.
    * - F4
-     - The cell router claims grid nodes only. A wire on a track next to the end of another net's strip, where that strip covers no node, is not kept M1.b away from it. No built cell shows this today.
+     - The cell router claimed grid nodes only. A wire on a track next to the end of another net's strip, where that strip covered no node, was not kept M1.b away from it.
      - low
-     - None yet. The router would need the strips' ends as blocked space beside the nodes.
-     - ``tests/test_layout.py::test_router_keeps_space_to_strip_ends``, which fails today and is kept as a listed miss (``xfail``, strict), and signoff ``drc`` of every cell, which would fail such a cell.
+     - The router in ``blocksynth/route.py`` takes a step only where its wire, with its via landings, keeps each layer's spacing from every shape of another net: strips, pads, rails, bias-pad landings and wires already drawn. Parallel runs of one net must nest or keep the spacing, so that no notch or sliver is left.
+     - ``tests/test_layout.py::test_router_keeps_space_to_strip_ends`` (passes), ``test_router_passes_strip_end_at_spacing`` (a strip end exactly M1.b above the only track routes) and ``test_router_refuses_strip_end_one_step_closer`` (one grid step closer fails), and signoff ``drc`` of every cell and test case.
+   * - F5
+     - With the substrate tie's pSD running to the VSS rail's centre, two taps mirrored across a VSS rail and one site apart, as signoff's ``abutment`` array placed them once ``bs_buf_1`` took four sites, left a pSD neck 0.16 um wide where they met, under the 0.31 um of pSD.a.
+     - high
+     - The tie's pSD starts half of pSD.b (0.155 um) above the rail's centre and the tie's active 0.03 um above that, so mirrored taps keep pSD.b at any offset. The pSD is grown to the 0.25 um2 of pSD.k.
+     - signoff ``abutment`` and ``drc`` of ``bs_tap``.
+   * - F6
+     - Shared strips bring a PMOS to 0.12 um from the cell's side (pSD.c with the implant's overhang). At the end of a row in signoff's ``abutment`` array the NWell, which stopped at the side, then enclosed it by less than the 0.31 um of NW.c.
+     - medium
+     - The NWell runs 0.19 um past the cell's sides and the pSD 0.06 um, which keeps pSD.d (0.18 um) to a neighbouring tap's well tie. The kit's own cells let their NWell run 0.24 um past their sides.
+     - signoff ``abutment`` and ``drc`` of every cell.
+   * - F7
+     - The first four-site ``bs_buf_1`` ran its internal net on Metal2 over the A pin, and its X pin was a 0.16 um strip beside X's own Metal2. The block router found no access point on either (DRT-0073).
+     - high
+     - The cell router keeps Metal2 off every input pad, and a signal's own Metal2 is part of its pin in the layout and in the LEF.
+     - ``make block`` (the test block routes) and signoff ``lef`` and ``routed``.
+   * - P1
+     - Merged actives of unequal width broke Gat.d: the wider active ran 0.04 um from the narrower device's poly end cap.
+     - high
+     - Every active of a row is aligned to the row's band-side edge. At a width step the wider active is cut back to Gat.d from the narrower gate (from its bias pad where it has one), and the shared strip's contacts stay inside the narrower active by Cnt.c.
+     - ``tests/test_place.py::test_steps_cut_the_wider_active`` and ``test_steps_keep_contacts_in_the_narrower_active`` on ``tests/cases/place/steps.spice`` (a narrow, wide, narrow chain in each row), signoff ``drc`` and ``lvs`` of that case through ``signoff/cases.toml``, and signoff ``drc`` of ``bs_buf_1``.
+   * - P2
+     - A Via1 drop on a bias track at y = 0.42 or 2.52 um brought its Metal1 landing within 0.165 um of the rail, under M1.b.
+     - high
+     - VRFN runs at y = 0.44 um and VRFP at 2.50 um, which keeps 0.185 um.
+     - ``tests/test_template.py::test_bias_drop_beside_rail`` (one drop per track beside a full rail) and ``test_bias_drop_on_the_outer_track_breaks_spacing``, and signoff ``drc`` and ``lvs`` of ``tests/cases/place/stage2.spice``, whose tail and loads drop onto both tracks. The mux itself is not drawn yet (``project:cell:bs_mcml_mux2``).
+   * - P3
+     - With shared diffusion the rail strips of ``bs_buf_1`` block tracks 0.42, 0.84, 2.10 and 2.52 um, and the gate pads the band, so Metal1 alone could not take the internal net to the second stage.
+     - high
+     - Metal2 runs both ways between the bias tracks, on the rule table's tracks (y = 0.85, 1.26, 1.67 and 2.08 um) and on any strip or pad column. A recipe may also stop its rail strips' contacts M1.b short of tracks 1.26 and 1.68 um (``clear_rail_tracks``); no cell needs it today.
+     - ``bs_buf_1`` in four sites (1.92 um), clean in signoff ``drc``, ``lvs``, ``abutment`` and ``routed``, and ``tests/test_layout.py::test_buffer_takes_four_sites``.
+   * - P4
+     - Gate pads of both rows came within 0.255 um of each other in the single contact band, where a pad needs 0.48 um.
+     - high
+     - The band holds one run of poly per gate net. Columns are placed so that runs of different nets keep Gat.b, gates on one net share one pad, pads keep 0.48 um, and a VRFN or VRFP gate of a device narrow enough is contacted at its active's outer end under its bias track. A bias-gated finger still reaches the band with its end cap, so the band treats it as an obstacle.
+     - ``tests/test_place.py::test_stage2_pad_slots`` on ``tests/cases/place/stage2.spice`` (six NMOS gates on six nets, two VRFP loads and a three-finger header), which routes in 22 sites and is clean in signoff ``drc`` and ``lvs`` through ``signoff/cases.toml``. With no gate net shared by the rows, its two rows hardly overlap, so its width follows from its pad slots. The mux itself is not drawn yet (``project:cell:bs_mcml_mux2``).
+   * - P5
+     - The enable-sense fault leaned on the recipe, which no longer holds wiring.
+     - medium
+     - The ebuf's and the mux's logic faults are patches on the schematic, and each entry's build step redraws only that cell's GDS.
+     - Covered when the ebuf and the mux's logic are built (``project:fault:ebuf_enable_sense_inverted``, ``project:fault:mux_data_select_swapped``).
+   * - D1
+     - Magic's device generator draws each device with its own strips and fixed contact spacing, so shared strips, Gat.d cuts at width steps, contacts held inside the narrower active and rail-strip contacts stopped short of a track would each need the generated shapes edited afterwards.
+     - low
+     - The placer draws each finger's active, poly, contacts and strip from the rule table, on the kit's layers, and LVS reads them as the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos``. Magic is no longer called by the build; signoff still uses it for extraction.
+     - signoff ``lvs``, ``drc`` and ``original`` of every cell and test case.
    * - S1
      - The architecture's plain PMOS loads work near saturation, where a load's incremental resistance is about twice its mean. With the 15 mV rail offsets the swing of an early sizing ran from 0.140 to 0.846 V at tt, a sensitivity of up to 20.
      - high

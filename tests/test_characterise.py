@@ -3,13 +3,13 @@
 import itertools
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from blocksynth import characterise
 from blocksynth.cells.static import RECIPES
 from blocksynth.characterise import Arc, CharacteriseError
-from blocksynth.layout import Recipe
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = characterise.grid()
@@ -239,7 +239,8 @@ def test_inverter_arcs():
 
 
 def test_mux_select_has_two_side_states():
-    recipe = Recipe("probe", 4, ("D0", "D1", "S", "Z", "VDD", "VSS"), logic={"Z": MUX})
+    # only the ports and the function matter here, so no schematic stands behind this recipe
+    recipe = SimpleNamespace(name="probe", ports=("D0", "D1", "S", "Z", "VDD", "VSS"), logic={"Z": MUX})
     print(f"candidate_arcs: Z = {MUX}")
     groups = characterise.candidate_arcs(recipe)
     for edge in ("rise", "fall"):

@@ -1,5 +1,6 @@
 """Cell datasheets."""
 
+import re
 import shutil
 from pathlib import Path
 
@@ -69,10 +70,19 @@ def test_missing_library_fails(tmp_path):
         datasheet.text("bs_tap", lib_folder=folder)
 
 
+def garble_first(lines, pattern, replacement, after="cell (bs_inv_1) {"):
+    """Spoil the first match of a pattern after a line of a library, and fail if there is none to spoil."""
+    start = next((index for index, line in enumerate(lines) if line.strip() == after), 0)
+    for index, line in enumerate(lines):
+        if index >= start and pattern.search(line):
+            return lines[:index] + [pattern.sub(replacement, line, count=1)] + lines[index + 1:]
+    raise AssertionError(f"nothing matches {pattern.pattern}")
+
+
 @pytest.mark.parametrize("garble", [
     lambda lines: lines[: len(lines) // 2],
-    lambda lines: [line.replace("0.0176985", "0.01769.85") for line in lines],
-    lambda lines: [line.replace('date : "2026-12-22"', 'date : "22.12.2026"') for line in lines],
+    lambda lines: garble_first(lines, re.compile(r'^(\s*")(\d+)\.(\d+)'), r"\1\2.\3.5"),
+    lambda lines: garble_first(lines, re.compile(r'date : "(\d{4})-(\d\d)-(\d\d)"'), r'date : "\3.\2.\1"', after=""),
     lambda lines: [line.replace("  cell_leakage_power : 51.3282;\n", "  cell_leakage_power : ;\n") for line in lines],
 ], ids=["cut short", "bad number", "bad date", "empty leakage"])
 def test_garbled_library_fails(tmp_path, garble):

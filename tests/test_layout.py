@@ -1,63 +1,105 @@
-"""Placer, router and abstract."""
+"""Router, drawing and abstract."""
 
 import dataclasses
 import re
 
+import klayout.db as db
 import pytest
 
-from blocksynth import devices, layout, lef, rules
+from blocksynth import layout, lef, route, rules
 from blocksynth.cells.static import RECIPES
-from blocksynth.layout import LayoutError, Recipe, Router, Terminal
+from blocksynth.layout import LayoutError, Recipe
+from blocksynth.route import RouteError, Router, Terminal
+
+WIDTH = 1.92
 
 
-def test_unknown_device_kind_fails():
-    with pytest.raises(devices.DeviceError):
-        devices.Device("M1", "nokit_nmos", 1.0, 0.13).tcl()
+def strip(net, x, y0, y1, half=0.08):
+    return Terminal(net, x - half, y0, x + half, y1)
 
 
-def test_missing_kit_fails():
-    with pytest.raises(devices.DeviceError):
-        devices.magicrc("nokit")
-
-
-def test_device_tcl_names_generator():
-    text = devices.Device("MN", "sg13_lv_nmos", 0.74, 0.13, 2).tcl()
-    assert "sg13g2::sg13_lv_nmos_draw" in text
-    assert "w 0.74 l 0.13 nf 2" in text
+def boxes(router, net, layer="Metal1"):
+    return [box for shape_layer, box in router.drawn.get(net, []) if shape_layer == layer]
 
 
 def test_router_joins_strips_in_one_column():
-    recipe = Recipe("probe", 3, ())
-    terminals = [Terminal("Y", 0.5, 0.40, 1.00, 0.26), Terminal("Y", 0.5, 1.85, 2.60, 0.26)]
-    router = Router(recipe, terminals)
-    segments = router.route("Y")
-    print(f"route of Y: {segments}")
-    assert segments and all(first[0] == second[0] for first, second in segments)
+    router = Router(WIDTH, [strip("Y", 0.96, 0.40, 1.00), strip("Y", 0.96, 1.85, 2.60)])
+    steps = router.route("Y")
+    print(f"route of Y: {len(steps)} steps")
+    assert steps and all(router.point(first)[0] == router.point(second)[0] == 0.96 for first, second in steps)
 
 
 def test_router_fails_when_walled_in():
-    # a column of another net from rail to rail leaves no way across
-    recipe = Recipe("probe", 4, ())
-    terminals = [
-        Terminal("A", 0.3, 1.18, 1.34, 0.26),
-        Terminal("B", 0.9, 0.34, 2.60, 0.26),
-        Terminal("A", 1.5, 1.18, 1.34, 0.26),
-    ]
-    router = Router(recipe, terminals)
-    with pytest.raises(LayoutError):
+    # a column of another net from rail to rail, and Metal2 taken, leave no way across
+    wall = Terminal("C", 0, 0.75, WIDTH, 2.19, "Metal2")
+    terminals = [strip("A", 0.3, 1.18, 1.34), strip("B", 0.9, 0.34, 2.60), strip("A", 1.5, 1.18, 1.34)]
+    router = Router(WIDTH, terminals, obstacles=[wall])
+    with pytest.raises(RouteError):
         router.route("A")
 
 
 def test_terminal_off_tracks_fails():
-    recipe = Recipe("probe", 3, ())
-    with pytest.raises(LayoutError):
-        Router(recipe, [Terminal("A", 0.5, 1.40, 1.55, 0.26)])
+    with pytest.raises(RouteError):
+        Router(WIDTH, [strip("A", 0.5, 1.40, 1.55)])
 
 
-def test_inverter_layout_and_abstract(tmp_path):
+def walled(b_bottom):
+    """A on track 0.42 at both sides of a B column that reaches down to b_bottom, with Metal2 taken."""
+    wall = Terminal("C", 0, 0.75, WIDTH, 2.19, "Metal2")
+    terminals = [strip("A", 0.465, 0.34, 0.50), strip("B", 0.975, b_bottom, 2.60), strip("A", 1.485, 0.34, 0.50)]
+    return Router(WIDTH, terminals, obstacles=[wall])
+
+
+def test_router_keeps_space_to_strip_ends():
+    # B's strip ends at 0.59 um, above the 0.42 um track, so a wire of A on that track under it breaks M1.b
+    router = Router(WIDTH, [strip("A", 0.465, 0.34, 0.50), strip("B", 0.975, 0.59, 1.00), strip("A", 1.485, 0.34, 0.50)])
+    router.route("A")
+    space = rules.rule("M1.b")
+    b_strip = (0.895, 0.59, 1.055, 1.00)
+    closest = min(route.separation(box, b_strip) for box in boxes(router, "A"))
+    print(f"A comes {closest:.3f} um from B's strip end")
+    assert closest >= space - 1e-9
+
+
+def test_router_passes_strip_end_at_spacing():
+    # the wire on track 0.42 tops out at 0.50, so a B strip ending M1.b above it leaves room
+    bottom = 0.42 + rules.rule("M1.a") / 2 + rules.rule("M1.b")
+    print(f"B ends at {bottom:.3f} um")
+    walled(round(bottom, 3)).route("A")
+
+
+def test_router_refuses_strip_end_one_step_closer():
+    bottom = round(0.42 + rules.rule("M1.a") / 2 + rules.rule("M1.b") - rules.grid(), 3)
+    print(f"B ends at {bottom:.3f} um, one grid step inside M1.b")
+    with pytest.raises(RouteError):
+        walled(bottom).route("A")
+
+
+def test_notch_between_parallel_runs():
+    space = rules.rule("M1.b")
+    print("parallel runs of one net: apart by less than M1.b, nested, offset")
+    assert route.notch((0.0, 0.0, 0.16, 1.0), (0.30, 0.0, 0.46, 1.0), space)
+    assert not route.notch((0.0, 0.0, 0.16, 1.0), (0.34, 0.0, 0.50, 1.0), space)
+    assert not route.notch((0.0, 0.0, 0.16, 1.0), (0.0, 0.5, 0.16, 2.0), space)
+    assert route.notch((0.0, 0.0, 0.16, 1.0), (0.05, 0.5, 0.21, 2.0), space)
+    assert route.notch((0.05, 0.5, 0.21, 2.0), (0.0, 0.0, 0.16, 1.0), space)
+    assert not route.notch((0.0, 0.0, 0.16, 1.0), (0.0, 0.9, 1.0, 1.06), space)
+
+
+def test_separation_takes_corners_euclidean():
+    assert route.separation((0, 0, 1, 1), (1.3, 1.4, 2, 2)) == pytest.approx(0.5)
+    assert route.separation((0, 0, 1, 1), (0.5, 0.5, 2, 2)) < 0
+
+
+def build(recipe):
+    drawing, cell = layout.build(recipe)
+    return drawing, cell
+
+
+def test_inverter_layout_and_abstract():
     recipe = RECIPES["bs_inv_1"]
-    print("building bs_inv_1 in", tmp_path)
-    drawing, cell = layout.build(recipe, tmp_path)
+    print("building bs_inv_1")
+    drawing, cell = build(recipe)
     labels = {text.text_string for text in cell.each_shape(drawing.layer(8, 25))}
     assert labels == {"A", "Y", "VDD", "VSS"}
     assert cell.bbox_per_layer(drawing.layer(189, 4)).width() * drawing.dbu == pytest.approx(1.44)
@@ -66,38 +108,37 @@ def test_inverter_layout_and_abstract(tmp_path):
     assert "PIN A\n    DIRECTION INPUT" in text and "PIN Y\n    DIRECTION OUTPUT" in text
 
 
-def test_abstract_fails_without_pin(tmp_path):
+def test_buffer_takes_four_sites():
+    print("building bs_buf_1")
+    drawing, cell = build(RECIPES["bs_buf_1"])
+    assert layout.plan(RECIPES["bs_buf_1"]).sites == 4
+    assert cell.bbox_per_layer(drawing.layer(189, 4)).width() * drawing.dbu == pytest.approx(1.92)
+
+
+def test_rebuild_is_byte_equal(tmp_path):
+    # a fresh plan from the same schematic gives the same drawing
+    paths = []
+    for index in range(2):
+        layout.PLANS.clear()
+        drawing, _ = build(RECIPES["bs_buf_1"])
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        paths.append(tmp_path / f"buf_{index}.gds")
+        drawing.write(str(paths[-1]), options)
+    print(f"comparing {paths[0].name} and {paths[1].name}")
+    assert paths[0].read_bytes() == paths[1].read_bytes()
+
+
+def test_abstract_fails_without_pin():
     recipe = RECIPES["bs_inv_1"]
-    drawing, cell = layout.build(recipe, tmp_path)
+    drawing, cell = build(recipe)
     cell.shapes(drawing.layer(8, 2)).clear()
     with pytest.raises(lef.AbstractError):
         lef.write(recipe, cell)
 
 
-def test_columns_closer_than_spacing_fail():
-    # strips 0.43 apart leave 0.17 um of Metal1 between them, just under M1.b
-    recipe = Recipe("probe", 3, ())
-    terminals = [Terminal("A", 0.50, 0.40, 1.00, 0.26), Terminal("B", 0.93, 0.40, 1.00, 0.26)]
-    with pytest.raises(LayoutError):
-        Router(recipe, terminals)
-
-
-def test_columns_at_spacing_pass():
-    recipe = Recipe("probe", 3, ())
-    terminals = [Terminal("A", 0.50, 0.40, 1.00, 0.26), Terminal("B", 0.94, 0.40, 1.00, 0.26)]
-    Router(recipe, terminals)
-
-
-def test_hv_pmos_keeps_thick_oxide(tmp_path):
-    device = devices.Device("MH", "sg13_hv_pmos", 0.58, 0.45)
-    print("drawing an hv PMOS with Magic in", tmp_path)
-    paths = devices.generate([device], tmp_path)
-    drawing, cell = devices.read(paths["MH"], device.cell_name)
-    assert not cell.bbox_per_layer(drawing.layer(44, 0)).empty()
-
-
-def test_tap_ties_keep_their_insets(tmp_path):
-    drawing, cell = layout.build(RECIPES["bs_tap"], tmp_path)
+def test_tap_ties_keep_their_insets():
+    drawing, cell = build(RECIPES["bs_tap"])
     actives = sorted((shape.bbox().to_dtype(drawing.dbu) for shape in cell.shapes(drawing.layer(1, 0)).each()),
                      key=lambda item: item.bottom)
     print(f"tie actives: {actives}")
@@ -111,22 +152,26 @@ def test_tap_ties_keep_their_insets(tmp_path):
     assert layout.tie_inset("VSS") >= rules.rule("Act.b") / 2 - 1e-9
 
 
-def test_tie_too_short_fails(tmp_path):
+def test_tie_too_short_fails():
     # one site leaves the well tie less than a contact and its enclosures
-    recipe = Recipe("probe", 1, ("VDD", "VSS"), ties=(layout.Tie("VDD"),))
+    recipe = Recipe("bs_tap", sites=1, ties=(layout.Tie("VDD"),), role="tap")
     with pytest.raises(LayoutError, match="too short"):
-        layout.build(recipe, tmp_path)
+        build(recipe)
 
 
-def test_tie_of_two_sites_passes(tmp_path):
-    recipe = Recipe("probe", 2, ("VDD", "VSS"), ties=(layout.Tie("VDD"),))
-    layout.build(recipe, tmp_path)
+def test_tie_of_two_sites_passes():
+    build(Recipe("bs_tap", sites=2, ties=(layout.Tie("VDD"),), role="tap"))
 
 
-def test_fill_layout_and_abstract(tmp_path):
+def test_cell_without_devices_needs_sites():
+    with pytest.raises(LayoutError, match="sites"):
+        build(Recipe("bs_fill_1", role="fill"))
+
+
+def test_fill_layout_and_abstract():
     recipe = RECIPES["bs_fill_1"]
-    print("building bs_fill_1 in", tmp_path)
-    drawing, cell = layout.build(recipe, tmp_path)
+    print("building bs_fill_1")
+    drawing, cell = build(recipe)
     labels = {text.text_string for text in cell.each_shape(drawing.layer(8, 25))}
     assert labels == {"VDD", "VSS"}
     assert cell.bbox_per_layer(drawing.layer(189, 4)).width() * drawing.dbu == pytest.approx(0.48)
@@ -136,45 +181,38 @@ def test_fill_layout_and_abstract(tmp_path):
     assert "CLASS CORE SPACER ;" in lef.write(recipe, cell)
 
 
-def test_buffer_rails_clear_internal_net(tmp_path):
+def test_buffer_rails_clear_internal_net():
     recipe = RECIPES["bs_buf_1"]
-    print("building bs_buf_1 in", tmp_path)
-    drawing, cell = layout.build(recipe, tmp_path)
+    print("building bs_buf_1")
+    drawing, cell = build(recipe)
     labels = {text.text_string for text in cell.each_shape(drawing.layer(8, 25))}
     assert labels == {"A", "X", "VDD", "VSS"}
     text = lef.write(recipe, cell)
+    strips = [item for item in layout.plan(recipe).placement.strips if item.net == "n"]
 
-    # keep rail pins to the source strips, clear of net n
+    # keep rail pins to their own strips, clear of net n
     for rail in ("VDD", "VSS"):
         pin = re.search(rf"^  PIN {rail}\n(.*?)^  END {rail}\n", text, re.M | re.S)
         assert pin, f"no PIN {rail}"
-        boxes = [tuple(float(number) for number in found)
-                 for found in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", pin.group(1))]
-        strips = [box for box in boxes if not (box[0] == pytest.approx(0) and box[2] == pytest.approx(recipe.width))]
-        print(f"{rail} strips: {strips}")
-        assert len(strips) < len(boxes), f"{rail} has no rail rectangle"
-        assert all(right <= 0.70 or left >= 1.30 for left, _, right, _ in strips)
+        found = [tuple(float(number) for number in numbers)
+                 for numbers in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", pin.group(1))]
+        print(f"{rail} pin: {found}")
+        assert all(right < item.x - 0.08 or left > item.x + 0.08
+                   for left, _, right, _ in found if right - left < recipe.width for item in strips)
 
 
-def test_unknown_role_fails(tmp_path):
+def test_buffer_metal2_is_obstruction():
+    recipe = RECIPES["bs_buf_1"]
+    drawing, cell = build(recipe)
+    text = lef.write(recipe, cell)
+    has_metal2 = not cell.bbox_per_layer(drawing.layer(10, 0)).empty()
+    print(f"bs_buf_1 draws Metal2: {has_metal2}")
+    assert has_metal2 == ("LAYER Metal2 ;" in text)
+
+
+def test_unknown_role_fails():
     recipe = dataclasses.replace(RECIPES["bs_inv_1"], role="probe")
     print("an unknown role must fail in lef.write")
-    drawing, cell = layout.build(recipe, tmp_path)
+    drawing, cell = build(recipe)
     with pytest.raises(lef.AbstractError, match="role"):
         lef.write(recipe, cell)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss F4 of the design review: the router claims grid nodes, not the ends of strips")
-def test_router_keeps_space_to_strip_ends():
-    # B's strip ends at 0.59 um, above the 0.42 um track, so a wire of A on that track under it breaks M1.b
-    recipe = Recipe("probe", 4, ())
-    terminals = [
-        Terminal("A", 0.465, 0.34, 0.50, 0.26),
-        Terminal("B", 0.975, 0.59, 1.00, 0.26),
-        Terminal("A", 1.485, 0.34, 0.50, 0.26),
-    ]
-    router = Router(recipe, terminals)
-    segments = router.route("A")
-    print(f"route of A: {segments}")
-    under_strip = (1, 1)
-    assert all(under_strip not in segment for segment in segments)

@@ -1,5 +1,6 @@
 """Template against the architecture and the rule table."""
 
+import klayout.db as db
 import pytest
 
 from blocksynth import rules
@@ -13,7 +14,7 @@ def test_values():
     assert TEMPLATE.site_name == "bs_site"
     assert TEMPLATE.rail_width == 0.30
     assert TEMPLATE.tracks == [0.42, 0.84, 1.26, 1.68, 2.10, 2.52]
-    assert TEMPLATE.vrfn_y == 0.42 and TEMPLATE.vrfp_y == 2.52
+    assert TEMPLATE.vrfn_y == 0.44 and TEMPLATE.vrfp_y == 2.50
     assert (TEMPLATE.gate_contact_low, TEMPLATE.gate_contact_high) == (1.30, 1.64)
     assert TEMPLATE.height == pytest.approx(7 * TEMPLATE.track_pitch)
     assert TEMPLATE.tap_pitch <= rules.rule("LU.b") + 10
@@ -63,10 +64,63 @@ def test_diagonal_psd_keeps_width():
 
 
 def test_bias_tracks_leave_metal2_free():
-    # Metal2 between the two bias tracks is free for pin vias
+    # Metal2 between the two bias tracks is free for pin vias and crossings
     width = rules.rule("Mn.a")
     space = rules.rule("Mn.b")
-    free_low = TEMPLATE.vrfn_y + width / 2 + space
-    free_high = TEMPLATE.vrfp_y - width / 2 - space
+    free_low = TEMPLATE.vrfn_y + TEMPLATE.bias_width / 2 + space
+    free_high = TEMPLATE.vrfp_y - TEMPLATE.bias_width / 2 - space
     print(f"Metal2 free from {free_low:.2f} to {free_high:.2f}")
-    assert free_low <= 0.73 + 1e-9 and free_high >= 2.21 - 1e-9
+    assert free_low <= 0.75 + 1e-9 and free_high >= 2.19 - 1e-9
+    assert TEMPLATE.bias_width >= width - 1e-9
+
+
+def test_metal2_tracks_from_rule_table():
+    width = rules.rule("Mn.a")
+    space = rules.rule("Mn.b")
+    tracks = TEMPLATE.metal2_tracks
+    print(f"Metal2 tracks: {tracks}")
+    assert tracks == [0.85, 1.26, 1.67, 2.08]
+    for low, high in zip(tracks, tracks[1:]):
+        assert high - low >= width + space - 1e-9
+    assert tracks[0] - width / 2 - (TEMPLATE.vrfn_y + TEMPLATE.bias_width / 2) >= space - 1e-9
+    assert TEMPLATE.vrfp_y - TEMPLATE.bias_width / 2 - (tracks[-1] + width / 2) >= space - 1e-9
+
+
+def drop(y, rail):
+    """One Via1 drop on a bias track beside a full rail, as klayout.db regions in nm."""
+    from blocksynth import layout
+
+    half_x, half_y = layout.bias_landing()
+    via = rules.rule("V1.a") / 2
+
+    def region(x0, y0, x1, y1):
+        return db.Region(db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1))))
+
+    width = 2.0
+    half_rail = TEMPLATE.rail_width / 2
+    metal1 = region(1 - half_x, y - half_y, 1 + half_x, y + half_y) + region(0, rail - half_rail, width, rail + half_rail)
+    via1 = region(1 - via, y - via, 1 + via, y + via)
+    metal2 = region(0, y - TEMPLATE.bias_width / 2, width, y + TEMPLATE.bias_width / 2)
+    return metal1, via1, metal2
+
+
+@pytest.mark.parametrize("net", ["VRFN", "VRFP"])
+def test_bias_drop_beside_rail(net):
+    y, rail = (TEMPLATE.vrfn_y, 0.0) if net == "VRFN" else (TEMPLATE.vrfp_y, TEMPLATE.height)
+    metal1, via1, metal2 = drop(y, rail)
+    print(f"{net}: a drop at y = {y} beside the rail at {rail}")
+
+    # Metal1 keeps M1.b to the rail, and every layer its width and enclosure
+    assert metal1.space_check(round(rules.rule("M1.b") * 1000)).is_empty()
+    assert metal1.width_check(round(rules.rule("M1.a") * 1000)).is_empty()
+    assert metal2.width_check(round(rules.rule("Mn.a") * 1000)).is_empty()
+    assert (via1 - metal1).is_empty() and (via1 - metal2).is_empty()
+    assert via1.enclosed_check(metal1, round(rules.rule("V1.c") * 1000)).is_empty()
+    assert via1.enclosed_check(metal2, round(rules.rule("Mn.c") * 1000)).is_empty()
+    assert metal1.merged().area() > 0
+
+
+def test_bias_drop_on_the_outer_track_breaks_spacing():
+    # the same drop centred on the outer Metal1 track comes closer to the rail than M1.b
+    metal1, _, _ = drop(TEMPLATE.tracks[-1], TEMPLATE.height)
+    assert not metal1.space_check(round(rules.rule("M1.b") * 1000)).is_empty()

@@ -9,7 +9,7 @@ module bs_buf_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.069, 0.068);
+    (A => X) = (0.068, 0.067);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module bs_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.045, 0.036);
+    (A => Y) = (0.044, 0.036);
   endspecify
 endmodule
 `endcelldefine

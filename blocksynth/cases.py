@@ -1,0 +1,55 @@
+"""Placement test cases."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from blocksynth import layout, lef
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "place"
+
+
+def recipe(path):
+    return layout.Recipe(Path(path).stem, schematic_path=str(path))
+
+
+def build_case(path, build_dir):
+    start = time.monotonic()
+    case = recipe(path)
+    drawing, cell = layout.build(case)
+
+    # write the layout and its abstract
+    gds = build_dir / "gds" / f"{case.name}.gds"
+    abstract = build_dir / "lef" / f"{case.name}.lef"
+    for target in (gds, abstract):
+        target.parent.mkdir(parents=True, exist_ok=True)
+    options = layout.db.SaveLayoutOptions()
+    options.write_context_info = False
+    drawing.write(str(gds), options)
+    abstract.write_text(lef.write(case, cell))
+    plan = layout.plan(case)
+    print(f"built case {case.name}: {plan.sites} sites, {plan.placement.breaks} breaks, "
+          f"{time.monotonic() - start:.1f} s", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the placement test cases for signoff/cases.toml.")
+    parser.add_argument("cases", nargs="*", help="case names (default: every schematic in tests/cases/place)")
+    parser.add_argument("--build", default="build/cases", help="build folder")
+    args = parser.parse_args(argv)
+    paths = [CASES / f"{name}.spice" for name in args.cases] or sorted(CASES.glob("*.spice"))
+    build_dir = Path(args.build)
+    failed = []
+    for path in paths:
+        try:
+            build_case(path, build_dir)
+        except (layout.LayoutError, lef.AbstractError, OSError) as error:
+            print(f"case {path.stem} failed: {error}", flush=True)
+            failed.append(path.stem)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

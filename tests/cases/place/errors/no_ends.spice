@@ -1,0 +1,4 @@
+* no_ends: an inverter whose subcircuit is never closed
+.subckt no_ends A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=0.89u l=0.13u ng=1

@@ -1,0 +1,181 @@
+"""Placement from the schematic."""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from blocksynth import layout, place, rules
+from blocksynth.place import PlaceError
+
+CASES = Path(__file__).parent / "cases" / "place"
+ERRORS = CASES / "errors"
+
+
+def placed(name, sites=None):
+    print(f"placing {name}")
+    return place.place(place.read_schematic(CASES / f"{name}.spice"), sites)
+
+
+def order(placement, row):
+    return [(finger.device.name, finger.left, finger.right) for finger in placement.rows[row]]
+
+
+def strips(placement, row):
+    return [(item.net, item.contacted) for item in placement.strips if item.row == row]
+
+
+def band_pads(placement):
+    return sorted((pad for pad in placement.pads if pad.where == "band"), key=lambda pad: pad.x)
+
+
+def check_pad_slots(placement):
+    pads = band_pads(placement)
+    slot = 2 * place.pad_half() + rules.rule("Gat.b")
+    for first, second in zip(pads, pads[1:]):
+        print(f"pads {first.net} at {first.x} and {second.net} at {second.x}")
+        assert second.x - first.x >= slot - 1e-9
+    assert len({pad.net for pad in pads}) == len(pads)
+
+
+def test_nand_shares_strips_and_columns():
+    placement = placed("nand2")
+    assert order(placement, "n") == [("XMN1", "Y", "m"), ("XMN2", "m", "VSS")]
+    assert order(placement, "p") == [("XMP1", "VDD", "Y"), ("XMP2", "Y", "VDD")]
+    assert [finger.x for finger in placement.rows["n"]] == [finger.x for finger in placement.rows["p"]]
+    assert strips(placement, "n") == [("Y", True), ("m", False), ("VSS", True)]
+    assert strips(placement, "p") == [("VDD", True), ("Y", True), ("VDD", True)]
+    assert placement.breaks == 0 and placement.sites == 4
+    check_pad_slots(placement)
+
+
+def test_nor_shares_strips_and_columns():
+    placement = placed("nor2")
+    assert strips(placement, "n") == [("VSS", True), ("Y", True), ("VSS", True)]
+    assert strips(placement, "p") == [("VDD", True), ("m", False), ("Y", True)]
+    assert [finger.x for finger in placement.rows["n"]] == [finger.x for finger in placement.rows["p"]]
+    check_pad_slots(placement)
+
+
+def test_diffpair_shares_its_tail():
+    # three devices on the tail net leave four odd nets, so one break is the least
+    placement = placed("diffpair")
+    assert placement.breaks == 1
+    tails = [item for item in placement.strips if item.net == "tail" and item.left and item.right]
+    print(f"shared tail strips: {[(item.left.device.name, item.right.device.name) for item in tails]}")
+    assert tails
+    check_pad_slots(placement)
+
+
+def test_wide_devices_fold():
+    placement = placed("folded")
+    widths = {row: [finger.w for finger in placement.rows[row]] for row in "np"}
+    print(f"finger widths: {widths}")
+    assert widths == {"n": [0.6, 0.6, 0.6], "p": [1.0, 1.0]}
+    assert [net for net, _ in strips(placement, "n")] == ["VSS", "Y", "VSS", "Y"]
+    assert [net for net, _ in strips(placement, "p")] == ["VDD", "Y", "VDD"]
+    assert max(widths["n"]) <= place.widest("n") and max(widths["p"]) <= place.widest("p")
+
+
+def test_ng_sets_the_least_finger_count():
+    placement = placed("stage2")
+    header = [finger for finger in placement.rows["p"] if finger.device.name == "XMH"]
+    assert len(header) == 3 and all(finger.w == pytest.approx(0.89) for finger in header)
+
+
+def test_steps_cut_the_wider_active():
+    recipe = layout.Recipe("steps", schematic_path=str(CASES / "steps.spice"))
+    drawing, cell = layout.build(recipe)
+    placement = layout.plan(recipe).placement
+    active = db.Region(cell.shapes(drawing.layer(1, 0))).merged()
+    space = rules.rule("Gat.d")
+    for row in "np":
+        fingers = placement.rows[row]
+        assert [finger.w < fingers[1].w for finger in fingers] == [True, False, True]
+        for narrow, side in ((fingers[0], 1), (fingers[2], -1)):
+            # probe the wide active just past the narrow one's outer end
+            y = narrow.y0 - 0.01 if row == "n" else narrow.y1 + 0.01
+            probe = db.Region(db.Box(0, round(y * 1000), round(recipe.width * 1000), round(y * 1000) + 2))
+            pieces = sorted((piece.bbox().to_dtype(drawing.dbu) for piece in (active & probe).each()),
+                            key=lambda item: item.left)
+            edge = pieces[0].left if side > 0 else pieces[-1].right
+            gap = (edge - (narrow.x + narrow.l / 2)) if side > 0 else ((narrow.x - narrow.l / 2) - edge)
+            print(f"{row} row: the wide active steps {gap:.3f} um from {narrow.device.name}'s gate")
+            assert gap >= space - 1e-9
+
+
+def test_steps_keep_contacts_in_the_narrower_active():
+    recipe = layout.Recipe("steps", schematic_path=str(CASES / "steps.spice"))
+    placement = layout.plan(recipe).placement
+    for item in placement.strips:
+        if not (item.left and item.right and item.contacted):
+            continue
+        bottoms, _ = layout.strip_contacts(item, placement, recipe)
+        narrow = min((item.left, item.right), key=lambda finger: finger.w)
+        print(f"{item.net}: contacts {bottoms} inside {narrow.device.name} ({narrow.y0} to {narrow.y1})")
+        assert min(bottoms) >= narrow.y0 + rules.rule("Cnt.c") - 1e-9
+        assert max(bottoms) + rules.rule("Cnt.a") <= narrow.y1 - rules.rule("Cnt.c") + 1e-9
+
+
+def test_stage2_pad_slots():
+    placement = placed("stage2")
+    check_pad_slots(placement)
+    band = {pad.net for pad in band_pads(placement)}
+    outer = {pad.net: pad.y for pad in placement.pads if pad.where == "outer"}
+    print(f"band pads {sorted(band)}, outer pads {outer}")
+    assert band == {"SLEEP", "ZN", "vv", "ST", "D1", "D0", "SN"}
+    assert outer == {"VRFN": pytest.approx(0.44), "VRFP": pytest.approx(2.50)}
+
+
+def test_inverter_pad_clears_the_output_crossing():
+    from blocksynth.cells.static import RECIPES
+
+    placement = layout.plan(RECIPES["bs_inv_1"]).placement
+    pad = band_pads(placement)[0]
+    output = [item.x for item in placement.strips if item.net == "Y"]
+    clear = place.pad_metal()[2] + rules.rule("M1.b") + rules.rule("M1.a") / 2
+    print(f"pad A at {pad.x}, Y strips at {output}")
+    assert all(abs(pad.x - x) >= clear - 1e-9 for x in output)
+
+
+def test_too_few_sites_fail():
+    with pytest.raises(PlaceError, match="more than 3 sites"):
+        placed("steps", sites=3)
+
+
+def test_search_limit_fails():
+    schematic = place.read_schematic(CASES / "nand2.spice")
+    with pytest.raises(PlaceError, match="no row order"):
+        place.place(schematic, limit=1)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_model", r"unknown_model.spice:3: unknown_model: XMN has model sg13_lv_nmoz"),
+    ("no_ends", r"no_ends.spice:4: no_ends: no \.ends"),
+    ("loose_port", r"loose_port.spice:2: loose_port: port B reaches no device"),
+    ("tgate", r"tgate.spice:4: tgate: XMN and XMP form a transmission gate"),
+    ("case_nets", r"case_nets.spice:4: case_nets: nets n and N differ only in case"),
+    ("multiplier", r"multiplier.spice:3: multiplier: XMN has m=2"),
+    ("resistor", r"resistor.spice:4: resistor: XR is a rhigh"),
+])
+def test_schematic_faults_name_cell_and_line(name, message):
+    print(f"{name} must fail")
+    with pytest.raises(PlaceError, match=message):
+        place.place(place.read_schematic(ERRORS / f"{name}.spice"))
+
+
+def test_kit_not_on_machine_fails():
+    with pytest.raises(PlaceError, match=r"bs_inv_1.spice:3: bs_inv_1: XMN needs kit nokit"):
+        place.read_schematic(Path(__file__).parents[1] / "cells" / "bs_inv_1.spice", kit="nokit")
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(PlaceError, match="no schematic"):
+        place.read_schematic(tmp_path / "absent.spice")
+
+
+def test_garbled_size_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt garbled A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=0.7x4u l=0.13u\n.ends garbled\n")
+    with pytest.raises(PlaceError, match="garbled.spice:2: garbled: unread value"):
+        place.read_schematic(path)

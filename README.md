@@ -1,6 +1,6 @@
 # blocksynth
 
-blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a short placement recipe in `blocksynth/cells/`. The synthesiser builds the kit's devices with Magic, places and routes them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
+blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a recipe of a few lines in `blocksynth/cells/`. The synthesiser derives the placement from the schematic, draws the kit's devices and wires them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
 
 Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` and its bias cell `bs_mcml_bias` exist as sized schematics with their benches, but not yet as layouts. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
 
@@ -27,7 +27,8 @@ The first `make` creates a Python environment in `build/venv` and installs the p
 | site | `bs_site`, 0.48 um wide |
 | rails | Metal1, 0.30 um wide, VSS centred on y = 0 and VDD on y = 2.94 |
 | signal pins | Metal1, on tracks y = 0.42 to 2.52 |
-| bias tracks | Metal2, VRFN over y = 0.42 and VRFP over y = 2.52 |
+| bias tracks | Metal2, 0.20 um wide, VRFN at y = 0.44 and VRFP at y = 2.50 |
+| Metal2 tracks | y = 0.85, 1.26, 1.67 and 2.08, from the rule table's Metal2 width and space between the bias tracks |
 | gate contacts | between y = 1.30 and 1.64 |
 | NWell | y = 1.47 to 0.31 um above the VDD rail's edge |
 | pSD | y = 1.47 to 0.16 um above the row's top edge, over PMOS active |
@@ -40,7 +41,7 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 <!-- size table: written by python3 -m blocksynth.sizes (make views) from lef/ and the kit's LEF; do not edit -->
 | cell | function | size (um) | area (um2) | kit cell | kit size (um) | kit area (um2) | area against the kit cell |
 |---|---|---|---|---|---|---|---|
-| `bs_buf_1` | X = A | 2.4 x 2.94 | 7.06 | `sg13g2_buf_1` | 1.92 x 3.78 | 7.26 | 97 % |
+| `bs_buf_1` | X = A | 1.92 x 2.94 | 5.64 | `sg13g2_buf_1` | 1.92 x 3.78 | 7.26 | 78 % |
 | `bs_fill_1` | row fill | 0.48 x 2.94 | 1.41 | `sg13g2_fill_1` | 0.48 x 3.78 | 1.81 | 78 % |
 | `bs_inv_1` | Y = !A | 1.44 x 2.94 | 4.23 | `sg13g2_inv_1` | 1.44 x 3.78 | 5.44 | 78 % |
 | `bs_tap` | well and substrate ties | 0.96 x 2.94 | 2.82 | none |  |  |  |
@@ -53,7 +54,49 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 | `bs_inv_1` | NMOS 0.74/0.13 um, PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, routed |
 | `bs_buf_1` | first stage NMOS 0.55/0.13 um and PMOS 0.74/0.13 um, second stage NMOS 0.74/0.13 um and PMOS 0.89/0.13 um | drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, routed |
 
-`bs_inv_1` takes three sites because its gate contact sits beside the gate, on the source strip, so that the output strip runs straight from the NMOS drain to the PMOS drain. `bs_buf_1` turns its first stage round, with the source on the left, so that the first stage's output column meets the second stage's gate contact along one track. It takes five sites, because the two stages' actives must keep Act.b between them.
+## Layout synthesis
+
+A recipe names what the schematic cannot say: the function, the kit counterpart, the role, the footprint, and the sites of a cell with no devices. It holds no coordinate. `blocksynth/place.py` reads `cells/CELL.spice` and places the devices:
+
+- Each device is split into fingers no wider than its row allows (0.86 um of NMOS, 1.055 um of PMOS), and never into fewer than its `ng`.
+- Each NMOS finger is paired with a PMOS finger on the same gate net, so that both sit in one column.
+- A search orders both rows so that neighbours share a source or drain strip, with the fewest breaks. It visits the schematic's devices in order and keeps the first best order, so a rebuild is byte-equal.
+- Every active of a row is aligned to the row's band-side edge. At a width step the wider active is cut back to Gat.d from the narrower gate, and the shared contacts stay inside the narrower active. A junction between two equal fingers on a net that nothing else touches gets no contact.
+- The gate-contact band (y = 1.30 to 1.64) holds one run of poly per gate net and one pad per run, at least 0.48 um apart. A VRFN or VRFP gate of a device narrow enough is contacted below or above its active and dropped onto its bias track with Via1. Each pad slides along its poly away from the columns where other nets cross the band.
+- The cell takes the fewest sites that hold its actives and pads.
+
+`blocksynth/route.py` wires the strips and pads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. Where a cell does not route, the synthesiser tries the content at the left and right of the cell, the pads where their fingers are, then one to three more sites, then more room between the band's runs.
+
+The placer stops with the file, the line and the cell for a model that is not a MOS device of the kit, a resistor or other device that no row holds, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
+
+`make cells` (`python3 -m blocksynth.build`) prints a line per cell with its time. On 2026-12-23 on this machine each library cell was drawn in 0.2 s or less, and signoff's `drc` of the four cells together took 6 s, well under the minute that one cell may take.
+
+### Placement test cases
+
+The schematics in `tests/cases/place/` are drawn by `make cases` (`python3 -m blocksynth.cases`) and judged by `signoff run signoff/cases.toml --only drc,lvs`, which `make test` runs as well. `tests/test_place.py` checks their column order, shared strips, finger counts and pad slots.
+
+| case | what it holds | sites | drawn in (2026-12-23) |
+|---|---|---|---|
+| `nand2` | a series NMOS stack, its internal junction without contact | 4 | 0.0 s |
+| `nor2` | a series PMOS stack | 4 | 0.0 s |
+| `diffpair` | an NMOS pair on a shared tail under two PMOS loads, one break | 10 | 11.1 s |
+| `folded` | an inverter folded into three NMOS and two PMOS fingers | 5 | 0.1 s |
+| `steps` | a narrow, wide, narrow chain in each row | 5 | 0.0 s |
+| `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 65.8 s |
+
+All six are clean in signoff's `drc` and `lvs` on 2026-12-23. `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes.
+
+### Two versions of the inverter
+
+`bs_inv_1` was drawn twice and compared with the kit's `sg13g2_inv_1` at the kit's table point of 0.0186 ns and 0.001 pF in the typical libraries (`studies/inv_1_compare.md`, `python3 studies/inv_1_compare.py`, 2026-12-23).
+
+| version | sites | area (um2) | worst delay (ns) | area x worst delay against the kit |
+|---|---|---|---|---|
+| NMOS 0.74 um, PMOS 0.89 um (kept) | 3 | 4.23 | 0.0209 | 0.79 |
+| the kit's widths, PMOS 1.12 um as two fingers of 0.56 um | 4 | 5.64 | 0.0186 | 0.94 |
+| `sg13g2_inv_1` | 3 | 5.44 | 0.0206 | 1.00 |
+
+The kit-width version does not fit in three sites: its two fingers need 1.56 um. Its 33 % more area buys only 11 % less worst delay, so the library keeps the narrower PMOS.
 
 ## SRMCML circuits
 
@@ -105,8 +148,8 @@ signoff simulates the tables again, and `make handcheck` checks the libraries ag
 
 | figure of `bs_inv_1` | library | found another way | ratio | band | method |
 |---|---|---|---|---|---|
-| A capacitance | 2.859 fF | 3.51 fF | 0.814 | 0.67 to 1.5 | gate area times the kit's oxide capacitance (toxo of 2.2404 nm and 1.9704 nm) |
-| Y rise internal energy at 0.15 ns and 0.02 pF | 3.516 fJ | 3.513 fJ | 1.001 | 0.9 to 1.1 | VDD charge of a pulse edge in a second deck, less C_load VDD^2 |
+| A capacitance | 2.842 fF | 3.51 fF | 0.810 | 0.67 to 1.5 | gate area times the kit's oxide capacitance (toxo of 2.2404 nm and 1.9704 nm) |
+| Y rise internal energy at 0.15 ns and 0.02 pF | 3.489 fJ | 3.486 fJ | 1.001 | 0.9 to 1.1 | VDD charge of a pulse edge in a second deck, less C_load VDD^2 |
 | leakage at tt when !A | 33.34 pW | 33.34 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
 | leakage at tt when A | 69.32 pW | 69.32 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
 | leakage at ss when !A | 130.7 pW | 130.7 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
@@ -114,4 +157,4 @@ signoff simulates the tables again, and `make handcheck` checks the libraries ag
 | leakage at ff when !A | 52.29 pW | 52.29 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
 | leakage at ff when A | 147.3 pW | 147.3 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
 
-These figures come from `make handcheck` on 2026-12-22. The gate capacitance by hand leaves out the overlap and Miller charge and counts the whole gate area as oxide capacitance over the whole swing, so a ratio under 1 is expected.
+These figures come from `make handcheck` on 2026-12-23. The gate capacitance by hand leaves out the overlap and Miller charge and counts the whole gate area as oxide capacitance over the whole swing, so a ratio under 1 is expected.

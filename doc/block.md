@@ -34,22 +34,22 @@ The nets named in `DONT_TOUCH_NETS` of `block/config.mk` are marked dont_touch b
 
 ## Figures
 
-The table was written by `make block-report` on 2026-12-22 with `JOBS=2` under `taskset` on two of the machine's cores. The utilisation is worked out from the DEF and the LEF, and beside it is the figure in the flow's own report. `python3 -m blocksynth.block` stops the build if the two differ by more than 0.2 %.
+The table was written by `python3 -m blocksynth.block --doc doc/block.md` on 2026-12-23 from a `make block` run with `JOBS=8` on the machine's eight cores. The utilisation is worked out from the DEF and the LEF, and beside it is the figure in the flow's own report. `python3 -m blocksynth.block` stops the build if the two differ by more than 0.2 %.
 
 <!-- block figures: written by python3 -m blocksynth.block --doc (make block-report); do not edit -->
 
 | figure | value |
 |---|---|
 | `bs_buf_1` instances | 49 |
-| `bs_fill_1` instances | 699 |
+| `bs_fill_1` instances | 748 |
 | `bs_inv_1` instances | 48 |
 | `bs_tap` instances | 44 |
 | rows | 14 |
 | core area (um2) | 1659.6 |
-| cell area without fill (um2) | 673.1 |
-| utilisation, from the DEF and LEF | 40.6 % |
-| utilisation, from the flow's report | 40.6 % |
-| flow time on 2 cores | 0.6 minutes |
+| cell area without fill (um2) | 604.0 |
+| utilisation, from the DEF and LEF | 36.4 % |
+| utilisation, from the flow's report | 36.4 % |
+| flow time on 8 cores | 0.6 minutes |
 
 <!-- end of block figures -->
 

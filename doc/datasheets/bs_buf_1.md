@@ -10,7 +10,7 @@ The function of `bs_buf_1` is X = A. The libraries give output X the Liberty fun
 
 | port | direction | capacitance at the typical corner (fF) |
 |---|---|---|
-| A | input | 2.34 |
+| A | input | 2.44 |
 | X | output | n/a |
 | VDD | power supply | n/a |
 | VSS | ground supply | n/a |
@@ -19,10 +19,10 @@ The function of `bs_buf_1` is X = A. The libraries give output X the Liberty fun
 
 | cell | size (um) | area (um2) |
 |---|---|---|
-| `bs_buf_1` | 2.4 x 2.94 | 7.06 |
+| `bs_buf_1` | 1.92 x 2.94 | 5.64 |
 | `sg13g2_buf_1` (kit) | 1.92 x 3.78 | 7.26 |
 
-`bs_buf_1` takes 97 % of the area of the kit's `sg13g2_buf_1`. The kit's cell is 3.78 um tall and this one 2.94 um, so compare areas rather than widths.
+`bs_buf_1` takes 78 % of the area of the kit's `sg13g2_buf_1`. The kit's cell is 3.78 um tall and this one 2.94 um, so compare areas rather than widths.
 
 ## Layout
 
@@ -32,7 +32,7 @@ The function of `bs_buf_1` is X = A. The libraries give output X the Liberty fun
 
 ## Typical corner, 1.2 V and 25 C
 
-Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-22 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay from A to X
 
@@ -40,11 +40,11 @@ Rows give the transition of A in ps and columns the load on X. Each entry gives 
 
 | A transition (ps) | 1 fF | 5 fF | 20 fF | 60 fF | 150 fF |
 |---|---|---|---|---|---|
-| 10 | 40.8 / 44.5 | 56.0 / 56.0 | 109 / 90.5 | 247 / 178 | 557 / 376 |
-| 40 | 53.8 / 56.9 | 68.9 / 68.4 | 122 / 103 | 260 / 191 | 571 / 388 |
-| 150 | 91.3 / 94.7 | 107 / 107 | 160 / 143 | 298 / 231 | 609 / 428 |
-| 500 | 151 / 152 | 170 / 170 | 224 / 209 | 362 / 297 | 673 / 495 |
-| 1500 | 232 / 228 | 261 / 253 | 322 / 304 | 460 / 396 | 771 / 593 |
+| 10 | 39.9 / 43.5 | 55.1 / 54.9 | 108 / 89.3 | 246 / 177 | 556 / 374 |
+| 40 | 52.9 / 55.9 | 67.9 / 67.3 | 121 / 102 | 259 / 190 | 569 / 387 |
+| 150 | 89.8 / 93.1 | 105 / 106 | 158 / 141 | 296 / 229 | 607 / 426 |
+| 500 | 148 / 149 | 168 / 167 | 221 / 205 | 359 / 294 | 670 / 492 |
+| 1500 | 227 / 223 | 256 / 248 | 317 / 298 | 455 / 390 | 766 / 587 |
 
 ### Transition of X from A
 
@@ -52,11 +52,11 @@ Each entry gives the transition time of X in ps, rising and then falling.
 
 | A transition (ps) | 1 fF | 5 fF | 20 fF | 60 fF | 150 fF |
 |---|---|---|---|---|---|
-| 10 | 16.1 / 13.8 | 35.4 / 25.1 | 110 / 68.2 | 310 / 186 | 760 / 453 |
-| 40 | 16.1 / 13.9 | 35.4 / 25.1 | 110 / 68.2 | 310 / 186 | 760 / 453 |
-| 150 | 19.7 / 18.1 | 37.1 / 28.1 | 110 / 69.2 | 310 / 186 | 760 / 453 |
-| 500 | 32.1 / 30.7 | 45.9 / 39.8 | 113 / 75.4 | 311 / 189 | 760 / 455 |
-| 1500 | 54.5 / 53.2 | 70.8 / 64.5 | 125 / 95.1 | 315 / 197 | 762 / 458 |
+| 10 | 15.6 / 13.4 | 35.0 / 24.6 | 110 / 67.7 | 310 / 186 | 760 / 453 |
+| 40 | 15.7 / 13.4 | 35.0 / 24.7 | 110 / 67.7 | 310 / 186 | 760 / 453 |
+| 150 | 19.3 / 17.6 | 36.6 / 27.7 | 110 / 68.8 | 310 / 186 | 760 / 453 |
+| 500 | 31.3 / 30.0 | 45.3 / 39.1 | 112 / 74.8 | 311 / 189 | 760 / 454 |
+| 1500 | 53.2 / 51.8 | 69.5 / 63.2 | 124 / 93.9 | 314 / 196 | 762 / 458 |
 
 ### Internal energy from A to X
 
@@ -64,11 +64,11 @@ Each entry gives the internal energy in fJ per transition of X, rising and then 
 
 | A transition (ps) | 1 fF | 5 fF | 20 fF | 60 fF | 150 fF |
 |---|---|---|---|---|---|
-| 10 | 3.35 / 6.65 | 3.54 / 6.82 | 3.67 / 6.92 | 3.71 / 6.94 | 3.71 / 6.95 |
-| 40 | 3.15 / 6.46 | 3.30 / 6.61 | 3.47 / 6.74 | 3.54 / 6.78 | 3.56 / 6.80 |
-| 150 | 3.09 / 6.43 | 3.19 / 6.54 | 3.36 / 6.70 | 3.48 / 6.79 | 3.53 / 6.83 |
-| 500 | 3.78 / 7.15 | 3.79 / 7.17 | 3.89 / 7.29 | 4.02 / 7.40 | 4.12 / 7.47 |
-| 1500 | 6.51 / 9.95 | 6.40 / 9.78 | 6.38 / 9.77 | 6.46 / 9.86 | 6.55 / 9.94 |
+| 10 | 3.10 / 6.57 | 3.28 / 6.74 | 3.40 / 6.82 | 3.43 / 6.84 | 3.43 / 6.85 |
+| 40 | 2.88 / 6.37 | 3.02 / 6.51 | 3.18 / 6.63 | 3.24 / 6.67 | 3.26 / 6.68 |
+| 150 | 2.82 / 6.34 | 2.91 / 6.45 | 3.07 / 6.60 | 3.18 / 6.68 | 3.23 / 6.71 |
+| 500 | 3.51 / 7.07 | 3.52 / 7.08 | 3.62 / 7.19 | 3.74 / 7.30 | 3.82 / 7.35 |
+| 1500 | 6.26 / 9.88 | 6.14 / 9.71 | 6.12 / 9.69 | 6.19 / 9.77 | 6.28 / 9.84 |
 
 ### Leakage
 
@@ -81,7 +81,7 @@ The library gives a cell leakage of 91.2 pW.
 
 ## Slow corner, 1.08 V and 125 C
 
-Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-22 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to X
 
@@ -89,21 +89,21 @@ These rows are the diagonal of the library's 5 x 5 tables, each transition of A 
 
 | A transition (ps) | X load (fF) | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| 10 | 1 | 64.3 | 68.9 | 25.5 | 22.3 |
-| 40 | 5 | 101 | 100 | 55.3 | 40.9 |
-| 150 | 20 | 231 | 205 | 171 | 113 |
-| 500 | 60 | 541 | 450 | 480 | 311 |
-| 1500 | 150 | 1172 | 921 | 1176 | 756 |
+| 10 | 1 | 62.9 | 67.4 | 24.7 | 21.6 |
+| 40 | 5 | 99.5 | 98.4 | 54.6 | 40.2 |
+| 150 | 20 | 229 | 203 | 170 | 112 |
+| 500 | 60 | 537 | 446 | 480 | 310 |
+| 1500 | 150 | 1166 | 914 | 1176 | 756 |
 
 ### Internal energy from A to X
 
 | A transition (ps) | X load (fF) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|
-| 10 | 1 | 2.79 | 5.37 |
-| 40 | 5 | 2.79 | 5.36 |
-| 150 | 20 | 2.74 | 5.33 |
-| 500 | 60 | 2.94 | 5.52 |
-| 1500 | 150 | 3.86 | 6.40 |
+| 10 | 1 | 2.59 | 5.32 |
+| 40 | 5 | 2.57 | 5.29 |
+| 150 | 20 | 2.51 | 5.24 |
+| 500 | 60 | 2.70 | 5.43 |
+| 1500 | 150 | 3.63 | 6.31 |
 
 ### Leakage
 
@@ -116,7 +116,7 @@ The library gives a cell leakage of 456 pW.
 
 ## Fast corner, 1.32 V and -40 C
 
-Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-22 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to X
 
@@ -124,21 +124,21 @@ These rows are the diagonal of the library's 5 x 5 tables, each transition of A 
 
 | A transition (ps) | X load (fF) | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| 10 | 1 | 28.0 | 29.5 | 10.6 | 9.19 |
-| 40 | 5 | 49.6 | 48.9 | 22.9 | 17.0 |
-| 150 | 20 | 110 | 100 | 71.2 | 48.2 |
-| 500 | 60 | 241 | 203 | 200 | 130 |
-| 1500 | 150 | 511 | 407 | 492 | 319 |
+| 10 | 1 | 27.4 | 28.9 | 10.3 | 8.88 |
+| 40 | 5 | 48.9 | 48.2 | 22.6 | 16.7 |
+| 150 | 20 | 109 | 99.0 | 70.9 | 47.9 |
+| 500 | 60 | 239 | 201 | 200 | 130 |
+| 1500 | 150 | 508 | 403 | 492 | 318 |
 
 ### Internal energy from A to X
 
 | A transition (ps) | X load (fF) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|
-| 10 | 1 | 3.95 | 8.11 |
-| 40 | 5 | 3.90 | 8.10 |
-| 150 | 20 | 4.42 | 8.72 |
-| 500 | 60 | 6.94 | 11.3 |
-| 1500 | 150 | 15.2 | 19.6 |
+| 10 | 1 | 3.64 | 8.01 |
+| 40 | 5 | 3.57 | 7.99 |
+| 150 | 20 | 4.08 | 8.59 |
+| 500 | 60 | 6.60 | 11.2 |
+| 1500 | 150 | 14.9 | 19.6 |
 
 ### Leakage
 

@@ -10,7 +10,7 @@ The function of `bs_inv_1` is Y = !A. The libraries give output Y the Liberty fu
 
 | port | direction | capacitance at the typical corner (fF) |
 |---|---|---|
-| A | input | 2.86 |
+| A | input | 2.84 |
 | Y | output | n/a |
 | VDD | power supply | n/a |
 | VSS | ground supply | n/a |
@@ -32,7 +32,7 @@ The function of `bs_inv_1` is Y = !A. The libraries give output Y the Liberty fu
 
 ## Typical corner, 1.2 V and 25 C
 
-Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-22 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay from A to Y
 
@@ -40,11 +40,11 @@ Rows give the transition of A in ps and columns the load on Y. Each entry gives 
 
 | A transition (ps) | 1 fF | 5 fF | 20 fF | 60 fF | 150 fF |
 |---|---|---|---|---|---|
-| 10 | 17.7 / 13.6 | 32.2 / 22.7 | 84.5 / 55.8 | 223 / 143 | 533 / 341 |
-| 40 | 29.8 / 25.1 | 44.6 / 36.0 | 97.1 / 69.3 | 236 / 157 | 546 / 354 |
-| 150 | 53.5 / 45.8 | 83.4 / 70.6 | 145 / 119 | 283 / 207 | 594 / 404 |
-| 500 | 87.3 / 73.5 | 144 / 123 | 265 / 224 | 437 / 363 | 748 / 565 |
-| 1500 | 133 / 103 | 227 / 189 | 441 / 377 | 765 / 648 | 1186 / 990 |
+| 10 | 17.5 / 13.4 | 32.1 / 22.6 | 84.3 / 55.7 | 222 / 143 | 533 / 341 |
+| 40 | 29.5 / 24.9 | 44.4 / 35.9 | 97.0 / 69.2 | 235 / 157 | 546 / 354 |
+| 150 | 52.7 / 45.2 | 83.0 / 70.3 | 145 / 119 | 283 / 207 | 594 / 404 |
+| 500 | 85.8 / 72.2 | 143 / 122 | 264 / 224 | 437 / 363 | 747 / 565 |
+| 1500 | 131 / 100 | 226 / 187 | 440 / 376 | 765 / 648 | 1186 / 990 |
 
 ### Transition of Y from A
 
@@ -52,11 +52,11 @@ Each entry gives the transition time of Y in ps, rising and then falling.
 
 | A transition (ps) | 1 fF | 5 fF | 20 fF | 60 fF | 150 fF |
 |---|---|---|---|---|---|
-| 10 | 13.6 / 8.13 | 33.6 / 20.0 | 109 / 64.5 | 309 / 183 | 759 / 450 |
-| 40 | 17.8 / 13.6 | 34.2 / 21.8 | 109 / 64.5 | 309 / 183 | 759 / 450 |
-| 150 | 40.3 / 33.6 | 58.8 / 46.5 | 115 / 76.5 | 309 / 183 | 759 / 450 |
-| 500 | 82.9 / 75.3 | 120 / 103 | 196 / 157 | 340 / 236 | 759 / 457 |
-| 1500 | 166 / 160 | 232 / 214 | 375 / 321 | 577 / 465 | 889 / 648 |
+| 10 | 13.2 / 7.87 | 33.1 / 19.7 | 108 / 64.3 | 308 / 183 | 758 / 450 |
+| 40 | 17.5 / 13.4 | 33.7 / 21.6 | 108 / 64.3 | 308 / 183 | 758 / 450 |
+| 150 | 39.8 / 33.1 | 58.5 / 46.3 | 114 / 76.3 | 308 / 183 | 758 / 450 |
+| 500 | 81.8 / 74.4 | 120 / 103 | 196 / 157 | 339 / 236 | 758 / 457 |
+| 1500 | 164 / 158 | 230 / 213 | 374 / 321 | 577 / 464 | 889 / 648 |
 
 ### Internal energy from A to Y
 
@@ -64,11 +64,11 @@ Each entry gives the internal energy in fJ per transition of Y, rising and then 
 
 | A transition (ps) | 1 fF | 5 fF | 20 fF | 60 fF | 150 fF |
 |---|---|---|---|---|---|
-| 10 | 3.50 / -0.322 | 3.66 / -0.197 | 3.76 / -0.130 | 3.80 / -0.110 | 3.81 / -0.104 |
-| 40 | 3.35 / -0.493 | 3.47 / -0.356 | 3.65 / -0.204 | 3.75 / -0.139 | 3.79 / -0.116 |
-| 150 | 3.51 / -0.379 | 3.47 / -0.397 | 3.52 / -0.311 | 3.63 / -0.204 | 3.72 / -0.147 |
-| 500 | 4.53 / 0.625 | 4.24 / 0.326 | 3.90 / 0.00127 | 3.72 / -0.123 | 3.70 / -0.130 |
-| 1500 | 8.09 / 4.20 | 7.35 / 3.43 | 6.18 / 2.20 | 5.15 / 1.17 | 4.45 / 0.551 |
+| 10 | 3.47 / -0.410 | 3.64 / -0.274 | 3.75 / -0.203 | 3.78 / -0.182 | 3.80 / -0.175 |
+| 40 | 3.32 / -0.584 | 3.44 / -0.440 | 3.63 / -0.279 | 3.73 / -0.212 | 3.77 / -0.188 |
+| 150 | 3.48 / -0.467 | 3.44 / -0.484 | 3.49 / -0.393 | 3.61 / -0.280 | 3.70 / -0.221 |
+| 500 | 4.50 / 0.544 | 4.21 / 0.240 | 3.87 / -0.0848 | 3.69 / -0.205 | 3.67 / -0.208 |
+| 1500 | 8.08 / 4.13 | 7.33 / 3.36 | 6.16 / 2.11 | 5.12 / 1.09 | 4.42 / 0.468 |
 
 ### Leakage
 
@@ -81,7 +81,7 @@ The library gives a cell leakage of 51.3 pW.
 
 ## Slow corner, 1.08 V and 125 C
 
-Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-22 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to Y
 
@@ -89,21 +89,21 @@ These rows are the diagonal of the library's 5 x 5 tables, each transition of A 
 
 | A transition (ps) | Y load (fF) | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| 10 | 1 | 26.1 | 19.9 | 21.4 | 13.7 |
-| 40 | 5 | 61.3 | 48.6 | 52.3 | 33.4 |
+| 10 | 1 | 25.7 | 19.7 | 20.7 | 13.3 |
+| 40 | 5 | 61.0 | 48.4 | 51.6 | 33.0 |
 | 150 | 20 | 193 | 155 | 168 | 110 |
-| 500 | 60 | 571 | 467 | 483 | 325 |
-| 1500 | 150 | 1519 | 1270 | 1217 | 844 |
+| 500 | 60 | 571 | 467 | 483 | 324 |
+| 1500 | 150 | 1519 | 1270 | 1216 | 844 |
 
 ### Internal energy from A to Y
 
 | A transition (ps) | Y load (fF) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|
-| 10 | 1 | 2.87 | -0.128 |
-| 40 | 5 | 2.83 | -0.157 |
-| 150 | 20 | 2.84 | -0.150 |
-| 500 | 60 | 2.87 | -0.106 |
-| 1500 | 150 | 3.03 | 0.0747 |
+| 10 | 1 | 2.85 | -0.196 |
+| 40 | 5 | 2.81 | -0.222 |
+| 150 | 20 | 2.82 | -0.214 |
+| 500 | 60 | 2.85 | -0.170 |
+| 1500 | 150 | 3.01 | 0.00976 |
 
 ### Leakage
 
@@ -116,7 +116,7 @@ The library gives a cell leakage of 255 pW.
 
 ## Fast corner, 1.32 V and -40 C
 
-Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-22 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to Y
 
@@ -124,9 +124,9 @@ These rows are the diagonal of the library's 5 x 5 tables, each transition of A 
 
 | A transition (ps) | Y load (fF) | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| 10 | 1 | 12.4 | 10.3 | 8.59 | 5.69 |
-| 40 | 5 | 33.6 | 28.4 | 24.5 | 18.1 |
-| 150 | 20 | 111 | 93.8 | 85.3 | 65.5 |
+| 10 | 1 | 12.3 | 10.2 | 8.31 | 5.52 |
+| 40 | 5 | 33.4 | 28.3 | 24.2 | 17.9 |
+| 150 | 20 | 111 | 93.7 | 85.1 | 65.4 |
 | 500 | 60 | 335 | 284 | 262 | 206 |
 | 1500 | 150 | 902 | 767 | 714 | 570 |
 
@@ -134,11 +134,11 @@ These rows are the diagonal of the library's 5 x 5 tables, each transition of A 
 
 | A transition (ps) | Y load (fF) | rise energy (fJ) | fall energy (fJ) |
 |---|---|---|---|
-| 10 | 1 | 4.23 | -0.591 |
-| 40 | 5 | 4.26 | -0.583 |
-| 150 | 20 | 4.58 | -0.320 |
-| 500 | 60 | 5.73 | 0.640 |
-| 1500 | 150 | 9.51 | 3.84 |
+| 10 | 1 | 4.19 | -0.700 |
+| 40 | 5 | 4.22 | -0.687 |
+| 150 | 20 | 4.55 | -0.422 |
+| 500 | 60 | 5.70 | 0.539 |
+| 1500 | 150 | 9.48 | 3.73 |
 
 ### Leakage
 
