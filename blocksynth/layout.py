@@ -184,7 +184,6 @@ def bias_landing():
 def draw_actives(canvas, placement):
     """One rectangle per finger, cut back to Gat.d from a narrower neighbour's gate."""
     contact_reach = rules.rule("Cnt.a") / 2 + rules.rule("Cnt.c")
-    pad_half = place.pad_half()
     strips = {}
     for strip in placement.strips:
         if strip.left is not None:
@@ -229,7 +228,7 @@ def draw_gates(canvas, placement):
             canvas.rect("GatPoly", finger.x - finger.l / 2, low, finger.x + finger.l / 2, high)
 
 
-def draw_pad(canvas, pad, width):
+def draw_pad(canvas, pad):
     """Poly landing, contact and Metal1 of one gate pad, with a poly bar to every finger."""
     half_pad = place.pad_half()
     half_contact = rules.rule("Cnt.a") / 2
@@ -240,14 +239,13 @@ def draw_pad(canvas, pad, width):
     if pad.where == "band":
         low, high, half = place.pad_metal()
         canvas.rect("Metal1", pad.x - half, low, pad.x + half, high)
-        return route.Terminal(pad.net, pad.x - half, low, pad.x + half, high)
+        return
 
     # a bias gate drops through Via1 onto its track
     half_x, half_y = bias_landing()
     via = rules.rule("V1.a") / 2
     canvas.rect("Metal1", pad.x - half_x, pad.y - half_y, pad.x + half_x, pad.y + half_y)
     canvas.rect("Via1", pad.x - via, pad.y - via, pad.x + via, pad.y + via)
-    return None
 
 
 def draw_bias_tracks(canvas, placement, width):
@@ -540,7 +538,7 @@ def build(recipe, run_dir=None):
         for terminal in terminals:
             canvas.rect("Metal1", *terminal.box)
         for pad in placement.pads:
-            draw_pad(canvas, pad, width)
+            draw_pad(canvas, pad)
         draw_bias_tracks(canvas, placement, width)
         for net, shapes in result.wires.items():
             for layer, shape in shapes:

@@ -47,7 +47,7 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 | `bs_tap` | well and substrate ties | 0.96 x 2.94 | 2.82 | none |  |  |  |
 <!-- end of size table -->
 
-| cell | devices | signoff checks passed (`.ci/run` on a fresh clone, 2026-12-22) |
+| cell | devices | signoff checks passed (`.ci/run` on a fresh clone, 2026-12-23) |
 |---|---|---|
 | `bs_tap` | a substrate tie and a well tie, one contact each | drc, lvs, pex, lef, abutment, liberty, routed |
 | `bs_fill_1` | none; rails, NWell and pSD only | drc, lvs, pex, lef, abutment, liberty, routed |
