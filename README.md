@@ -65,7 +65,7 @@ A recipe names what the schematic cannot say: the function, the kit counterpart,
 - The gate-contact band (y = 1.30 to 1.64) holds one run of poly per gate net and one pad per run, at least 0.48 um apart. A VRFN or VRFP gate of a device narrow enough is contacted below or above its active and dropped onto its bias track with Via1. Each pad slides along its poly away from the columns where other nets cross the band.
 - The cell takes the fewest sites that hold its actives and pads.
 
-`blocksynth/route.py` wires the strips and pads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. Where a cell does not route, the synthesiser tries the content at the left and right of the cell, the pads where their fingers are, then one to three more sites, then more room between the band's runs.
+`blocksynth/route.py` wires the strips and pads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. At the least width the synthesiser routes the content centred and at either side of the cell, each with the pads slid and with the pads at their fingers, and keeps the layout with the least Metal2, then the fewest vias. Where none routes it tries one to three more sites, then more room between the band's runs. `bs_buf_1` keeps only X on Metal2, in one vertical run at its strip column, and its own Metal2 is part of the X pin.
 
 The placer stops with the file, the line and the cell for a model that is not a MOS device of the kit, a resistor or other device that no row holds, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
 
