@@ -1,5 +1,6 @@
 """Device placement from the schematic."""
 
+import functools
 import math
 import re
 from dataclasses import dataclass, field
@@ -553,28 +554,39 @@ def check_pass_gates(schematic):
                 f"gate between {' and '.join(sorted(key))}; the placer orders pull-up and pull-down networks only")
 
 
-def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0):
-    """Order, fold and column-place every device of a schematic, with its gate pads.
-
-    `align` puts the content at the left (0), middle (0.5) or right (1) of the spare width, and
-    `spread` adds room between the band runs of different nets for pads and wires.
-    """
-    check_pass_gates(schematic)
+def fingers_of(schematic):
+    """Fold every device into fingers no wider than its row, and say where each gate is contacted."""
     fingers = []
     for device in schematic.devices:
         if device.l < rules.rule("Gat.a") - 1e-9:
             raise PlaceError(f"{schematic.path}:{device.line}: {schematic.name}: {device.name} is shorter than Gat.a")
-        limit_w = widest(device.row)
-        count = max(device.ng, math.ceil(device.w / limit_w - 1e-9))
+        count = max(device.ng, math.ceil(device.w / widest(device.row) - 1e-9))
         width = device.w / count
         if abs(snap(width) - width) > 1e-6:
             raise PlaceError(f"{schematic.path}:{device.line}: {schematic.name}: {device.name} folds into {count} "
                              f"fingers of {width:.4f} um, off the {grid()} um grid")
         contact = "outer" if outer_contacted(device, width) else "band"
         fingers += [Finger(device, index, snap(width), contact=contact) for index in range(count)]
+    return fingers
 
-    # order the rows
-    moves, breaks, visited = order(fingers, limit)
+
+@functools.lru_cache(maxsize=64)
+def row_order(schematic, limit):
+    """The rows' order of a schematic, searched once however many widths and sides are tried."""
+    check_pass_gates(schematic)
+    return order(fingers_of(schematic), limit)
+
+
+def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0):
+    """Order, fold and column-place every device of a schematic, with its gate pads.
+
+    `align` puts the content at the left (0), middle (0.5) or right (1) of the spare width, and
+    `spread` adds room between the band runs of different nets for pads and wires.
+    """
+    moves, breaks, visited = row_order(schematic, limit)
+    fingers = fingers_of(schematic)
+
+    # take the fingers in the searched order
     pool = {}
     for finger in fingers:
         pool.setdefault(finger.device.name, []).append(finger)

@@ -17,12 +17,14 @@ BEND_COST = 0.2
 
 
 class RouteError(RuntimeError):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 @dataclass(frozen=True)
 class Terminal:
-    """A fixed shape that a net must reach: a strip, a pad or a rail."""
+    """A fixed shape of one net: a strip, pad or rail that the net must reach, or an obstacle."""
 
     net: str
     x0: float
@@ -262,7 +264,7 @@ class Router:
                 continue
             path = self.search(net, tree, piece)
             if path is None:
-                raise RouteError(f"no route for {net}")
+                raise RouteError(f"no route for {net}", net)
             for first, second in zip(path, path[1:]):
                 for layer, box, *_ in self.step_shapes(first, second):
                     self.shapes[layer].add(net, box)
@@ -291,8 +293,7 @@ def route_cell(width, terminals, tries=None, obstacles=()):
             return router.route_all(order)
         except RouteError as error:
             failure = error
-            net = str(error).rsplit(" ", 1)[-1]
-            if net not in order or order[0] == net:
+            if error.net not in order or order[0] == error.net:
                 break
-            order = [net] + [other for other in order if other != net]
+            order = [error.net] + [other for other in order if other != error.net]
     raise RouteError(f"{failure} after {tries} orders")

@@ -75,14 +75,14 @@ The placer stops with the file, the line and the cell for a model that is not a 
 
 The schematics in `tests/cases/place/` are drawn by `make cases` (`python3 -m blocksynth.cases`) and judged by `signoff run signoff/cases.toml --only drc,lvs`, which `make test` runs as well. `tests/test_place.py` checks their column order, shared strips, finger counts and pad slots.
 
-| case | what it holds | sites | drawn in (2026-12-23) |
+| case | what it holds | sites | drawn in (`make cases`, 2026-12-23) |
 |---|---|---|---|
-| `nand2` | a series NMOS stack, its internal junction without contact | 4 | 0.0 s |
-| `nor2` | a series PMOS stack | 4 | 0.0 s |
-| `diffpair` | an NMOS pair on a shared tail under two PMOS loads, one break | 10 | 11.1 s |
-| `folded` | an inverter folded into three NMOS and two PMOS fingers | 5 | 0.1 s |
-| `steps` | a narrow, wide, narrow chain in each row | 5 | 0.0 s |
-| `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 65.8 s |
+| `nand2` | a series NMOS stack, its internal junction without contact | 4 | 0.1 s |
+| `nor2` | a series PMOS stack | 4 | 0.1 s |
+| `diffpair` | an NMOS pair on a shared tail under two PMOS loads, one break | 10 | 12.9 s |
+| `folded` | an inverter folded into three NMOS and two PMOS fingers | 5 | 0.2 s |
+| `steps` | a narrow, wide, narrow chain in each row | 5 | 0.1 s |
+| `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 39.9 s |
 
 All six are clean in signoff's `drc` and `lvs` on 2026-12-23. `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes.
 
