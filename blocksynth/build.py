@@ -11,8 +11,7 @@ from blocksynth.cells.static import RECIPES, chosen
 
 def build_cell(recipe, build_dir):
     start = time.monotonic()
-    run_dir = build_dir / "cells" / recipe.name
-    drawing, cell = layout.build(recipe, run_dir)
+    drawing, cell = layout.build(recipe)
 
     # write the layout and its abstract
     gds = build_dir / "gds" / f"{recipe.name}.gds"

@@ -2,10 +2,9 @@
 
 import argparse
 import sys
-import time
 from pathlib import Path
 
-from blocksynth import layout, lef
+from blocksynth import build, layout, lef
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
@@ -16,22 +15,10 @@ def recipe(path):
 
 
 def build_case(path, build_dir):
-    start = time.monotonic()
     case = recipe(path)
-    drawing, cell = layout.build(case)
-
-    # write the layout and its abstract
-    gds = build_dir / "gds" / f"{case.name}.gds"
-    abstract = build_dir / "lef" / f"{case.name}.lef"
-    for target in (gds, abstract):
-        target.parent.mkdir(parents=True, exist_ok=True)
-    options = layout.db.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing.write(str(gds), options)
-    abstract.write_text(lef.write(case, cell))
+    build.build_cell(case, build_dir)
     plan = layout.plan(case)
-    print(f"built case {case.name}: {plan.sites} sites, {plan.placement.breaks} breaks, "
-          f"{time.monotonic() - start:.1f} s", flush=True)
+    print(f"case {case.name}: {plan.sites} sites, {plan.placement.breaks} breaks", flush=True)
 
 
 def main(argv=None):

@@ -69,7 +69,6 @@ class Plan:
     sites: int
     wires: dict
     terminals: list
-    seconds: float = 0.0
 
 
 def um(value):
@@ -519,7 +518,7 @@ def label_point(recipe, result, port):
     return db.Point(um((strip.x0 + strip.x1) / 2), um((strip.y0 + strip.y1) / 2))
 
 
-def build(recipe, run_dir=None):
+def build(recipe):
     """Return the finished layout of one cell."""
     result = plan(recipe)
     canvas = Canvas(recipe.name)
