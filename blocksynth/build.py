@@ -18,6 +18,8 @@ def build_cell(recipe, build_dir):
     gds.parent.mkdir(parents=True, exist_ok=True)
     options = layout.db.SaveLayoutOptions()
     options.write_context_info = False
+    # leave the clock out of the GDS headers, so that a rebuild is byte-equal
+    options.gds2_write_timestamps = False
     drawing.write(str(gds), options)
     abstract = build_dir / "lef" / f"{recipe.name}.lef"
     abstract.parent.mkdir(parents=True, exist_ok=True)

@@ -2,11 +2,12 @@
 
 import dataclasses
 import re
+import time
 
-import klayout.db as db
 import pytest
 
-from blocksynth import layout, lef, route, rules
+from blocksynth import build as build_step
+from blocksynth import layout, lef, place, route, rules
 from blocksynth.cells.static import RECIPES
 from blocksynth.layout import LayoutError, Recipe
 from blocksynth.route import RouteError, Router, Terminal
@@ -116,16 +117,17 @@ def test_buffer_takes_four_sites():
 
 
 def test_rebuild_is_byte_equal(tmp_path):
-    # a fresh plan from the same schematic gives the same drawing
+    # a fresh plan from the same schematic, written by the build step a second later, gives the same file
     paths = []
     for index in range(2):
         layout.PLANS.clear()
-        drawing, _ = build(RECIPES["bs_buf_1"])
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        paths.append(tmp_path / f"buf_{index}.gds")
-        drawing.write(str(paths[-1]), options)
-    print(f"comparing {paths[0].name} and {paths[1].name}")
+        place.row_order.cache_clear()
+        folder = tmp_path / f"build_{index}"
+        build_step.build_cell(RECIPES["bs_buf_1"], folder)
+        paths.append(folder / "gds" / "bs_buf_1.gds")
+        if index == 0:
+            time.sleep(1.1)
+    print(f"comparing {paths[0]} and {paths[1]}")
     assert paths[0].read_bytes() == paths[1].read_bytes()
 
 
