@@ -116,7 +116,7 @@ The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth
 
     signoff sim signoff/blocksynth.toml swing --schematic
 
-`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load. The benches are the slowest part of `make test`: on 2026-12-23 a fresh-clone `.ci/run` under `taskset` on 2 cores took 18.7 minutes, of which signoff's spec check took 17.2 minutes, and on 8 cores the whole run took 7.0 minutes.
+`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load. The benches are the slowest part of `make test`: on 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes and drawing the placement cases about one minute, and on 8 cores the whole run took 9.6 minutes.
 
 ## Test block
 
