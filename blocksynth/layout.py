@@ -39,6 +39,7 @@ class Recipe:
     footprint: str = ""
     sites: int | None = None
     ties: tuple = ()
+    groups: tuple = ()
     clear_rail_tracks: bool = False
     schematic_path: str = ""
     kit: str = KIT
@@ -247,12 +248,63 @@ def draw_pad(canvas, pad):
     canvas.rect("Via1", pad.x - via, pad.y - via, pad.x + via, pad.y + via)
 
 
-def draw_bias_tracks(canvas, placement, width):
-    """Metal2 bias tracks across the whole cell, for each bias net that a pad drops onto."""
+BIAS_TRACKS = {"VRFN": TEMPLATE.vrfn_y, "VRFP": TEMPLATE.vrfp_y}
+
+
+def bias_tracks(placement, width):
+    """Metal2 bias tracks across the whole cell, one for each bias net that a pad drops onto or
+    that is a port of the cell."""
     half = TEMPLATE.bias_width / 2
-    for net, y in (("VRFN", TEMPLATE.vrfn_y), ("VRFP", TEMPLATE.vrfp_y)):
-        if any(pad.where == "outer" and pad.net == net for pad in placement.pads):
-            canvas.rect("Metal2", 0, y - half, width, y + half)
+    tracks = []
+    for net, y in BIAS_TRACKS.items():
+        if net in placement.schematic.ports or any(pad.where == "outer" and pad.net == net for pad in placement.pads):
+            tracks.append(route.Terminal(net, 0, round(y - half, 4), width, round(y + half, 4), "Metal2"))
+    return tracks
+
+
+def draw_bias_tracks(canvas, placement, width):
+    for track in bias_tracks(placement, width):
+        canvas.rect("Metal2", *track.box)
+
+
+def resistor_landing():
+    """Half width and half height of the Metal1 over a resistor head's contact, long enough for
+    the least Metal1 area."""
+    half_x = rules.rule("Cnt.a") / 2 + rules.rule("M1.c1")
+    half_y = max(half_x, rules.rule("M1.d") / (4 * half_x))
+    return snap_up(half_x), snap_up(half_y)
+
+
+def head_landing(x, y):
+    """Metal1 over a resistor head's contact, grown to hold the nearest track's wire whole, so that
+    a wire on that track ends inside it."""
+    half_x, half_y = resistor_landing()
+    low, high = y - half_y, y + half_y
+    track = min(TEMPLATE.tracks, key=lambda item: (abs(item - y), item))
+    half_wire = rules.rule("M1.a") / 2
+    low, high = min(low, track - half_wire), max(high, track + half_wire)
+    return round(x - half_x, 4), round(low, 4), round(x + half_x, 4), round(high, 4)
+
+
+def draw_resistors(canvas, placement):
+    """Body, heads, contacts, SalBlock, implants and EXTBlock of every laid resistor."""
+    head = place.head_length()
+    implant = rules.rule("Rhi.c")
+    block = rules.rule("Sal.c")
+    half = rules.rule("Cnt.a") / 2
+    for item in placement.resistors:
+        canvas.rect("PolyRes", item.x0, item.y0, item.x1, item.y1)
+        canvas.rect("GatPoly", item.x0 - head, item.y0, item.x0, item.y1)
+        canvas.rect("GatPoly", item.x1, item.y0, item.x1 + head, item.y1)
+        canvas.rect("SalBlock", item.x0, item.y0 - block, item.x1, item.y1 + block)
+
+        # nSD must match pSD exactly over an rhigh
+        low, high = place.resistor_span(item)
+        for layer in ("pSD", "nSD", "EXTBlock"):
+            canvas.rect(layer, low, item.y0 - implant, high, item.y1 + implant)
+        canvas.rect("EXTBlock", item.x0, item.y0 - block, item.x1, item.y1 + block)
+        for _, x, y in item.heads():
+            canvas.rect("Cont", x - half, y - half, x + half, y + half)
 
 
 # ties and template
@@ -353,6 +405,15 @@ def slide_pads(placement, width):
             rows_of.setdefault(strip.net, set()).add(strip.row)
     crossings = sorted({strip.x for strip in placement.strips
                         if strip.contacted and len(rows_of.get(strip.net, ())) == 2})
+
+    # a strip of a net with other strips or a resistor head may have to leave through the band too
+    ends = {net for item in placement.resistors for net, _, _ in item.heads()}
+    counts = {}
+    for strip in placement.strips:
+        if strip.contacted and strip.net not in RAILS:
+            counts[strip.net] = counts.get(strip.net, 0) + 1
+    exits = sorted({strip.x for strip in placement.strips
+                    if strip.contacted and strip.net not in RAILS and (counts[strip.net] > 1 or strip.net in ends)})
     _, _, pad_half_metal = place.pad_metal()
     clear = pad_half_metal + rules.rule("M1.b") + rules.rule("M1.a") / 2
     half_pad = place.pad_half()
@@ -383,7 +444,8 @@ def slide_pads(placement, width):
         for index in range(count):
             x = round(low + index * step, 4)
             blocked = sum(abs(x - column) < clear - 1e-9 for column in crossings)
-            key = (blocked, abs(x - pad.x), x)
+            closed = sum(abs(x - column) < clear - 1e-9 for column in exits)
+            key = (blocked, closed, abs(x - pad.x), x)
             if best is None or key < best[0]:
                 best = (key, x)
         if best is not None:
@@ -409,6 +471,9 @@ def terminals_of(placement, recipe):
         if pad.where == "band":
             low, high, half_x = place.pad_metal()
             terminals.append(route.Terminal(pad.net, pad.x - half_x, low, pad.x + half_x, high))
+    for item in placement.resistors:
+        for net, x, y in item.heads():
+            terminals.append(route.Terminal(net, *head_landing(x, y)))
     return terminals, contacts
 
 
@@ -432,7 +497,7 @@ def obstacles_of(placement):
 
 def plan(recipe):
     """Place the cell at its least width and route it, widening by a site when it does not route."""
-    key = (recipe.name, recipe.schematic_path, recipe.kit, recipe.sites, recipe.clear_rail_tracks)
+    key = (recipe.name, recipe.schematic_path, recipe.kit, recipe.sites, recipe.clear_rail_tracks, recipe.groups)
     if key in PLANS:
         return PLANS[key]
     schematic = recipe.schematic()
@@ -444,7 +509,7 @@ def plan(recipe):
         return result
     # a schematic that the placer refuses stops here with its own message
     try:
-        place.place(schematic, recipe.sites)
+        place.place(schematic, recipe.sites, groups=recipe.groups)
     except place.PlaceError as error:
         raise LayoutError(str(error)) from error
 
@@ -454,18 +519,19 @@ def plan(recipe):
     failure = None
     tried = []
     for spread in SPREADS:
-        least = place.place(schematic, recipe.sites, spread=spread).sites
+        least = place.place(schematic, recipe.sites, spread=spread, groups=recipe.groups).sites
         last = least if recipe.sites is not None else least + WIDEN_LIMIT
         for sites in range(least, last + 1):
             routed = []
             for align in ALIGNMENTS:
                 for slide in (True, False):
-                    placement = place.place(schematic, sites, align=align, spread=spread)
+                    placement = place.place(schematic, sites, align=align, spread=spread, groups=recipe.groups)
                     if slide:
                         slide_pads(placement, placement.width)
                     try:
                         terminals, _ = terminals_of(placement, recipe)
-                        wires = route.route_cell(placement.width, terminals, obstacles=obstacles_of(placement))
+                        wires = route.route_cell(placement.width, terminals, obstacles=obstacles_of(placement),
+                                                 tracks=bias_tracks(placement, placement.width))
                     except route.RouteError as error:
                         failure = error
                         continue
@@ -538,6 +604,7 @@ def build(recipe):
             canvas.rect("Metal1", *terminal.box)
         for pad in placement.pads:
             draw_pad(canvas, pad)
+        draw_resistors(canvas, placement)
         draw_bias_tracks(canvas, placement, width)
         for net, shapes in result.wires.items():
             for layer, shape in shapes:
@@ -575,7 +642,7 @@ def build(recipe):
             canvas.cell.shapes(canvas.index["Metal2.text"]).insert(db.Text(port, db.Trans(anchor.to_v())))
 
     # merge each drawing layer into clean polygons
-    for name in ("Activ", "GatPoly", "Metal1", "Metal2", "pSD", "NWell"):
+    for name in ("Activ", "GatPoly", "Metal1", "Metal2", "pSD", "nSD", "EXTBlock", "SalBlock", "NWell"):
         index = canvas.index[name]
         region = db.Region(canvas.cell.shapes(index)).merged()
         canvas.cell.shapes(index).clear()

@@ -1,5 +1,6 @@
 """Device placement from the schematic."""
 
+import dataclasses
 import functools
 import math
 import re
@@ -18,9 +19,14 @@ MODELS = {
     "ihp-sg13g2": {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"},
 }
 
-# kit devices it knows but cannot draw in a row
+# kit resistors the placer can draw in the lane under the band
+RESISTORS = {
+    "ihp-sg13g2": {"rhigh"},
+}
+
+# kit devices it knows but cannot draw
 OTHER_DEVICES = {
-    "ihp-sg13g2": {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "rsil", "cap_cmim"},
+    "ihp-sg13g2": {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim"},
 }
 
 # most orderings the row search visits
@@ -51,11 +57,24 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+    line: int
+
+
+@dataclass(frozen=True)
 class Schematic:
     name: str
     ports: tuple
     devices: tuple
     path: str
+    resistors: tuple = ()
 
 
 @dataclass
@@ -109,6 +128,24 @@ class Pad:
 
 
 @dataclass
+class Laid:
+    """A resistor laid along x in the lane under the band, its body from x0 to x1."""
+
+    resistor: Resistor
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+    def heads(self):
+        """Each end's net and the centre of its contact."""
+        reach = rules.rule("Rhi.d") + rules.rule("Cnt.a") / 2
+        middle = round((self.y0 + self.y1) / 2, 4)
+        return [(self.resistor.plus, round(self.x0 - reach, 4), middle),
+                (self.resistor.minus, round(self.x1 + reach, 4), middle)]
+
+
+@dataclass
 class Placement:
     schematic: Schematic
     rows: dict
@@ -118,6 +155,7 @@ class Placement:
     sites: int
     breaks: int
     visited: int
+    resistors: list = field(default_factory=list)
 
 
 # schematic reading
@@ -142,6 +180,7 @@ def read_schematic(path, kit=KIT):
     name = None
     ports = ()
     devices = []
+    resistors = []
     ended = False
 
     # join continuation lines, keeping the first line's number
@@ -179,9 +218,12 @@ def read_schematic(path, kit=KIT):
         model = plain[-1]
         if models is None:
             raise PlaceError(f"{where}: {words[0]} needs kit {kit}, which the placer has no devices of")
+        if model in RESISTORS.get(kit, ()):
+            resistors.append(read_resistor(words, plain, where, number))
+            continue
         if model not in models:
             if model in OTHER_DEVICES.get(kit, ()):
-                raise PlaceError(f"{where}: {words[0]} is a {model}, which the placer cannot draw in a row")
+                raise PlaceError(f"{where}: {words[0]} is a {model}, which the placer cannot draw")
             raise PlaceError(f"{where}: {words[0]} has model {model}, which is no MOS device of kit {kit}")
 
         if len(plain) != 5:
@@ -213,23 +255,55 @@ def read_schematic(path, kit=KIT):
 
     # SPICE folds case, so two nets that differ only in case are one net
     spelled = {}
-    for device in devices:
-        for net in (device.drain, device.gate, device.source, device.bulk):
+    nets_of = [(device, (device.drain, device.gate, device.source, device.bulk)) for device in devices]
+    nets_of += [(resistor, (resistor.plus, resistor.minus, resistor.bulk)) for resistor in resistors]
+    for device, nets in sorted(nets_of, key=lambda item: item[0].line):
+        for net in nets:
             other = spelled.setdefault(net.lower(), net)
             if other != net:
                 raise PlaceError(f"{path}:{device.line}: {name}: nets {other} and {net} differ only in case")
 
     # every port other than the rails must reach a device
-    touched = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    touched = {net for _, nets in nets_of for net in nets}
     for port in ports:
-        if devices and port not in touched:
+        if nets_of and port not in touched:
             number = next(number for number, text in lines if text.split()[:1] and text.split()[0].lower() == ".subckt")
             raise PlaceError(f"{path}:{number}: {name}: port {port} reaches no device")
     for device in devices:
         rail = RAILS[device.row]
         if device.bulk != rail:
             raise PlaceError(f"{path}:{device.line}: {name}: {device.name} has its bulk on {device.bulk}, not {rail}")
-    return Schematic(name, ports, tuple(devices), str(path))
+    for resistor in resistors:
+        if resistor.bulk != RAILS["n"]:
+            raise PlaceError(f"{path}:{resistor.line}: {name}: {resistor.name} has its bulk on {resistor.bulk}; "
+                             f"the resistor lane lies on the substrate, {RAILS['n']}")
+    return Schematic(name, ports, tuple(devices), str(path), tuple(resistors))
+
+
+def read_resistor(words, plain, where, number):
+    """One straight kit resistor: two ends, a bulk, w and l, and no bend."""
+    if len(plain) != 4:
+        raise PlaceError(f"{where}: {words[0]} has {len(plain) - 1} nets, a resistor needs 3")
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise PlaceError(f"{where}: {words[0]} has no {key}")
+    if params.get("m", "1") not in ("1", "1.0"):
+        raise PlaceError(f"{where}: {words[0]} has m={params['m']}; repeat the instance instead")
+    if params.get("b", "0") not in ("0", "0.0"):
+        raise PlaceError(f"{where}: {words[0]} has b={params['b']}; the lane holds straight resistors only")
+    w, l = size(params["w"], where), size(params["l"], where)
+    if w < rules.rule("Rhi.a") - 1e-9 or l < rules.rule("Rhi.f") - 1e-9:
+        raise PlaceError(f"{where}: {words[0]} of w={w:g} um and l={l:g} um is under Rhi.a or Rhi.f")
+    for value in (w, l):
+        if abs(snap(value) - value) > 1e-6:
+            raise PlaceError(f"{where}: {words[0]} has a size off the {grid()} um grid")
+    plus, minus, bulk = plain[:3]
+    return Resistor(words[0], plain[3], plus, minus, bulk, w, l, number)
 
 
 def schematic_path(cell):
@@ -419,55 +493,75 @@ def order(fingers, limit=SEARCH_LIMIT):
             for left, right in ends:
                 yield name, left, right
 
-    best = {"cost": None, "moves": None}
+    best = {"cost": None, "moves": None, "greedy": False}
     visited = [0]
+    budget = [0]
     total = len(fingers)
 
-    def step(moves, placed, ends, band_net, closed, cost):
-        visited[0] += 1
-        if visited[0] > limit:
-            return
-        if best["cost"] is not None and cost >= best["cost"]:
-            return
-        if placed == total:
-            best["cost"], best["moves"] = cost, list(moves)
-            return
-        for gate in gates:
-            n_left, p_left = left_count(gate, "n"), left_count(gate, "p")
-            options = []
-            if n_left and p_left:
-                options += [(n, p) for n in choices(gate, "n") for p in choices(gate, "p")]
-            if n_left > p_left:
-                options += [(n, None) for n in choices(gate, "n")]
-            if p_left > n_left:
-                options += [(None, p) for p in choices(gate, "p")]
-            for n, p in options:
-                added = 0
-                new_ends = dict(ends)
-                new_band, new_closed = band_net, closed
-                for row, pick in (("n", n), ("p", p)):
-                    if pick is None:
-                        continue
-                    name, left, right = pick
-                    if new_ends[row] is not None and new_ends[row] != left:
-                        added += 1
-                    new_ends[row] = right
-                    if band[name] and gate != new_band:
-                        if gate in new_closed:
-                            added += 2
-                        new_closed = new_closed | ({new_band} if new_band else set())
-                        new_band = gate
-                for pick in (n, p):
-                    if pick:
-                        remaining[pick[0]] -= 1
-                moves.append(Move(n, p))
-                step(moves, placed + (n is not None) + (p is not None), new_ends, new_band, new_closed, cost + added)
-                moves.pop()
-                for pick in (n, p):
-                    if pick:
-                        remaining[pick[0]] += 1
+    def options(gate, ends, band_net, closed, last):
+        """Every move on one gate net, with the breaks and band reopenings it adds."""
+        n_left, p_left = left_count(gate, "n"), left_count(gate, "p")
+        pairs = []
+        if n_left and p_left:
+            pairs += [(n, p) for n in choices(gate, "n") for p in choices(gate, "p")]
+        if n_left > p_left:
+            pairs += [(n, None) for n in choices(gate, "n")]
+        if p_left > n_left:
+            pairs += [(None, p) for p in choices(gate, "p")]
+        for n, p in pairs:
+            added = 0
+            new_ends = dict(ends)
+            new_band, new_closed = band_net, closed
+            follows = 0
+            for row, pick in (("n", n), ("p", p)):
+                if pick is None:
+                    continue
+                name, left, right = pick
+                if new_ends[row] is not None and new_ends[row] != left:
+                    added += 1
+                new_ends[row] = right
+                follows += last[row] != name
+                if band[name] and gate != new_band:
+                    if gate in new_closed:
+                        added += 2
+                    new_closed = new_closed | ({new_band} if new_band else set())
+                    new_band = gate
+            yield added, follows, n, p, new_ends, new_band, new_closed
 
-    step([], 0, {"n": None, "p": None}, None, frozenset(), 0)
+    def step(moves, placed, ends, band_net, closed, cost, last, greedy):
+        visited[0] += 1
+        if visited[0] > budget[0]:
+            return
+        if best["cost"] is not None:
+            # the schematic-order search keeps its own first ordering of a cost that the quick one found
+            if cost > best["cost"] or (cost == best["cost"] and (greedy or not best["greedy"])):
+                return
+        if placed == total:
+            best["cost"], best["moves"], best["greedy"] = cost, list(moves), greedy
+            return
+        candidates = [option for gate in gates for option in options(gate, ends, band_net, closed, last)]
+        if greedy:
+            candidates.sort(key=lambda option: option[:2])
+        for added, _, n, p, new_ends, new_band, new_closed in candidates:
+            for pick in (n, p):
+                if pick:
+                    remaining[pick[0]] -= 1
+            moves.append(Move(n, p))
+            new_last = {"n": n[0] if n else last["n"], "p": p[0] if p else last["p"]}
+            step(moves, placed + (n is not None) + (p is not None), new_ends, new_band, new_closed, cost + added,
+                 new_last, greedy)
+            moves.pop()
+            for pick in (n, p):
+                if pick:
+                    remaining[pick[0]] += 1
+
+    # a quick search that tries the cheapest move first sets a bound, then the schematic-order
+    # search looks for its own ordering within it
+    start = {"n": None, "p": None}
+    budget[0] = limit // 4
+    step([], 0, dict(start), None, frozenset(), 0, dict(start), True)
+    budget[0] = visited[0] + limit
+    step([], 0, dict(start), None, frozenset(), 0, dict(start), False)
     if best["moves"] is None:
         raise PlaceError(f"no row order found in {limit} steps")
     return best["moves"], best["cost"], visited[0]
@@ -487,6 +581,7 @@ class Sweep:
         self.last = {"n": None, "p": None}
         self.band = None
         self.band_right = None
+        self.n_floor = 0.0
         self.pad_half = pad_half()
         self.poly_space = rules.rule("Gat.b")
 
@@ -501,6 +596,8 @@ class Sweep:
             x = previous.x + previous.l / 2 + self.poly_space + finger.l / 2
         else:
             x = previous.x + break_gap(previous.l, finger.l)
+        if row == "n":
+            x = max(x, self.n_floor + end_reach() + max(finger.l / 2, pad_half()))
         net = finger.gate if finger.contact == "band" else None
         if self.band_right is not None and (net is None or self.band != net):
             x = max(x, self.band_right + self.poly_space + self.spread + (self.pad_half if net else finger.l / 2))
@@ -561,13 +658,28 @@ def fingers_of(schematic):
         if device.l < rules.rule("Gat.a") - 1e-9:
             raise PlaceError(f"{schematic.path}:{device.line}: {schematic.name}: {device.name} is shorter than Gat.a")
         count = max(device.ng, math.ceil(device.w / widest(device.row) - 1e-9))
-        width = device.w / count
-        if abs(snap(width) - width) > 1e-6:
-            raise PlaceError(f"{schematic.path}:{device.line}: {schematic.name}: {device.name} folds into {count} "
-                             f"fingers of {width:.4f} um, off the {grid()} um grid")
-        contact = "outer" if outer_contacted(device, width) else "band"
-        fingers += [Finger(device, index, snap(width), contact=contact) for index in range(count)]
+        widths = split_width(device.w, count)
+        if widths is None or max(widths) > widest(device.row) + 1e-9:
+            raise PlaceError(f"{schematic.path}:{device.line}: {schematic.name}: {device.name} of w={device.w:g} um "
+                             f"does not fold into {count} fingers on the {grid()} um grid")
+        contact = "outer" if outer_contacted(device, max(widths)) else "band"
+        fingers += [Finger(device, index, width, contact=contact) for index, width in enumerate(widths)]
     return fingers
+
+
+def split_width(w, count):
+    """Widths of count fingers on the grid that add up to w, the wider ones in the middle."""
+    steps = w / grid()
+    if abs(steps - round(steps)) > 1e-6:
+        return None
+    base, extra = divmod(int(round(steps)), count)
+    if base == 0:
+        return None
+    widths = [base] * count
+    start = (count - extra) // 2
+    for index in range(start, start + extra):
+        widths[index] += 1
+    return [round(width * grid(), 4) for width in widths]
 
 
 @functools.lru_cache(maxsize=64)
@@ -577,47 +689,58 @@ def row_order(schematic, limit):
     return order(fingers_of(schematic), limit)
 
 
-def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0):
+def split_groups(schematic, groups):
+    """The schematic cut into the recipe's groups of device names, in order; devices that no group
+    names form a last group."""
+    names = [device.name for device in schematic.devices] + [resistor.name for resistor in schematic.resistors]
+    seen = set()
+    parts = []
+    for group in list(groups) + [None]:
+        if group is None:
+            group = tuple(name for name in names if name not in seen)
+            if not group:
+                break
+        for name in group:
+            if name not in names:
+                raise PlaceError(f"{schematic.path}: {schematic.name}: a group names {name}, which is no device of it")
+            if name in seen:
+                raise PlaceError(f"{schematic.path}: {schematic.name}: {name} is in two groups")
+            seen.add(name)
+        parts.append(dataclasses.replace(
+            schematic,
+            devices=tuple(device for device in schematic.devices if device.name in group),
+            resistors=tuple(resistor for resistor in schematic.resistors if resistor.name in group)))
+    return parts
+
+
+def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, groups=()):
     """Order, fold and column-place every device of a schematic, with its gate pads.
 
-    `align` puts the content at the left (0), middle (0.5) or right (1) of the spare width, and
-    `spread` adds room between the band runs of different nets for pads and wires.
+    Groups are placed left to right, each ordered on its own, and each group's resistors are laid
+    before the next group's NMOS. `align` puts the content at the left (0), middle (0.5) or right
+    (1) of the spare width, and `spread` adds room between the band runs of different nets for
+    pads and wires.
     """
-    moves, breaks, visited = row_order(schematic, limit)
-    fingers = fingers_of(schematic)
-
-    # take the fingers in the searched order
-    pool = {}
-    for finger in fingers:
-        pool.setdefault(finger.device.name, []).append(finger)
-    taken = {name: 0 for name in pool}
-    sequence = []
-    for move in moves:
-        chosen = []
-        for pick in (move.n, move.p):
-            if pick is None:
-                continue
-            name, left, right = pick
-            finger = pool[name][taken[name]]
-            taken[name] += 1
-            finger.left, finger.right = left, right
-            chosen.append(finger)
-        sequence.append(chosen)
-
-    # place columns
+    check_pass_gates(schematic)
     inner = internal_nets(schematic)
     sweep = Sweep(spread)
     rows = {"n": [], "p": []}
-    for chosen in sequence:
-        shared, contacted = [], []
-        for finger in chosen:
-            previous = sweep.last[finger.row]
-            same = previous is not None and previous.right == finger.left
-            shared.append(same)
-            contacted.append(not (same and finger.left in inner and abs(previous.w - finger.w) < 1e-9))
-        sweep.place(chosen, shared, contacted)
-        for finger in chosen:
-            rows[finger.row].append(finger)
+    fingers = []
+    laid = []
+    lane = lane_side()
+    breaks = visited = 0
+    for part in split_groups(schematic, groups):
+        group = place_group(part, sweep, rows, inner, limit)
+        fingers += group[0]
+        breaks += group[1]
+        visited += group[2]
+
+        # lay the group's resistors before the next group's NMOS
+        if part.resistors:
+            more = lay_resistors(part, rows, row_strips(rows, inner), band_pads(rows), lane)
+            laid += more
+            lane = max(resistor_span(item)[1] for item in more)
+            sweep.n_floor = lane + lane_clearance()
 
     # align every active of a row to its band-side edge
     for row, members in rows.items():
@@ -632,7 +755,7 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0):
     pads = band_pads(rows) + outer_pads(rows)
 
     # size the cell and put the content at the asked side
-    extent = content_extent(rows, pads)
+    extent = content_extent(rows, pads, laid)
     computed = max(1, math.ceil(extent / TEMPLATE.site_width - 1e-9))
     if sites is None:
         sites = computed
@@ -646,7 +769,45 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0):
         strip.x = round(strip.x + shift, 4)
     for pad in pads:
         pad.x = round(pad.x + shift, 4)
-    return Placement(schematic, rows, strips, pads, width, sites, breaks, visited)
+    for item in laid:
+        item.x0, item.x1 = round(item.x0 + shift, 4), round(item.x1 + shift, 4)
+    return Placement(schematic, rows, strips, pads, width, sites, breaks, visited, laid)
+
+
+def place_group(part, sweep, rows, inner, limit):
+    """Order one group's fingers and place their columns after what is placed already."""
+    if not part.devices:
+        return [], 0, 0
+    moves, breaks, visited = row_order(part, limit)
+    fingers = fingers_of(part)
+
+    # take the fingers in the searched order
+    pool = {}
+    for finger in fingers:
+        pool.setdefault(finger.device.name, []).append(finger)
+    taken = {name: 0 for name in pool}
+    for move in moves:
+        chosen = []
+        for pick in (move.n, move.p):
+            if pick is None:
+                continue
+            name, left, right = pick
+            finger = pool[name][taken[name]]
+            taken[name] += 1
+            finger.left, finger.right = left, right
+            chosen.append(finger)
+
+        # place the column
+        shared, contacted = [], []
+        for finger in chosen:
+            previous = sweep.last[finger.row]
+            same = previous is not None and previous.right == finger.left
+            shared.append(same)
+            contacted.append(not (same and finger.left in inner and abs(previous.w - finger.w) < 1e-9))
+        sweep.place(chosen, shared, contacted)
+        for finger in chosen:
+            rows[finger.row].append(finger)
+    return fingers, breaks, visited
 
 
 def row_strips(rows, inner):
@@ -706,9 +867,9 @@ def outer_pads(rows):
     return pads
 
 
-def content_extent(rows, pads):
-    """Width from the cell's left side to the right end of the rightmost active or pad, with its margin."""
-    right = 0.0
+def content_extent(rows, pads, laid=()):
+    """Width from the cell's left side to the right end of the rightmost active, pad or resistor, with its margin."""
+    right = max([0.0] + [resistor_span(item)[1] + lane_side() for item in laid])
     for row, fingers in rows.items():
         if fingers:
             last = fingers[-1]
@@ -716,3 +877,79 @@ def content_extent(rows, pads):
     for pad in pads:
         right = max(right, pad.x + pad_half() + rules.rule("Gat.b") / 2)
     return round(right, 4)
+
+
+# resistor lane
+
+def head_length():
+    """Poly from a resistor's body to the end of its head: SalBlock to contact, contact, enclosure."""
+    return rules.rule("Rhi.d") + rules.rule("Cnt.a") + rules.rule("Cnt.d")
+
+
+def lane_body():
+    """Bottom and top of a resistor body in the lane of the lower half.
+
+    The SalBlock keeps Sal.d below the band pads' poly, and the EXTBlock keeps EXTB.c below the
+    p row's pSD.
+    """
+    pad_bottom = TEMPLATE.gate_contact_y - pad_half()
+    top = min(pad_bottom - rules.rule("Sal.d") - rules.rule("Sal.c"),
+              TEMPLATE.psd[0] - rules.rule("EXTB.c") - max(rules.rule("Sal.c"), rules.rule("Rhi.e")))
+    return snap(top)
+
+
+def resistor_span(item):
+    """Left and right ends of a laid resistor's implants."""
+    reach = head_length() + rules.rule("Rhi.c")
+    return round(item.x0 - reach, 4), round(item.x1 + reach, 4)
+
+
+def lane_side():
+    """Least space from a resistor's implants to the cell's side, half of EXTB.c, so that a neighbour's
+    substrate tie, held back by half of pSD.b, keeps EXTB.c."""
+    return snap_up(max(rules.rule("EXTB.c"), rules.rule("pSD.b")) / 2)
+
+
+def lane_clearance():
+    """Least space from a resistor's implants to an NMOS active or its poly."""
+    return snap_up(max(rules.rule("EXTB.c"), rules.rule("pSD.d"), rules.rule("Sal.d")))
+
+
+def lay_resistors(schematic, rows, strips, pads, cursor):
+    """Lay every resistor along the lower half where no NMOS stands, in the order of their nets'
+    places, each in the first free stretch right of the last; implants of neighbours abut."""
+    if not schematic.resistors:
+        return []
+    reach = head_length() + rules.rule("Rhi.c")
+    clear = lane_clearance()
+    blocked = []
+    for finger in rows["n"]:
+        half = max(finger.l / 2, pad_half()) + end_reach()
+        blocked.append((finger.x - half - clear, finger.x + half + clear))
+    blocked.sort()
+
+    # aim each resistor at the middle of the strips and pads of its nets
+    def aim(resistor):
+        nets = {resistor.plus, resistor.minus} - set(RAILS.values())
+        xs = [strip.x for strip in strips if strip.net in nets and strip.contacted]
+        xs += [pad.x for pad in pads if pad.net in nets]
+        return sum(xs) / len(xs) if xs else 0.0
+
+    top = lane_body()
+    laid = []
+    for resistor in sorted(schematic.resistors, key=lambda item: (aim(item), item.line)):
+        span = resistor.l + 2 * reach
+
+        # take the first free stretch of the lane right of the last resistor that holds it
+        start = snap_up(cursor)
+        moved = True
+        while moved:
+            moved = False
+            for low, high in blocked:
+                if start < high - 1e-9 and start + span > low + 1e-9:
+                    start = snap_up(high)
+                    moved = True
+        x0 = round(start + reach, 4)
+        laid.append(Laid(resistor, x0, round(x0 + resistor.l, 4), round(top - resistor.w, 4), top))
+        cursor = round(start + span, 4)
+    return laid

@@ -15,6 +15,9 @@ VIA_COST = 0.6
 METAL2_COST = 1.5
 BEND_COST = 0.2
 
+# how far a path may stray beyond the span of the pieces it joins, in um
+WINDOW = 3.0
+
 
 class RouteError(RuntimeError):
     def __init__(self, message, net=None):
@@ -76,6 +79,23 @@ def notch(first, second, space):
     return not (inside or around)
 
 
+def neck(wire, fixed):
+    """Whether a wire that meets a shape of its own net leaves a neck where it ends.
+
+    A wire may lie across the shape within the shape's own width, or pass the shape's whole
+    length; otherwise its end sticks out past the shape's edge and the corners come closer
+    than a wire's width.
+    """
+    kind = run(wire)
+    if not kind or separation(wire, fixed) > EPSILON:
+        return False
+    along = (0, 2) if kind == "h" else (1, 3)
+    across = (1, 3) if kind == "h" else (0, 2)
+    inside = wire[across[0]] >= fixed[across[0]] - EPSILON and wire[across[1]] <= fixed[across[1]] + EPSILON
+    passes = wire[along[0]] <= fixed[along[0]] + EPSILON and wire[along[1]] >= fixed[along[1]] - EPSILON
+    return not (inside or passes)
+
+
 class Shapes:
     """Every drawn shape of one layer, binned along x."""
 
@@ -103,7 +123,7 @@ class Router:
     layer's spacing from every shape of another net: strips, pads, rails and wires already drawn.
     """
 
-    def __init__(self, width, terminals, pitch=None, obstacles=()):
+    def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=()):
         self.width = width
         self.m1_half = rules.rule("M1.a") / 2
         self.m2_half = rules.rule("Mn.a") / 2
@@ -112,6 +132,10 @@ class Router:
         self.via_m1 = (self.via_half + rules.rule("V1.c1"), self.via_half + rules.rule("V1.c"))
         # the kit's default deck states no Metal2 endcap over Via1; take Metal1's, as its maximal deck asks
         self.via_m2 = (self.via_half + rules.rule("V1.c1"), self.via_half + rules.rule("Mn.c"))
+        # a run between a via up and the next via down keeps V1.b between the vias and the metal's least area
+        via_pitch = rules.rule("V1.a") + rules.rule("V1.b")
+        self.least_run = {0: max(via_pitch, rules.rule("M1.d") / (2 * self.via_m1[1]) - 2 * self.via_m1[0]),
+                          1: max(via_pitch, rules.rule("Mn.d") / (2 * self.via_m2[1]) - 2 * self.via_m2[0])}
         self.m2_low = TEMPLATE.vrfn_y + self.m2_half + self.space["Metal2"]
         self.m2_high = TEMPLATE.vrfp_y - self.m2_half - self.space["Metal2"]
 
@@ -122,7 +146,9 @@ class Router:
         count = int(math.floor(width / pitch))
         xs |= {round(index * pitch, 4) for index in range(count + 1)}
         self.columns = sorted(x for x in xs if margin - EPSILON <= x <= width - margin + EPSILON)
-        self.m2_rows = list(TEMPLATE.metal2_tracks)
+        # a bias track is reached only by a Via1 drop from Metal1, never along it
+        self.tracks = list(tracks)
+        self.m2_rows = sorted(set(TEMPLATE.metal2_tracks) | {round((track.y0 + track.y1) / 2, 4) for track in self.tracks})
         self.m1_rows = sorted({0.0, TEMPLATE.height, *TEMPLATE.tracks, *self.m2_rows})
 
         # fixed shapes, with the rails
@@ -131,10 +157,10 @@ class Router:
         self.terminals = list(terminals)
         rails = [Terminal("VSS", 0, TEMPLATE.vss_rail[0], width, TEMPLATE.vss_rail[1]),
                  Terminal("VDD", 0, TEMPLATE.vdd_rail[0], width, TEMPLATE.vdd_rail[1])]
-        for terminal in self.terminals + rails + list(obstacles):
+        for terminal in self.terminals + rails + list(obstacles) + self.tracks:
             self.shapes[terminal.layer].add(terminal.net, terminal.box)
         self.pieces = {}
-        for terminal in rails + self.terminals:
+        for terminal in rails + self.terminals + self.tracks:
             nodes = self.inside(terminal)
             if not nodes:
                 raise RouteError(f"terminal of {terminal.net} at {terminal.box} covers no grid node")
@@ -190,12 +216,16 @@ class Router:
                 if box[0] < space / 2 - EPSILON or box[2] > self.width - space / 2 + EPSILON:
                     return False
             if layer == "Metal2" and (box[1] < self.m2_low - EPSILON or box[3] > self.m2_high + EPSILON):
-                return False
+                if not (landing and self.on_track(net, box)):
+                    return False
             for other, fixed in self.shapes[layer].near(box, space):
                 if other == net and layer != "Via1":
                     # a landing is drawn whole, so it may not stop short of its own net's shapes either
                     gap = separation(box, fixed)
                     if notch(box, fixed, space) or (landing and 0 < gap < space - EPSILON):
+                        return False
+                    # nor may a wire end half over one of them
+                    if not landing and neck(box, fixed):
                         return False
                     continue
                 if layer == "Via1" and fixed == box:
@@ -203,6 +233,10 @@ class Router:
                 if separation(box, fixed) < space - EPSILON:
                     return False
         return True
+
+    def on_track(self, net, box):
+        return any(track.net == net and track.y0 - EPSILON <= box[1] and box[3] <= track.y1 + EPSILON
+                   for track in self.tracks)
 
     def cost(self, first, second):
         (x0, y0), (x1, y1) = self.point(first), self.point(second)
@@ -215,6 +249,9 @@ class Router:
 
     def search(self, net, sources, targets):
         """Cheapest legal path from any source node to any target node, bends costing extra."""
+        # search within the pieces' span and a margin, so that a search that fails fails fast
+        xs = [self.columns[node[1]] for node in list(sources) + list(targets)]
+        low, high = min(xs) - WINDOW, max(xs) + WINDOW
         start = [(node, "") for node in sorted(sources)]
         best = {state: 0.0 for state in start}
         previous = {state: None for state in start}
@@ -232,6 +269,8 @@ class Router:
                     state = previous[state]
                 return path[::-1]
             for other in self.neighbours(node):
+                if not low <= self.columns[other[1]] <= high:
+                    continue
                 turn = self.heading(node, other)
                 total = cost + self.cost(node, other)
                 if heading and turn != heading and "z" not in (turn, heading):
@@ -239,12 +278,28 @@ class Router:
                 following = (other, turn)
                 if total >= best.get(following, math.inf) - EPSILON:
                     continue
+                if other[0] != node[0] and self.short_run(state, previous):
+                    continue
                 if not self.legal(net, self.step_shapes(node, other)):
                     continue
                 best[following] = total
                 previous[following] = state
                 heapq.heappush(queue, (total, following))
         return None
+
+    def short_run(self, state, previous):
+        """Whether the run on this layer since the last via is too short for another via."""
+        node = state[0]
+        length = 0.0
+        while True:
+            before = previous.get(state)
+            if before is None:
+                return False
+            if before[0][0] != node[0]:
+                return length < self.least_run[node[0]] - EPSILON
+            (x0, y0), (x1, y1) = self.point(before[0]), self.point(state[0])
+            length += abs(x1 - x0) + abs(y1 - y0)
+            state = before
 
     def heading(self, first, second):
         if first[0] != second[0]:
@@ -279,7 +334,7 @@ class Router:
         return self.drawn
 
 
-def route_cell(width, terminals, tries=None, obstacles=()):
+def route_cell(width, terminals, tries=None, obstacles=(), tracks=()):
     """Route every net, retrying with a failing net moved to the front; return {net: [(layer, box)]}."""
     rails = ["VSS", "VDD"]
     signals = sorted({terminal.net for terminal in terminals} - set(rails),
@@ -288,7 +343,7 @@ def route_cell(width, terminals, tries=None, obstacles=()):
     tries = tries or len(order) + 1
     failure = None
     for _ in range(tries):
-        router = Router(width, terminals, obstacles=obstacles)
+        router = Router(width, terminals, obstacles=obstacles, tracks=tracks)
         try:
             return router.route_all(order)
         except RouteError as error:

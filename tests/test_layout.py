@@ -218,3 +218,77 @@ def test_unknown_role_fails():
     drawing, cell = build(recipe)
     with pytest.raises(lef.AbstractError, match="role"):
         lef.write(recipe, cell)
+
+
+def test_wire_ending_half_over_a_landing_is_a_neck():
+    # a resistor head's landing from 0.495 to 0.845, and a wire on track 0.84 that ends inside it
+    landing = (1.525, 0.495, 1.785, 0.845)
+    print("wire on 0.84 ending inside the landing, sticking out above it")
+    assert route.neck((0.70, 0.76, 1.64, 0.92), landing)
+    print("the same wire passing the whole landing")
+    assert not route.neck((0.70, 0.76, 1.80, 0.92), landing)
+
+
+def test_wire_within_the_landing_width_is_no_neck():
+    landing = (1.525, 0.495, 1.785, 0.92)
+    assert not route.neck((0.70, 0.76, 1.64, 0.92), landing)
+    step = rules.grid()
+    print(f"the landing's top one grid step below the wire's: {0.92 - step:.3f} um")
+    assert route.neck((0.70, 0.76, 1.64, 0.92), (1.525, 0.495, 1.785, round(0.92 - step, 3)))
+
+
+def test_resistor_landing_holds_its_track_wire():
+    x0, y0, x1, y1 = layout.head_landing(1.655, 0.67)
+    half = rules.rule("M1.a") / 2
+    print(f"landing from {y0} to {y1} um")
+    assert y0 <= 0.67 - layout.resistor_landing()[1] + 1e-9
+    assert y1 == pytest.approx(0.84 + half)
+    assert (x1 - x0) * (y1 - y0) >= rules.rule("M1.d") - 1e-9
+
+
+def via_run(router, length, layer=1):
+    """States of a path that goes up through Via1, runs `length` along layer 2's row 0.85, and stops."""
+    row = router.m2_rows.index(0.85)
+    start = router.columns.index(0.48)
+    m1 = (0, start, router.m1_rows.index(0.85))
+    states = [(m1, ""), ((1, start, row), "z")]
+    column = start
+    while router.columns[column] - 0.48 < length - 1e-9:
+        column += 1
+        states.append(((1, column, row), "h"))
+    previous = {states[0]: None}
+    for before, after in zip(states, states[1:]):
+        previous[after] = before
+    return states[-1], previous, router.columns[column] - 0.48
+
+
+def test_via_needs_a_run_of_least_length_on_metal2():
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)])
+    least = router.least_run[1]
+    print(f"least Metal2 run between vias: {least:.3f} um")
+    assert least == pytest.approx(rules.rule("Mn.d") / (rules.rule("V1.a") + 2 * rules.rule("Mn.c"))
+                                  - rules.rule("V1.a") - 2 * rules.rule("V1.c1"))
+    state, previous, length = via_run(router, least)
+    print(f"run of {length:.3f} um is long enough")
+    assert not router.short_run(state, previous)
+    state, previous, length = via_run(router, least - 0.07)
+    print(f"run of {length:.3f} um is too short")
+    assert router.short_run(state, previous)
+
+
+def test_strip_drops_onto_its_bias_track():
+    track = Terminal("VRFP", 0, 2.40, WIDTH, 2.60, "Metal2")
+    router = Router(WIDTH, [strip("VRFP", 0.96, 1.85, 2.30)], tracks=[track])
+    router.route("VRFP")
+    vias = boxes(router, "VRFP", "Via1")
+    print(f"vias: {vias}")
+    assert vias and all(abs((box[1] + box[3]) / 2 - 2.50) < 1e-9 for box in vias)
+    assert all(box[1] >= 2.40 - 1e-9 and box[3] <= 2.60 + 1e-9 for box in boxes(router, "VRFP", "Metal2"))
+
+
+def test_other_net_cannot_use_a_bias_track_row():
+    track = Terminal("VRFP", 0, 2.40, WIDTH, 2.60, "Metal2")
+    router = Router(WIDTH, [strip("A", 0.30, 1.85, 2.30), strip("A", 1.60, 1.85, 2.30)], tracks=[track])
+    router.route("A")
+    print("A keeps Metal2 between the bias tracks")
+    assert all(box[3] <= router.m2_high + 1e-9 for box in boxes(router, "A", "Metal2"))

@@ -156,7 +156,9 @@ def test_search_limit_fails():
     ("tgate", r"tgate.spice:4: tgate: XMN and XMP form a transmission gate"),
     ("case_nets", r"case_nets.spice:4: case_nets: nets n and N differ only in case"),
     ("multiplier", r"multiplier.spice:3: multiplier: XMN has m=2"),
-    ("resistor", r"resistor.spice:4: resistor: XR is a rhigh"),
+    ("resistor", r"resistor.spice:4: resistor: XR is a rppd"),
+    ("bent", r"bent.spice:4: bent: XR has b=1"),
+    ("resistor_bulk", r"resistor_bulk.spice:4: resistor_bulk: XR has its bulk on VDD"),
 ])
 def test_schematic_faults_name_cell_and_line(name, message):
     print(f"{name} must fail")
@@ -179,3 +181,71 @@ def test_garbled_size_fails(tmp_path):
     path.write_text(".subckt garbled A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=0.7x4u l=0.13u\n.ends garbled\n")
     with pytest.raises(PlaceError, match="garbled.spice:2: garbled: unread value"):
         place.read_schematic(path)
+
+
+def test_split_width_adds_up_on_the_grid():
+    print("2 um in three fingers, 2.67 um in three, a width off the grid, a width too small to split")
+    assert place.split_width(2.0, 3) == [0.665, 0.67, 0.665]
+    assert place.split_width(2.67, 3) == [0.89, 0.89, 0.89]
+    assert place.split_width(2.003, 3) is None
+    assert place.split_width(0.01, 3) is None
+
+
+def test_resistor_lies_in_the_lane():
+    placement = placed("series_r")
+    (item,) = placement.resistors
+    print(f"XR body from {item.x0} to {item.x1}, {item.y0} to {item.y1} um")
+    assert item.x1 - item.x0 == pytest.approx(3.0) and item.y1 - item.y0 == pytest.approx(0.5)
+    assert item.y1 == place.lane_body()
+
+    # implants clear of every NMOS active and its poly, and of the cell's sides
+    low, high = place.resistor_span(item)
+    clear = place.lane_clearance()
+    for finger in placement.rows["n"]:
+        reach = max(finger.l / 2, place.pad_half()) + place.end_reach()
+        assert finger.x + reach + clear <= low + 1e-9 or high + clear <= finger.x - reach + 1e-9
+    assert low >= place.lane_side() - 1e-9 and high <= placement.width - place.lane_side() + 1e-9
+    assert [net for net, _, _ in item.heads()] == ["m", "Y"]
+
+
+def test_lane_keeps_sal_d_and_extb_c_exactly():
+    top = place.lane_body()
+    pad_bottom = 1.47 - place.pad_half()
+    salblock = top + rules.rule("Sal.c")
+    extblock = top + max(rules.rule("Sal.c"), rules.rule("Rhi.e"))
+    print(f"SalBlock {pad_bottom - salblock:.3f} um below the band pads, EXTBlock {1.47 - extblock:.3f} um below pSD")
+    assert min(pad_bottom - salblock - rules.rule("Sal.d"), 1.47 - extblock - rules.rule("EXTB.c")) == pytest.approx(0)
+    # one grid step higher would break the nearer of the two
+    step = rules.grid()
+    assert min(pad_bottom - salblock - step - rules.rule("Sal.d"), 1.47 - extblock - step - rules.rule("EXTB.c")) < 0
+
+
+def test_groups_are_placed_left_to_right():
+    schematic = place.read_schematic(CASES / "nand2.spice")
+    names = [device.name for device in schematic.devices]
+    first, second = tuple(names[::2]), tuple(names[1::2])
+    placement = place.place(schematic, groups=(second, first))
+    right = max(finger.x for row in placement.rows.values() for finger in row if finger.device.name in second)
+    left = min(finger.x for row in placement.rows.values() for finger in row if finger.device.name in first)
+    print(f"group {second} ends at {right}, group {first} starts at {left}")
+    assert right < left
+
+
+def test_group_faults_fail():
+    schematic = place.read_schematic(CASES / "nand2.spice")
+    first, second = (device.name for device in schematic.devices[:2])
+    print("a group naming a device the schematic lacks, and a device in two groups")
+    with pytest.raises(PlaceError, match="nand2: a group names XNOPE, which is no device of it"):
+        place.place(schematic, groups=((first, "XNOPE"),))
+    with pytest.raises(PlaceError, match=f"nand2: {first} is in two groups"):
+        place.place(schematic, groups=((first,), (first, second)))
+
+
+def test_quick_search_bounds_the_mux_pull_down():
+    # stage 2 of the mux, 21 fingers on seven devices: one break, at the tail
+    from blocksynth.cells.mcml import BS_MCML_MUX2
+    schematic = BS_MCML_MUX2.schematic()
+    part = place.split_groups(schematic, BS_MCML_MUX2.groups)[4]
+    moves, breaks, visited = place.row_order(part, place.SEARCH_LIMIT)
+    print(f"stage 2 pull-down: {breaks} breaks after {visited} steps")
+    assert breaks <= 1
