@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the three rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows P1 to P5 come from the third round, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the three rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F10 and M1 while the mux was laid out, rows P1 to P5 come from the third round, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,26 @@ This table keeps the findings of the three rounds of the architecture's design r
      - high
      - The cell router keeps Metal2 off every input pad, and a signal's own Metal2 is part of its pin in the layout and in the LEF.
      - ``make block`` (the test block routes) and signoff ``lef`` and ``routed``.
+   * - F8
+     - A Metal1 wire on track 0.84 that ended inside a resistor head's landing (0.495 to 0.845 um) stuck out 0.075 um above it, and the corners left a neck narrower than M1.a. Signoff ``drc`` of the ``series_r`` case failed M1.a at (1.582, 0.802).
+     - high
+     - A head's landing is grown to hold the nearest track's wire whole, and the router refuses a wire that ends half over a shape of its own net unless it lies within the shape's width or passes its whole length.
+     - ``tests/test_layout.py`` (``test_wire_ending_half_over_a_landing_is_a_neck``, ``test_wire_within_the_landing_width_is_no_neck``, ``test_resistor_landing_holds_its_track_wire``), and signoff ``drc`` of ``series_r`` in ``make cases``.
+   * - F9
+     - One path went up through Via1 and down again 0.06 um along, so its two vias overlapped and the Metal2 between them had less than M2.d of area. Signoff ``drc`` of ``series_r`` failed V1.a and M2.d at (1.53, 0.85).
+     - high
+     - A path may take a second via only after a run of at least V1.a plus V1.b on the layer between, and on Metal2 at least the run that gives M2.d (0.43 um).
+     - ``tests/test_layout.py`` (``test_via_needs_a_run_of_least_length_on_metal2``), and signoff ``drc`` of ``series_r``.
+   * - F10
+     - A 2 um NMOS folds into three fingers of 0.6667 um, which is off the 0.005 um grid, so the placer refused every 2 um device of the mux.
+     - medium
+     - A device is folded into fingers on the grid that add up to its width, the wider ones in the middle (0.665, 0.67 and 0.665 um). The width step between them gets the Gat.d cut of row P1.
+     - ``tests/test_place.py`` (``test_split_width_adds_up_on_the_grid``), ``tests/test_mux_layout.py``.
+   * - M1
+     - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors, 125 sites, 60.0 um) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried leaves one net without a path. Rip-up and reroute (up to eight rip-ups per net) and 0.24 and 0.60 um of room between band runs were tried and failed too, and were not kept.
+     - high
+     - None yet. No device was shrunk below its sizing. Either Metal3 tracks inside SRMCML cells or a double-height SRMCML template, with the pull-downs in a row of their own and a second gate band, would add the horizontal tracks; neither was tried.
+     - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss), ``project:cell:bs_mcml_mux2``.
    * - P1
      - Merged actives of unequal width broke Gat.d: the wider active ran 0.04 um from the narrower device's poly end cap.
      - high

@@ -56,20 +56,26 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 
 ## Layout synthesis
 
-A recipe names what the schematic cannot say: the function, the kit counterpart, the role, the footprint, and the sites of a cell with no devices. It holds no coordinate. `blocksynth/place.py` reads `cells/CELL.spice` and places the devices:
+A recipe names what the schematic cannot say: the function, the kit counterpart, the role, the footprint, the sites of a cell with no devices, and groups of device names that stay together. It holds no coordinate. `blocksynth/place.py` reads `cells/CELL.spice` and places the devices:
 
-- Each device is split into fingers no wider than its row allows (0.86 um of NMOS, 1.055 um of PMOS), and never into fewer than its `ng`.
+- Each device is split into fingers no wider than its row allows (0.86 um of NMOS, 1.055 um of PMOS), and never into fewer than its `ng`. Where the width does not divide on the 0.005 um grid, the middle fingers are one grid step wider (2 um in three fingers is 0.665, 0.67 and 0.665 um).
 - Each NMOS finger is paired with a PMOS finger on the same gate net, so that both sit in one column.
-- A search orders both rows so that neighbours share a source or drain strip, with the fewest breaks. It visits the schematic's devices in order and keeps the first best order, so a rebuild is byte-equal.
+- A search orders both rows so that neighbours share a source or drain strip, with the fewest breaks. A quick pass that tries the cheapest move first sets a bound, and a second pass visits the schematic's devices in order and keeps the first order within that bound, so a rebuild is byte-equal.
+- The recipe's groups are placed left to right, each ordered on its own. Devices that no group names come last.
 - Every active of a row is aligned to the row's band-side edge. At a width step the wider active is cut back to Gat.d from the narrower gate, and the shared contacts stay inside the narrower active. A junction between two equal fingers on a net that nothing else touches gets no contact.
-- The gate-contact band (y = 1.30 to 1.64) holds one run of poly per gate net and one pad per run, at least 0.48 um apart. A VRFN or VRFP gate of a device narrow enough is contacted below or above its active and dropped onto its bias track with Via1. Each pad slides along its poly away from the columns where other nets cross the band.
-- The cell takes the fewest sites that hold its actives and pads.
+- The gate-contact band (y = 1.30 to 1.64) holds one run of poly per gate net and one pad per run, at least 0.48 um apart. A VRFN or VRFP gate of a device narrow enough is contacted below or above its active and dropped onto its bias track with Via1. Each pad slides along its poly away from the columns where other nets cross the band or where a strip of a net with other strips must leave.
+- Straight `rhigh` resistors lie along x in a lane of the lower half, under PMOS columns or beyond the NMOS. The body sits from y = 0.42 to 0.92 um, so that its SalBlock keeps Sal.d below the band's poly and its EXTBlock keeps EXTB.c below the PMOS pSD. Each head carries one contact 0.2 um from the SalBlock (Rhi.d), the implants (pSD and nSD alike) reach Rhi.c past the poly, and neighbours' implants abut. A group's resistors are laid before the next group's NMOS.
+- The cell takes the fewest sites that hold its actives, pads and resistors.
 
-`blocksynth/route.py` wires the strips and pads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. At the least width the synthesiser routes the content centred and at either side of the cell, each with the pads slid and with the pads at their fingers, and keeps the layout with the least Metal2, then the fewest vias. Where none routes it tries one to three more sites, then more room between the band's runs. `bs_buf_1` keeps only X on Metal2, in one vertical run at its strip column, and its own Metal2 is part of the X pin.
+`blocksynth/route.py` wires the strips, pads and resistor heads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. A wire that meets a shape of its own net must lie within that shape's width or pass its whole length, and a path takes a second via only after a run long enough for V1.b and the metal's least area. A strip on VRFN or VRFP reaches its bias track by a Via1 drop. At the least width the synthesiser routes the content centred and at either side of the cell, each with the pads slid and with the pads at their fingers, and keeps the layout with the least Metal2, then the fewest vias. Where none routes it tries one to three more sites, then more room between the band's runs. `bs_buf_1` keeps only X on Metal2, in one vertical run at its strip column, and its own Metal2 is part of the X pin.
 
-The placer stops with the file, the line and the cell for a model that is not a MOS device of the kit, a resistor or other device that no row holds, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
+The placer stops with the file, the line and the cell for a model that is not a MOS device or an `rhigh` of the kit, a resistor that is bent or has its bulk off VSS, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, a group that names a device the schematic lacks or names one twice, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
 
 `make cells` (`python3 -m blocksynth.build`) prints a line per cell with its time. On 2026-12-23 on this machine each library cell was drawn in 0.2 s or less, and signoff's `drc` of the four cells together took 6 s, well under the minute that one cell may take.
+
+### The SRMCML mux
+
+`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches and the loadbias capacitor, then each stage's header slice with its loads and load resistors, then that stage's pull-down with its tail and tail resistor. Every device and resistor is placed in 125 sites (60.0 um), but the cell does not route yet. Over stage 2's pull-down seven folded devices each need a comb that joins their strips, and stage 1's outputs, the tail bias and the second header's rail pass over them, more than Metal1 and the four Metal2 tracks hold there. The design review's row M1 gives the numbers and what was tried. `tests/test_mux_layout.py` places the mux and keeps its routing as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
 
 ### Placement test cases
 
@@ -77,14 +83,15 @@ The schematics in `tests/cases/place/` are drawn by `make cases` (`python3 -m bl
 
 | case | what it holds | sites | drawn in (`make cases`, 2026-12-23) |
 |---|---|---|---|
-| `nand2` | a series NMOS stack, its internal junction without contact | 4 | 0.1 s |
-| `nor2` | a series PMOS stack | 4 | 0.1 s |
-| `diffpair` | an NMOS pair on a shared tail under two PMOS loads, one break | 10 | 12.9 s |
-| `folded` | an inverter folded into three NMOS and two PMOS fingers | 5 | 0.2 s |
-| `steps` | a narrow, wide, narrow chain in each row | 5 | 0.1 s |
-| `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 39.9 s |
+| `nand2` | a series NMOS stack, its internal junction without contact | 4 | 0.2 s |
+| `nor2` | a series PMOS stack | 4 | 0.2 s |
+| `diffpair` | an NMOS pair on a shared tail under two PMOS loads, one break | 10 | 18.2 s |
+| `folded` | an inverter folded into three NMOS and two PMOS fingers | 5 | 0.5 s |
+| `steps` | a narrow, wide, narrow chain in each row | 5 | 0.0 s |
+| `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 125.9 s |
+| `series_r` | an inverter whose pull-down reaches Y through a 3 um `rhigh` in the resistor lane | 12 | 0.8 s |
 
-All six are clean in signoff's `drc` and `lvs` on 2026-12-23. `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes.
+All seven are clean in signoff's `drc` and `lvs` on 2026-12-23 (the run of `make cases` above). `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. `stage2` took 39.9 s before the search, the pad slide and the router's rules of this change, and 125.9 s with them. Which of them adds the failed tries was not measured.
 
 ### Two versions of the inverter
 
