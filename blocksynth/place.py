@@ -229,18 +229,7 @@ def read_schematic(path, kit=KIT):
         if len(plain) != 5:
             raise PlaceError(f"{where}: {words[0]} has {len(plain) - 1} nets, a MOS device needs 4")
 
-        # read the device's parameters
-        params = {}
-        for word in words[6:]:
-            if "=" not in word:
-                raise PlaceError(f"{where}: unread parameter {word}")
-            key, value = word.split("=", 1)
-            params[key.lower()] = value
-        for key in ("w", "l"):
-            if key not in params:
-                raise PlaceError(f"{where}: {words[0]} has no {key}")
-        if params.get("m", "1") not in ("1", "1.0"):
-            raise PlaceError(f"{where}: {words[0]} has m={params['m']}; repeat the instance instead")
+        params = parameters(words, 6, where)
         ng = int(size(params.get("ng", "1"), where))
         if ng < 1:
             raise PlaceError(f"{where}: {words[0]} has ng={ng}")
@@ -280,20 +269,27 @@ def read_schematic(path, kit=KIT):
     return Schematic(name, ports, tuple(devices), str(path), tuple(resistors))
 
 
-def read_resistor(words, plain, where, number):
-    """One straight kit resistor: two ends, a bulk, w and l, and no bend."""
-    if len(plain) != 4:
-        raise PlaceError(f"{where}: {words[0]} has {len(plain) - 1} nets, a resistor needs 3")
+def parameters(words, first, where):
+    """The key=value words of a device line from its first parameter on, with w and l and no m."""
     params = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            params[key.lower()] = value
+    for word in words[first:]:
+        if "=" not in word:
+            raise PlaceError(f"{where}: unread parameter {word}")
+        key, value = word.split("=", 1)
+        params[key.lower()] = value
     for key in ("w", "l"):
         if key not in params:
             raise PlaceError(f"{where}: {words[0]} has no {key}")
     if params.get("m", "1") not in ("1", "1.0"):
         raise PlaceError(f"{where}: {words[0]} has m={params['m']}; repeat the instance instead")
+    return params
+
+
+def read_resistor(words, plain, where, number):
+    """One straight kit resistor: two ends, a bulk, w and l, and no bend."""
+    if len(plain) != 4:
+        raise PlaceError(f"{where}: {words[0]} has {len(plain) - 1} nets, a resistor needs 3")
+    params = parameters(words, 5, where)
     if params.get("b", "0") not in ("0", "0.0"):
         raise PlaceError(f"{where}: {words[0]} has b={params['b']}; the lane holds straight resistors only")
     w, l = size(params["w"], where), size(params["l"], where)
