@@ -9,9 +9,10 @@ export SYNTH_NETLIST_FILES = $(BLOCK_HOME)/bs_block.v
 export VERILOG_FILES = $(BLOCK_HOME)/bs_block.v
 export SDC_FILE = $(BLOCK_HOME)/bs_block.sdc
 
-# a core of 14 rows of 84 sites
-export DIE_AREA = 0 0 48.96 52.92
-export CORE_AREA = 4.32 5.88 44.64 47.04
+# A core of 8 rows of 136 sites. Rows 1, 3 and 5 each keep a free run of 126
+# sites between the row's first bs_tap and the next, room for one 125-site mux.
+export DIE_AREA = 0 0 73.92 35.28
+export CORE_AREA = 4.32 5.88 69.60 29.40
 
 # nets that the resizer must never buffer, split or resize
 export DONT_TOUCH_NETS = spread

@@ -42,7 +42,7 @@ class Template:
     well_edge: float = 1.47
     nwell_overhang: float = 0.31
     psd_overhang: float = 0.16
-    tap_pitch: float = 30.0
+    tap_pitch: float = 62.0
 
     @property
     def tracks(self):

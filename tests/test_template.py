@@ -1,5 +1,7 @@
 """Template against the architecture and the rule table."""
 
+import math
+
 import klayout.db as db
 import pytest
 
@@ -17,7 +19,16 @@ def test_values():
     assert TEMPLATE.vrfn_y == 0.44 and TEMPLATE.vrfp_y == 2.50
     assert (TEMPLATE.gate_contact_low, TEMPLATE.gate_contact_high) == (1.30, 1.64)
     assert TEMPLATE.height == pytest.approx(7 * TEMPLATE.track_pitch)
-    assert TEMPLATE.tap_pitch <= rules.rule("LU.b") + 10
+
+
+def test_checkerboard_taps_keep_latchup_rule():
+    # scan half a tap gap against the tie of its own row and the next row's tie one row height up
+    half = TEMPLATE.tap_pitch / 2
+    steps = 10000
+    worst = max(min(x, math.hypot(half - x, TEMPLATE.height)) for x in (half * n / steps for n in range(steps + 1)))
+    print(f"taps every {TEMPLATE.tap_pitch} um, worst distance to a tie {worst:.2f} um, LU.b = {rules.rule('LU.b')}")
+    assert worst == pytest.approx((half ** 2 + TEMPLATE.height ** 2) / TEMPLATE.tap_pitch, abs=0.01)
+    assert worst <= rules.rule("LU.b")
 
 
 def test_outer_tracks_clear_rails():
