@@ -4,10 +4,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from blocksynth import build, layout, lef
+from blocksynth import build, layout, lef, stack_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
+
+# cases drawn shape by shape instead of placed from their schematic
+DRAWN = {stack_case.NAME: stack_case.write}
 
 
 def recipe(path):
@@ -31,7 +34,10 @@ def main(argv=None):
     failed = []
     for path in paths:
         try:
-            build_case(path, build_dir)
+            if path.stem in DRAWN:
+                DRAWN[path.stem](build_dir)
+            else:
+                build_case(path, build_dir)
         except (layout.LayoutError, lef.AbstractError, OSError) as error:
             print(f"case {path.stem} failed: {error}", flush=True)
             failed.append(path.stem)

@@ -90,8 +90,15 @@ The schematics in `tests/cases/place/` are drawn by `make cases` (`python3 -m bl
 | `steps` | a narrow, wide, narrow chain in each row | 5 | 0.0 s |
 | `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 125.9 s |
 | `series_r` | an inverter whose pull-down reaches Y through a 3 um `rhigh` in the resistor lane | 12 | 0.8 s |
+| `pin_stack` | no devices: a block router's Via1, Via2 and Via3 on an input pad on track 1.26, between full-width bias tracks, in a 1.14 um gap of the cell's Metal3 | 8 | 0.0 s |
 
 All seven are clean in signoff's `drc` and `lvs` on 2026-12-23 (the run of `make cases` above). `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. `stage2` took 39.9 s before the search, the pad slide and the router's rules of this change, and 125.9 s with them. Which of them adds the failed tries was not measured.
+
+`pin_stack` is drawn shape by shape by `blocksynth/stack_case.py` instead of being placed from its schematic, which has ports and no devices. It was clean in `drc` and `lvs` together with the other seven on 2026-12-23, and `tests/test_pin_stack.py` checks its widths, spaces, via enclosures and least areas against the rule table.
+
+### Pin access
+
+In an SRMCML cell the full-width bias tracks keep Metal2 from leaving a pin, and every Metal3 shape is an OBS, so a block router reaches a signal pin with a stack of Via1, Via2 and Via3 on track 1.26 or 1.68. The stack's Metal3 grows to 0.72 um along the track for Mn.d and needs Mn.b to the cell's Metal3 at both ends, 1.14 um of free track in all. A bias pin is reached by a Via2 on its own track. `python3 -m blocksynth.access LEF [MACRO]` reads a cell's LEF and prints the first access point of each signal pin, and it exits non-zero when a pin has none or when the LEF holds something that it cannot read.
 
 ### Two versions of the inverter
 
