@@ -10,13 +10,27 @@ from blocksynth.template import TEMPLATE
 EPSILON = 1e-6
 BIN = 0.5
 
-# cost of a via and of a length of Metal2, against the same length of Metal1
+# cost of a via and of a length of Metal2 or Metal3, against the same length of Metal1
 VIA_COST = 0.6
 METAL2_COST = 1.5
+METAL3_COST = 1.2
 BEND_COST = 0.2
+
+LAYERS = ("Metal1", "Metal2", "Metal3")
+VIAS = ("Via1", "Via2")
+
+# Metal1 tracks where a block router reaches a pin through Via1, Via2 and Via3, past the bias tracks
+ACCESS_ROWS = (1.26, 1.68)
 
 # how far a path may stray beyond the span of the pieces it joins, in um
 WINDOW = 3.0
+
+# negotiated routing: rounds, the price of crossing another net's wire and its growth per round,
+# and the history added where nets still overlap at the end of a round
+ROUNDS = 40
+PRESENT_START = 0.5
+PRESENT_GROWTH = 1.5
+HISTORY_STEP = 0.3
 
 
 class RouteError(RuntimeError):
@@ -97,14 +111,32 @@ def neck(wire, fixed):
 
 
 class Shapes:
-    """Every drawn shape of one layer, binned along x."""
+    """Every drawn shape of one layer, binned along x; a wire may be marked as one that can be
+    ripped up."""
 
     def __init__(self):
         self.bins = {}
+        self.wires = {}
 
-    def add(self, net, box):
+    def add(self, net, box, wire=False):
+        item = (net, box)
         for index in range(int(math.floor(box[0] / BIN)) - 1, int(math.floor(box[2] / BIN)) + 2):
-            self.bins.setdefault(index, []).append((net, box))
+            self.bins.setdefault(index, []).append(item)
+        if wire:
+            self.wires[id(item)] = item
+
+    def is_wire(self, item):
+        return id(item) in self.wires
+
+    def remove_wires(self, net):
+        """Take every wire of one net out."""
+        gone = {key for key, item in self.wires.items() if item[0] == net}
+        if not gone:
+            return
+        for index, items in self.bins.items():
+            self.bins[index] = [item for item in items if id(item) not in gone]
+        for key in gone:
+            del self.wires[key]
 
     def near(self, box, reach):
         seen = set()
@@ -116,26 +148,37 @@ class Shapes:
 
 
 class Router:
-    """Grid maze router on Metal1 and Metal2 with Via1, keeping spacing to every shape of other nets.
+    """Grid maze router on Metal1 and Metal2 with Via1, and on Metal3 with Via2 where a cell may use
+    it, keeping spacing to every shape of other nets.
 
     Metal1 runs on the template's tracks and on the strip and pad columns; Metal2 runs both ways
-    between the bias tracks. A step is taken only where its wire, with its landings, keeps the
-    layer's spacing from every shape of another net: strips, pads, rails and wires already drawn.
+    between the bias tracks; Metal3 runs only along its tracks. A step is taken only where its
+    wire, with its landings, keeps the layer's spacing from every shape of another net: strips,
+    pads, rails and wires already drawn.
     """
 
-    def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=()):
+    def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=(), metal3=False, access=()):
         self.width = width
         self.m1_half = rules.rule("M1.a") / 2
         self.m2_half = rules.rule("Mn.a") / 2
-        self.space = {"Metal1": rules.rule("M1.b"), "Metal2": rules.rule("Mn.b"), "Via1": rules.rule("V1.b")}
+        self.space = {"Metal1": rules.rule("M1.b"), "Metal2": rules.rule("Mn.b"), "Metal3": rules.rule("Mn.b"),
+                      "Via1": rules.rule("V1.b"), "Via2": rules.rule("Vn.b")}
         self.via_half = rules.rule("V1.a") / 2
         self.via_m1 = (self.via_half + rules.rule("V1.c1"), self.via_half + rules.rule("V1.c"))
         # the kit's default deck states no Metal2 endcap over Via1; take Metal1's, as its maximal deck asks
         self.via_m2 = (self.via_half + rules.rule("V1.c1"), self.via_half + rules.rule("Mn.c"))
-        # a run between a via up and the next via down keeps V1.b between the vias and the metal's least area
-        via_pitch = rules.rule("V1.a") + rules.rule("V1.b")
-        self.least_run = {0: max(via_pitch, rules.rule("M1.d") / (2 * self.via_m1[1]) - 2 * self.via_m1[0]),
-                          1: max(via_pitch, rules.rule("Mn.d") / (2 * self.via_m2[1]) - 2 * self.via_m2[0])}
+        # Via2 in Metal2 (Vn.c, Vn.c1) and in Metal3 (Mn.c, and the endcap that the maximal deck gives as Vn.c1)
+        self.via2_half = rules.rule("Vn.a") / 2
+        self.via2_m2 = (self.via2_half + rules.rule("Vn.c1"), self.via2_half + rules.rule("Vn.c"))
+        self.via2_m3 = (self.via2_half + rules.rule("Vn.c1"), self.via2_half + rules.rule("Mn.c"))
+        # a run between two vias keeps the metal's least area, which a straight vertical run between
+        # landings reaches sooner than a horizontal one, and the via's own space where it goes back
+        # through the same via layer
+        self.via_pitch = {0: rules.rule("V1.a") + rules.rule("V1.b"), 1: rules.rule("Vn.a") + rules.rule("Vn.b")}
+        self.area_run = {0: least_runs(rules.rule("M1.d"), rules.rule("M1.a"), self.via_m1),
+                         1: least_runs(rules.rule("Mn.d"), rules.rule("Mn.a"), self.via_m2),
+                         2: least_runs(rules.rule("Mn.d"), rules.rule("Mn.a"), self.via2_m3)}
+        self.longest_need = max(max(self.via_pitch.values()), *(max(pair) for pair in self.area_run.values()))
         self.m2_low = TEMPLATE.vrfn_y + self.m2_half + self.space["Metal2"]
         self.m2_high = TEMPLATE.vrfp_y - self.m2_half - self.space["Metal2"]
 
@@ -148,17 +191,34 @@ class Router:
         self.columns = sorted(x for x in xs if margin - EPSILON <= x <= width - margin + EPSILON)
         # a bias track is reached only by a Via1 drop from Metal1, never along it
         self.tracks = list(tracks)
-        self.m2_rows = sorted(set(TEMPLATE.metal2_tracks) | {round((track.y0 + track.y1) / 2, 4) for track in self.tracks})
+        bias_rows = {round((track.y0 + track.y1) / 2, 4) for track in self.tracks}
+
+        # with Metal3, the Metal2 rows lie under the Metal3 tracks that Via2 can reach
+        self.via2_rows = dict(TEMPLATE.via2_rows) if metal3 else {}
+        metal2_rows = self.via2_rows if metal3 else TEMPLATE.metal2_tracks
+        self.m2_rows = sorted(set(metal2_rows) | bias_rows)
         self.m1_rows = sorted({0.0, TEMPLATE.height, *TEMPLATE.tracks, *self.m2_rows})
+        self.m3_rows = sorted(self.via2_rows.values())
+        self.rows = {0: self.m1_rows, 1: self.m2_rows, 2: self.m3_rows}
 
         # fixed shapes, with the rails
-        self.shapes = {layer: Shapes() for layer in ("Metal1", "Metal2", "Via1")}
+        self.shapes = {layer: Shapes() for layer in LAYERS + VIAS}
         self.drawn = {}
         self.terminals = list(terminals)
         rails = [Terminal("VSS", 0, TEMPLATE.vss_rail[0], width, TEMPLATE.vss_rail[1]),
                  Terminal("VDD", 0, TEMPLATE.vdd_rail[0], width, TEMPLATE.vdd_rail[1])]
         for terminal in self.terminals + rails + list(obstacles) + self.tracks:
             self.shapes[terminal.layer].add(terminal.net, terminal.box)
+        # negotiated routing: the price of crossing another net's wire (None: never), and history
+        self.present = None
+        self.history = {}
+        self.paths = {}
+
+        # nets that need a point where a block router's via stack can reach them, and the points found
+        self.access = set(access)
+        self.link_cache = {}
+        self.points = {}
+        self.stacks = {}
         self.pieces = {}
         for terminal in rails + self.terminals + self.tracks:
             nodes = self.inside(terminal)
@@ -169,57 +229,76 @@ class Router:
     # grid
 
     def inside(self, terminal):
-        layer = 0 if terminal.layer == "Metal1" else 1
-        rows = self.m1_rows if layer == 0 else self.m2_rows
+        layer = LAYERS.index(terminal.layer)
+        rows = self.rows[layer]
         return {(layer, column, row)
                 for column, x in enumerate(self.columns) if terminal.x0 - EPSILON <= x <= terminal.x1 + EPSILON
                 for row, y in enumerate(rows) if terminal.y0 - EPSILON <= y <= terminal.y1 + EPSILON}
 
     def point(self, node):
         layer, column, row = node
-        rows = self.m1_rows if layer == 0 else self.m2_rows
-        return self.columns[column], rows[row]
+        return self.columns[column], self.rows[layer][row]
 
     def neighbours(self, node):
         layer, column, row = node
-        rows = self.m1_rows if layer == 0 else self.m2_rows
+        rows = self.rows[layer]
         for step in (-1, 1):
             if 0 <= column + step < len(self.columns):
                 yield (layer, column + step, row)
-            if 0 <= row + step < len(rows):
+            # Metal3 runs along its tracks only
+            if layer < 2 and 0 <= row + step < len(rows):
                 yield (layer, column, row + step)
         y = rows[row]
         if layer == 0 and y in self.m2_rows:
             yield (1, column, self.m2_rows.index(y))
         if layer == 1:
             yield (0, column, self.m1_rows.index(y))
+            if y in self.via2_rows:
+                yield (2, column, self.m3_rows.index(self.via2_rows[y]))
+        if layer == 2:
+            below = next(m2 for m2, m3 in self.via2_rows.items() if m3 == y)
+            yield (1, column, self.m2_rows.index(below))
 
     def step_shapes(self, first, second):
         """The boxes that a step between two neighbouring nodes draws, by layer."""
         (x0, y0), (x1, y1) = self.point(first), self.point(second)
         if first[0] != second[0]:
-            m1, m2 = self.via_m1, self.via_m2
-            return [("Via1", (x0 - self.via_half, y0 - self.via_half, x0 + self.via_half, y0 + self.via_half)),
-                    ("Metal1", (x0 - m1[0], y0 - m1[1], x0 + m1[0], y0 + m1[1]), "landing"),
-                    ("Metal2", (x0 - m2[0], y0 - m2[1], x0 + m2[0], y0 + m2[1]), "landing")]
-        layer = "Metal1" if first[0] == 0 else "Metal2"
+            lower, upper = sorted((first, second))
+            x, y = self.point(lower)
+            if lower[0] == 0:
+                m1, m2 = self.via_m1, self.via_m2
+                return [("Via1", (x - self.via_half, y - self.via_half, x + self.via_half, y + self.via_half)),
+                        ("Metal1", (x - m1[0], y - m1[1], x + m1[0], y + m1[1]), "landing"),
+                        ("Metal2", (x - m2[0], y - m2[1], x + m2[0], y + m2[1]), "landing")]
+
+            # Via2 sits on its Metal2 row; its Metal3 landing reaches over the track's wire as well
+            track = self.point(upper)[1]
+            half, m2, m3 = self.via2_half, self.via2_m2, self.via2_m3
+            return [("Via2", (x - half, y - half, x + half, y + half)),
+                    ("Metal2", (x - m2[0], y - m2[1], x + m2[0], y + m2[1]), "landing"),
+                    ("Metal3", (x - m3[0], min(y - m3[1], track - self.m2_half),
+                                x + m3[0], max(y + m3[1], track + self.m2_half)), "landing")]
+        layer = LAYERS[first[0]]
         half = self.m1_half if first[0] == 0 else self.m2_half
         box = (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
         return [(layer, box)]
 
-    def legal(self, net, shapes):
+    def legal(self, net, shapes, crossed=None):
+        """Whether the shapes keep every rule; with `crossed`, another net's wire is no bar but is
+        added to that set."""
         for layer, box, *kind in shapes:
             landing = kind == ["landing"]
             space = self.space[layer]
-            if layer != "Via1":
+            if layer not in VIAS:
                 # keep half a space from the cell's sides for the neighbour's metal
                 if box[0] < space / 2 - EPSILON or box[2] > self.width - space / 2 + EPSILON:
                     return False
             if layer == "Metal2" and (box[1] < self.m2_low - EPSILON or box[3] > self.m2_high + EPSILON):
                 if not (landing and self.on_track(net, box)):
                     return False
-            for other, fixed in self.shapes[layer].near(box, space):
-                if other == net and layer != "Via1":
+            for item in self.shapes[layer].near(box, space):
+                other, fixed = item
+                if other == net and layer not in VIAS:
                     # a landing is drawn whole, so it may not stop short of its own net's shapes either
                     gap = separation(box, fixed)
                     if notch(box, fixed, space) or (landing and 0 < gap < space - EPSILON):
@@ -228,9 +307,12 @@ class Router:
                     if not landing and neck(box, fixed):
                         return False
                     continue
-                if layer == "Via1" and fixed == box:
+                if layer in VIAS and fixed == box:
                     continue
                 if separation(box, fixed) < space - EPSILON:
+                    if crossed is not None and self.shapes[layer].is_wire(item):
+                        crossed.add(other)
+                        continue
                     return False
         return True
 
@@ -243,63 +325,126 @@ class Router:
         if first[0] != second[0]:
             return VIA_COST
         length = abs(x1 - x0) + abs(y1 - y0)
-        return length * (METAL2_COST if first[0] == 1 else 1.0)
+        return length * (1.0, METAL2_COST, METAL3_COST)[first[0]]
 
     # search
 
-    def search(self, net, sources, targets):
-        """Cheapest legal path from any source node to any target node, bends costing extra."""
+    def search(self, net, sources, targets, accept=None):
+        """Cheapest legal path from any source node to any target node, bends costing extra.
+
+        A state carries the run on its layer since the last via, up to the least run, so that a
+        cheaper path with too short a run never hides one that may still take a via there. With
+        `accept`, a target is taken only at the extra price that it gives, and never where it
+        gives None.
+        """
         # search within the pieces' span and a margin, so that a search that fails fails fast
         xs = [self.columns[node[1]] for node in list(sources) + list(targets)]
         low, high = min(xs) - WINDOW, max(xs) + WINDOW
-        start = [(node, "") for node in sorted(sources)]
+        start = [(node, "", (self.longest_need, False, -1)) for node in sorted(sources)]
+        allowed = {}
         best = {state: 0.0 for state in start}
         previous = {state: None for state in start}
-        queue = [(0.0, state) for state in start]
+
+        # steer by the distance to the targets' box at the cheapest cost per um, which never overestimates
+        points = [self.point(node) for node in targets]
+        box = (min(x for x, _ in points), min(y for _, y in points), max(x for x, _ in points), max(y for _, y in points))
+        unit = min(1.0, METAL2_COST, METAL3_COST)
+
+        def guess(node):
+            x, y = self.point(node)
+            return unit * (max(box[0] - x, 0.0, x - box[2]) + max(box[1] - y, 0.0, y - box[3]))
+
+        queue = [(guess(state[0]), 0.0, state) for state in start]
         heapq.heapify(queue)
+        columns = self.columns
         while queue:
-            cost, state = heapq.heappop(queue)
-            if cost > best.get(state, math.inf) + EPSILON:
-                continue
-            node, heading = state
-            if node in targets:
+            _, cost, state = heapq.heappop(queue)
+            if state[1] == "end":
                 path = []
+                state = previous[state]
                 while state is not None:
                     path.append(state[0])
                     state = previous[state]
                 return path[::-1]
-            for other in self.neighbours(node):
-                if not low <= self.columns[other[1]] <= high:
+            if cost > best.get(state, math.inf) + EPSILON:
+                continue
+            node, heading, run = state
+            if node in targets:
+                extra = 0.0 if accept is None else accept(node, run)
+                if extra is not None:
+                    end = (node, "end", 0.0)
+                    if cost + extra < best.get(end, math.inf) - EPSILON:
+                        best[end] = cost + extra
+                        previous[end] = state
+                        heapq.heappush(queue, (cost + extra, cost + extra, end))
+                    if accept is None:
+                        continue
+            for other, step, turn, length, via, (x1, y1) in self.links(node):
+                if not low <= x1 <= high:
                     continue
-                turn = self.heading(node, other)
-                total = cost + self.cost(node, other)
+                total = cost + step
                 if heading and turn != heading and "z" not in (turn, heading):
                     total += BEND_COST
-                following = (other, turn)
+                if via is not None:
+                    if not self.via_allowed(node[0], run, via):
+                        continue
+                    following = (other, turn, (0.0, True, via))
+                else:
+                    following = (other, turn, (round(min(run[0] + length, self.longest_need), 4),
+                                               run[1] and turn == "v", run[2]))
                 if total >= best.get(following, math.inf) - EPSILON:
                     continue
-                if other[0] != node[0] and self.short_run(state, previous):
+                price = allowed.get((node, other), False)
+                if price is False:
+                    price = allowed[(node, other)] = self.price(net, node, other)
+                if price is None:
                     continue
-                if not self.legal(net, self.step_shapes(node, other)):
+                total += price
+                if total >= best.get(following, math.inf) - EPSILON:
                     continue
                 best[following] = total
                 previous[following] = state
-                heapq.heappush(queue, (total, following))
+                heapq.heappush(queue, (total + unit * (max(box[0] - x1, 0.0, x1 - box[2]) + max(box[1] - y1, 0.0, y1 - box[3])),
+                                       total, following))
         return None
 
-    def short_run(self, state, previous):
-        """Whether the run on this layer since the last via is too short for another via."""
-        node = state[0]
-        length = 0.0
-        while True:
-            before = previous.get(state)
-            if before is None:
-                return False
-            if before[0][0] != node[0]:
-                return length < self.least_run[node[0]] - EPSILON
-            (x0, y0), (x1, y1) = self.point(before[0]), self.point(state[0])
-            length += abs(x1 - x0) + abs(y1 - y0)
-            state = before
+    def links(self, node):
+        """Each neighbour of a node with the step's cost, heading, length, via layer and end point, kept
+        once per router."""
+        cached = self.link_cache.get(node)
+        if cached is None:
+            cached = []
+            for other in self.neighbours(node):
+                (x0, y0), (x1, y1) = self.point(node), self.point(other)
+                via = min(node[0], other[0]) if other[0] != node[0] else None
+                cached.append((other, self.cost(node, other), self.heading(node, other),
+                               abs(x1 - x0) + abs(y1 - y0), via, (x1, y1)))
+            self.link_cache[node] = cached
+        return cached
+
+    def price(self, net, node, other):
+        """Extra cost of a step: None where it breaks a rule, otherwise the price of the wires of
+        other nets that it crosses and the history of its node."""
+        if self.present is None:
+            return 0.0 if self.legal(net, self.step_shapes(node, other)) else None
+        crossed = set()
+        if not self.legal(net, self.step_shapes(node, other), crossed):
+            return None
+        return self.present * len(crossed) + self.history.get(other, 0.0)
+
+    def via_allowed(self, layer, run, via):
+        """Whether a run on a layer since its last via may end in a via on the given via layer.
+
+        `run` is the run's length, whether it went straight up or down, and the via layer it came
+        in through (-1 for a path's start, which may take a via at once).
+        """
+        length, vertical, entered = run
+        if entered < 0:
+            return True
+        need = self.area_run[layer][1 if vertical else 0]
+        if entered == via:
+            need = max(need, self.via_pitch[via])
+        return length >= need - EPSILON
 
     def heading(self, first, second):
         if first[0] != second[0]:
@@ -320,13 +465,170 @@ class Router:
             path = self.search(net, tree, piece)
             if path is None:
                 raise RouteError(f"no route for {net}", net)
-            for first, second in zip(path, path[1:]):
-                for layer, box, *_ in self.step_shapes(first, second):
-                    self.shapes[layer].add(net, box)
-                    self.drawn.setdefault(net, []).append((layer, box))
-                steps.append((first, second))
+            for layer, box in self.path_shapes(path):
+                self.shapes[layer].add(net, box, wire=self.present is not None)
+                self.drawn.setdefault(net, []).append((layer, box))
+            steps += list(zip(path, path[1:]))
             tree |= set(path) | piece
+        if net in self.access:
+            steps += self.reach_access(net, tree)
+        self.paths[net] = steps
         return steps
+
+    # access points
+
+    def stack_shapes(self, net, node):
+        """The via stack that a block router drops onto a pin at a node, as (layer, box, owner, drawn).
+
+        On a Metal1 node the cell draws the Via1 landing, and the block draws the Metal2 landing,
+        grown along Metal2's vertical tracks to its least area, and the Metal3 grown along its
+        track. On a bias track the block drops a Via2 and grows its Metal3. The cell must clear
+        every shape that it does not draw, and the block's Metal3 also clears the net's own
+        Metal3, which the abstract shows as an obstruction.
+        """
+        x, y = self.point(node)
+        along = rules.rule("Mn.d") / rules.rule("Mn.a") / 2
+        block = access_name(net)
+        metal3 = ("Metal3", (x - along, y - self.m2_half, x + along, y + self.m2_half), block, False)
+        if node[0] == 1 and any(track.net == net for track in self.tracks):
+            return [metal3]
+        if node[0] == 1:
+            m2 = self.via2_m2
+            return [("Metal2", (x - m2[0], y - m2[1], x + m2[0], y + m2[1]), net, True), metal3]
+        m1, m2 = self.via_m1, self.via_m2
+        return [("Metal1", (x - m1[0], y - m1[1], x + m1[0], y + m1[1]), net, True),
+                ("Metal2", (x - m2[0], y - m2[1], x + m2[0], y + m2[1]), net, False),
+                ("Metal2", (x - self.m2_half, y - along, x + self.m2_half, y + along), net, False),
+                metal3]
+
+    def access_price(self, net, node, run=None):
+        # the cell's own Metal2 under a Via2 needs its least area, as before any via
+        if node[0] == 1 and run is not None and not self.via_allowed(1, run, 1):
+            return None
+        crossed = set() if self.present is not None else None
+        for layer, box, owner, _ in self.stack_shapes(net, node):
+            if not self.legal(owner, [(layer, box, "landing")], crossed):
+                return None
+        history = self.history.get(("access", net, node), 0.0)
+        if not crossed:
+            return history
+        crossed.discard(net)
+        return self.present * len(crossed) + history
+
+    def reach_access(self, net, tree):
+        """Take the net from its tree to the cheapest node where a block's via stack fits."""
+        path = self.search(net, tree, self.access_nodes(net), accept=lambda node, run: self.access_price(net, node, run))
+        if path is None:
+            raise RouteError(f"no access point for {net}", net)
+        for layer, box in self.path_shapes(path):
+            self.shapes[layer].add(net, box, wire=self.present is not None)
+            self.drawn.setdefault(net, []).append((layer, box))
+
+        # draw the cell's part of the stack, and keep the block's part clear without drawing it
+        stack = self.stack_shapes(net, path[-1])
+        for layer, box, owner, drawn in stack:
+            self.shapes[layer].add(owner, box, wire=self.present is not None or not drawn)
+            if drawn:
+                self.drawn.setdefault(net, []).append((layer, box))
+        self.points[net] = self.point(path[-1])
+        self.stacks[net] = (path[-1], stack)
+        return list(zip(path, path[1:]))
+
+    def access_nodes(self, net):
+        """Metal1 and Metal2 nodes on the access rows, or a bias net's own track."""
+        tracks = [track for track in self.tracks if track.net == net]
+        if tracks:
+            return set().union(*(self.inside(track) for track in tracks))
+        nodes = set()
+        for layer in (0, 1):
+            rows = [self.rows[layer].index(y) for y in ACCESS_ROWS if y in self.rows[layer]]
+            nodes |= {(layer, column, row) for column in range(len(self.columns)) for row in rows}
+        return nodes
+
+    def rip_up(self, net):
+        for shapes in self.shapes.values():
+            shapes.remove_wires(net)
+            shapes.remove_wires(access_name(net))
+        self.drawn.pop(net, None)
+        self.paths.pop(net, None)
+        self.points.pop(net, None)
+        self.stacks.pop(net, None)
+
+    def crossings(self):
+        """Nets whose wires break spacing to another net's wire; the history of each crossing step grows."""
+        nets = set()
+
+        def crossed_by(owner, shapes):
+            crossed = set()
+            for layer, box, *_ in shapes:
+                for item in self.shapes[layer].near(box, self.space[layer]):
+                    if item[0] not in (owner, access_name(owner)) and self.shapes[layer].is_wire(item) \
+                            and separation(box, item[1]) < self.space[layer] - EPSILON:
+                        crossed.add(net_of(item[0]))
+            return crossed
+
+        for net, steps in self.paths.items():
+            for node, other in steps:
+                crossed = crossed_by(net, self.step_shapes(node, other))
+                if crossed:
+                    nets |= crossed | {net}
+                    self.history[other] = self.history.get(other, 0.0) + HISTORY_STEP
+
+        for net, (node, stack) in self.stacks.items():
+            crossed = set()
+            for layer, box, owner, _ in stack:
+                crossed |= crossed_by(owner, [(layer, box)])
+            if crossed:
+                nets |= crossed | {net}
+                key = ("access", net, node)
+                self.history[key] = self.history.get(key, 0.0) + HISTORY_STEP
+        return nets
+
+    def negotiate(self, nets, rounds=None):
+        """Route every net, letting wires of different nets cross at a price that grows each round,
+        and route every net again until none cross."""
+        rounds = rounds or ROUNDS
+        self.present = PRESENT_START
+        crossing = set()
+        order = list(nets)
+        for index in range(rounds):
+            # route again every net, those that crossed ahead of the rest
+            for net in order:
+                self.rip_up(net)
+                self.route(net)
+            crossing = self.crossings()
+            print(f"  round {index + 1}: {len(crossing)} nets cross"
+                  + (f" ({', '.join(sorted(crossing))})" if 0 < len(crossing) <= 8 else ""), flush=True)
+            if not crossing:
+                return self.drawn
+            order = [net for net in order if net in crossing] + [net for net in order if net not in crossing]
+            self.present *= PRESENT_GROWTH
+        raise RouteError(f"{', '.join(sorted(crossing))} still cross after {rounds} rounds", sorted(crossing)[0])
+
+    def path_shapes(self, path):
+        """The boxes of a path, with each straight run on one layer drawn as one box."""
+        shapes = []
+        run = None
+        for first, second in zip(path, path[1:]):
+            if first[0] != second[0]:
+                if run:
+                    shapes.append(run[1:])
+                    run = None
+                shapes += [(layer, box) for layer, box, *_ in self.step_shapes(first, second)]
+                continue
+            (layer, box), = self.step_shapes(first, second)
+            heading = self.heading(first, second)
+            if run and run[0] == heading:
+                previous = run[2]
+                run = (heading, layer, (min(previous[0], box[0]), min(previous[1], box[1]),
+                                        max(previous[2], box[2]), max(previous[3], box[3])))
+            else:
+                if run:
+                    shapes.append(run[1:])
+                run = (heading, layer, box)
+        if run:
+            shapes.append(run[1:])
+        return shapes
 
     def route_all(self, nets):
         for net in nets:
@@ -334,16 +636,47 @@ class Router:
         return self.drawn
 
 
-def route_cell(width, terminals, tries=None, obstacles=(), tracks=()):
-    """Route every net, retrying with a failing net moved to the front; return {net: [(layer, box)]}."""
+def least_runs(area, width, landing):
+    """Least run between two via landings of half size `landing` that gives a layer its least area,
+    along x and along y."""
+    half_x, half_y = landing
+    along_x = area / (2 * half_y) - 2 * half_x
+    along_y = (area - 2 * (2 * half_x - width) * 2 * half_y) / width - 2 * half_y
+    return max(along_x, 0.0), max(along_y, 0.0)
+
+
+def access_name(net):
+    """The name under which a net's block via stack is kept clear of the cell's own shapes."""
+    return f"(access {net})"
+
+
+def net_of(name):
+    return name[len("(access "):-1] if name.startswith("(access ") else name
+
+
+def net_order(terminals):
+    """Signals with the most pieces first, then the rails."""
     rails = ["VSS", "VDD"]
     signals = sorted({terminal.net for terminal in terminals} - set(rails),
                      key=lambda net: (-sum(terminal.net == net for terminal in terminals), net))
-    order = signals + rails
+    return signals + rails
+
+
+def negotiate_cell(width, terminals, access, obstacles=(), tracks=()):
+    """Route a cell on Metal1 to Metal3 by negotiation, with an access point for each net in `access`;
+    return the wires and the points."""
+    router = Router(width, terminals, obstacles=obstacles, tracks=tracks, metal3=True, access=access)
+    wires = router.negotiate(net_order(terminals))
+    return wires, dict(router.points)
+
+
+def route_cell(width, terminals, tries=None, obstacles=(), tracks=(), metal3=False):
+    """Route every net, retrying with a failing net moved to the front; return {net: [(layer, box)]}."""
+    order = net_order(terminals)
     tries = tries or len(order) + 1
     failure = None
     for _ in range(tries):
-        router = Router(width, terminals, obstacles=obstacles, tracks=tracks)
+        router = Router(width, terminals, obstacles=obstacles, tracks=tracks, metal3=metal3)
         try:
             return router.route_all(order)
         except RouteError as error:

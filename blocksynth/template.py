@@ -14,6 +14,8 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "pSD": (14, 0),
     "nSD": (7, 0),
     "SalBlock": (28, 0),
@@ -60,6 +62,25 @@ class Template:
         last = self.vrfp_y - self.bias_width / 2 - rules.rule("Mn.b") - width / 2
         count = int((last - first) / pitch + 1e-6) + 1
         return [round(first + index * pitch, 3) for index in range(count)]
+
+    @property
+    def via2_rows(self):
+        """Metal3 tracks that a Via2 can reach, each as (Metal2 row, Metal3 track).
+
+        Each track is moved into the free Metal2 between the bias tracks, and a track that would
+        move by half a wire or more takes no Via2.
+        """
+        from blocksynth import rules
+
+        width = rules.rule("Mn.a")
+        low = self.vrfn_y + self.bias_width / 2 + rules.rule("Mn.b") + width / 2
+        high = self.vrfp_y - self.bias_width / 2 - rules.rule("Mn.b") - width / 2
+        rows = []
+        for track in self.tracks:
+            row = round(min(max(track, low), high), 3)
+            if abs(row - track) < width / 2 - 1e-9:
+                rows.append((row, track))
+        return rows
 
     @property
     def vss_rail(self):

@@ -246,34 +246,15 @@ def test_resistor_landing_holds_its_track_wire():
     assert (x1 - x0) * (y1 - y0) >= rules.rule("M1.d") - 1e-9
 
 
-def via_run(router, length, layer=1):
-    """States of a path that goes up through Via1, runs `length` along layer 2's row 0.85, and stops."""
-    row = router.m2_rows.index(0.85)
-    start = router.columns.index(0.48)
-    m1 = (0, start, router.m1_rows.index(0.85))
-    states = [(m1, ""), ((1, start, row), "z")]
-    column = start
-    while router.columns[column] - 0.48 < length - 1e-9:
-        column += 1
-        states.append(((1, column, row), "h"))
-    previous = {states[0]: None}
-    for before, after in zip(states, states[1:]):
-        previous[after] = before
-    return states[-1], previous, router.columns[column] - 0.48
-
-
 def test_via_needs_a_run_of_least_length_on_metal2():
     router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)])
-    least = router.least_run[1]
-    print(f"least Metal2 run between vias: {least:.3f} um")
+    least = router.area_run[1][0]
+    print(f"least Metal2 run between vias along x: {least:.3f} um")
     assert least == pytest.approx(rules.rule("Mn.d") / (rules.rule("V1.a") + 2 * rules.rule("Mn.c"))
                                   - rules.rule("V1.a") - 2 * rules.rule("V1.c1"))
-    state, previous, length = via_run(router, least)
-    print(f"run of {length:.3f} um is long enough")
-    assert not router.short_run(state, previous)
-    state, previous, length = via_run(router, least - 0.07)
-    print(f"run of {length:.3f} um is too short")
-    assert router.short_run(state, previous)
+    print(f"run of {least:.3f} um is long enough, {least - 0.005:.3f} um is too short")
+    assert router.via_allowed(1, (least, False, 0), 0)
+    assert not router.via_allowed(1, (least - 0.005, False, 0), 0)
 
 
 def test_strip_drops_onto_its_bias_track():
@@ -292,3 +273,16 @@ def test_other_net_cannot_use_a_bias_track_row():
     router.route("A")
     print("A keeps Metal2 between the bias tracks")
     assert all(box[3] <= router.m2_high + 1e-9 for box in boxes(router, "A", "Metal2"))
+
+
+def test_metal3_goes_under_obs():
+    # every Metal3 shape of a cell is an obstruction, since pins stay on Metal1 and Metal2
+    recipe = RECIPES["bs_inv_1"]
+    drawing, cell = build(recipe)
+    cell.shapes(drawing.layer(30, 0)).insert(layout.box(0.2, 0.74, 1.2, 0.94))
+    text = lef.write(recipe, cell)
+    obs = text[text.index("  OBS\n"):text.index("END bs_inv_1")]
+    print(obs)
+    assert "LAYER Metal3 ;" in obs and "RECT 0.200 0.740 1.200 0.940 ;" in obs
+    pins = text[:text.index("  OBS\n")]
+    assert "Metal3" not in pins

@@ -1,0 +1,133 @@
+"""Metal3 routing, access points and negotiation."""
+
+import pytest
+
+from blocksynth import rules
+from blocksynth.route import RouteError, Router, Terminal, access_name, least_runs
+from blocksynth.template import TEMPLATE
+
+WIDTH = 4.8
+
+
+def strip(net, x, y0, y1, half=0.08):
+    return Terminal(net, x - half, y0, x + half, y1)
+
+
+def layers(router, net):
+    return {layer for layer, _ in router.drawn.get(net, [])}
+
+
+def test_via2_rows_reach_four_metal3_tracks():
+    rows = TEMPLATE.via2_rows
+    print(f"Via2 rows (Metal2, Metal3): {rows}")
+    assert rows == [(0.85, 0.84), (1.26, 1.26), (1.68, 1.68), (2.09, 2.1)]
+
+    # the Metal2 rows keep Mn.b to each other and to the bias tracks
+    width, space = rules.rule("Mn.a"), rules.rule("Mn.b")
+    metal2 = [row for row, _ in rows]
+    assert all(high - low >= width + space - 1e-9 for low, high in zip(metal2, metal2[1:]))
+    assert metal2[0] - width / 2 - (TEMPLATE.vrfn_y + TEMPLATE.bias_width / 2) >= space - 1e-9
+    assert TEMPLATE.vrfp_y - TEMPLATE.bias_width / 2 - (metal2[-1] + width / 2) >= space - 1e-9
+
+
+def test_least_runs_along_and_across():
+    # a straight vertical run reaches the least area sooner, because its landings stick out sideways
+    along_x, along_y = least_runs(rules.rule("Mn.d"), rules.rule("Mn.a"), (0.145, 0.1))
+    print(f"least Metal2 run: {along_x:.3f} um along x, {along_y:.3f} um along y")
+    assert along_x == pytest.approx(0.43)
+    assert along_y == pytest.approx(0.34)
+
+
+def test_via_rules_by_direction_and_via_layer():
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
+    # a vertical Metal2 run from Via1 to Via2 needs the area only; back down through Via1 also V1.a + V1.b
+    assert router.via_allowed(1, (0.34, True, 0), 1)
+    assert not router.via_allowed(1, (0.335, True, 0), 1)
+    assert not router.via_allowed(1, (0.34, True, 0), 0)
+    assert router.via_allowed(1, (0.41, True, 0), 0)
+    # a bent or horizontal run needs the longer run, in both orders of the vias
+    assert not router.via_allowed(1, (0.425, False, 0), 1)
+    assert router.via_allowed(1, (0.43, False, 1), 0)
+    # a path's start may take a via at once
+    assert router.via_allowed(1, (0.0, True, -1), 1)
+
+
+def test_metal3_passes_a_metal2_wall():
+    # Metal1 and Metal2 are walled off between two pieces of A, so only Metal3 joins them
+    wall1 = Terminal("B", 2.3, -0.2, 2.5, 3.2)
+    wall2 = Terminal("B", 2.3, 0.3, 2.5, 2.6, "Metal2")
+    terminals = [strip("A", 0.96, 0.40, 2.40), strip("A", 3.84, 0.40, 2.40)]
+    router = Router(WIDTH, terminals, obstacles=[wall1, wall2], metal3=True)
+    router.route("A")
+    print(f"A uses {sorted(layers(router, 'A'))}")
+    assert {"Metal3", "Via2"} <= layers(router, "A")
+    assert all(box[1] > 0.3 and box[3] < TEMPLATE.height - 0.3 for layer, box in router.drawn["A"] if layer == "Metal3")
+
+
+def test_static_router_has_no_metal3():
+    wall1 = Terminal("B", 2.3, -0.2, 2.5, 3.2)
+    wall2 = Terminal("B", 2.3, 0.3, 2.5, 2.6, "Metal2")
+    terminals = [strip("A", 0.96, 0.40, 2.40), strip("A", 3.84, 0.40, 2.40)]
+    router = Router(WIDTH, terminals, obstacles=[wall1, wall2])
+    print("without Metal3 the wall holds")
+    with pytest.raises(RouteError):
+        router.route("A")
+
+
+def access_router(blocker=None):
+    terminals = [strip("A", 2.40, 0.40, 1.00)]
+    obstacles = [blocker] if blocker else []
+    return Router(WIDTH, terminals, obstacles=obstacles, metal3=True, access=["A"])
+
+
+def test_access_point_leaves_room_for_the_stack():
+    router = access_router()
+    router.route("A")
+    x, y = router.points["A"]
+    print(f"A is reached at ({x}, {y})")
+    assert y in (1.26, 1.68)
+    (_, stack) = router.stacks["A"]
+    metal3 = [box for layer, box, owner, _ in stack if layer == "Metal3"][0]
+    assert metal3[2] - metal3[0] == pytest.approx(rules.rule("Mn.d") / rules.rule("Mn.a"))
+
+
+def test_access_point_avoids_other_metal3():
+    # another net's Metal3 over both access tracks near A pushes the point out of its reach
+    blocker = Terminal("B", 1.2, 1.16, 4.6, 1.78, "Metal3")
+    router = access_router(blocker)
+    router.route("A")
+    x, y = router.points["A"]
+    print(f"with Metal3 over both tracks from 1.2 um, A is reached at ({x}, {y})")
+    assert x <= 1.2 - rules.rule("Mn.b") - rules.rule("Mn.d") / rules.rule("Mn.a") / 2 + 1e-9
+
+
+def test_no_access_point_fails():
+    blocker = Terminal("B", 0.0, 1.16, WIDTH, 1.78, "Metal3")
+    router = access_router(blocker)
+    print("Metal3 over both access tracks across the cell leaves A no access point")
+    with pytest.raises(RouteError, match="no access point for A"):
+        router.route("A")
+
+
+def test_access_name_is_its_own_net():
+    assert access_name("A") == "(access A)"
+
+
+def test_negotiation_separates_two_nets():
+    # two nets whose cheapest paths share the Metal1 track are parted by negotiation
+    terminals = [strip("A", 0.48, 0.40, 1.00), strip("A", 4.32, 0.40, 1.00),
+                 strip("B", 0.96, 0.40, 1.00), strip("B", 3.84, 0.40, 1.00)]
+    router = Router(WIDTH, terminals, metal3=True)
+    router.negotiate(["A", "B"], rounds=6)
+    print("A and B routed without crossing")
+    assert not router.crossings()
+
+
+def test_negotiation_fails_after_its_rounds():
+    # B walls A in on every layer, so A must cross it and the rounds run out
+    wall = [Terminal("B", 2.3, -0.2, 2.5, 3.2), Terminal("B", 2.3, 0.3, 2.5, 2.6, "Metal2"),
+            Terminal("B", 1.0, 0.3, 3.8, 2.6, "Metal3")]
+    terminals = [strip("A", 0.96, 0.40, 2.40), strip("A", 3.84, 0.40, 2.40)]
+    router = Router(WIDTH, terminals, obstacles=wall, metal3=True)
+    with pytest.raises(RouteError):
+        router.negotiate(["A"], rounds=2)
