@@ -43,6 +43,12 @@ class Recipe:
     clear_rail_tracks: bool = False
     schematic_path: str = ""
     kit: str = KIT
+    family: str = "static"
+
+    @property
+    def metal3(self):
+        """SRMCML cells wire on Metal3 as well; static cells leave it to the block."""
+        return self.family == "srmcml"
 
     def schematic(self):
         path = Path(self.schematic_path) if self.schematic_path else place.schematic_path(self.name)
@@ -63,13 +69,14 @@ class Recipe:
 
 @dataclass
 class Plan:
-    """A placement that routes, with the wiring it needs."""
+    """A placement that routes, with the wiring it needs and the points where a block reaches its pins."""
 
     placement: object
     width: float
     sites: int
     wires: dict
     terminals: list
+    points: dict = field(default_factory=dict)
 
 
 def um(value):
@@ -477,14 +484,15 @@ def terminals_of(placement, recipe):
     return terminals, contacts
 
 
-def obstacles_of(placement):
+def obstacles_of(placement, pin_keepouts=True):
     """Metal1 and Via1 of the bias pads, which the bias tracks join and the router must pass, and
-    Metal2 kept off each input pin, so that a block router can drop a via onto it."""
+    Metal2 kept off each input pin, so that a block router can drop a via onto it. A cell whose
+    router finds its own access points needs no keepouts."""
     shapes = []
     ports = set(placement.schematic.ports) - set(RAILS)
     low, high, half = place.pad_metal()
     for pad in placement.pads:
-        if pad.where == "band" and pad.net in ports:
+        if pin_keepouts and pad.where == "band" and pad.net in ports:
             shapes.append(route.Terminal("(pin access)", pad.x - half, low, pad.x + half, high, "Metal2"))
     half_x, half_y = bias_landing()
     via = rules.rule("V1.a") / 2
@@ -497,7 +505,8 @@ def obstacles_of(placement):
 
 def plan(recipe):
     """Place the cell at its least width and route it, widening by a site when it does not route."""
-    key = (recipe.name, recipe.schematic_path, recipe.kit, recipe.sites, recipe.clear_rail_tracks, recipe.groups)
+    key = (recipe.name, recipe.schematic_path, recipe.kit, recipe.sites, recipe.clear_rail_tracks, recipe.groups,
+           recipe.family)
     if key in PLANS:
         return PLANS[key]
     schematic = recipe.schematic()
@@ -512,6 +521,10 @@ def plan(recipe):
         place.place(schematic, recipe.sites, groups=recipe.groups)
     except place.PlaceError as error:
         raise LayoutError(str(error)) from error
+    if recipe.metal3:
+        result = plan_metal3(recipe, schematic)
+        PLANS[key] = result
+        return result
 
     # at the least width that routes, keep the layout with the least Metal2, then the fewest vias;
     # try the content centred and at either side, pads slid and at their fingers, then spread the
@@ -544,9 +557,27 @@ def plan(recipe):
     raise LayoutError(f"{recipe.name}: {failure}, at {min(tried)} to {max(tried)} sites")
 
 
+def plan_metal3(recipe, schematic):
+    """Place an SRMCML cell at its least width, content centred, and route it on Metal1 to Metal3
+    by negotiation, which also finds each signal pin's access point. One placement is tried,
+    because a negotiation takes minutes."""
+    access = [port for port in schematic.ports if port not in RAILS]
+    placement = place.place(schematic, recipe.sites, groups=recipe.groups)
+    slide_pads(placement, placement.width)
+    terminals, _ = terminals_of(placement, recipe)
+    print(f"{recipe.name}: routing {placement.sites} sites by negotiation", flush=True)
+    try:
+        wires, points = route.negotiate_cell(placement.width, terminals, access,
+                                             obstacles=obstacles_of(placement, pin_keepouts=False),
+                                             tracks=bias_tracks(placement, placement.width))
+    except route.RouteError as error:
+        raise LayoutError(f"{recipe.name}: {error}, at {placement.sites} sites") from error
+    return Plan(placement, placement.width, placement.sites, wires, terminals, points)
+
+
 def wiring_cost(wires):
     """Metal2 area, Via1 count and Metal1 area of a cell's wiring, in that order of weight."""
-    totals = {"Metal1": 0.0, "Metal2": 0.0, "Via1": 0.0}
+    totals = {"Metal1": 0.0, "Metal2": 0.0, "Metal3": 0.0, "Via1": 0.0, "Via2": 0.0}
     for shapes in wires.values():
         region = {layer: db.Region() for layer in totals}
         for layer, shape in shapes:
@@ -563,6 +594,9 @@ PLANS = {}
 
 
 def label_point(recipe, result, port):
+    if port in result.points:
+        x, y = result.points[port]
+        return db.Point(um(x), um(y))
     if port == "VSS":
         return db.Point(um(result.width / 2), 0)
     if port == "VDD":
@@ -642,7 +676,7 @@ def build(recipe):
             canvas.cell.shapes(canvas.index["Metal2.text"]).insert(db.Text(port, db.Trans(anchor.to_v())))
 
     # merge each drawing layer into clean polygons
-    for name in ("Activ", "GatPoly", "Metal1", "Metal2", "pSD", "nSD", "EXTBlock", "SalBlock", "NWell"):
+    for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "pSD", "nSD", "EXTBlock", "SalBlock", "NWell"):
         index = canvas.index[name]
         region = db.Region(canvas.cell.shapes(index)).merged()
         canvas.cell.shapes(index).clear()

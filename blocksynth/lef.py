@@ -94,11 +94,11 @@ def write(recipe, cell):
         lines.append("    END\n")
         lines.append(f"  END {port}\n")
 
-    # the rest of each metal is an obstruction
+    # the rest of each metal is an obstruction, and every shape of Metal3
     blocked = []
-    for layer in ("Metal1", "Metal2"):
+    for layer in ("Metal1", "Metal2", "Metal3"):
         metal = db.Region(cell.shapes(layout.layer(*LAYERS[layer]))).merged()
-        blocked.append((layer, (metal - covered[layer]).merged()))
+        blocked.append((layer, (metal - covered.get(layer, db.Region())).merged()))
     if any(not region.is_empty() for _, region in blocked):
         lines.append("  OBS\n")
         for name, region in blocked:

@@ -5,6 +5,9 @@ import pytest
 from blocksynth import layout, place, route
 from blocksynth.cells.mcml import BS_MCML_MUX2
 
+# negotiation rounds for the listed miss: enough to show the nets that keep crossing, within CI's time
+ROUNDS = 8
+
 
 def placement():
     result = place.place(BS_MCML_MUX2.schematic(), groups=BS_MCML_MUX2.groups)
@@ -30,10 +33,17 @@ def test_mux_places_every_device():
                    for low, high in spans)
 
 
+def test_mux_is_an_srmcml_cell():
+    assert BS_MCML_MUX2.metal3
+    assert not layout.Recipe("bs_inv_1").metal3
+
+
 # listed in signoff/pending as project:cell:bs_mcml_mux2
-@pytest.mark.xfail(strict=True, reason="the mux does not route yet: its nets outrun Metal1 and Metal2 over stage 2")
-def test_mux_routes():
-    result = placement()
-    terminals, _ = layout.terminals_of(result, BS_MCML_MUX2)
-    route.route_cell(result.width, terminals, tries=2, obstacles=layout.obstacles_of(result),
-                     tracks=layout.bias_tracks(result, result.width))
+@pytest.mark.xfail(strict=True, raises=layout.LayoutError,
+                   reason="the mux does not route yet: after negotiation some nets still cross "
+                          "over stage 1 (design review M1)")
+def test_mux_routes(monkeypatch):
+    monkeypatch.setattr(route, "ROUNDS", ROUNDS)
+    layout.PLANS.clear()
+    result = layout.plan(BS_MCML_MUX2)
+    print(f"routed in {result.sites} sites, access points {result.points}")
