@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the three rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round and rows R1 to R5 from the second. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F10 and M1 while the mux was laid out, rows P1 to P5 come from the third round, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the four rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third and rows Q1 to Q5 from the fourth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F10 and M1 while the mux was laid out, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +158,10 @@ This table keeps the findings of the three rounds of the architecture's design r
      - A device is folded into fingers on the grid that add up to its width, the wider ones in the middle (0.665, 0.67 and 0.665 um). The width step between them gets the Gat.d cut of row P1.
      - ``tests/test_place.py`` (``test_split_width_adds_up_on_the_grid``), ``tests/test_mux_layout.py``.
    * - M1
-     - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors, 125 sites, 60.0 um) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried leaves one net without a path. Rip-up and reroute (up to eight rip-ups per net) and 0.24 and 0.60 um of room between band runs were tried and failed too, and were not kept.
+     - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors, 125 sites, 60.0 um) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried on Metal1 and Metal2 left one net without a path.
      - high
-     - None yet. No device was shrunk below its sizing. Either Metal3 tracks inside SRMCML cells or a double-height SRMCML template, with the pull-downs in a row of their own and a second gate band, would add the horizontal tracks; neither was tried.
-     - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss), ``project:cell:bs_mcml_mux2``.
+     - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.3 per round, and a place where they crossed gains history. Each signal pin gets its access point in the same search (row Q5). With the recipe's groups in the order sleep driver, stage 1's pull-down, both header slices with their loads, stage 2's pull-down, 40 rounds left loadbias and sn crossing at 125 sites with the content centred. The same order left three nets crossing at 126 sites (loadbias, sn, t1) and with the content at the left (Z, loadbias, sn), seven with 0.12 um more room between band runs (127 sites), and seven with a price growing by 1.15 and twice the history. The earlier order (sleep driver, then each stage's header slice and loads followed by its pull-down) left 10, and the order sleep driver, headers, stage 2, stage 1 left 10, or 4 with 0.48 um more room between band runs (126 sites). These runs were made on 2026-12-23 with the router of this change, and none of them is a test. The crossings sit where a folded two-finger device of stage 1 (XMN1, XMF1) has its gate pad over its own middle strip, whose only way out is a Metal2 column through the band beside the pad's own wiring. Fewer fingers for stage 2 would not reach them. A second row for the pull-downs, with a band of its own, would free the first band of them. No device was shrunk.
+     - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss at 8 rounds), ``tests/test_route_metal3.py`` for the router, ``project:cell:bs_mcml_mux2``.
    * - P1
      - Merged actives of unequal width broke Gat.d: the wider active ran 0.04 um from the narrower device's poly end cap.
      - high
@@ -222,3 +222,28 @@ This table keeps the findings of the three rounds of the architecture's design r
      - high
      - None yet. A weak 0.15/10 um switch in place of the 0.5/0.13 um one kept the ss swing to 0.478 V but let it fall to 0.311 V at tt right after the wake, when VRFP stood 100 mV high and VRFN 95 mV low. A long switch's own gate and the drifted ``tailbias`` nodes are the likely causes, not yet separated.
      - ``neighbour`` bench with its 100 us sleep, ``mcml_swing_neighbours_max`` missed on the schematics (``blocksynth:spec:mcml_swing_neighbours_max``). Sleeps longer than 100 us are not simulated.
+   * - Q1
+     - A mux whose neighbours power up asleep loses its swing at their first wake. While VDD and IREF ramp with ACTIVE low, the 5/1 um capacitor on each sleeping ``loadbias`` pulls that node up with VDD, to 0.97 V at ss, 1.09 V at tt and 1.20 V at ff, far above VRFP (0.133, 0.193 and 0.391 V). At the first wake each mux returns 56 to 64 fC into VRFP, against 0.4 to 0.9 fC after a 200 ns sleep, VRFP peaks at 0.475 to 0.708 V, and the awake mux swings up to 0.90 V and misses bits for 18 to 34 ns at the full load of 15 neighbours. The ``neighbour`` bench starts awake and ``bias_loop`` powers up with ACTIVE high, so neither saw it.
+     - high
+     - The ``neighbour`` bench gains a case in which the neighbours power up asleep and then wake for the first time, and the sleep state must give ``loadbias`` and ``tailbias`` their sleep levels from power-up. Until that case passes, the mux's datasheet states that ACTIVE must be high at power-up until VRFP has settled (200 ns).
+     - Not built yet. The case and the change wait for the SRMCML sizing issue (``project:bench:neighbour_first_wake``).
+   * - Q2
+     - With the platform's taps at a distance of 15 um in a checkerboard, every row held a 0.96 um ``bs_tap`` every 30 um, so its longest free run was about 29 um, and the core was 40.32 um wide. Neither the 60 um mux nor the 130 um bias cell could be legalised, so ``routed`` and the IR-drop check could not run with them.
+     - high
+     - The taps sit in a checkerboard at a distance of 31 um, which ``tapcell`` rounds to 64 sites (30.72 um), so a row's taps are 61.44 um apart and leave a run of 126 sites for the 125-site mux. With taps every 62 um and offset by half that in the next row, the worst point of a row is 15.64 um from a tie against the 20 um of LU.b. The core is 136 sites by 8 rows. The bias cell becomes a block with its wells tied inside, placed before tap insertion with the rows cut around it, and so does any later SRMCML cell wider than a tap gap.
+     - ``tests/test_template.py::test_checkerboard_taps_keep_latchup_rule``, ``tests/test_platform.py::test_tapcell_spacing_and_master``, and signoff ``routed`` of ``bs_block``, whose kit DRC runs LU.b (``doc/block.md``). The mux in the routed block and the bias cell as a block are covered in the rows of ``signoff/pending`` (``blocksynth:routed:bs_mcml_mux2``, ``project:cell:bs_mcml_bias``).
+   * - Q3
+     - Holding a sleeping mux's ``loadbias`` and ``tailbias`` at VRFP and VRFN makes the awake mux worse, not better. Sleep entry kicks ``loadbias`` by -0.181 V at ss and the wake kicks it back, so the charge balances only if the node still holds the kicked level. A woken mux returns 0.36 fC into VRFP after a floating 200 ns sleep, 5.5 fC after a floating 20 us sleep and 11.4 fC after a 20 us sleep held at VRFP through 20 MOhm. At the full load after 20 us the floating design keeps the awake mux at 0.450 to 0.474 V, and the held one reaches 0.635 V for 72 ns.
+     - medium
+     - The hold at VRFP is struck. A hold at the sleep-entry level, or a sleep scheme with no kick, must be shown with sleeps several hold time constants long and from the sleeping cells' DC operating point.
+     - Not built yet. The ``neighbour`` bench's long sleep and its sleep from the DC operating point wait for the SRMCML sizing issue (``project:bench:neighbour_dc_sleep``, ``blocksynth:spec:mcml_swing_neighbours_max``).
+   * - Q4
+     - Longer devices give the bias loop no more gain. The amplifier alone, with VRFP forced to its closed-loop level, has an input offset of -14.29 mV at ss and -8.78 mV at tt, the replica errors of the sizing study, while with VRFP forced to the NMOS mirror diode's 0.34 V it is +2.84 and -0.01 mV. The NMOS output copies work at VRFP's drain voltage, where a 2/0.5 um copy of a 5 uA diode carries 4.03 uA at ss, and their output resistance at 0.133 V is 117, 114, 109 and 107 kOhm for L = 0.5, 1, 2 and 4 um. A cascode has no headroom, and another gain stage adds a pole to a loop with 49.8 degrees at ss.
+     - medium
+     - The mirror diode's drain is held at VRFP's level. If gain is added instead, ``bias_loop`` runs again at no load and at the full load.
+     - Not built yet. The change, ``bias_loop`` and ``studies/bias_loop_ac.py`` wait for the SRMCML sizing issue (``project:design:bias_mirror_drain``, ``blocksynth:spec:mcml_swing_max``).
+   * - Q5
+     - The pin-access rule asked for one free point per pin, where a block router needs a window. In an SRMCML cell VRFN and VRFP run the full width on Metal2 (y = 0.34 to 0.54 and 2.40 to 2.60 um). A Via1 on track 0.84 brings its Metal2 0.20 um from VRFN against the 0.21 um of M2.b, track 2.10 mirrors it, and tracks 0.42 and 2.52 lie under the bias tracks, so only tracks 1.26 and 1.68 take a via. Metal2 cannot leave past the bias tracks and the cell's Metal3 is an obstruction, so the block stacks Via1, Via2 and Via3 there. The stack's Metal3 (0.29 by 0.21 um) is under the 0.144 um2 of Mn.d, so it grows to 0.72 um along the track and needs Mn.b to the cell's Metal3 at each end, 1.14 um of free track in all. A bias pin is reached by a Via2 on its own track, whose Metal3 reaches 0.20 um from a Metal3 wire on track 0.84 (or 2.10), so that track must be free there too.
+     - medium
+     - Every signal pin of an SRMCML or bias cell has an access point on track 1.26 or 1.68 under at least 1.14 um of Metal3 track with no other shape, the net's own Metal3 included, and each bias pin has a point where a Via2 on its track fits. The cell router finds each point while it routes, as the end of a path that must leave room for the block's stack.
+     - ``tests/test_access.py`` (a 1.14 um window passes, one grid step less fails, another net's Metal3 in the window fails), ``tests/test_pin_stack.py`` and the ``pin_stack`` case, clean in signoff ``drc`` and ``lvs`` through ``signoff/cases.toml``. The mux's LEF and the routed block are covered in the rows of ``signoff/pending`` until the mux routes.

@@ -11,6 +11,8 @@ The machine must have the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`),
     make        # sets up build/venv, builds every cell and its views into build/
     make test   # routes the test block, runs pytest, then signoff run signoff/blocksynth.toml
 
+Of these tools, Magic serves only inside signoff's extraction. The placer draws every transistor and resistor itself, from the rule table on the kit's layers, and LVS reads them as the kit's devices. Magic's device generator draws each device with strips of its own, so shared diffusion, the Gat.d cut at a width step and contacts held inside the narrower of two actives would each need its shapes edited afterwards (design review D1).
+
 The first `make` creates a Python environment in `build/venv` and installs the package and its test tools there from PyPI. `make` stops with a message that names the kit or the tool that is missing, and installs `patch` with apt-get where it is absent.
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, rewrites the size table below and writes the datasheets. signoff's `rebuilt` check fails when a committed view differs from the one just built. `make rules` regenerates `blocksynth/rules_sg13g2.json` from the kit's DRC deck. The synthesiser takes every width, space and enclosure from that table.
@@ -69,13 +71,15 @@ A recipe names what the schematic cannot say: the function, the kit counterpart,
 
 `blocksynth/route.py` wires the strips, pads and resistor heads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. A wire that meets a shape of its own net must lie within that shape's width or pass its whole length, and a path takes a second via only after a run long enough for V1.b and the metal's least area. A strip on VRFN or VRFP reaches its bias track by a Via1 drop. At the least width the synthesiser routes the content centred and at either side of the cell, each with the pads slid and with the pads at their fingers, and keeps the layout with the least Metal2, then the fewest vias. Where none routes it tries one to three more sites, then more room between the band's runs. `bs_buf_1` keeps only X on Metal2, in one vertical run at its strip column, and its own Metal2 is part of the X pin.
 
+A recipe of the SRMCML family (`family="srmcml"`) also wires on Metal3, along tracks 0.84, 1.26, 1.68 and 2.10, which Via2 reaches from Metal2 rows 0.85, 1.26, 1.68 and 2.09. Tracks 0.42 and 2.52 lie over the bias tracks, where no Metal2 can carry a Via2. Such a cell is routed by negotiation. In each round every net is routed again, and a wire may cross another net's wire at a price that grows by 1.3 each round, while a place where wires crossed gains a history cost. The rounds end when no wires cross, or fail after 40. In the same search each signal pin gets its access point, a node on track 1.26 or 1.68 where the block's Via1, Via2 and Via3 fit with the Metal2 grown along its vertical track and the Metal3 grown to 0.72 um along its track, or a point on a bias track where a Via2 fits. Every Metal3 shape of a cell goes under OBS in its LEF. Static cells keep Metal1 and Metal2, and their layouts are byte-equal to those drawn before Metal3 was added.
+
 The placer stops with the file, the line and the cell for a model that is not a MOS device or an `rhigh` of the kit, a resistor that is bent or has its bulk off VSS, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, a group that names a device the schematic lacks or names one twice, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
 
 `make cells` (`python3 -m blocksynth.build`) prints a line per cell with its time. On 2026-12-23 on this machine each library cell was drawn in 0.2 s or less, and signoff's `drc` of the four cells together took 6 s, well under the minute that one cell may take.
 
 ### The SRMCML mux
 
-`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches and the loadbias capacitor, then each stage's header slice with its loads and load resistors, then that stage's pull-down with its tail and tail resistor. Every device and resistor is placed in 125 sites (60.0 um), but the cell does not route yet. Over stage 2's pull-down seven folded devices each need a comb that joins their strips, and stage 1's outputs, the tail bias and the second header's rail pass over them, more than Metal1 and the four Metal2 tracks hold there. The design review's row M1 gives the numbers and what was tried. `tests/test_mux_layout.py` places the mux and keeps its routing as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
+`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches and the loadbias capacitor, stage 1's pull-down with its tail and tail resistor, both header slices with their loads and load resistors, and stage 2's pull-down. Every device and resistor is placed in 125 sites (60.0 um), but the cell does not route yet. After 40 rounds of negotiation two nets, loadbias and sn, still cross over stage 1, where the gate pads of folded two-finger devices sit over their own middle strips. The design review's row M1 gives the numbers, what was tried and the lever that is expected to fix it. `tests/test_mux_layout.py` places the mux and keeps its routing (8 rounds) as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
 
 ### Placement test cases
 
