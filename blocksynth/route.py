@@ -29,8 +29,8 @@ WINDOW = 3.0
 # and the history added where nets still overlap at the end of a round
 ROUNDS = 40
 PRESENT_START = 0.5
-PRESENT_GROWTH = 1.5
-HISTORY_STEP = 0.3
+PRESENT_GROWTH = 1.3
+HISTORY_STEP = 0.6
 
 
 class RouteError(RuntimeError):
@@ -356,7 +356,6 @@ class Router:
 
         queue = [(guess(state[0]), 0.0, state) for state in start]
         heapq.heapify(queue)
-        columns = self.columns
         while queue:
             _, cost, state = heapq.heappop(queue)
             if state[1] == "end":

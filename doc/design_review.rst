@@ -160,7 +160,7 @@ This table keeps the findings of the four rounds of the architecture's design re
    * - M1
      - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors, 125 sites, 60.0 um) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried on Metal1 and Metal2 left one net without a path.
      - high
-     - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.3 per round, and a place where they crossed gains history. Each signal pin gets its access point in the same search (row Q5). With the recipe's groups in the order sleep driver, stage 1's pull-down, both header slices with their loads, stage 2's pull-down, 40 rounds left loadbias and sn crossing at 125 sites with the content centred. The same order left three nets crossing at 126 sites (loadbias, sn, t1) and with the content at the left (Z, loadbias, sn), seven with 0.12 um more room between band runs (127 sites), and seven with a price growing by 1.15 and twice the history. The earlier order (sleep driver, then each stage's header slice and loads followed by its pull-down) left 10, and the order sleep driver, headers, stage 2, stage 1 left 10, or 4 with 0.48 um more room between band runs (126 sites). These runs were made on 2026-12-23 with the router of this change, and none of them is a test. The crossings sit where a folded two-finger device of stage 1 (XMN1, XMF1) has its gate pad over its own middle strip, whose only way out is a Metal2 column through the band beside the pad's own wiring. Fewer fingers for stage 2 would not reach them. A second row for the pull-downs, with a band of its own, would free the first band of them. No device was shrunk.
+     - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.3 per round, and a place where they crossed gains history. Each signal pin gets its access point in the same search (row Q5). With the recipe's groups in the order sleep driver, stage 1's pull-down, both header slices with their loads, stage 2's pull-down, 40 rounds left loadbias and sn crossing at 125 sites with the content centred. The same order left three nets crossing at 126 sites (loadbias, sn, t1) and with the content at the left (Z, loadbias, sn), seven with 0.12 um more room between band runs (127 sites), and seven with a price growing by 1.15 and a history step of 1.0 against 0.6. The earlier order (sleep driver, then each stage's header slice and loads followed by its pull-down) left 10, and the order sleep driver, headers, stage 2, stage 1 left 10, or 4 with 0.48 um more room between band runs (126 sites). These runs were made on 2026-12-23 with the router of this change, and none of them is a test. The crossings sit where a folded two-finger device of stage 1 (XMN1, XMF1) has its gate pad over its own middle strip, whose only way out is a Metal2 column through the band beside the pad's own wiring. Fewer fingers for stage 2 would not reach them. A second row for the pull-downs, with a band of its own, would free the first band of them. No device was shrunk.
      - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss at 8 rounds), ``tests/test_route_metal3.py`` for the router, ``project:cell:bs_mcml_mux2``.
    * - P1
      - Merged actives of unequal width broke Gat.d: the wider active ran 0.04 um from the narrower device's poly end cap.
