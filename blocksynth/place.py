@@ -456,11 +456,13 @@ class Move:
     p: tuple | None
 
 
-def order(fingers, limit=SEARCH_LIMIT):
+def order(fingers, limit=SEARCH_LIMIT, entry=None):
     """Order both rows so that neighbours share strips and paired gates share a column.
 
     A move takes one finger of a device in one orientation. The search visits moves in the
     schematic's order and keeps the first ordering with the fewest breaks and band reopenings.
+    `entry` is the gate net whose band run the fingers placed before left open; leaving it
+    and coming back later counts as a reopening, so a group continues that run where it can.
     """
     devices = {}
     for finger in fingers:
@@ -555,9 +557,9 @@ def order(fingers, limit=SEARCH_LIMIT):
     # search looks for its own ordering within it
     start = {"n": None, "p": None}
     budget[0] = limit // 4
-    step([], 0, dict(start), None, frozenset(), 0, dict(start), True)
+    step([], 0, dict(start), entry, frozenset(), 0, dict(start), True)
     budget[0] = visited[0] + limit
-    step([], 0, dict(start), None, frozenset(), 0, dict(start), False)
+    step([], 0, dict(start), entry, frozenset(), 0, dict(start), False)
     if best["moves"] is None:
         raise PlaceError(f"no row order found in {limit} steps")
     return best["moves"], best["cost"], visited[0]
@@ -679,10 +681,10 @@ def split_width(w, count):
 
 
 @functools.lru_cache(maxsize=64)
-def row_order(schematic, limit):
+def row_order(schematic, limit, entry=None):
     """The rows' order of a schematic, searched once however many widths and sides are tried."""
     check_pass_gates(schematic)
-    return order(fingers_of(schematic), limit)
+    return order(fingers_of(schematic), limit, entry)
 
 
 def split_groups(schematic, groups):
@@ -774,7 +776,8 @@ def place_group(part, sweep, rows, inner, limit):
     """Order one group's fingers and place their columns after what is placed already."""
     if not part.devices:
         return [], 0, 0
-    moves, breaks, visited = row_order(part, limit)
+    # continue the band run that the groups before left open
+    moves, breaks, visited = row_order(part, limit, sweep.band)
     fingers = fingers_of(part)
 
     # take the fingers in the searched order
