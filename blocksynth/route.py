@@ -32,6 +32,11 @@ PRESENT_START = 0.5
 PRESENT_GROWTH = 1.3
 HISTORY_STEP = 0.6
 
+# once this few nets still cross, nets that pass within this reach of a crossing (um along x) gain
+# history too, so that a net which blocks the way without crossing moves over
+NEIGHBOUR_NETS = 4
+NEIGHBOUR_REACH = 0.6
+
 
 class RouteError(RuntimeError):
     def __init__(self, message, net=None):
@@ -554,8 +559,10 @@ class Router:
         self.stacks.pop(net, None)
 
     def crossings(self):
-        """Nets whose wires break spacing to another net's wire; the history of each crossing step grows."""
+        """Nets whose wires break spacing to another net's wire; the history of each crossing step grows,
+        and once few nets cross, so does that of every step near a crossing."""
         nets = set()
+        sites = []
 
         def crossed_by(owner, shapes):
             crossed = set()
@@ -564,6 +571,7 @@ class Router:
                     if item[0] not in (owner, access_name(owner)) and self.shapes[layer].is_wire(item) \
                             and separation(box, item[1]) < self.space[layer] - EPSILON:
                         crossed.add(net_of(item[0]))
+                        sites.append((box[0] - NEIGHBOUR_REACH, box[2] + NEIGHBOUR_REACH))
             return crossed
 
         for net, steps in self.paths.items():
@@ -581,6 +589,17 @@ class Router:
                 nets |= crossed | {net}
                 key = ("access", net, node)
                 self.history[key] = self.history.get(key, 0.0) + HISTORY_STEP
+
+        # charge the nets around the last few crossings
+        if nets and len(nets) <= NEIGHBOUR_NETS:
+            near = set()
+            for steps in self.paths.values():
+                for _, other in steps:
+                    x = self.point(other)[0]
+                    if any(low <= x <= high for low, high in sites):
+                        near.add(other)
+            for node in near:
+                self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP
         return nets
 
     def negotiate(self, nets, rounds=None):
