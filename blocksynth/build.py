@@ -6,7 +6,10 @@ import time
 from pathlib import Path
 
 from blocksynth import lef, layout
-from blocksynth.cells.static import RECIPES, chosen
+from blocksynth.cells import mcml, static
+
+# every cell with a layout: the static cells and the SRMCML cells
+RECIPES = {**static.RECIPES, **mcml.RECIPES}
 
 
 def build_cell(recipe, build_dir):
@@ -32,7 +35,10 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", default="build", help="build folder")
     args = parser.parse_args(argv)
-    names = chosen(parser, args.cells)
+    unknown = [name for name in args.cells if name not in RECIPES]
+    if unknown:
+        parser.error(f"no recipe for {', '.join(unknown)}")
+    names = list(args.cells) or sorted(RECIPES)
     build_dir = Path(args.build)
 
     # write the site once, then each cell

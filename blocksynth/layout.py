@@ -661,18 +661,22 @@ def build(recipe):
                 continue
         probe = label_point(recipe, result, port)
         pieces = [polygon for polygon in metal.each() if polygon.inside(probe)]
-        if not pieces:
-            raise LayoutError(f"{recipe.name}: no metal under port {port}")
-        for polygon in pieces:
-            canvas.cell.shapes(canvas.index["Metal1.pin"]).insert(polygon)
-        canvas.cell.shapes(canvas.index["Metal1.text"]).insert(db.Text(port, db.Trans(probe.to_v())))
-
-        # a signal's own Metal2 is part of its pin, so that a block router may reach it there
         own = db.Region([box(*shape) for layer, shape in result.wires.get(port, []) if layer == "Metal2"]).merged()
+        on_metal2 = not pieces and port in result.points and any(polygon.inside(probe) for polygon in own.each())
+        if not pieces and not on_metal2:
+            raise LayoutError(f"{recipe.name}: no metal under port {port}")
+        if pieces:
+            for polygon in pieces:
+                canvas.cell.shapes(canvas.index["Metal1.pin"]).insert(polygon)
+            canvas.cell.shapes(canvas.index["Metal1.text"]).insert(db.Text(port, db.Trans(probe.to_v())))
+
+        # a signal's own Metal2 is part of its pin, so that a block router may reach it there; an
+        # access point on Metal2 carries the label itself
         if port not in RAILS and not own.is_empty():
             for polygon in own.each():
                 canvas.cell.shapes(canvas.index["Metal2.pin"]).insert(polygon)
-            anchor = next(box(*shape) for layer, shape in result.wires[port] if layer == "Metal2").center()
+            anchor = probe if on_metal2 else \
+                next(box(*shape) for layer, shape in result.wires[port] if layer == "Metal2").center()
             canvas.cell.shapes(canvas.index["Metal2.text"]).insert(db.Text(port, db.Trans(anchor.to_v())))
 
     # merge each drawing layer into clean polygons
