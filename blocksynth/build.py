@@ -6,10 +6,7 @@ import time
 from pathlib import Path
 
 from blocksynth import lef, layout
-from blocksynth.cells import mcml, static
-
-# every cell with a layout: the static cells and the SRMCML cells
-RECIPES = {**static.RECIPES, **mcml.RECIPES}
+from blocksynth.cells.static import RECIPES, chosen
 
 
 def build_cell(recipe, build_dir):
@@ -35,10 +32,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", default="build", help="build folder")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in RECIPES]
-    if unknown:
-        parser.error(f"no recipe for {', '.join(unknown)}")
-    names = list(args.cells) or sorted(RECIPES)
+    names = chosen(parser, args.cells)
     build_dir = Path(args.build)
 
     # write the site once, then each cell

@@ -37,6 +37,10 @@ def rectangles(region, dbu):
     return sorted(boxes)
 
 
+# the bias inputs that the bias cell drives into every SRMCML cell
+BIAS_PORTS = ("VRFN", "VRFP")
+
+
 def port_shapes(cell):
     """Map each label to {layer: the pin-purpose metal under it} on Metal1 and Metal2."""
     layout = cell.layout()
@@ -52,11 +56,19 @@ def port_shapes(cell):
     return shapes
 
 
+def outputs_of(schematic, ports):
+    """Ports that reach a channel or a resistor, which the cell drives. A bias input reaches only
+    the sources of its isolation switches, so it stays an input."""
+    driven = {net for device in schematic.devices for net in (device.drain, device.source)}
+    driven |= {net for resistor in schematic.resistors for net in (resistor.plus, resistor.minus)}
+    return {port for port in ports if port in driven and port not in BIAS_PORTS}
+
+
 def write(recipe, cell):
     layout = cell.layout()
     dbu = layout.dbu
     width = recipe.width
-    inputs = {device.gate for device in recipe.devices}
+    outputs = outputs_of(recipe.schematic(), recipe.ports)
     shapes = port_shapes(cell)
     missing = [port for port in recipe.ports if port not in shapes]
     if missing:
@@ -83,7 +95,7 @@ def write(recipe, cell):
             lines.append(f"    USE {RAILS[port]} ;\n")
             lines.append("    SHAPE ABUTMENT ;\n")
         else:
-            lines.append("    DIRECTION INPUT ;\n" if port in inputs else "    DIRECTION OUTPUT ;\n")
+            lines.append("    DIRECTION OUTPUT ;\n" if port in outputs else "    DIRECTION INPUT ;\n")
             lines.append("    USE SIGNAL ;\n")
         lines.append("    PORT\n")
         for layer, region in sorted(shapes[port].items()):

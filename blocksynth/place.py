@@ -598,7 +598,7 @@ class Sweep:
             x = max(x, self.n_floor + end_reach() + max(finger.l / 2, pad_half()))
         net = finger.gate if finger.contact == "band" else None
         if self.band_right is not None and (net is None or self.band != net):
-            x = max(x, self.band_right + self.poly_space + self.spread + (self.pad_half if net else finger.l / 2))
+            x = max(x, self.band_right + self.poly_space + self.spread + (max(self.pad_half, finger.l / 2) if net else finger.l / 2))
         return x
 
     def step_gap(self, left, right):

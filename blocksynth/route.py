@@ -618,10 +618,71 @@ class Router:
             print(f"  round {index + 1}: {len(crossing)} nets cross"
                   + (f" ({', '.join(sorted(crossing))})" if 0 < len(crossing) <= 8 else ""), flush=True)
             if not crossing:
+                self.finish()
                 return self.drawn
             order = [net for net in order if net in crossing] + [net for net in order if net not in crossing]
             self.present *= PRESENT_GROWTH
         raise RouteError(f"{', '.join(sorted(crossing))} still cross after {rounds} rounds", sorted(crossing)[0])
+
+    def finish(self):
+        """Close each net's gaps under the layer's space, and grow each piece under its least area.
+
+        Separate paths of one net may end in line a little under the space apart, and a via stack
+        or a via on a node that an earlier path left may keep only its landing on a layer. Both
+        are mended along the piece's own row or column, and a mend that would break a rule stops
+        the cell.
+        """
+        least = {"Metal1": rules.rule("M1.d"), "Metal2": rules.rule("Mn.d"), "Metal3": rules.rule("Mn.d")}
+        for net in sorted(self.drawn):
+            for layer in LAYERS:
+                # bridge boxes in line that stop under the space apart
+                boxes = [box for kind, box in self.drawn[net] if kind == layer]
+                for first in boxes:
+                    for second in boxes:
+                        gap = separation(first, second)
+                        if first < second and 0 < gap < self.space[layer] - EPSILON:
+                            self.mend(net, layer, bridge(first, second))
+
+                # grow the pieces under the least area along their run
+                # a strip, pad or bias track of the net gives a piece its area
+                own = [terminal.box for terminal in self.terminals if terminal.net == net] if layer == "Metal1" else \
+                    [track.box for track in self.tracks if track.net == net] if layer == "Metal2" else []
+                boxes = [box for kind, box in self.drawn[net] if kind == layer]
+                for piece in pieces(boxes, own):
+                    if any(box in own for box in piece):
+                        continue
+                    area = union_area(piece)
+                    if area < least[layer] - EPSILON:
+                        self.mend(net, layer, *self.growth(net, layer, piece, least[layer] - area))
+
+    def mend(self, net, layer, *boxes):
+        for box in boxes:
+            if not self.legal(net, [(layer, box)]):
+                raise RouteError(f"{net}: no room to mend {layer} at ({box[0]:.3f}, {box[1]:.3f})", net)
+            self.shapes[layer].add(net, box)
+            self.drawn[net].append((layer, box))
+
+    def growth(self, net, layer, piece, missing):
+        """The least extension of a piece along its run that makes up the missing area, both ends
+        first, then one end."""
+        x0, y0, x1, y1 = (min(box[0] for box in piece), min(box[1] for box in piece),
+                          max(box[2] for box in piece), max(box[3] for box in piece))
+        step = rules.grid()
+        if x1 - x0 >= y1 - y0 - EPSILON:
+            length = math.ceil(missing / (y1 - y0) / step - EPSILON) * step
+            half = math.ceil(length / 2 / step - EPSILON) * step
+            choices = [[(x0 - half, y0, x0, y1), (x1, y0, x1 + half, y1)],
+                       [(x1, y0, x1 + length, y1)], [(x0 - length, y0, x0, y1)]]
+        else:
+            length = math.ceil(missing / (x1 - x0) / step - EPSILON) * step
+            half = math.ceil(length / 2 / step - EPSILON) * step
+            choices = [[(x0, y0 - half, x1, y0), (x0, y1, x1, y1 + half)],
+                       [(x0, y1, x1, y1 + length)], [(x0, y0 - length, x1, y0)]]
+        for boxes in choices:
+            boxes = [tuple(round(value, 4) for value in box) for box in boxes]
+            if all(self.legal(net, [(layer, box)]) for box in boxes):
+                return boxes
+        raise RouteError(f"{net}: no room to grow {layer} at ({x0:.3f}, {y0:.3f}) to its least area", net)
 
     def path_shapes(self, path):
         """The boxes of a path, with each straight run on one layer drawn as one box."""
@@ -652,6 +713,58 @@ class Router:
         for net in nets:
             self.route(net)
         return self.drawn
+
+
+def bridge(first, second):
+    """The box that joins two boxes in line across the gap between them."""
+    if min(first[3], second[3]) - max(first[1], second[1]) > EPSILON:
+        low, high = max(first[1], second[1]), min(first[3], second[3])
+        left, right = sorted((first, second))
+        return (left[2], low, right[0], high)
+    if min(first[2], second[2]) - max(first[0], second[0]) > EPSILON:
+        low, high = max(first[0], second[0]), min(first[2], second[2])
+        under, over = sorted((first, second), key=lambda box: box[1])
+        return (low, under[3], high, over[1])
+    raise RouteError(f"boxes {first} and {second} stop under the space apart at a corner")
+
+
+def pieces(boxes, fixed=()):
+    """Groups of boxes that touch, each with the fixed boxes it touches."""
+    items = list(boxes) + list(fixed)
+    groups = []
+    seen = set()
+    for start in range(len(items)):
+        if start in seen:
+            continue
+        seen.add(start)
+        group, todo = [], [start]
+        while todo:
+            index = todo.pop()
+            group.append(items[index])
+            for other in range(len(items)):
+                if other not in seen and separation(items[index], items[other]) <= EPSILON:
+                    seen.add(other)
+                    todo.append(other)
+        groups.append(group)
+    return groups
+
+
+def union_area(boxes):
+    """Area that a set of boxes covers."""
+    xs = sorted({box[0] for box in boxes} | {box[2] for box in boxes})
+    area = 0.0
+    for left, right in zip(xs, xs[1:]):
+        spans = sorted((box[1], box[3]) for box in boxes if box[0] <= left + EPSILON and box[2] >= right - EPSILON)
+        covered, top = 0.0, None
+        for low, high in spans:
+            if top is None or low > top:
+                covered += high - low
+                top = high
+            elif high > top:
+                covered += high - top
+                top = high
+        area += covered * (right - left)
+    return area
 
 
 def least_runs(area, width, landing):

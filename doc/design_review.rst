@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the four rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third and rows Q1 to Q5 from the fourth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F10 and M1 while the mux was laid out, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the four rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third and rows Q1 to Q5 from the fourth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -157,10 +157,25 @@ This table keeps the findings of the four rounds of the architecture's design re
      - medium
      - A device is folded into fingers on the grid that add up to its width, the wider ones in the middle (0.665, 0.67 and 0.665 um). The width step between them gets the Gat.d cut of row P1.
      - ``tests/test_place.py`` (``test_split_width_adds_up_on_the_grid``), ``tests/test_mux_layout.py``.
-   * - M1
-     - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors, 125 sites, 60.0 um) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried on Metal1 and Metal2 left one net without a path.
+   * - F11
+     - A long-L finger gated in the band (the mux's 5/1 um capacitor XMCP on loadbias) was kept from the band run before it by a pad's half width only, while its own poly enters the band at its full 1 um length. Its poly met the ACTIVE run of XMSP, and ACTIVE and loadbias became one net. Signoff ``lvs`` of the first routed mux found it (2026-12-23, on a scratch configuration): "port ACTIVE also has 1 sg13_lv_nmos source/drain, 5 sg13_lv_pmos gate".
      - high
-     - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.3 per round, and a place where they crossed gains history. Each signal pin gets its access point in the same search (row Q5). With the recipe's groups in the order sleep driver, stage 1's pull-down, both header slices with their loads, stage 2's pull-down, 40 rounds left loadbias and sn crossing at 125 sites with the content centred. The same order left three nets crossing at 126 sites (loadbias, sn, t1) and with the content at the left (Z, loadbias, sn), seven with 0.12 um more room between band runs (127 sites), and seven with a price growing by 1.15 and a history step of 1.0 against 0.6. The earlier order (sleep driver, then each stage's header slice and loads followed by its pull-down) left 10, and the order sleep driver, headers, stage 2, stage 1 left 10, or 4 with 0.48 um more room between band runs (126 sites). These runs were made on 2026-12-23 with the router of this change, and none of them is a test. The crossings sit where a folded two-finger device of stage 1 (XMN1, XMF1) has its gate pad over its own middle strip, whose only way out is a Metal2 column through the band beside the pad's own wiring. Fewer fingers for stage 2 would not reach them. A second row for the pull-downs, with a band of its own, would free the first band of them. No device was shrunk.
+     - The column sweep keeps Gat.b from the band run before it to the larger of a pad's half width and the finger's half length. Static cells use 0.13 um gates only, so their layouts are unchanged (byte-equal GDS and LEF).
+     - ``tests/test_place.py::test_long_gate_keeps_poly_space_in_the_band`` on ``tests/cases/place/long_gate.spice`` (gap exactly Gat.b) and ``test_mux_band_runs_keep_poly_space``; both fail on the sweep before the fix (-0.17 um in the mux).
+   * - F12
+     - Negotiated routes left Metal2 pieces under Mn.d (a Via1 and a Via2 stacked on one node, or a via taken at once from a tree node that was only a landing) and two paths of one net ending in line 0.19 um apart on Metal3, under Mn.b. Signoff ``drc`` of the first routed mux found seven M2.d and one M3.b error (2026-12-23, on a scratch configuration).
+     - high
+     - After the last round the router mends each net: it bridges boxes of the net in line that stop under the space, and grows each piece under the least area along its own run, at both ends first, then at one. A mend that would break a rule stops the cell with the place named. Static cells do not negotiate and are unchanged.
+     - ``tests/test_route_metal3.py`` (``test_lone_landing_grows_to_least_area``, ``test_piece_at_least_area_is_left_alone_and_one_step_less_grows``, ``test_landing_with_no_room_to_grow_fails``, ``test_gap_under_the_space_is_bridged_and_one_at_the_space_is_not``, and the area and bridge helpers).
+   * - F13
+     - The LEF called a port an input when it reached a gate, so the mux's ZN (which drives XMF2's gate) came out as an input and VRFN and VRFP (which reach only the sources of the bias switches) as outputs.
+     - medium
+     - A port that reaches a drain, a source or a resistor is an output, except VRFN and VRFP, which are bias inputs. The static cells' LEFs are unchanged.
+     - ``tests/test_layout.py::test_pin_directions_follow_the_schematic`` on ``tests/cases/place/driven.spice`` and ``test_pin_directions_of_the_mux``.
+   * - M1
+     - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried on Metal1 and Metal2 left one net without a path.
+     - high
+     - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.3 per round, and a place where they crossed gains history; once four or fewer nets cross, every step within 0.6 um along x of a crossing gains history too, so that a net in the way moves. Each signal pin gets its access point in the same search (row Q5). Each group's row search now continues the band run that the groups before it left open, so all four load gates share one loadbias pad, and the recipe's groups run sleep driver, both header slices with their loads, stage 2's pull-down, then stage 1's pull-down at the far side. With these the mux routed in 24 rounds at 121 sites (58.08 um, 281 s) and was drawn, and signoff ``drc`` and ``lvs`` of that drawing on a scratch configuration found rows F11, F12 and F13 and an LU.a error (below). With F11 fixed, XMCP moves 0.35 um to the right in the same 121 sites, and 40 rounds no longer close: 9 nets still crossed at round 32 with the content centred (the run was stopped there), 5 with the content at the left (loadbias, sleep, st, str, znr), 5 at the right (n1, sleep, st, str, znr), 6 at 122 sites (loadbias, sleep, st, str, tailbias, vv1), 9 with 0.12 um more room between band runs, and 11 at 123 sites at round 38. The earlier runs, before the band-run change and the new order, left 2 to 10 nets (loadbias and sn at best, at 125 sites); with stage 2's six 2 um devices at 1.72 um in two fingers, tried on a copy of the schematic and not as a sizing, 40 rounds left 8 nets at 120 sites. All these runs were made on 2026-12-23 with the router of this change, and none of them is a test. The levers, in the order expected to pay: a second row for the pull-downs, with a band of its own, which frees the one band of the stage-2 combs and of stage 1's pads; vertical Metal3 jogs between the tracks, which the architecture does not allow today; and a search over group orders and offsets, each of which costs a 15 to 20 minute negotiation. No device was shrunk. LU.a: in signoff's row of the cell between two taps, the PMOS of the sleep driver and both header slices spans 0.34 to 20.745 um, and its far end lies about 21.2 um from the left tap's well tie, past 20 um; no PMOS lies in the right 37 um. An order with a header slice at the right end, or a well tie inside the cell where its upper half is empty, would meet it.
      - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss at 8 rounds), ``tests/test_route_metal3.py`` for the router, ``project:cell:bs_mcml_mux2``.
    * - P1
      - Merged actives of unequal width broke Gat.d: the wider active ran 0.04 um from the narrower device's poly end cap.

@@ -3,6 +3,7 @@
 import dataclasses
 import re
 import time
+from pathlib import Path
 
 import pytest
 
@@ -286,3 +287,17 @@ def test_metal3_goes_under_obs():
     assert "LAYER Metal3 ;" in obs and "RECT 0.200 0.740 1.200 0.940 ;" in obs
     pins = text[:text.index("  OBS\n")]
     assert "Metal3" not in pins
+
+
+def test_pin_directions_follow_the_schematic():
+    # ZN drives a gate and is driven; Z reaches only a drain and a resistor; the bias pins reach sources
+    schematic = place.read_schematic(Path(__file__).parent / "cases" / "place" / "driven.spice")
+    outputs = lef.outputs_of(schematic, schematic.ports)
+    print(f"outputs of driven: {sorted(outputs)}")
+    assert outputs == {"Z", "ZN", "VDD", "VSS"}
+
+
+def test_pin_directions_of_the_mux():
+    from blocksynth.cells.mcml import BS_MCML_MUX2
+    outputs = lef.outputs_of(BS_MCML_MUX2.schematic(), BS_MCML_MUX2.ports)
+    assert outputs - {"VDD", "VSS"} == {"Z", "ZN"}

@@ -41,7 +41,7 @@ def test_mux_is_an_srmcml_cell():
 # listed in signoff/pending as project:cell:bs_mcml_mux2
 @pytest.mark.xfail(strict=True, raises=layout.LayoutError,
                    reason="the mux does not route yet: after negotiation some nets still cross "
-                          "over stage 1 (design review M1)")
+                          "(design review M1)")
 def test_mux_routes(monkeypatch):
     monkeypatch.setattr(route, "ROUNDS", ROUNDS)
     layout.PLANS.clear()

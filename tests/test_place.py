@@ -249,3 +249,33 @@ def test_quick_search_bounds_the_mux_pull_down():
     moves, breaks, visited = place.row_order(part, place.SEARCH_LIMIT)
     print(f"stage 2 pull-down: {breaks} breaks after {visited} steps")
     assert breaks <= 1
+
+
+def band_poly_gaps(placement):
+    """Gaps between the band poly of neighbouring fingers on different gate nets."""
+    fingers = sorted((finger for row in placement.rows.values() for finger in row if finger.contact == "band"),
+                     key=lambda finger: finger.x)
+    gaps = []
+    for left, right in zip(fingers, fingers[1:]):
+        if left.gate != right.gate:
+            reach = [max(place.pad_half(), finger.l / 2) for finger in (left, right)]
+            gaps.append((left.device.name, right.device.name, round(right.x - left.x - sum(reach), 4)))
+    return gaps
+
+
+def test_long_gate_keeps_poly_space_in_the_band():
+    # the 1 um gate of XC enters the band at its full length, wider than a pad
+    placement = placed("long_gate")
+    gaps = band_poly_gaps(placement)
+    print(f"band poly gaps: {gaps}, Gat.b {rules.rule('Gat.b')}")
+    assert gaps
+    assert all(gap >= rules.rule("Gat.b") - 1e-9 for _, _, gap in gaps)
+
+
+def test_mux_band_runs_keep_poly_space():
+    from blocksynth.cells.mcml import BS_MCML_MUX2
+    placement = place.place(BS_MCML_MUX2.schematic(), groups=BS_MCML_MUX2.groups)
+    gaps = band_poly_gaps(placement)
+    least = min(gaps, key=lambda item: item[2])
+    print(f"least band poly gap in the mux: {least}")
+    assert least[2] >= rules.rule("Gat.b") - 1e-9

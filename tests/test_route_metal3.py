@@ -3,7 +3,7 @@
 import pytest
 
 from blocksynth import rules
-from blocksynth.route import RouteError, Router, Terminal, access_name, least_runs
+from blocksynth.route import RouteError, Router, Terminal, access_name, bridge, least_runs, union_area
 from blocksynth.template import TEMPLATE
 
 WIDTH = 4.8
@@ -131,3 +131,64 @@ def test_negotiation_fails_after_its_rounds():
     router = Router(WIDTH, terminals, obstacles=wall, metal3=True)
     with pytest.raises(RouteError):
         router.negotiate(["A"], rounds=2)
+
+
+def mended(boxes, walls=()):
+    """A router holding the given (net, layer, box) shapes as drawn wires, after its mend pass."""
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], obstacles=list(walls), metal3=True)
+    for net, layer, box in boxes:
+        router.shapes[layer].add(net, box)
+        router.drawn.setdefault(net, []).append((layer, box))
+    router.finish()
+    return router
+
+
+def area_of(router, net, layer):
+    return union_area([box for kind, box in router.drawn[net] if kind == layer])
+
+
+def test_union_area_counts_overlap_once():
+    assert union_area([(0, 0, 1, 1), (0.5, 0, 1.5, 1)]) == pytest.approx(1.5)
+    assert union_area([(0, 0, 1, 1), (2, 0, 3, 1)]) == pytest.approx(2.0)
+
+
+def test_bridge_joins_boxes_in_line_and_refuses_a_corner():
+    assert bridge((0, 1, 1, 1.2), (1.19, 1, 2, 1.2)) == (1, 1, 1.19, 1.2)
+    assert bridge((1.19, 1, 2, 1.2), (0, 1, 1, 1.2)) == (1, 1, 1.19, 1.2)
+    with pytest.raises(RouteError):
+        bridge((0, 0, 1, 1), (1.1, 1.1, 2, 2))
+
+
+def test_lone_landing_grows_to_least_area():
+    # a Via1 and Via2 stacked on one node leave only their Metal2 landing, 0.29 by 0.2 um
+    least = rules.rule("Mn.d")
+    router = mended([("A", "Metal2", (2.255, 1.16, 2.545, 1.36))])
+    print(f"Metal2 after the mend: {router.drawn['A']}")
+    assert area_of(router, "A", "Metal2") >= least - 1e-9
+    assert area_of(router, "A", "Metal2") < least + 0.2 * 0.02
+
+
+def test_piece_at_least_area_is_left_alone_and_one_step_less_grows():
+    at = mended([("A", "Metal2", (2.04, 1.16, 2.76, 1.36))])
+    assert len(at.drawn["A"]) == 1
+    below = mended([("A", "Metal2", (2.045, 1.16, 2.76, 1.36))])
+    assert len(below.drawn["A"]) > 1
+    assert area_of(below, "A", "Metal2") >= rules.rule("Mn.d") - 1e-9
+
+
+def test_landing_with_no_room_to_grow_fails():
+    # another net's Metal2 sits just past the space on both sides
+    space = rules.rule("Mn.b")
+    walls = [Terminal("B", 1.6, 1.16, 2.255 - space, 1.36, "Metal2"),
+             Terminal("B", 2.545 + space, 1.16, 3.2, 1.36, "Metal2")]
+    with pytest.raises(RouteError, match="least area"):
+        mended([("A", "Metal2", (2.255, 1.16, 2.545, 1.36))], walls)
+
+
+def test_gap_under_the_space_is_bridged_and_one_at_the_space_is_not():
+    space = rules.rule("Mn.b")
+    under = mended([("A", "Metal3", (0.5, 1.58, 2.0, 1.78)), ("A", "Metal3", (2.0 + space - 0.01, 1.58, 3.5, 1.78))])
+    print(f"Metal3 after the mend: {under.drawn['A']}")
+    assert area_of(under, "A", "Metal3") == pytest.approx(3.0 * 0.2)
+    at = mended([("A", "Metal3", (0.5, 1.58, 2.0, 1.78)), ("A", "Metal3", (2.0 + space, 1.58, 3.5, 1.78))])
+    assert len(at.drawn["A"]) == 2

@@ -79,7 +79,7 @@ The placer stops with the file, the line and the cell for a model that is not a 
 
 ### The SRMCML mux
 
-`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches and the loadbias capacitor, stage 1's pull-down with its tail and tail resistor, both header slices with their loads and load resistors, and stage 2's pull-down. Every device and resistor is placed in 125 sites (60.0 um), but the cell does not route yet. After 40 rounds of negotiation two nets, loadbias and sn, still cross over stage 1, where the gate pads of folded two-finger devices sit over their own middle strips. The design review's row M1 gives the numbers, what was tried and the lever that is expected to fix it. `tests/test_mux_layout.py` places the mux and keeps its routing (8 rounds) as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
+`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches and the loadbias capacitor, both header slices with their loads and load resistors, stage 2's pull-down, and stage 1's pull-down with its tail and tail resistor at the far side. Every device and resistor is placed in 121 sites (58.08 um), but the cell does not route yet: after 40 rounds of negotiation 5 to 11 nets still cross, depending on where the content sits in the cell. The design review's row M1 gives the numbers, what was tried and the levers expected to fix it. `tests/test_mux_layout.py` places the mux and keeps its routing (8 rounds) as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
 
 ### Placement test cases
 
