@@ -301,3 +301,14 @@ def test_pin_directions_of_the_mux():
     from blocksynth.cells.mcml import BS_MCML_MUX2
     outputs = lef.outputs_of(BS_MCML_MUX2.schematic(), BS_MCML_MUX2.ports)
     assert outputs - {"VDD", "VSS"} == {"Z", "ZN"}
+
+
+def test_landing_exactly_the_space_from_its_own_net_is_allowed():
+    # a Metal1 landing of net A beside A's own strip: at M1.b it is legal, one grid step closer it leaves a notch
+    space = rules.rule("M1.b")
+    router = Router(4.8, [Terminal("A", 0.40, 0.40, 0.56, 2.40)])
+    at = (0.56 + space, 1.16, 0.56 + space + 0.29, 1.36)
+    closer = (at[0] - rules.grid(), 1.16, at[2] - rules.grid(), 1.36)
+    print(f"landing at {at[0] - 0.56:.3f} and {closer[0] - 0.56:.3f} um from its own strip, M1.b {space}")
+    assert router.legal("A", [("Metal1", at, "landing")])
+    assert not router.legal("A", [("Metal1", closer, "landing")])

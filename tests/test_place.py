@@ -279,3 +279,40 @@ def test_mux_band_runs_keep_poly_space():
     least = min(gaps, key=lambda item: item[2])
     print(f"least band poly gap in the mux: {least}")
     assert least[2] >= rules.rule("Gat.b") - 1e-9
+
+
+def test_widest_finger_stays_whole_and_one_step_more_folds():
+    # each row holds one device exactly at its widest finger and one a grid step wider
+    limits = {row: place.widest(row) for row in ("n", "p")}
+    print(f"widest fingers read from the template: {limits}, grid {rules.grid()}")
+    schematic = place.read_schematic(CASES / "widest.spice")
+    widths = {device.name: device.w for device in schematic.devices}
+    assert widths["XP1"] == pytest.approx(limits["p"]) and widths["XN1"] == pytest.approx(limits["n"])
+    assert widths["XP2"] == pytest.approx(limits["p"] + rules.grid())
+    assert widths["XN2"] == pytest.approx(limits["n"] + rules.grid())
+
+    placement = placed("widest")
+    counts = {}
+    for row in placement.rows.values():
+        for finger in row:
+            counts[finger.device.name] = counts.get(finger.device.name, 0) + 1
+    print(f"fingers per device: {counts}")
+    assert counts == {"XP1": 1, "XP2": 2, "XN1": 1, "XN2": 2}
+
+
+def test_outer_fingers_on_one_net_share_one_pad():
+    # two VRFP loads side by side get one outer pad, so one poly bar joins both gates (design review P4)
+    placement = placed("outer_same")
+    outer = [pad for pad in placement.pads if pad.where == "outer"]
+    print(f"outer pads: {[(pad.net, [finger.device.name for finger in pad.fingers]) for pad in outer]}")
+    assert len(outer) == 1
+    assert outer[0].net == "VRFP"
+    assert sorted(finger.device.name for finger in outer[0].fingers) == ["XL1", "XL2"]
+
+
+def test_outer_fingers_on_two_nets_never_share_a_pad():
+    placement = placed("outer_two")
+    outer = [pad for pad in placement.pads if pad.where == "outer"]
+    print(f"outer pads: {[(pad.net, [finger.device.name for finger in pad.fingers]) for pad in outer]}")
+    assert sorted(pad.net for pad in outer) == ["VRFN", "VRFP"]
+    assert all(len({finger.gate for finger in pad.fingers}) == 1 for pad in outer)
