@@ -2,12 +2,14 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from blocksynth import build, layout, lef, stack_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
+CONFIG = ROOT / "signoff" / "cases.toml"
 
 # cases drawn shape by shape instead of placed from their schematic
 DRAWN = {stack_case.NAME: stack_case.write}
@@ -24,12 +26,22 @@ def build_case(path, build_dir):
     print(f"case {case.name}: {plan.sites} sites, {plan.placement.breaks} breaks", flush=True)
 
 
+def judged(config=CONFIG):
+    """The cases that signoff judges: the cells of the configuration's library."""
+    try:
+        cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SystemExit(f"cannot read the case list from {config}: {error}") from error
+    return list(cells)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the placement test cases for signoff/cases.toml.")
-    parser.add_argument("cases", nargs="*", help="case names (default: every schematic in tests/cases/place)")
+    parser.add_argument("cases", nargs="*", help="case names (default: the cases that signoff/cases.toml lists; "
+                                                 "the other schematics in tests/cases/place serve the placer's tests only)")
     parser.add_argument("--build", default="build/cases", help="build folder")
     args = parser.parse_args(argv)
-    paths = [CASES / f"{name}.spice" for name in args.cases] or sorted(CASES.glob("*.spice"))
+    paths = [CASES / f"{name}.spice" for name in args.cases or judged()]
     build_dir = Path(args.build)
     failed = []
     for path in paths:

@@ -83,7 +83,7 @@ The placer stops with the file, the line and the cell for a model that is not a 
 
 ### Placement test cases
 
-The schematics in `tests/cases/place/` are drawn by `make cases` (`python3 -m blocksynth.cases`) and judged by `signoff run signoff/cases.toml --only drc,lvs`, which `make test` runs as well. `tests/test_place.py` checks their column order, shared strips, finger counts and pad slots.
+The schematics in `tests/cases/place/` that `signoff/cases.toml` lists are drawn by `make cases` (`python3 -m blocksynth.cases`) and judged by `signoff run signoff/cases.toml --only drc,lvs`, which `make test` runs as well. The other schematics there (`long_gate`, `driven`, `widest`, `outer_same`, `outer_two`) serve the placer's and the LEF writer's tests only. `widest` cannot be drawn today: its shared Y strip between a 0.86 um finger and a 0.435 um finger has no room for a contact. `tests/test_place.py` checks their column order, shared strips, finger counts and pad slots.
 
 | case | what it holds | sites | drawn in (`make cases`, 2026-12-23) |
 |---|---|---|---|
