@@ -2,29 +2,29 @@
 .subckt bs_mcml_bias IREF VRFN VRFP VDD VSS
 
 * reference diode, degenerated like every tail
-XMD IREF VRFN ds VSS sg13_lv_nmos w=2u l=2u ng=1
-XRD ds VSS VSS rhigh w=0.5u l=3u b=0
+XMD IREF VRFN ds VSS sg13_lv_nmos w=2u l=1u ng=1
+XRD ds VSS VSS rhigh w=0.5u l=5u b=0
 XRN IREF VRFN VSS rhigh w=0.5u l=0.96u b=0
 
 * replica of the conducting path of stage 2, data and select gates on the replica's virtual rail
 XMHR vvr VSS VDD VDD sg13_lv_pmos w=2.67u l=0.13u ng=3
-XMLR rlr VRFP vvr VDD sg13_lv_pmos w=1.1u l=0.5u ng=1
-XRLR rlr rl VSS rhigh w=0.5u l=3.6u b=0
-XMUR rl vvr rm VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMLR rlr VRFP vvr VDD sg13_lv_pmos w=1.1u l=0.3u ng=1
+XRLR rlr rl VSS rhigh w=0.5u l=5u b=0
+XMUR rl vvr rm VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMSR rm vvr rt VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMTR rt VRFN rts VSS sg13_lv_nmos w=2u l=2u ng=1
-XRTR rts VSS VSS rhigh w=0.5u l=3u b=0
+XMTR rt VRFN rts VSS sg13_lv_nmos w=2u l=1u ng=1
+XRTR rts VSS VSS rhigh w=0.5u l=5u b=0
 
 * reference level: IREF through R_ref under its own header slice
 XMHF vvf VSS VDD VDD sg13_lv_pmos w=2.67u l=0.13u ng=3
 XRF1 vvf refm VSS rppd w=0.5u l=19.6u b=0
 XRF2 refm ref VSS rppd w=0.5u l=19.6u b=0
-XMTF ref VRFN rfs VSS sg13_lv_nmos w=2u l=2u ng=1
-XRTF rfs VSS VSS rhigh w=0.5u l=3u b=0
+XMTF ref VRFN rfs VSS sg13_lv_nmos w=2u l=1u ng=1
+XRTF rfs VSS VSS rhigh w=0.5u l=5u b=0
 
 * amplifier tail bias, a low-voltage copy of the tail current
-XMB1 pb VRFN bs VSS sg13_lv_nmos w=2u l=2u ng=1
-XRB1 bs VSS VSS rhigh w=0.5u l=3u b=0
+XMB1 pb VRFN bs VSS sg13_lv_nmos w=2u l=1u ng=1
+XRB1 bs VSS VSS rhigh w=0.5u l=5u b=0
 XMB2 pb pb VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMB3 nb pb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XMB4 nb nb VSS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -36,7 +36,7 @@ XMA2 pr rl cs VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMA3 pa pa VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMA4 pr pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 
-* output stage, four copies of each mirror side
+* output stage, eight copies of each mirror side
 XMA7 nm pa VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMA8 nm nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMO1 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
@@ -47,7 +47,15 @@ XMO5 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMO6 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMO7 VRFP nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMO8 VRFP nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMO9 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMO10 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMO11 VRFP nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMO12 VRFP nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMO13 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMO14 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMO15 VRFP nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMO16 VRFP nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * compensation, to VDD because VRFP sets the loads' source-gate voltage
-XMC VDD VRFP VDD VDD sg13_lv_pmos w=30u l=1u ng=1
+XMC VDD VRFP VDD VDD sg13_lv_pmos w=40u l=1u ng=1
 .ends bs_mcml_bias
