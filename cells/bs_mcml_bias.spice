@@ -36,9 +36,18 @@ XMA2 pr rl cs VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMA3 pa pa VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMA4 pr pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 
-* output stage, eight copies of each mirror side
+* output stage mirrors
 XMA7 nm pa VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XMA8 nm nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMA8 nmd nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+
+* cascode on the NMOS mirror diode, its gate one PMOS shift above VRFP
+* The cascode holds XMA8's drain near VRFP, where the output copies' drains sit, instead of at nm.
+* The hold is kept partial, because an exact hold makes VRFP follow VRFN's slower settling past 200 ns.
+XMA9 nm nmc nmd VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMS1 VSS VRFP nmc VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XMB5 nmc pb VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
+
+* output copies, eight of each mirror side
 XMO1 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMO2 VRFP pr VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMO3 VRFP nm VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
