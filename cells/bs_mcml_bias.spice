@@ -9,7 +9,7 @@ XRN IREF VRFN VSS rhigh w=0.5u l=0.96u b=0
 * replica of the conducting path of stage 2, data and select gates on the replica's virtual rail
 XMHR vvr VSS VDD VDD sg13_lv_pmos w=2.67u l=0.13u ng=3
 XMLR rlr VRFP vvr VDD sg13_lv_pmos w=1.1u l=0.3u ng=1
-XRLR rlr rl VSS rhigh w=0.5u l=5u b=0
+XRLR rlr rl VSS rhigh w=0.5u l=4.9u b=0
 XMUR rl vvr rm VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMSR rm vvr rt VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMTR rt VRFN rts VSS sg13_lv_nmos w=2u l=1u ng=1
