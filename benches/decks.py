@@ -18,14 +18,22 @@ SWING_BIT_NS = 5
 SWING_SETTLE_NS = 60
 SWING_STATES = 8
 
-# neighbour bench timing
+# neighbour bench: one fixture per case, each with its own bias cell, awake mux and neighbours
 NEIGHBOUR_BIT_NS = 2
-NEIGHBOUR_EVENTS_NS = ((150, 350), (550, 100550))
-NEIGHBOUR_WINDOWS_NS = ((100, 750), (100450, 100950))
+NEIGHBOURS = 15
+
+# neighbours' sleeps as (sleep, wake) in ns, a sleep of None lasting from t = 0, and the sampled windows
+NEIGHBOUR_CASES = {
+    "sleep": {"events": ((150, 350), (550, 100550)), "windows": ((100, 750), (100450, 100950))},
+    "steady": {"events": ((None, 300),), "windows": ((200, 700),)},
+    "powerup": {"events": ((None, 600),), "windows": ((500, 1000),)},
+}
+
+# supply and IREF ramp of the power-up case
+NEIGHBOUR_RAMP_NS = 10
 
 # largest time step; the data edges inside the windows still set their own steps
 NEIGHBOUR_STEP_NS = 10
-NEIGHBOURS = 15
 
 MUX_PORTS = "D0 D1 S ACTIVE Z ZN VRFN VRFP VDD VSS"
 
@@ -94,27 +102,82 @@ def swing_deck():
     return "\n".join(lines)
 
 
-def neighbour_deck():
-    """One awake mux at the bias cell's full load while 15 muxes sleep and wake together."""
-    lines = header("* neighbour: awake mux swing while the other cells on its bias nets sleep and wake")
-    bit = NEIGHBOUR_BIT_NS
+def toggle_windows():
+    """Windows of every case, overlapping ones merged."""
+    merged = []
+    for start, stop in sorted(window for case in NEIGHBOUR_CASES.values() for window in case["windows"]):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(stop, merged[-1][1]))
+        else:
+            merged.append((start, stop))
+    return merged
 
-    # supplies, bias and the wire of a full block on each bias net
+
+def neighbour_fixture(case, spec):
+    """Bias cell, wires, awake mux and neighbours of one case, every node named for the case."""
+    ramp = case == "powerup"
+    vdd, vrfn, vrfp = f"vdd_{case}", f"vrfn_{case}", f"vrfp_{case}"
+    hi, lo = f"hi_{case}", f"lo_{case}"
+
+    # supplies and bias, ramped from 0 in the power-up case
+    if ramp:
+        supplies = [
+            f"vdd_{case} {vdd} 0 pwl(0 0 {NEIGHBOUR_RAMP_NS}n {{vdd}})",
+            f"iref_{case} {vdd} iref_{case} pwl(0 0 {NEIGHBOUR_RAMP_NS}n 20u)",
+            f"vhi_{case} {hi} 0 pwl(0 0 {NEIGHBOUR_RAMP_NS}n {HIGH})",
+            f"vlo_{case} {lo} 0 pwl(0 0 {NEIGHBOUR_RAMP_NS}n {LOW})",
+        ]
+    else:
+        supplies = [
+            f"vdd_{case} {vdd} 0 {{vdd}}",
+            f"iref_{case} {vdd} iref_{case} 20u",
+            f"vhi_{case} {hi} 0 {HIGH}",
+            f"vlo_{case} {lo} 0 {LOW}",
+        ]
+    lines = [f"* case {case}: supplies, bias and 0.5 pF of wire on each bias net", *supplies]
     lines += [
-        "* supplies, bias and 0.5 pF of wire on each bias net",
-        "vdd VDD 0 {vdd}",
-        "iref VDD IREF 20u",
-        "xbias IREF VRFN VRFP VDD 0 bs_mcml_bias",
-        "cwn VRFN 0 0.5p",
-        "cwp VRFP 0 0.5p",
-        f"vhi hi 0 {HIGH}",
-        f"vlo lo 0 {LOW}",
+        f"xbias_{case} iref_{case} {vrfn} {vrfp} {vdd} 0 bs_mcml_bias",
+        f"cwn_{case} {vrfn} 0 0.5p",
+        f"cwp_{case} {vrfp} 0 0.5p",
         "",
     ]
 
+    # awake mux on the shared data toggle
+    lines += [
+        f"* case {case}: awake mux, D1 = toggle, D0 = !D1, S = 1",
+        f"bd1_{case} d1_{case} 0 v = v({lo}) + (v({hi}) - v({lo})) * v(toggle)",
+        f"bd0_{case} d0_{case} 0 v = v({hi}) - (v({hi}) - v({lo})) * v(toggle)",
+        f"xdut_{case} d0_{case} d1_{case} {hi} {vdd} z_{case} zn_{case} {vrfn} {vrfp} {vdd} 0 bs_mcml_mux2",
+        "",
+    ]
+
+    # neighbours: ACTIVE falls and rises together, low from t = 0 for a sleep without a start
+    points = []
+    for sleep, wake in spec["events"]:
+        if sleep is None:
+            points += ["0 0"]
+        else:
+            points += ["0 {vdd}"] if not points else []
+            points += [f"{sleep}n {{vdd}}", f"{sleep + 0.1}n 0"]
+        points += [f"{wake}n 0", f"{wake + 0.1}n {{vdd}}"]
+    lines += [f"* case {case}: {NEIGHBOURS} neighbours, with the awake mux the bias cell's full load of 32 tails",
+              f"vactive_{case} active_{case} 0 pwl({' '.join(points)})"]
+    lines += [
+        f"xn{index}_{case} {lo} {hi} {hi} active_{case} nz{index}_{case} nzn{index}_{case} "
+        f"{vrfn} {vrfp} {vdd} 0 bs_mcml_mux2"
+        for index in range(NEIGHBOURS)
+    ]
+    return lines + [""]
+
+
+def neighbour_deck():
+    """One awake mux at the bias cell's full load while 15 muxes sleep and wake, in one fixture per case."""
+    lines = header("* neighbour: awake mux swing while the other cells on its bias nets sleep and wake")
+    bit = NEIGHBOUR_BIT_NS
+
     # data toggles inside the windows only, so that the long sleep runs in large steps
     points = ["0 0"]
-    for start, stop in NEIGHBOUR_WINDOWS_NS:
+    for start, stop in toggle_windows():
         level = 0
         for index in range(start // bit, stop // bit):
             new = 1 - index % 2
@@ -123,36 +186,25 @@ def neighbour_deck():
                 level = new
         if level:
             points.append(f"{stop}n 1 {stop + 0.05:.2f}n 0")
-    lines += ["* awake mux: D1 toggles each bit inside the windows, D0 = !D1, S = 1", "vtoggle toggle 0 pwl("]
-    lines += [f"+ {point}" for point in points] + ["+ )"]
-    lines += [
-        "bd1 d1 0 v = v(lo) + (v(hi) - v(lo)) * v(toggle)",
-        "bd0 d0 0 v = v(hi) - (v(hi) - v(lo)) * v(toggle)",
-        "xdut d0 d1 hi VDD z zn VRFN VRFP VDD 0 bs_mcml_mux2",
-        "",
-    ]
+    lines += ["* data of every awake mux: toggles each bit inside the windows", "vtoggle toggle 0 pwl("]
+    lines += [f"+ {point}" for point in points] + ["+ )", ""]
 
-    # neighbours: ACTIVE falls and rises together
-    points = ["0 {vdd}"]
-    for sleep, wake in NEIGHBOUR_EVENTS_NS:
-        points += [f"{sleep}n {{vdd}}", f"{sleep + 0.1}n 0", f"{wake}n 0", f"{wake + 0.1}n {{vdd}}"]
-    lines += [f"* {NEIGHBOURS} neighbours, with the awake mux the bias cell's full load of 32 tails",
-              f"vactive active 0 pwl({' '.join(points)})"]
-    lines += [f"xn{index} lo hi hi active nz{index} nzn{index} VRFN VRFP VDD 0 bs_mcml_mux2" for index in range(NEIGHBOURS)]
-    lines.append("")
+    for case, spec in NEIGHBOUR_CASES.items():
+        lines += neighbour_fixture(case, spec)
 
     # sample each bit near its end; D1 is high in even bits, and then Z is high
-    stop = NEIGHBOUR_WINDOWS_NS[-1][1]
+    stop = max(window[1] for case in NEIGHBOUR_CASES.values() for window in case["windows"])
     lines += [f".tran {NEIGHBOUR_STEP_NS}n {stop}n", ".control", "run"]
-    sample = 0
-    for start, end in NEIGHBOUR_WINDOWS_NS:
-        first = -(-start // bit) + 1
-        for index in range(first, end // bit - 1):
-            at = (index + 0.9) * bit
-            high, low = ("z", "zn") if index % 2 == 0 else ("zn", "z")
-            lines.append(f"meas tran hi_{sample} find v({high}) at={at:.2f}n")
-            lines.append(f"meas tran lo_{sample} find v({low}) at={at:.2f}n")
-            sample += 1
+    for case, spec in NEIGHBOUR_CASES.items():
+        sample = 0
+        for start, end in spec["windows"]:
+            first = -(-start // bit) + 1
+            for index in range(first, end // bit - 1):
+                at = (index + 0.9) * bit
+                high, low = ("z", "zn") if index % 2 == 0 else ("zn", "z")
+                lines.append(f"meas tran hi_{case}_{sample} find v({high}_{case}) at={at:.2f}n")
+                lines.append(f"meas tran lo_{case}_{sample} find v({low}_{case}) at={at:.2f}n")
+                sample += 1
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

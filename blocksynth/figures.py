@@ -26,7 +26,7 @@ FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\S+\s+(\S+).*\bfailed\b", re
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 SWING_SAMPLE = re.compile(r"^(hi|lo)_([A-Za-z0-9]+)_([A-Za-z0-9]+)_(\d+)$")
-NEIGHBOUR_SAMPLE = re.compile(r"^(hi|lo)_(\d+)$")
+NEIGHBOUR_SAMPLE = re.compile(r"^(hi|lo)_([A-Za-z]+_\d+)$")
 HEADER_LEVEL = re.compile(r"^(vdd|vv)_([A-Za-z0-9]+)$")
 LOOP_TIME = re.compile(r"^(t0|tstep)_(\w+)$")
 
@@ -177,18 +177,45 @@ def swing(log):
 
 # neighbour
 
+# cases of the neighbour bench, each a fixture of its own
+NEIGHBOUR_CASES = ("sleep", "steady", "powerup")
+
+
 def neighbour(log):
-    """Least and greatest swing of the awake mux over its samples."""
+    """Least and greatest swing of the awake mux over its samples, over every case and in each."""
     found = measures(log)
-    matches = grouped(found, ("hi_", "lo_"), NEIGHBOUR_SAMPLE, "hi_<n> or lo_<n>")
+    matches = grouped(found, ("hi_", "lo_"), NEIGHBOUR_SAMPLE, "hi_<case>_<n> or lo_<case>_<n>")
     if not matches:
-        raise FigureError("no hi_<n> or lo_<n> lines")
+        raise FigureError("no hi_<case>_<n> or lo_<case>_<n> lines")
 
     # a negative swing is an output in the wrong state, kept for the limit
     levels = paired(matches, ("hi", "lo"), "sample")
-    swings = [levels[sample]["hi"] - levels[sample]["lo"] for sample in sorted(levels, key=int)]
+    swings = {}
+    for key, sides in levels.items():
+        case, sample = key.rsplit("_", 1)
+        if int(sample) in swings.get(case, {}):
+            raise FigureError(f"case {case} has sample {int(sample)} twice, as {key} and another")
+        swings.setdefault(case, {})[int(sample)] = sides["hi"] - sides["lo"]
 
-    return [("dv_min_v", min(swings)), ("dv_max_v", max(swings)), ("samples", len(swings))]
+    # require every case, numbered from 0 without a gap
+    for case in sorted(swings):
+        if case not in NEIGHBOUR_CASES:
+            raise FigureError(f"unknown case {case}; expected {', '.join(NEIGHBOUR_CASES)}")
+    for case in NEIGHBOUR_CASES:
+        if case not in swings:
+            raise FigureError(f"no samples of case {case}")
+        missing = sorted(set(range(max(swings[case]) + 1)) - set(swings[case]))
+        if missing:
+            raise FigureError(f"case {case} lacks sample {missing[0]}")
+
+    # take the worst over every case, then each case's own
+    every = [value for case in NEIGHBOUR_CASES for value in swings[case].values()]
+    figures = [("dv_min_v", min(every)), ("dv_max_v", max(every)), ("samples", len(every))]
+    for case in NEIGHBOUR_CASES:
+        values = list(swings[case].values())
+        figures += [(f"dv_min_{case}_v", min(values)), (f"dv_max_{case}_v", max(values)),
+                    (f"samples_{case}", len(values))]
+    return figures
 
 
 # header

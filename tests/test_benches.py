@@ -92,29 +92,92 @@ def test_swing_offsets(copy, up, down):
 
 # neighbour deck
 
+def case_of(name):
+    return name.rsplit("_", 1)[-1]
+
+
+def pwl_points(line):
+    words = re.search(r"pwl\((.*)\)", line).group(1).split()
+    return [(float(words[i].rstrip("n")), words[i + 1]) for i in range(0, len(words), 2)]
+
+
 def test_neighbour_samples_follow_the_data():
-    print("neighbour: Z is the high side exactly when D1 is high")
+    print("neighbour: in every case Z is the high side exactly when D1 is high")
     deck = decks.neighbour_deck()
     samples = SAMPLE.findall(deck)
-    assert samples
+    assert {case_of(name.rsplit("_", 1)[0]) for _, name, _, _ in samples} == set(decks.NEIGHBOUR_CASES)
     for side, name, node, at in samples:
-        time = float(at)
-        d1 = pwl_level(deck, "vtoggle", time) == 1
-        assert (node == "z") == ((side == "hi") == d1), f"{side}_{name} at {at} ns"
+        assert case_of(node) == case_of(name.rsplit("_", 1)[0]), f"{side}_{name} reads {node}"
+        d1 = pwl_level(deck, "vtoggle", float(at)) == 1
+        assert node.startswith("z_") == ((side == "hi") == d1), f"{side}_{name} at {at} ns"
 
 
-def test_neighbour_samples_cover_each_event():
-    print("neighbour: samples run from before each sleep to after each wake")
-    times = [float(at) for _, _, _, at in SAMPLE.findall(decks.neighbour_deck())]
-    for sleep, wake in decks.NEIGHBOUR_EVENTS_NS:
-        assert any(time < sleep for time in times)
+@pytest.mark.parametrize("case", decks.NEIGHBOUR_CASES)
+def test_neighbour_samples_cover_each_event(case):
+    print(f"neighbour: case {case} samples from before each sleep or wake to 400 ns after each wake")
+    spec = decks.NEIGHBOUR_CASES[case]
+    times = [float(at) for _, name, _, at in SAMPLE.findall(decks.neighbour_deck())
+             if name.rsplit("_", 1)[0] == case]
+    for sleep, wake in spec["events"]:
+        before = wake if sleep is None else sleep
+        assert any(time < before for time in times)
         assert any(wake < time < wake + 100 for time in times)
-        assert any(time > wake + 300 for time in times)
+        assert any(time > wake + 395 for time in times)
 
 
-def test_neighbour_full_load():
-    print("neighbour: the awake mux and its neighbours are 32 tails, with 0.5 pF on each bias net")
+def test_neighbour_powerup_samples_after_the_loop_settles():
+    print("neighbour: case powerup samples from 200 ns (the bias loop's settle limit) after the ramp")
+    times = [float(at) for _, name, _, at in SAMPLE.findall(decks.neighbour_deck()) if name.startswith("powerup_")]
+    assert min(times) >= decks.NEIGHBOUR_RAMP_NS + 200
+
+
+@pytest.mark.parametrize("case", decks.NEIGHBOUR_CASES)
+def test_neighbour_full_load(case):
+    print(f"neighbour: case {case} has its own bias cell, 32 tails and 0.5 pF on each bias net")
     deck = decks.neighbour_deck()
-    muxes = re.findall(r"^x\S+ .* bs_mcml_mux2$", deck, re.M)
+    muxes = re.findall(rf"^x\S+ .* vrfn_{case} vrfp_{case} vdd_{case} 0 bs_mcml_mux2$", deck, re.M)
     assert 2 * len(muxes) == 32
-    assert "cwn VRFN 0 0.5p" in deck and "cwp VRFP 0 0.5p" in deck
+    assert len(re.findall(rf"^x\S+ iref_{case} vrfn_{case} vrfp_{case} vdd_{case} 0 bs_mcml_bias$", deck, re.M)) == 1
+    assert f"cwn_{case} vrfn_{case} 0 0.5p" in deck and f"cwp_{case} vrfp_{case} 0 0.5p" in deck
+
+
+def test_neighbour_fixtures_share_no_node():
+    print("neighbour: every element and node belongs to one case, beside ground and the data toggle")
+    deck = decks.neighbour_deck()
+    elements = [line.split() for line in deck.splitlines() if re.match(r"^[xvibc]", line) and line != "vtoggle toggle 0 pwl("]
+    assert elements
+    for words in elements:
+        case = case_of(words[0])
+        assert case in decks.NEIGHBOUR_CASES, words[0]
+        if words[0].startswith("x"):
+            nodes = words[1:-1]
+        elif words[0].startswith("b"):
+            nodes = words[1:3] + re.findall(r"v\((\w+)\)", " ".join(words[3:]))
+        else:
+            nodes = words[1:3]
+        for node in nodes:
+            assert node in ("0", "toggle") or case_of(node) == case, f"{words[0]} reaches {node}"
+
+
+def test_neighbour_sleep_starts_awake():
+    print("neighbour: case sleep starts awake and sleeps twice")
+    points = pwl_points(source(decks.neighbour_deck(), "vactive_sleep"))
+    assert points[0] == (0, "{vdd}")
+    assert [time for time, level in points if level == "0"][::2] == [150.1, 550.1]
+
+
+def test_neighbour_steady_starts_asleep():
+    print("neighbour: case steady has its neighbours asleep at the operating point and wakes them once")
+    points = pwl_points(source(decks.neighbour_deck(), "vactive_steady"))
+    assert points[0] == (0, "0")
+    assert [level for _, level in points] == ["0", "0", "{vdd}"]
+
+
+def test_neighbour_powerup_ramps_asleep():
+    print("neighbour: case powerup ramps VDD and IREF from 0 in 10 ns with its neighbours asleep until 600 ns")
+    deck = decks.neighbour_deck()
+    assert pwl_points(source(deck, "vdd_powerup")) == [(0, "0"), (10, "{vdd}")]
+    assert pwl_points(source(deck, "iref_powerup")) == [(0, "0"), (10, "20u")]
+    for name in ("vhi_powerup", "vlo_powerup"):
+        assert pwl_points(source(deck, name))[0] == (0, "0")
+    assert pwl_points(source(deck, "vactive_powerup")) == [(0, "0"), (600, "0"), (600.1, "{vdd}")]

@@ -176,38 +176,58 @@ def test_measure_printed_twice_alike_passes():
 
 # neighbour
 
-def neighbour(pairs, extra=""):
+CASES = figures.NEIGHBOUR_CASES
+CALM = [(1.20, 0.80), (1.20, 0.81)]
+
+
+def neighbour_values(cases):
+    """Measures of the neighbour bench; `cases` maps a case to its (high, low) pairs, the rest calm."""
     values = {}
-    for n, (high, low) in enumerate(pairs):
-        values[f"hi_{n}"] = high
-        values[f"lo_{n}"] = low
-    return dict(figures.neighbour(log(values, extra)))
+    for case in CASES:
+        for n, (high, low) in enumerate(cases.get(case, CALM)):
+            values[f"hi_{case}_{n}"] = high
+            values[f"lo_{case}_{n}"] = low
+    return values
+
+
+def neighbour(cases, extra=""):
+    return dict(figures.neighbour(log(neighbour_values(cases), extra)))
 
 
 def test_neighbour_normal():
-    print("neighbour: figures of three samples")
-    found = neighbour([(1.20, 0.82), (1.19, 0.80), (1.21, 0.85)])
-    assert found == pytest.approx({"dv_min_v": 0.36, "dv_max_v": 0.39, "samples": 3})
+    print("neighbour: figures over every case and of each")
+    found = neighbour({"sleep": [(1.20, 0.82), (1.19, 0.80), (1.21, 0.85)],
+                       "steady": [(1.20, 0.79)], "powerup": [(1.20, 0.80), (1.22, 0.80)]})
+    assert found == pytest.approx({
+        "dv_min_v": 0.36, "dv_max_v": 0.42, "samples": 6,
+        "dv_min_sleep_v": 0.36, "dv_max_sleep_v": 0.39, "samples_sleep": 3,
+        "dv_min_steady_v": 0.41, "dv_max_steady_v": 0.41, "samples_steady": 1,
+        "dv_min_powerup_v": 0.40, "dv_max_powerup_v": 0.42, "samples_powerup": 2,
+    })
 
 
 def test_neighbour_keeps_wrong_state():
     print("neighbour: an output in the wrong state gives a negative swing")
-    assert neighbour([(1.20, 0.80), (0.80, 1.20)])["dv_min_v"] == pytest.approx(-0.40)
+    assert neighbour({"powerup": [(1.20, 0.80), (0.80, 1.20)]})["dv_min_v"] == pytest.approx(-0.40)
 
 
+@pytest.mark.parametrize("case", CASES)
 @pytest.mark.parametrize("dv, inside", [(0.3199, False), (0.3201, True)])
-def test_neighbour_min_limit(dv, inside):
-    print(f"neighbour: dv_min_v of {dv} lands on the {'inside' if inside else 'outside'} of 0.32")
-    found = neighbour([(1.2, 0.8), (0.8 + dv, 0.8)])
+def test_neighbour_min_limit(case, dv, inside):
+    print(f"neighbour: dv_min_v of {dv} in case {case} lands on the {'inside' if inside else 'outside'} of 0.32")
+    found = neighbour({case: [(1.2, 0.8), (0.8 + dv, 0.8)]})
     assert found["dv_min_v"] == pytest.approx(dv)
+    assert found[f"dv_min_{case}_v"] == pytest.approx(dv)
     assert (found["dv_min_v"] >= 0.32) is inside
 
 
+@pytest.mark.parametrize("case", CASES)
 @pytest.mark.parametrize("dv, inside", [(0.4801, False), (0.4799, True)])
-def test_neighbour_max_limit(dv, inside):
-    print(f"neighbour: dv_max_v of {dv} lands on the {'inside' if inside else 'outside'} of 0.48")
-    found = neighbour([(1.2, 0.8), (0.8 + dv, 0.8)])
+def test_neighbour_max_limit(case, dv, inside):
+    print(f"neighbour: dv_max_v of {dv} in case {case} lands on the {'inside' if inside else 'outside'} of 0.48")
+    found = neighbour({case: [(1.2, 0.8), (0.8 + dv, 0.8)]})
     assert found["dv_max_v"] == pytest.approx(dv)
+    assert found[f"dv_max_{case}_v"] == pytest.approx(dv)
     assert (found["dv_max_v"] <= 0.48) is inside
 
 
@@ -215,25 +235,60 @@ def test_neighbour_max_limit(dv, inside):
                                    [(1.27, 0.80), (1.20, 0.82), (1.14, 0.80)]])
 def test_neighbour_order(pairs):
     print(f"neighbour: samples {pairs} give the least 0.34 and the greatest 0.47")
-    found = neighbour(pairs)
+    found = neighbour({"steady": pairs})
     assert found["dv_min_v"] == pytest.approx(0.34)
     assert found["dv_max_v"] == pytest.approx(0.47)
 
 
+@pytest.mark.parametrize("first, second", [("sleep", "powerup"), ("powerup", "sleep")])
+def test_neighbour_worst_over_cases(first, second):
+    print(f"neighbour: the least swing in case {first} and the greatest in case {second} are the bench's")
+    found = neighbour({first: [(1.14, 0.80), (1.20, 0.80)], second: [(1.27, 0.80), (1.20, 0.80)]})
+    assert found["dv_min_v"] == pytest.approx(0.34) == found[f"dv_min_{first}_v"]
+    assert found["dv_max_v"] == pytest.approx(0.47) == found[f"dv_max_{second}_v"]
+    assert found[f"dv_max_{first}_v"] == pytest.approx(0.40)
+    assert found[f"dv_min_{second}_v"] == pytest.approx(0.40)
+
+
+@pytest.mark.parametrize("text", ["", log({})])
+def test_neighbour_empty_log_fails(text):
+    print("neighbour: a log without samples fails")
+    with pytest.raises(FigureError, match="no hi_<case>_<n> or lo_<case>_<n> lines"):
+        figures.neighbour(text)
+
+
+def test_neighbour_missing_case_fails():
+    print("neighbour: a log without the power-up case fails")
+    values = {name: value for name, value in neighbour_values({}).items() if "_powerup_" not in name}
+    with pytest.raises(FigureError, match="no samples of case powerup"):
+        figures.neighbour(log(values))
+
+
+def test_neighbour_gap_fails():
+    print("neighbour: a case whose samples skip a number fails")
+    values = neighbour_values({"steady": [(1.2, 0.8)] * 3})
+    del values["hi_steady_1"], values["lo_steady_1"]
+    with pytest.raises(FigureError, match="case steady lacks sample 1"):
+        figures.neighbour(log(values))
+
+
 @pytest.mark.parametrize("text, message", [
-    ("", "no hi_<n> or lo_<n> lines"),
-    ("hi_0 = 1.2\nlo_0 = 0.8\nhi_1 = 1.2\n", "sample 1 has no lo_1"),
-    ("hi_0 = 1.2\nlo_0 = 0.8\nlo_1 = 0.8\n", "sample 1 has no hi_1"),
-    ("hi_0 = 1.2\nlo_0 = 0.8b\n", "cannot read"),
-    ("hi_0 = 1.2\nlo_0 = NaN\n", "not a finite number"),
-    ("hi_0 = 1.2\nlo_0 = 0.8\nhi_0 = 1.3\n", "hi_0 printed twice"),
-    ("hi_0 = 1.2\nlo_0 = failed\n", "measure lo_0 failed"),
-    ("hi_0 = 1.2\nlo_0 = 0.8\nhi_z_0 = 1.2\n", "hi_z_0 is not of the form"),
+    ("hi_sleep_9 = 1.2\n", "sample sleep_9 has no lo_sleep_9"),
+    ("lo_steady_9 = 0.8\n", "sample steady_9 has no hi_steady_9"),
+    ("lo_sleep_0 = 0.8b\n", "cannot read"),
+    ("lo_sleep_0 = NaN\n", "not a finite number"),
+    ("hi_sleep_0 = 1.3\n", "hi_sleep_0 printed twice"),
+    ("lo_powerup_1 = failed\n", "measure lo_powerup_1 failed"),
+    ("meas tran lo_powerup_1 find v(z_powerup) at=5n failed!\n", "measure lo_powerup_1 failed"),
+    ("hi_0 = 1.2\nlo_0 = 0.8\n", "hi_0 is not of the form"),
+    ("hi_sleep_z_0 = 1.2\n", "hi_sleep_z_0 is not of the form"),
+    ("hi_wake_0 = 1.2\nlo_wake_0 = 0.8\n", "unknown case wake"),
+    ("hi_sleep_00 = 1.2\nlo_sleep_00 = 0.8\n", "case sleep has sample 0 twice"),
 ])
 def test_neighbour_bad_log_fails(text, message):
     print(f"neighbour: fails with {message!r}")
     with pytest.raises(FigureError, match=message):
-        figures.neighbour(text)
+        figures.neighbour(log(neighbour_values({}), text))
 
 
 # header
@@ -532,7 +587,8 @@ def test_main_reads_signoff_dir(tmp_path, capsys, monkeypatch):
 @pytest.mark.parametrize("bench, files, message", [
     ("header", {}, "figures of bench header: cannot read .*run.log"),
     ("swing", {"run.log": "hi_nom_z_0 = 1.2\n"}, "figures of bench swing: copy nom output z has no lo sample"),
-    ("neighbour", {"run.log": "hi_0 = 1.2\nlo_0 = failed\n"}, "figures of bench neighbour: measure lo_0 failed"),
+    ("neighbour", {"run.log": "hi_sleep_0 = 1.2\nlo_sleep_0 = failed\n"},
+     "figures of bench neighbour: measure lo_sleep_0 failed"),
     ("bias_loop", {"run.log": "t0_powerup = 1e-8\nt0_step_a = 0\ntstep_step_a = 5e-7\n"},
      "figures of bench bias_loop: cannot read .*powerup.txt"),
     ("eye", {"run.log": ""}, "figures of bench eye: unknown bench"),
@@ -558,17 +614,23 @@ def test_main_without_folder_fails(capsys, monkeypatch):
 
 def test_module_runs(tmp_path):
     print("main: python3 -m blocksynth.figures runs in the sign-off tool's way")
-    values = {"hi_0": 1.2, "lo_0": 0.82, "hi_1": 1.19, "lo_1": 0.8}
+    values = neighbour_values({"sleep": [(1.2, 0.82), (1.19, 0.8)], "steady": [(1.2, 0.8)],
+                               "powerup": [(1.2, 0.79)]})
     (tmp_path / "run.log").write_text(log(values))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
     command = [sys.executable, "-m", "blocksynth.figures", "neighbour"]
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "dv_min_v = 0.38\ndv_max_v = 0.39\nsamples = 2\n"
+    assert result.stdout == (
+        "dv_min_v = 0.38\ndv_max_v = 0.41\nsamples = 4\n"
+        "dv_min_sleep_v = 0.38\ndv_max_sleep_v = 0.39\nsamples_sleep = 2\n"
+        "dv_min_steady_v = 0.4\ndv_max_steady_v = 0.4\nsamples_steady = 1\n"
+        "dv_min_powerup_v = 0.41\ndv_max_powerup_v = 0.41\nsamples_powerup = 1\n"
+    )
 
     # garble one level
-    (tmp_path / "run.log").write_text(log(values | {"lo_1": "0.8.1"}))
+    (tmp_path / "run.log").write_text(log(values | {"lo_sleep_1": "0.8.1"}))
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 2
     assert result.stdout == ""
-    assert result.stderr == "figures of bench neighbour: measure lo_1: cannot read '0.8.1' as a number\n"
+    assert result.stderr == "figures of bench neighbour: measure lo_sleep_1: cannot read '0.8.1' as a number\n"
