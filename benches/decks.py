@@ -175,6 +175,11 @@ def neighbour_deck():
     lines = header("* neighbour: awake mux swing while the other cells on its bias nets sleep and wake")
     bit = NEIGHBOUR_BIT_NS
 
+    # shunt every node with 1 TOhm: without it the run stops with "timestep too small" at the power-up
+    # fixture's IREF node 27 to 32 ns in, at tt and ff, with either integration method; 1 pA at 1 V is
+    # three orders under the gate leakage that the floating bias nodes see
+    lines += [".option rshunt=1e12", ""]
+
     # data toggles inside the windows only, so that the long sleep runs in large steps
     points = ["0 0"]
     for start, stop in toggle_windows():

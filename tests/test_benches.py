@@ -159,6 +159,11 @@ def test_neighbour_fixtures_share_no_node():
             assert node in ("0", "toggle") or case_of(node) == case, f"{words[0]} reaches {node}"
 
 
+def test_neighbour_shunts_every_node():
+    print("neighbour: the deck shunts every node with 1 TOhm, which gets the power-up fixture past its ramp")
+    assert re.search(r"^\.option rshunt=1e12$", decks.neighbour_deck(), re.M)
+
+
 def test_neighbour_sleep_starts_awake():
     print("neighbour: case sleep starts awake and sleeps twice")
     points = pwl_points(source(decks.neighbour_deck(), "vactive_sleep"))
