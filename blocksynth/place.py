@@ -642,6 +642,10 @@ def check_pass_gates(schematic):
         key = frozenset((device.drain, device.source))
         pairs.setdefault(key, {}).setdefault(device.row, []).append(device)
     for key, rows in pairs.items():
+
+        # a device with its drain and source on one net is a capacitor and passes nothing
+        if len(key) == 1:
+            continue
         if "n" in rows and "p" in rows and not key & set(RAILS.values()):
             n, p = rows["n"][0], rows["p"][0]
             raise PlaceError(

@@ -5,10 +5,22 @@
 XMNA sleep ACTIVE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPA sleep ACTIVE VDD VDD sg13_lv_pmos w=0.89u l=0.13u ng=1
 
-* bias isolation: the cell's bias nodes float while it sleeps and keep their charge
+* bias isolation: switches that open while the cell sleeps, and weak paths that always hold the bias levels
 XMSP loadbias ACTIVE VRFP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSN tailbias sleep VRFN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMWP loadbias VDD VRFP VSS sg13_lv_nmos w=0.15u l=8u ng=1
+XMWN tailbias VSS VRFN VDD sg13_lv_pmos w=0.15u l=4u ng=1
 XMCP VDD loadbias VDD VDD sg13_lv_pmos w=5u l=1u ng=1
+
+* kick cancellation: XMDP forms its channel as the four loads lose theirs, and XMDN loses its channel as
+* the tails go linear, so neither bias node moves at sleep entry or wake
+XMDP sleepd loadbias sleepd VDD sg13_lv_pmos w=3.6u l=0.5u ng=1
+XMDN sleepd tailbias sleepd VSS sg13_lv_nmos w=2u l=1.8u ng=1
+
+* sleepd rises about 1 ns after sleep, so that the dummies move after XMSN has opened and along with the
+* virtual rails; XMDF pulls it down as soon as ACTIVE rises, so that at the wake they move before XMSN closes
+XRDS sleep sleepd VSS rhigh w=0.5u l=6u b=0
+XMDF sleepd ACTIVE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * stage 1: buffers S into st (S) and sn (!S)
 XMH1 vv1 sleep VDD VDD sg13_lv_pmos w=2.67u l=0.13u ng=3

@@ -138,6 +138,17 @@ def test_inverter_pad_clears_the_output_crossing():
     assert all(abs(pad.x - x) >= clear - 1e-9 for x in output)
 
 
+def test_mos_capacitors_on_one_net_are_no_transmission_gate():
+    # an NMOS and a PMOS with drain and source on Y join no two nets, unlike the tgate case below
+    placement = placed("mos_caps")
+    fingers = {finger.device.name for row in placement.rows.values() for finger in row}
+    print(f"fingers {sorted(fingers)} in {placement.sites} sites")
+    assert fingers == {"XMN", "XMP", "XMCN", "XMCP"}
+    for row in ("n", "p"):
+        capacitor = next(finger for finger in placement.rows[row] if finger.device.name.startswith("XMC"))
+        assert (capacitor.left, capacitor.right) == ("Y", "Y")
+
+
 def test_too_few_sites_fail():
     with pytest.raises(PlaceError, match="more than 3 sites"):
         placed("steps", sites=3)
