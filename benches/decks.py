@@ -176,8 +176,8 @@ def neighbour_deck():
     bit = NEIGHBOUR_BIT_NS
 
     # shunt every node with 1 TOhm: without it the run stops with "timestep too small" at the power-up
-    # fixture's IREF node 27 to 32 ns in, at tt and ff, with either integration method; 1 pA at 1 V is
-    # three orders under the gate leakage that the floating bias nodes see
+    # fixture's IREF node 27 to 32 ns in, at tt and ff, with either integration method. Note that the
+    # shunt moves the operating point of a bias node that floats with no path but leakage.
     lines += [".option rshunt=1e12", ""]
 
     # data toggles inside the windows only, so that the long sleep runs in large steps
