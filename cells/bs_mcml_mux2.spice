@@ -14,8 +14,8 @@ XMCP VDD loadbias VDD VDD sg13_lv_pmos w=5u l=1u ng=1
 
 * kick cancellation: XMDP forms its channel as the four loads lose theirs, and XMDN loses its channel as
 * the tails go linear, so neither bias node moves at sleep entry or wake
-XMDP sleepd loadbias sleepd VDD sg13_lv_pmos w=3.6u l=0.5u ng=1
-XMDN sleepd tailbias sleepd VSS sg13_lv_nmos w=2u l=1.8u ng=1
+XMDP sleepd loadbias sleepd VDD sg13_lv_pmos w=3.6u l=0.3u ng=1
+XMDN sleepd tailbias sleepd VSS sg13_lv_nmos w=2u l=0.9u ng=1
 
 * sleepd rises about 1 ns after sleep, so that the dummies move after XMSN has opened and along with the
 * virtual rails; XMDF pulls it down as soon as ACTIVE rises, so that at the wake they move before XMSN closes
