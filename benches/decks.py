@@ -134,9 +134,10 @@ def neighbour_fixture(case, spec):
             f"vhi_{case} {hi} 0 {HIGH}",
             f"vlo_{case} {lo} 0 {LOW}",
         ]
-    lines = [f"* case {case}: supplies, bias and 0.5 pF of wire on each bias net", *supplies]
+    lines = [f"* case {case}: supplies, bias, 0.1 pF of IREF wire and 0.5 pF of wire on each bias net", *supplies]
     lines += [
         f"xbias_{case} iref_{case} {vrfn} {vrfp} {vdd} 0 bs_mcml_bias",
+        f"ciref_{case} iref_{case} 0 0.1p",
         f"cwn_{case} {vrfn} 0 0.5p",
         f"cwp_{case} {vrfp} 0 0.5p",
         "",
@@ -177,7 +178,8 @@ def neighbour_deck():
 
     # shunt every node with 1 TOhm: without it the run stops with "timestep too small" at the power-up
     # fixture's IREF node 27 to 32 ns in, at tt and ff, with either integration method. Note that the
-    # shunt moves the operating point of a bias node that floats with no path but leakage.
+    # shunt moves the operating point of a bias node that floats with no path but leakage. The IREF
+    # wire's capacitance in each fixture was needed as well, at ss, where the shunt alone stopped at 23 ns.
     lines += [".option rshunt=1e12", ""]
 
     # data toggles inside the windows only, so that the long sleep runs in large steps

@@ -164,6 +164,12 @@ def test_neighbour_shunts_every_node():
     assert re.search(r"^\.option rshunt=1e12$", decks.neighbour_deck(), re.M)
 
 
+@pytest.mark.parametrize("case", sorted(decks.NEIGHBOUR_CASES))
+def test_neighbour_iref_wire(case):
+    print(f"neighbour: case {case} has 0.1 pF on its own IREF node")
+    assert re.search(rf"^ciref_{case} iref_{case} 0 0\.1p$", decks.neighbour_deck(), re.M)
+
+
 def test_neighbour_sleep_starts_awake():
     print("neighbour: case sleep starts awake and sleeps twice")
     points = pwl_points(source(decks.neighbour_deck(), "vactive_sleep"))
