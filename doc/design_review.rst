@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the four rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third and rows Q1 to Q5 from the fourth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, and rows S1 to S6 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the four rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third and rows Q1 to Q5 from the fourth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, and rows S1 to S7 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - A cell that enters or leaves sleep kicks the shared VRFP. With four of eight muxes switching together VRFP fell by about 73 mV, which cut the swing of an awake stage at ff from 0.322 to 0.176 V.
      - medium
      - Each cell isolates its own VRFP and VRFN nodes while it sleeps (row S5). The ``neighbour`` bench decided it: without isolation the awake mux's swing ran from 0.152 to 0.735 V at tt.
-     - The ``neighbour`` bench on the schematics at the full load, sleeps of 200 ns and 100 us: ``mcml_swing_neighbours`` is met (0.351 V at ff). Open until the layout exists (``blocksynth:spec:mcml_swing_neighbours``). The long sleep breaks ``mcml_swing_neighbours_max`` (rows R4 and S6).
+     - The ``neighbour`` bench on the schematics at the full load, with sleeps of 200 ns and 100 us, a sleep from the DC operating point and a power-up asleep: ``mcml_swing_neighbours`` is met (0.344 V at ff). Open until the layout exists (``blocksynth:spec:mcml_swing_neighbours``).
    * - L4
      - Characterisation drove a 0 at 0.37 V below VDD, which is stronger than a legal neighbour delivers. The 30 mV header budget plus the 0.32 V minimum swing puts the weakest legal 0 at 0.35 V below VDD.
      - medium
@@ -66,7 +66,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - The 0.32 to 0.48 V band breaks on any single error source, because a load near saturation multiplies it five to eight times. A 15 mV virtual-rail offset at ss moves the swing to 0.30 or 0.53 V. Shared headers put the ebuf 14.5 mV above the replica and a three-tail mux4 43 mV below it, and the 3σ mismatch of the loads alone is larger than half the band.
      - high
      - Every tail gets its own header slice of the replica's size, and loads and tails are sized for mismatch. The swing row runs over 30 mismatch samples.
-     - The ``swing`` bench over 30 mismatch samples at tt: ``mcml_swing_mismatch`` is met (0.332 V), with a 3-sigma range of 0.348 to 0.483 V for the swing on the bias cell's rails. Its sensitivity figure misses (row S1). Open until the layout exists (``blocksynth:spec:mcml_swing_mismatch``).
+     - The ``swing`` bench over 30 mismatch samples at tt: ``mcml_swing_mismatch`` is met (0.361 V, mean 0.391 V, standard deviation 16.8 mV). Open until the layout exists (``blocksynth:spec:mcml_swing_mismatch``).
    * - B2
      - Characterisation and CI overran their budgets. The planned grids need 3,234 transients plus up to 66 side states for the 4:1 mux, which takes 27 to 54 minutes against a budget of 15. The stated stage budgets already used 56 of the 60 CI minutes.
      - high
@@ -81,7 +81,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - The bias loop needs 0.3 to 0.7 pF of compensation. With a 10 uA input pair that is 32 to 75 um of PMOS capacitor in the row.
      - low
      - The amplifier current is chosen together with the capacitor, and the bias cell stays under 40 um wide.
-     - The ``bias_loop`` bench on the schematics: ``bias_phase_margin`` is met (49.8 degrees at ss with no load) and ``bias_settle`` too (183.7 ns at tt). The compensation is a 30/1 um PMOS capacitor, about 0.45 pF, with a 10 uA input pair. Open until the layout exists (``blocksynth:spec:bias_phase_margin``, ``blocksynth:spec:bias_settle``). The bias cell's width is known only once it is drawn (``project:cell:bs_mcml_bias``).
+     - The ``bias_loop`` bench on the schematics: ``bias_phase_margin`` is met (48.7 degrees at ss with no load), and ``bias_settle`` misses (229.4 ns at ss, row S4). The compensation is a 40/1 um PMOS capacitor, about 0.6 pF, with a 10 uA input pair. Open until the layout exists (``blocksynth:spec:bias_phase_margin``, ``blocksynth:spec:bias_settle``). The bias cell's width is known only once it is drawn (``project:cell:bs_mcml_bias``).
    * - R1
      - A plain delayed copy of ACTIVE is still high when a sleep shorter than the ebuf's enable delay ends. The pre-drivers then drive Z at once from an amplifier that still holds its sleep value, and when the delayed low arrives they release Z while ACTIVE is high.
      - high
@@ -101,7 +101,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - Waking neighbours couple VRFP upward, which weakens the loads of awake cells and enlarges their swing. At the high rppd corner the swing is 0.449 V, and a 30 mV kick at a sensitivity of 1.5 gives 0.494 V, above 0.48 V. ``mcml_swing_max`` reads only the swing bench, where no neighbour switches.
      - medium
      - ``neighbour`` prints the awake mux's largest settled swing (``dv_max_v``) beside its smallest, and the project row ``mcml_swing_neighbours_max`` holds it to 0.48 V.
-     - The ``neighbour`` bench on the schematics: ``mcml_swing_neighbours_max`` misses at ss after a 100 us sleep (0.532 V), and holds 0.454 V around the 200 ns sleep (row S6, ``blocksynth:spec:mcml_swing_neighbours_max``).
+     - The ``neighbour`` bench on the schematics: ``mcml_swing_neighbours_max`` is met (0.450 V at ss over every case, row S6, ``blocksynth:spec:mcml_swing_neighbours_max`` until the layout exists).
    * - R5
      - VRFN and VRFP are sent as voltages, so a supply drop between the bias cell and a mux moves the mux's swing, and no row limited that drop. Five muxes (0.2 mA) at the end of 200 um of 0.30 um Metal1 see 14.7 mV on each rail at the kit's typical 110 mohm per square and 18.0 mV at its high-end 135 mohm per square (sheet resistances of the kit's Magic extraction rules, hand calculation). At a sensitivity of 1.5 a mux at 0.335 V falls to 0.313 V and 0.308 V.
      - medium
@@ -210,38 +210,43 @@ This table keeps the findings of the four rounds of the architecture's design re
    * - S1
      - The architecture's plain PMOS loads work near saturation, where a load's incremental resistance is about twice its mean. With the 15 mV rail offsets the swing of an early sizing ran from 0.140 to 0.846 V at tt, a sensitivity of up to 20.
      - high
-     - Each load is a 1.1/0.5 um PMOS in series with an rhigh resistor of about 12 kOhm, and each tail, the bias diode among them, has about 10 kOhm of rhigh in its source. The sensitivity is still 1.62 to 2.29 against 1.5, mostly from VSS, because VRFN is sent as a voltage and the ss corner leaves no drain voltage for more degeneration.
-     - ``swing`` bench, project row ``mcml_swing_sensitivity``, missed on the schematics (``blocksynth:spec:mcml_swing_sensitivity``).
+     - Each load is a 1.1/0.3 um PMOS in series with 4.9 um of rhigh, so the PMOS carries a small share of the swing. Each tail, the bias diode among them, is a 2/1 um NMOS with 5 um of rhigh in its source, and the upper devices of the stage-2 stacks are 4 um wide, which gives the tail more drain voltage. The VSS part cannot fall under about swing / 0.39 V = 1.2 at ss by degeneration alone, because the tail node sits at 0.39 V, so the VDD part was cut too. A current line to each cell would make the tails follow their own VSS, but it needs a net per cell and stays a proposal (``studies/mcml_sizing.md``, second pass).
+     - ``swing`` bench, project row ``mcml_swing_sensitivity``: met at 0.95 (tt), 1.38 (ss) and 1.02 (ff) on the schematics. Open until the layout exists (``blocksynth:spec:mcml_swing_sensitivity``).
    * - S2
      - The feedback device of stage 2 alone leaves the tail more drain voltage than a data pair of two devices, so the tail carried more current while Z was low. Z and ZN differed by 60 mV at ss.
      - medium
      - The feedback device sits on a series device whose gate is the stage's virtual rail, so both sides load the tail alike.
-     - ``swing`` bench: Z and ZN now agree within 10 mV at every corner.
+     - ``swing`` bench: Z and ZN of the copy on the bias cell's rails agree within 12.4 mV at every corner (ss is the widest).
    * - S3
      - A degenerated tail from VRFN left the amplifier's input pair no drain voltage at ss (its tail node at 0.23 V), and the replica level stood 47 mV from the reference.
      - high
      - The input pair takes its 10 uA from a separate low-voltage tail, biased through a copy of the tail current.
-     - ``bias_loop`` and ``swing`` benches, and the loop-gain check ``studies/bias_loop_ac.py`` (``tests/test_bias_loop_ac.py``). The replica still sits 8.8 mV (tt) to 14.3 mV (ss) from the reference, with a loop gain of only 15.5 to 17.9 dB, which raises the ss swing to 0.459 V against 0.449 V by hand.
+     - ``bias_loop`` and ``swing`` benches, and ``studies/bias_loop_ac.py`` (``tests/test_bias_loop_ac.py``). The remaining error is row Q4.
    * - S4
      - At the full load the bias cell's output stage slewed VRFP from VDD to its operating point in 257 ns at tt, against 200 ns.
      - medium
-     - The output stage has four copies of each mirror side, and the mirrors were made smaller to keep the phase margin at no load.
-     - ``bias_loop`` bench, ``bias_settle`` met on the schematics (183.7 ns at tt).
+     - The output stage has four copies of each mirror side, eight since the second sizing pass, and the mirrors were made smaller to keep the phase margin at no load.
+     - ``bias_loop`` bench. ``bias_settle`` misses on the schematics since the tail dummies of row S6 were added: 218.9 ns at tt and 229.4 ns at ss, against 172.3 ns at tt before them. A faster VRFN driver is the lever, not built yet (``blocksynth:spec:bias_settle``).
    * - S5
      - Fifteen muxes that slept together pulled VRFP from 0.18 to 0.00 V and VRFN from 0.80 to 0.63 V at tt, and waking lifted them to 0.33 and 0.98 V. Isolating VRFP with an NMOS switch alone was not enough, because the collapsing rail couples the isolated node below ground, where the switch conducts again, and VRFP still fell by 120 mV.
      - high
      - Each mux has its own ``loadbias`` and ``tailbias`` nodes behind switches that open while ACTIVE = 0, and ``loadbias`` carries a 5/1 um PMOS capacitor, so the floating node stays above the switch's threshold and keeps its charge through a sleep.
-     - ``neighbour`` bench, met on the schematics around the 200 ns sleep (0.351 to 0.454 V over the corners).
+     - ``neighbour`` bench, met on the schematics in every case (0.344 to 0.450 V over the corners).
    * - S6
-     - The isolated ``loadbias`` node drifts while it floats (-0.04 V at 1 us and 0.18 V at 49 us into a sleep at tt), and ``tailbias`` falls from 0.80 to 0.49 V in the same time, so after a long sleep a woken cell kicks the shared VRFP and VRFN. After 100 us of sleep, 15 waking muxes lift the awake mux's swing to 0.532 V at ss.
+     - The isolated ``loadbias`` node drifts while it floats (-0.04 V at 1 us and 0.18 V at 49 us into a sleep at tt), and ``tailbias`` falls from 0.80 to 0.49 V in the same time, so after a long sleep a woken cell kicks the shared VRFP and VRFN. After 100 us of sleep, 15 waking muxes lifted the awake mux's swing to 0.532 V at ss.
      - high
-     - None yet. A weak 0.15/10 um switch in place of the 0.5/0.13 um one kept the ss swing to 0.478 V but let it fall to 0.311 V at tt right after the wake, when VRFP stood 100 mV high and VRFN 95 mV low. A long switch's own gate and the drifted ``tailbias`` nodes are the likely causes, not yet separated.
-     - ``neighbour`` bench with its 100 us sleep, ``mcml_swing_neighbours_max`` missed on the schematics (``blocksynth:spec:mcml_swing_neighbours_max``). Sleeps longer than 100 us are not simulated.
+     - Dummy devices on ``sleepd`` (XMDP on ``loadbias``, XMDN on ``tailbias``) cancel the charge that sleep entry takes from the bias nodes, and weak devices (XMWP 0.15/8, XMWN 0.15/4) always join the nodes to VRFP and VRFN, so a sleeping node sits at its bias level after any sleep. ``sleepd`` follows ``sleep`` through about 20 kOhm and falls at once when ACTIVE rises, so the dummies move with the virtual rails at both edges.
+     - ``neighbour`` bench with its 200 ns and 100 us sleeps and its sleep from the DC operating point: the awake mux stays within 0.344 to 0.450 V over every case and corner, so ``mcml_swing_neighbours_max`` is met on the schematics (``blocksynth:spec:mcml_swing_neighbours_max``).
+   * - S7
+     - The second sizing pass grows the mux from 121 to 180 sites (58.08 to 86.4 um): the kick dummies, the weak paths and the delay resistor take about 57 sites, and the wider stage-2 devices and longer resistors the rest. The block's taps leave a run of 126 sites, so the mux no longer fits between them (row Q2).
+     - high
+     - None yet. The mux must either shrink (a MOS delay in place of XRDS, the dummies and weak paths folded into the upper half) or be placed as a block with its wells tied inside, like the bias cell.
+     - Not built yet (``project:cell:bs_mcml_mux2``).
    * - Q1
-     - A mux whose neighbours power up asleep loses its swing at their first wake. While VDD and IREF ramp with ACTIVE low, the 5/1 um capacitor on each sleeping ``loadbias`` pulls that node up with VDD, to 0.97 V at ss, 1.09 V at tt and 1.20 V at ff, far above VRFP (0.133, 0.193 and 0.391 V). At the first wake each mux returns 56 to 64 fC into VRFP, against 0.4 to 0.9 fC after a 200 ns sleep, VRFP peaks at 0.475 to 0.708 V, and the awake mux swings up to 0.90 V and misses bits for 18 to 34 ns at the full load of 15 neighbours. The ``neighbour`` bench starts awake and ``bias_loop`` powers up with ACTIVE high, so neither saw it.
+     - A mux whose neighbours power up asleep loses its swing at their first wake. While VDD and IREF ramp with ACTIVE low, the 5/1 um capacitor on each sleeping ``loadbias`` pulls that node up with VDD, to 0.97 V at ss, 1.09 V at tt and 1.20 V at ff, far above VRFP (0.133, 0.193 and 0.391 V). At the first wake each mux returns 56 to 64 fC into VRFP, against 0.4 to 0.9 fC after a 200 ns sleep, VRFP peaks at 0.475 to 0.708 V, and the awake mux swings up to 0.90 V and misses bits for 18 to 34 ns at the full load of 15 neighbours. The ``neighbour`` bench started awake and ``bias_loop`` powers up with ACTIVE high, so neither saw it.
      - high
-     - The ``neighbour`` bench gains a case in which the neighbours power up asleep and then wake for the first time, and the sleep state must give ``loadbias`` and ``tailbias`` their sleep levels from power-up. Until that case passes, the mux's datasheet states that ACTIVE must be high at power-up until VRFP has settled (200 ns).
-     - Not built yet. The case and the change wait for the SRMCML sizing issue (``project:bench:neighbour_first_wake``).
+     - The ``neighbour`` bench has a case ``powerup`` in which VDD and IREF ramp from 0 in 10 ns with the neighbours asleep and they wake at 600 ns. The weak paths of row S6 bring ``loadbias`` and ``tailbias`` to VRFP and VRFN from power-up, so the first wake returns the same small charge as any other.
+     - ``neighbour`` bench, case ``powerup``: the awake mux stays within 0.361 to 0.450 V over the corners on the schematics.
    * - Q2
      - With the platform's taps at a distance of 15 um in a checkerboard, every row held a 0.96 um ``bs_tap`` every 30 um, so its longest free run was about 29 um, and the core was 40.32 um wide. Neither the 60 um mux nor the 130 um bias cell could be legalised, so ``routed`` and the IR-drop check could not run with them.
      - high
@@ -250,13 +255,13 @@ This table keeps the findings of the four rounds of the architecture's design re
    * - Q3
      - Holding a sleeping mux's ``loadbias`` and ``tailbias`` at VRFP and VRFN makes the awake mux worse, not better. Sleep entry kicks ``loadbias`` by -0.181 V at ss and the wake kicks it back, so the charge balances only if the node still holds the kicked level. A woken mux returns 0.36 fC into VRFP after a floating 200 ns sleep, 5.5 fC after a floating 20 us sleep and 11.4 fC after a 20 us sleep held at VRFP through 20 MOhm. At the full load after 20 us the floating design keeps the awake mux at 0.450 to 0.474 V, and the held one reaches 0.635 V for 72 ns.
      - medium
-     - The hold at VRFP is struck. A hold at the sleep-entry level, or a sleep scheme with no kick, must be shown with sleeps several hold time constants long and from the sleeping cells' DC operating point.
-     - Not built yet. The ``neighbour`` bench's long sleep and its sleep from the DC operating point wait for the SRMCML sizing issue (``project:bench:neighbour_dc_sleep``, ``blocksynth:spec:mcml_swing_neighbours_max``).
+     - A hold alone is struck. The kick is cancelled by the dummies of row S6, and only then are the nodes held at VRFP and VRFN. On the first-pass sizes a woken mux then returned 0.3 to 1.6 fC into VRFP after every kind of sleep (exploratory decks, ``studies/mcml_sizing.md``, "Sleep state").
+     - ``neighbour`` bench, case ``steady``, whose sleep starts from the sleeping cells' DC operating point and so stands for a sleep of any length: the awake mux stays within 0.361 to 0.450 V over the corners on the schematics.
    * - Q4
      - Longer devices give the bias loop no more gain. The amplifier alone, with VRFP forced to its closed-loop level, has an input offset of -14.29 mV at ss and -8.78 mV at tt, the replica errors of the sizing study, while with VRFP forced to the NMOS mirror diode's 0.34 V it is +2.84 and -0.01 mV. The NMOS output copies work at VRFP's drain voltage, where a 2/0.5 um copy of a 5 uA diode carries 4.03 uA at ss, and their output resistance at 0.133 V is 117, 114, 109 and 107 kOhm for L = 0.5, 1, 2 and 4 um. A cascode has no headroom, and another gain stage adds a pole to a loop with 49.8 degrees at ss.
      - medium
-     - The mirror diode's drain is held at VRFP's level. If gain is added instead, ``bias_loop`` runs again at no load and at the full load.
-     - Not built yet. The change, ``bias_loop`` and ``studies/bias_loop_ac.py`` wait for the SRMCML sizing issue (``project:design:bias_mirror_drain``, ``blocksynth:spec:mcml_swing_max``).
+     - Partly fixed. A cascode on the mirror diode, whose gate is one PMOS follower shift above VRFP, holds the diode's drain near VRFP without a second loop. The error is -7.6 mV at tt, -3.7 mV at ss and +0.2 mV at ff, against -8.8, -14.3 and +2.2 mV before. An exact hold (a small amplifier on the cascode's gate) brought the error under 0.3 mV but made full-load settling miss (216.2 ns at tt on the kept loads and tails), because an exact loop makes VRFP follow VRFN's slower settling.
+     - ``studies/bias_loop_ac.py`` prints the error and the amplifier's offset at every corner, and ``bias_loop`` holds its rows (``project:design:bias_mirror_drain`` for the part of the error that remains).
    * - Q5
      - The pin-access rule asked for one free point per pin, where a block router needs a window. In an SRMCML cell VRFN and VRFP run the full width on Metal2 (y = 0.34 to 0.54 and 2.40 to 2.60 um). A Via1 on track 0.84 brings its Metal2 0.20 um from VRFN against the 0.21 um of M2.b, track 2.10 mirrors it, and tracks 0.42 and 2.52 lie under the bias tracks, so only tracks 1.26 and 1.68 take a via. Metal2 cannot leave past the bias tracks and the cell's Metal3 is an obstruction, so the block stacks Via1, Via2 and Via3 there. The stack's Metal3 (0.29 by 0.21 um) is under the 0.144 um2 of Mn.d, so it grows to 0.72 um along the track and needs Mn.b to the cell's Metal3 at each end, 1.14 um of free track in all. A bias pin is reached by a Via2 on its own track, whose Metal3 reaches 0.20 um from a Metal3 wire on track 0.84 (or 2.10), so that track must be free there too.
      - medium

@@ -79,7 +79,7 @@ The placer stops with the file, the line and the cell for a model that is not a 
 
 ### The SRMCML mux
 
-`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches and the loadbias capacitor, both header slices with their loads and load resistors, stage 2's pull-down, and stage 1's pull-down with its tail and tail resistor at the far side. Every device and resistor is placed in 121 sites (58.08 um), but the cell does not route yet: after 40 rounds of negotiation 5 to 11 nets still cross, depending on where the content sits in the cell. The design review's row M1 gives the numbers, what was tried and the levers expected to fix it. `tests/test_mux_layout.py` places the mux and keeps its routing (8 rounds) as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
+`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches, weak paths, kick dummies and the loadbias capacitor, both header slices with their loads and load resistors, stage 2's pull-down, and stage 1's pull-down with its tail and tail resistor at the far side. Every device and resistor of the second sizing pass is placed in 180 sites (86.4 um), but the cell does not route yet. Before that pass the cell took 121 sites (58.08 um), and after 40 rounds of negotiation 5 to 11 nets still crossed, depending on where the content sat in the cell. The second pass has not been routed. A cell of 180 sites no longer fits the block's tap gap of 126 sites, so it must either shrink or be placed as a block like the bias cell (design review S7). The design review's row M1 gives the numbers, what was tried and the levers expected to fix it. `tests/test_mux_layout.py` places the mux and keeps its routing (8 rounds) as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
 
 ### Placement test cases
 
@@ -126,7 +126,7 @@ The kit-width version does not fit in three sites: its two fingers need 1.56 um.
 | `bs_mcml_mux2` | ACTIVE | CMOS input; 1 wakes the cell, 0 turns its header slices off and opens its bias switches |
 | `bs_mcml_mux2` | Z, ZN | SRMCML outputs, Z = S ? D1 : D0 and ZN = !Z, both released low while ACTIVE = 0 |
 | both | VRFN, VRFP | bias nets from one `bs_mcml_bias` |
-| `bs_mcml_bias` | IREF | 20 uA into the cell, which sits at about 0.9 V at ss |
+| `bs_mcml_bias` | IREF | 20 uA into the cell, which sits at about 0.92 V at ss |
 
 One bias cell serves at most 32 SRMCML tails (16 muxes) and 0.5 pF of wire on each of VRFN and VRFP. Keep the VDD and VSS of every mux within 15 mV of the bias cell's rails.
 
@@ -134,7 +134,7 @@ The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth
 
     signoff sim signoff/blocksynth.toml swing --schematic
 
-`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load. The benches are the slowest part of `make test`: on 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes and drawing the placement cases about one minute, and on 8 cores the whole run took 9.6 minutes.
+`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load, and prints the loop's error and the amplifier's offset. The benches are the slowest part of `make test`. On 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes. The neighbour bench has since grown to three fixtures, about 8 minutes a corner on one core. On 2026-12-24 the spec check alone at 197b6cf under `taskset` on 2 cores took 25.8 minutes, but its ss neighbour run stopped after 23 ns (the deck fault that 0d79417 fixed), so a whole spec check on 2 cores should take about 34 minutes. That last figure is an estimate, not a measurement.
 
 ## Test block
 

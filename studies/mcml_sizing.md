@@ -2,23 +2,25 @@
 
 This study sizes `bs_mcml_mux2` and `bs_mcml_bias` on their schematics (`cells/bs_mcml_mux2.spice`, `cells/bs_mcml_bias.spice`) and gives the figures that justify the sizes at tt, ss and ff. Neither cell has a layout yet, so every figure here is a schematic figure, and signoff keeps each row open until the extracted cells pass it.
 
-Unless a figure names another run, it comes from one run on 2026-12-22, which you can repeat with
+Unless a figure names another run, the swing, header and bias_loop figures come from one run on 2026-12-24 at commit 197b6cf, which you can repeat with
 
-    signoff sim signoff/blocksynth.toml swing header bias_loop neighbour --schematic
+    signoff run signoff/blocksynth.toml --only spec -j 2
 
-That run took 5 min 24 s on 8 cores and left its decks, logs and `spec/values.csv` under `build/signoff/blocksynth.sim.swing+header+bias_loop+neighbour/`. The corners are those of the locked limits: tt at 1.20 V and 25 C, ss at 1.08 V and 125 C with resistors and capacitors at wcs, and ff at 1.32 V and -40 C at bcs.
+and the neighbour figures from `signoff sim signoff/blocksynth.toml neighbour --schematic --samples 0` at commit 0d79417 on the same day, whose deck differs from 197b6cf's only by the IREF wire of each fixture. Both leave their decks, logs and `spec/values.csv` under `build/`. The corners are those of the locked limits: tt at 1.20 V and 25 C, ss at 1.08 V and 125 C with resistors and capacitors at wcs, and ff at 1.32 V and -40 C at bcs.
 
 ## The gate
 
 Each stage follows the single-rail gate of "Modeling and Sizing of Power-Gating Single-Rail MOS Current Mode Logic" (section 2): two PMOS loads on VRFP, an NMOS pull-down network on the NOR side, one feedback NMOS on the OR side whose gate is the NOR node, and a tail on VRFN, all under a header slice of their own. Stage 1 buffers S into `st` and `sn`. In stage 2, ZN falls for (S . D1) + (!S . D0), with the select device at the bottom of each series pair. Z is the OR node of stage 2. An in-cell inverter drives both header slices from ACTIVE, which is a CMOS pin.
 
-Five changes against the starting point of the architecture were needed to meet the swing band. "Designs tried" and "Neighbour decision" below explain why.
+Seven changes against the starting point of the architecture were needed to meet the swing band, the sensitivity row and the neighbour rows. "Designs tried", "Sensitivity" and "Sleep state" below explain why.
 
-1. Every load is a PMOS on VRFP in series with an rhigh resistor of about 12 kOhm, which carries most of the swing. The PMOS then trims only the corner spread, deep in its linear region.
-2. Every tail, the bias diode among them, is an NMOS of 2/2 um with an rhigh resistor of about 10 kOhm in its source.
-3. The feedback device of stage 2 sits on a second NMOS whose gate is the stage's virtual rail, so that the Z path loads the tail like the two data pairs do.
-4. Each cell has its own bias nodes `loadbias` and `tailbias` behind switches that open while ACTIVE = 0. `loadbias` carries a 5/1 um PMOS capacitor to VDD and floats in sleep, so the loads' gate charge stays in the cell.
-5. The amplifier of the bias cell is a current-mirror amplifier whose input pair runs from its own low-voltage tail bias.
+1. Every load is a PMOS on VRFP in series with an rhigh resistor of about 17 kOhm, which carries most of the swing. The PMOS then trims only the corner spread, deep in its linear region.
+2. Every tail, the bias diode among them, is an NMOS of 2/1 um with an rhigh resistor of about 14 kOhm in its source.
+3. The feedback device of stage 2 sits on a second NMOS whose gate is the stage's virtual rail, so that the Z path loads the tail like the two data pairs do. The upper devices of each stage-2 stack are 4 um wide.
+4. Each cell has its own bias nodes `loadbias` and `tailbias` behind switches that open while ACTIVE = 0. `loadbias` carries a 5/1 um PMOS capacitor to VDD.
+5. Two dummy devices cancel the charge that sleep entry takes from the bias nodes, and two weak devices always join the nodes to VRFP and VRFN, so a sleeping cell holds the right levels from power-up and through a sleep of any length.
+6. The amplifier of the bias cell is a current-mirror amplifier whose input pair runs from its own low-voltage tail bias, with eight output copies of each mirror side.
+7. The NMOS mirror diode of the amplifier sits under a cascode whose gate follows VRFP, so that the diode's drain runs near the output copies' drain voltage.
 
 ## Device sizes
 
@@ -28,68 +30,77 @@ All transistors are `sg13_lv_nmos` or `sg13_lv_pmos`. Resistors are the kit's `r
 |---|---|---|---|
 | mux | XMNA, XMPA | 0.5/0.13, 0.89/0.13 | ACTIVE inverter, drives `sleep` |
 | mux | XMH1, XMH2 | 2.67/0.13 in 3 fingers | one header slice per tail |
-| mux | XML1N, XML1T, XML2N, XML2Z | 1.1/0.5 | loads on `loadbias` |
-| mux | XRL1N, XRL1T, XRL2N, XRL2Z | rhigh, l = 3.6 | series part of each load |
+| mux | XML1N, XML1T, XML2N, XML2Z | 1.1/0.3 | loads on `loadbias` |
+| mux | XRL1N, XRL1T, XRL2N, XRL2Z | rhigh, l = 4.9 | series part of each load |
 | mux | XMN1, XMF1 | 1/0.13 | stage-1 input and feedback |
-| mux | XMD1, XMS1, XMD0, XMS0 | 2/0.13 | stage-2 data and select pairs |
-| mux | XMF2, XMG2 | 2/0.13 | stage-2 feedback and its series device |
-| mux | XMT1, XMT2 | 2/2 | tails on `tailbias` |
-| mux | XRT1, XRT2 | rhigh, l = 3 | tail degeneration |
+| mux | XMD1, XMD0 | 4/0.13 in 2 fingers | stage-2 data devices |
+| mux | XMS1, XMS0 | 2/0.13 | stage-2 select devices |
+| mux | XMF2, XMG2 | 4/0.13 in 2 fingers, 2/0.13 | stage-2 feedback and its series device |
+| mux | XMT1, XMT2 | 2/1 | tails on `tailbias` |
+| mux | XRT1, XRT2 | rhigh, l = 5 | tail degeneration |
 | mux | XMSP, XMSN | 0.5/0.13 | bias switches (NMOS on ACTIVE, PMOS on `sleep`) |
+| mux | XMWP, XMWN | 0.15/8 NMOS (gate VDD), 0.15/4 PMOS (gate VSS) | weak paths from `loadbias` to VRFP and from `tailbias` to VRFN |
 | mux | XMCP | 5/1 | local capacitor on `loadbias` |
-| bias | XMD, XRD, XRN | 2/2, rhigh l = 3, rhigh l = 0.96 | degenerated diode for IREF, and the resistor that parts IREF from VRFN |
+| mux | XMDP, XMDN | 3.6/0.3 PMOS, 2/0.9 NMOS | dummies on `loadbias` and `tailbias`, source and drain on `sleepd` |
+| mux | XRDS, XMDF | rhigh l = 6, 0.5/0.13 | delay `sleepd` behind `sleep`, and pull it down as soon as ACTIVE rises |
+| bias | XMD, XRD, XRN | 2/1, rhigh l = 5, rhigh l = 0.96 | degenerated diode for IREF, and the resistor that parts IREF from VRFN |
 | bias | XMHR, XMLR, XRLR, XMUR, XMSR, XMTR, XRTR | as the mux | replica of the stage-2 conducting path, data and select gates on the replica's virtual rail |
 | bias | XMHF, XRF1, XRF2, XMTF, XRTF | header, 2 x rppd l = 19.6, tail | reference level, IREF x R_ref |
-| bias | XMB1, XRB1, XMB2, XMB3, XMB4, XMTA | 2/2, rhigh l = 3, 1/1, 0.5/1, 2/1, 2/1 | 10 uA tail for the input pair |
+| bias | XMB1, XRB1, XMB2, XMB3, XMB4, XMTA | 2/1, rhigh l = 5, 1/1, 0.5/1, 2/1, 2/1 | 10 uA tail for the input pair |
 | bias | XMA1, XMA2 | 4/0.5 | input pair |
-| bias | XMA3, XMA4, XMA7, XMO1, XMO2, XMO5, XMO6 | 1/1 | PMOS mirrors, four output copies |
-| bias | XMA8, XMO3, XMO4, XMO7, XMO8 | 2/0.5 | NMOS mirror, four output copies |
-| bias | XMC | 30/1 | compensation capacitor from VRFP to VDD, about 0.45 pF |
+| bias | XMA3, XMA4, XMA7, XMO1, XMO2, XMO5, XMO6, XMO9, XMO10, XMO13, XMO14 | 1/1 | PMOS mirrors, eight output copies |
+| bias | XMA8, XMO3, XMO4, XMO7, XMO8, XMO11, XMO12, XMO15, XMO16 | 2/0.5 | NMOS mirror, eight output copies |
+| bias | XMA9, XMS1, XMB5 | 2/0.5 NMOS, 4/0.5 PMOS, 0.5/4 PMOS | cascode on the mirror diode, and the follower of VRFP that sets its gate |
+| bias | XMC | 40/1 | compensation capacitor from VRFP to VDD, about 0.6 pF |
 
-The amplifier's output stage pulls VRFP to 0.03 V at tt and ss and 0.05 V at ff when its input is driven far off balance (an exploratory DC sweep of a current into the reference node on 2026-12-22, not kept in the repository), so it reaches the 0.1 V that the architecture asks for.
+The placer puts the mux in 180 sites (86.4 um), against 121 sites (58.08 um) before these changes. The kick dummies, the weak paths and XRDS take about 57 sites of that, and the wider stage-2 devices and longer resistors the rest. The bias cell has no layout yet. Its width was estimated at about 130 um before the changes, which add about 16 um of NMOS width (four output copies, the cascode and the wider replica device) and 9.3 um of resistor length to its lower half.
 
 ## Figures
 
 | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| `swing.dv_min_v`, all five rail-offset copies (V) | 0.32 at least | 0.390 | 0.428 | 0.342 | met |
-| `swing.dv_max_v`, all five copies (V) | 0.48 at most | 0.438 | 0.495 | 0.390 | missed at ss |
-| swing of the copy on the bias cell's rails (V) | | 0.412 to 0.414 | 0.457 to 0.461 | 0.365 | |
-| `swing.sensitivity` (V/V) | 1.5 at most | 1.62 | 2.29 | 1.64 | missed at every corner |
-| VRFP (V) | | 0.193 | 0.133 | 0.391 | |
-| VRFN (V) | | 0.801 | 0.883 | 0.708 | |
-| `header.drop_mv` (mV) | 30 at most | 13.9 | 17.8 | 9.5 | met |
-| `bias_loop.phase_margin_deg`, no load (deg) | 45 at least | 67.3 | 49.8 | 63.6 | met |
+| `swing.dv_min_v`, all five rail-offset copies (V) | 0.32 at least | 0.394 | 0.418 | 0.349 | met |
+| `swing.dv_max_v`, all five copies (V) | 0.48 at most | 0.425 | 0.470 | 0.381 | met |
+| swing of the copy on the bias cell's rails (V) | | 0.408 to 0.412 | 0.437 to 0.450 | 0.364 to 0.366 | |
+| `swing.sensitivity` (V/V) | 1.5 at most | 0.95 | 1.38 | 1.02 | met |
+| VRFP (V) | | 0.136 | 0.209 | 0.331 | |
+| VRFN (V) | | 0.867 | 0.914 | 0.773 | |
+| `header.drop_mv` (mV) | 30 at most | 13.8 | 17.7 | 9.4 | met |
+| `bias_loop.phase_margin_deg`, no load (deg) | 45 at least | 74.3 | 48.7 | 74.1 | met |
 | `bias_loop.phase_margin_deg`, full load (deg) | 45 at least | 76.3 | 76.3 | 76.3 | met (no overshoot) |
-| `bias_loop.settle_ns`, worst case (ns) | 200 at most | 183.7 | 137.8 | 131.1 | met |
-| `neighbour.dv_min_v` (V) | 0.32 at least | 0.397 | 0.434 | 0.351 | met |
-| `neighbour.dv_max_v` (V) | 0.48 at most | 0.445 | 0.532 | 0.403 | missed at ss, after the 100 us sleep |
-| `neighbour.dv_max_v` around the 200 ns sleep only (V) | | 0.414 | 0.454 | 0.369 | |
+| `bias_loop.settle_ns`, worst case (ns) | 200 at most | 218.9 | 229.4 | 157.5 | missed at tt and ss |
+| `neighbour.dv_min_v`, every case (V) | 0.32 at least | 0.384 | 0.422 | 0.344 | met |
+| `neighbour.dv_max_v`, every case (V) | 0.48 at most | 0.443 | 0.450 | 0.407 | met |
+| `neighbour`, case `sleep` (V) | | 0.384 to 0.443 | 0.424 to 0.450 | 0.344 to 0.406 | |
+| `neighbour`, case `steady` (V) | | 0.402 to 0.442 | 0.422 to 0.450 | 0.361 to 0.405 | |
+| `neighbour`, case `powerup` (V) | | 0.402 to 0.442 | 0.423 to 0.450 | 0.361 to 0.407 | |
+
+The settling miss is new in this pass. On the kept loads, tails and amplifier the loop settled in 172.3 ns at tt before the sleep state was added (`signoff sim ... bias_loop` of aaee64b), and the tail dummies then added about 1.8 um2 of inverted gate per mux on VRFN, which slows VRFN at the full load, and VRFP follows it. With XMDN at half its width the settling was 206.8 ns at tt and the awake mux reached 0.478 V at tt in the neighbour bench, and with no tail dummy the settling was 194.9 ns but the awake mux reached 0.508 V (runs at tt and ss in scratch copies on 2026-12-24, not kept). No tail dummy size meets both rows, so the kept design holds the neighbour rows and misses `bias_settle`. A faster VRFN driver in the bias cell is the lever, and it is not built yet.
 
 The swing bench drives each mux from two muxes at the weakest stated levels (1 = VDD - 0.03 V, 0 = VDD - 0.35 V) and loads it with a third. It runs five copies at once: one on the bias cell's rails, and four with their VDD and VSS moved by 15 mV in each combination. `sensitivity` is the largest change of an output's mean swing against the copy on the bias cell's rails, per volt of offset. The miss at ss comes from the copy with both rails 15 mV low, where the tail sees 15 mV more gate voltage and the load 15 mV less: its swing is 0.486 to 0.495 V.
 
-The phase margin comes from the overshoot of VRFP after a 0.2 uA step into the reference node, read as a second-order loop. No overshoot reads as 76.3 degrees, which is a lower bound. The loop-gain check below compares it with a second simulation. The full load is 16 awake muxes (32 tails) with 0.5 pF of wire on each of VRFN and VRFP, and that case does not overshoot at any corner. Settling is timed from power-up and, in a third case, from IREF arriving 300 ns after the supply, both at the full load. It is limited by the slew of the output stage into the full load, which is why the output stage has four copies.
+The phase margin comes from the overshoot of VRFP after a 0.2 uA step into the reference node, read as a second-order loop. No overshoot reads as 76.3 degrees, which is a lower bound. The loop-gain check below compares it with a second simulation. The full load is 16 awake muxes (32 tails) with 0.5 pF of wire on each of VRFN and VRFP, and that case does not overshoot at any corner. Settling is timed from power-up and, in a third case, from IREF arriving 300 ns after the supply, both at the full load. It is limited by the slew of the output stage into the full load and by VRFN's own settling, which is why the output stage has eight copies.
 
-The neighbour bench runs one awake mux while the other 15 muxes of a full load sleep for 200 ns and then for 100 us, and samples the awake mux's swing in every 2 ns bit from before each sleep to 400 ns after each wake. Its largest time step is 10 ns, so that the long sleep runs in a minute and a half. Around the short sleep it gives the same least swing at tt (0.397 V) as an earlier run of this bench on 2026-12-22 with 1 ns steps and a 10 us long sleep.
+The neighbour bench runs one awake mux at the full load in each of three fixtures (section "Sleep state") and samples its swing in every 2 ns bit around each wake. Its largest time step is 10 ns, so that the 100 us sleep runs in large steps. A corner takes about 8 minutes on one core.
 
 ## Loop gain
 
-`python3 studies/bias_loop_ac.py` opens the loop at the gate of the replica load, keeps it closed at DC through an inductor, and runs an AC analysis of the loop gain on the schematic, with no load and with the full load. On 2026-12-23 it gave:
+`python3 studies/bias_loop_ac.py` opens the loop at the gate of the replica load, keeps it closed at DC through an inductor, and runs an AC analysis of the loop gain on the schematic, with no load and with the full load. It also prints the loop's error and the amplifier's offset (section "Second pass: the loop's error"). On 2026-12-23, at commit aaee64b, which has the kept bias cell and the kept mux without its sleep state, it gave:
 
-| corner | load | loop gain at 1 kHz (dB) | crossover (MHz) | phase margin (deg) | from the bench's overshoot (deg) |
+| corner | load | loop gain at 1 kHz (dB) | crossover (MHz) | phase margin (deg) | V(rl) - V(ref) (mV) |
 |---|---|---|---|---|---|
-| tt | no | 15.5 | 35.9 | 74.2 | 67.3 |
-| tt | full | 15.5 | 6.4 | 95.1 | 76.3 or more |
-| ss | no | 17.0 | 43.9 | 56.3 | 49.8 |
-| ss | full | 16.9 | 8.3 | 90.0 | 76.3 or more |
-| ff | no | 17.9 | 51.4 | 67.8 | 63.6 |
-| ff | full | 17.8 | 9.3 | 92.2 | 76.3 or more |
+| tt | no | 10.2 | 16.4 | 93.3 | -7.63 |
+| tt | full | 10.2 | 4.6 | 103.6 | -7.64 |
+| ss | no | 21.1 | 38.5 | 52.4 | -3.74 |
+| ss | full | 21.1 | 12.0 | 79.7 | -3.75 |
+| ff | no | 10.3 | 23.1 | 91.7 | +0.25 |
+| ff | full | 10.3 | 6.7 | 102.6 | +0.24 |
 
-The bench's reading lies 4 to 7 degrees below the open-loop figure, so it errs on the safe side, and a loop near 45 degrees would show in both. The loop gain is low, 15.5 to 17.9 dB. Which part of the loop limits it, the replica's response to VRFP or the output resistance of the amplifier's four output copies, was not measured.
+The sleep state adds only capacitance on the bias nets, so the no-load rows and the errors hold for the kept cells. The full-load rows were not repeated with it. The bench's no-load reading (48.7 degrees at ss) lies 3.7 degrees below the open-loop figure, so it errs on the safe side. The loop gain is lower at tt and ff than at ss, because the loads' PMOS carries only a small share of the swing there and VRFP sits low (0.136 V at tt), where the output copies are deep in their linear region.
 
 ## Mismatch
 
-The `mcml_swing_mismatch` row draws 30 mismatch samples at tt. The least `dv_min_v` over the samples is 0.332 V (sample 24), against 0.32 V. Over the 30 samples, `dv_min_v` has a mean of 0.386 V and a standard deviation of 20.9 mV. The swing of the copy on the bias cell's rails has a mean of 0.415 V and a standard deviation of 22.5 mV, so its 3-sigma range is 0.348 to 0.483 V. The rhigh resistors are the likely cause, because the kit gives rhigh a relative mismatch of 5 % against 1.5 % for rppd, and they carry most of the load and of the tail's source voltage. This was not separated by a run of its own.
+The `mcml_swing_mismatch` row draws 30 mismatch samples at tt. The least `dv_min_v` over the samples is 0.361 V (sample 24), against 0.32 V. Over the 30 samples, `dv_min_v` has a mean of 0.391 V and a standard deviation of 16.8 mV. The rhigh resistors are the likely main cause, because the kit gives rhigh a relative mismatch of 5 % against 1.5 % for rppd, and they carry most of the load and of the tail's source voltage. This was not separated by a run of its own, nor was the mismatch of the shorter 0.3 um loads.
 
 ## Hand check
 
@@ -97,11 +108,11 @@ The loop sets ΔV = IREF x R_ref. From the kit's rppd sheet resistance (260 ohm 
 
 | corner | R_ref by hand | IREF x R_ref | swing of the copy on the bias cell's rails | ratio |
 |---|---|---|---|---|
-| tt | 20.42 kOhm | 0.408 V | 0.413 V | 1.012 |
-| ss | 22.44 kOhm | 0.449 V | 0.459 V | 1.023 |
-| ff | 18.41 kOhm | 0.368 V | 0.365 V | 0.991 |
+| tt | 20.42 kOhm | 0.408 V | 0.408 to 0.412 V | 1.000 to 1.009 |
+| ss | 22.44 kOhm | 0.449 V | 0.437 to 0.450 V | 0.974 to 1.002 |
+| ff | 18.41 kOhm | 0.368 V | 0.364 to 0.366 V | 0.989 to 0.995 |
 
-A factor of 2 in R_D, or a bench that read the wrong edge, would land far outside this agreement. The mux sits 5 mV (tt) and 10 mV (ss) above the hand value. At the loop's DC operating point the replica level lies 8.8 mV (tt) and 14.3 mV (ss) below the reference level (exploratory operating point of the bias cell alone on 2026-12-22, not kept in the repository). Two causes were seen and not separated: the low loop gain above, and the NMOS output copies of the amplifier, which run at 0.13 to 0.19 V of drain voltage against 0.31 to 0.34 V on their diode.
+A factor of 2 in R_D, or a bench that read the wrong edge, would land far outside this agreement. The range at ss is the spread between Z and ZN of the copy on the bias cell's rails (12.4 mV). The loop's error of the first pass (8.8 mV at tt and 14.3 mV at ss) is now 7.6 and 3.7 mV.
 
 ## Designs tried
 
@@ -119,18 +130,61 @@ The first four rows are exploratory DC operating points of the mux with the repl
 
 Near the edge of its linear region a PMOS load multiplies any offset of its source-gate voltage, as design review row B1 expected. With the series resistor the PMOS carries less than half of the swing and works deep in its linear region, and the VDD part of the sensitivity falls to about 0.3. What remains is the VSS part, 1.1 to 1.4 in the exploratory runs: VRFN is sent as a voltage, so 15 mV of VSS offset moves every tail's current by the gate-source change over the tail's effective overdrive. More degeneration needs more drain voltage, which the ss corner does not have (the stage-2 tail node sits at 0.37 V there).
 
+### Second pass: the sensitivity
+
+The first pass left the sensitivity at 1.62 (tt), 2.29 (ss) and 1.64 (ff). The offset copies split it into its two parts. At tt the copy with both rails 15 mV high moved the swing by -23 mV and the copy with VDD high and VSS low by +12 mV, so the VDD part was about -0.37 V/V and the VSS part about -1.17 V/V. The worst copy adds both, so their sizes must sum to 1.5 or less. Each row below is a run of the committed swing bench on changed schematics, with every tail copy of the bias cell changed alike.
+
+| design | sensitivity tt / ss / ff (V/V) | `dv_max_v` tt / ss / ff (V) | run folder (not kept) | why it was left |
+|---|---|---|---|---|
+| wide tails 10/1 in weak inversion with 4.5 um of rhigh | 1.69 / 2.19 / 1.66 | 0.445 / 0.516 / 0.396 | `build/w10l1r45` | at 125 C the tail still needs 0.20 V of drain voltage, so little headroom is freed for the resistor |
+| stage-2 pairs 4/0.13, tails 2/2 with 5 um of rhigh | 1.23 / 1.87 / 1.27 | 0.436 / 0.492 / 0.382 | `build/p4r5` | misses at ss, and VRFN (the IREF pin) reaches 1.027 V at ss with VDD at 1.08 V |
+| tails 2/1 with 5 um, loads 1.8/0.5 with 5 um of rhigh, stage-2 upper devices 4/0.13 | 0.94 / 1.27 / 0.99 | 0.432 / 0.472 / 0.383 | `build/D4` | full-load settling 317.9 ns at tt, because the weaker loop gain of a load with less PMOS share slows VRFP |
+| as above with loads 1.1/0.3, eight output copies and a 40/1 capacitor, 5 um load resistors | 0.95 / 1.34 / 1.00 | 0.432 / 0.474 / 0.384 | `build/final` | VRFP sits at 0.105 V at tt, where the loop gain at 1 kHz is only 2.5 dB, so the loop has almost no range left |
+| the same with 4.9 um load resistors (kept) | see "Figures" | | | kept |
+| the same with 4.8, 4.7, 4.4 and 4.0 um load resistors | ss 1.45, 1.54, 1.82, 2.39 | ss 0.472, 0.473, 0.478, 0.487 | `/tmp/rl_*` scratch copies | the PMOS share grows as the resistor shortens, and with it the VDD part |
+
+These runs were made in scratch copies of the repository on 2026-12-23, and their folders are not kept. Two exploratory runs with ideal sources showed the bound. A tail gate that follows its own VSS exactly still gave 1.43 at ss, because the tail also loses 15 mV of drain voltage, and a tail that ignores its VSS completely gave 0.81, all of it from VDD. The stage-2 tail node sits at only 0.39 V at ss, so degeneration of any kind cannot take the VSS part under about swing / 0.39 V = 1.2. The kept design therefore cuts the VDD part too: with about 5 um of rhigh the PMOS carries a small share of each load, and the wider upper devices of the stage-2 stacks give the tail more drain voltage. With 5 um resistors the VDD part was about 0.1 to 0.3 and the VSS part about 0.9 to 1.1.
+
+A tail bias that follows the cell's own VSS needs a current, not a voltage, at each cell. A current line to each mux, feeding a local diode built like a tail, was tried on a scratch test cell with a new pin and a PMOS copy per mux in the bias cell. With 4/1 tails and diode, 3 um of rhigh and 8/1 copies it gave 0.20 at tt and 0.54 at ss, and the ff operating point did not converge. With the kept 2/1 tails the line's PMOS copy ran out of headroom at ss. The line needs a pin and a routed net per mux, so it stays a proposal. A divider from VRFN to the cell's VSS was judged on paper only: it takes DC current out of IREF's diode, and any useful ratio needs VRFN above VDD at ss.
+
+### Second pass: the loop's error
+
+`python3 studies/bias_loop_ac.py` also prints the replica level's error V(rl) - V(ref) at the closed loop's operating point, and the amplifier's input offset with VRFP held by a source at that level (the input difference at which the source carries no current). The two agree at every corner, so the error is the amplifier's offset. On the first-pass cells (2026-12-23) the error was -8.78 mV (tt), -14.32 mV (ss) and +2.18 mV (ff). The NMOS output copies run at VRFP's drain voltage and the mirror diode at its own gate voltage, about 0.34 V, so the copies carry less than the diode (design review Q4).
+
+| design | error tt / ss / ff (mV) | `settle_ns` tt / ss (ns) | why it was left |
+|---|---|---|---|
+| a PMOS-input amplifier that compares the diode's drain with VRFP and drives the mirror gate | +0.23 / +0.80 / no operating point | | the inner loop had 36.5 degrees at ss, and the AC deck at ss found a false state with VRFP at 0 V |
+| a 4/0.5 cascode on the diode whose gate a small amplifier drives, so that the diode's drain equals VRFP | +0.06 / -0.28 / +2.47 | 203.6 / 234.5 | settling misses. With an exact loop VRFP follows VRFN, which settles in about 30 to 43 ns at the full load. On the kept tails and loads it still gave 216.2 ns at tt (`build/b3` of a scratch copy) |
+| a cascode on the diode whose gate is one PMOS follower shift above VRFP (kept, with the follower 4/0.5 and its source 0.5/4) | -5.82 / -9.49 / +2.74 on the first-pass cells | 189.2 / 197.8 | kept, because it holds every bias_loop row |
+
+The first two rows are exploratory decks of the bias cell alone on 2026-12-23, not kept. The follower's shift tracks VRFP over the corners without a second loop, so the loop keeps its margin. It removes only part of the error, because an exact hold makes the settling miss. On the kept cells the error is given under "Loop gain".
+
 ## Neighbour decision
 
 Without isolation, 15 muxes entering sleep together pulled VRFP from 0.18 to 0.00 V and VRFN from 0.80 to 0.63 V at tt, and waking lifted them to 0.33 and 0.98 V. The awake mux's swing went from 0.152 to 0.735 V (exploratory transient on 2026-12-22, not kept). No capacitor that fits the bias cell absorbs that charge. So each cell isolates its own bias nodes while ACTIVE = 0, which the architecture allows as its first choice.
 
 A switch alone was not enough. The collapsing virtual rail couples `loadbias` below ground, where the NMOS switch conducts again and VRFP still fell by 120 mV. With a local 5/1 um PMOS capacitor on `loadbias`, the floating node stays above the switch's threshold and keeps its charge, so it returns to VRFP when the cell wakes. Around the 200 ns sleep the awake mux then stays within 0.351 to 0.454 V at every corner.
 
-`loadbias` drifts while it floats, because the switch and the capacitor leak. In an exploratory run on 2026-12-22 (not kept), it was -0.04 V 1 us into a sleep at tt and 0.18 V after 49 us, and `tailbias` fell from 0.80 to 0.49 V in the same time. After a long sleep the woken cell therefore returns a charge that no longer matches, and VRFP rises. After the 100 us sleep of the committed bench the awake mux reaches 0.532 V at ss, against 0.48 V, so `mcml_swing_neighbours_max` misses there. The miss is expected to grow with longer sleeps, which were not simulated.
+The floating node drifts, because the switch and the capacitor leak. In an exploratory run on 2026-12-22 (not kept) `loadbias` was -0.04 V 1 us into a sleep at tt and 0.18 V after 49 us, and `tailbias` fell from 0.80 to 0.49 V. After the bench's 100 us sleep the awake mux reached 0.532 V at ss. A hold at VRFP makes it worse (design review Q3), because sleep entry kicks `loadbias` by -0.181 V at ss as the loads' channels vanish, and the wake kicks it back.
 
-One fix was tried in the same exploratory way: a weak NMOS switch of 0.15/10 um in place of the 0.5/0.13 um switch, so that the returned charge reaches VRFP slowly. It brought the ss maximum after the long sleep to 0.478 V, but at tt the awake mux fell to 0.311 V right after the wake, and a 0.15/20 um switch did worse (0.283 V). In that tt run, 1 ns after the wake VRFP stood 100 mV high and VRFN 95 mV low, and the awake mux recovered within about 30 ns. The likely causes are the 1.5 um² gate of each long switch, which couples the rise of ACTIVE into VRFP, and the drifted `tailbias` nodes, which pull VRFN down when their switches close. Neither was separated, so the strong switch stays.
+## Sleep state
+
+A sleeping cell must return to VRFP and VRFN exactly the charge that sleep entry took, after any sleep and after a power-up asleep. The kept design cancels the kick and then holds both nodes at VRFP and VRFN:
+
+- XMDP, a PMOS whose gate is `loadbias` and whose source and drain sit on `sleepd`, forms its channel as the four loads lose theirs. XMDN, an NMOS on `tailbias`, loses its channel as the tails go linear. Each is scaled to the gate area of the devices it cancels.
+- `sleepd` follows `sleep` through XRDS (about 20 kOhm), so that the dummies move about 1 ns after the switches open and together with the virtual rails. XMDF pulls `sleepd` down as soon as ACTIVE rises, so that at the wake the dummies move before XMSN closes.
+- XMWP and XMWN always join `loadbias` to VRFP and `tailbias` to VRFN. With no kick left, a hold at the bias level is the right level, so the nodes settle there from power-up and stay there through any sleep.
+
+The dummies track the loads over the corners, but the tail dummy does not track the tails exactly. On the first-pass sizes it was set to null the charge at ss, which left about +5 fC per mux into VRFN at tt and ff. Charge per woken mux into VRFP on the first-pass sizes, from exploratory decks with the bias nets held by sources (2026-12-23, not kept), was 0.3 to 1.6 fC after a 200 ns sleep, a 20 us sleep, a sleep from the DC operating point and a power-up asleep, against 0.5 to 63 fC for the floating nodes. Other schemes were left: weak paths alone returned 12 to 27 fC, dummies alone left the drift, dummies with no switches let every edge's timing mismatch reach the shared nets, and dummies that moved on `sleep` itself kicked VRFN by +41 mV at ss at sleep entry.
+
+The `neighbour` bench has three fixtures, each with its own bias cell, wire, awake mux and 15 neighbours: the sleeps of 200 ns and 100 us (case `sleep`), a sleep that starts from the sleeping cells' DC operating point and ends at 300 ns, which stands for a sleep of any length (case `steady`), and a power-up with the neighbours asleep and their first wake at 600 ns (case `powerup`). Every node carries 1 TOhm to ground (`.option rshunt`), because the power-up fixture otherwise stopped with a time step too small during its ramp. On the first-pass cells with the kept sleep state the shunt changed no figure in its fourth digit at ss and ff. On the first-pass cells with floating nodes, both new cases put the awake mux in the wrong state (swings down to -0.93 V), and the ff run stopped at 26.9 ns even with the shunt.
 
 ## Still open
 
-- `mcml_swing_max` misses at ss in the offset copy with both rails 15 mV low (0.495 V), `mcml_swing_sensitivity` misses at every corner (1.62 to 2.29), and `mcml_swing_neighbours_max` misses at ss after a 100 us sleep (0.532 V). All three are rows in `signoff/pending`.
-- Every row is held to the schematic only. The layouts, extraction, the swing after extraction and the bias cell's width (under 40 um, with R_ref in two 19.6 um segments and a 30 um capacitor) come with the layout of each cell.
+- `bias_settle` misses at tt (218.9 ns) and ss (229.4 ns) since the tail dummies were added, and it is a row in `signoff/pending`.
+- The loop's error is cut, not removed: -7.6 mV at tt, -3.7 mV at ss and +0.2 mV at ff. An exact hold of the mirror diode's drain makes the settling miss further.
+- The mux grows to 180 sites (86.4 um), past the block's tap gap of 126 sites (design review S7). The bias cell's width was not placed again.
+- IREF sits at 0.914 V at ss, which leaves the current reference 0.17 V of VDD. No row checks that headroom.
+- The current line to each cell (section "Second pass: the sensitivity") is a proposal only.
+- Every row is held to the schematic only. The layouts, extraction and the swing after extraction come with the layout of each cell.
 - The energy-model proof (`eav`), the header study and the ebuf are not part of this study.
