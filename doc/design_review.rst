@@ -211,7 +211,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - The architecture's plain PMOS loads work near saturation, where a load's incremental resistance is about twice its mean. With the 15 mV rail offsets the swing of an early sizing ran from 0.140 to 0.846 V at tt, a sensitivity of up to 20.
      - high
      - Each load is a 1.1/0.3 um PMOS in series with 4.9 um of rhigh, so the PMOS carries a small share of the swing. Each tail, the bias diode among them, is a 2/1 um NMOS with 5 um of rhigh in its source, and the upper devices of the stage-2 stacks are 4 um wide, which gives the tail more drain voltage. The VSS part cannot fall under about swing / 0.39 V = 1.2 at ss by degeneration alone, because the tail node sits at 0.39 V, so the VDD part was cut too. A current line to each cell would make the tails follow their own VSS, but it needs a net per cell and stays a proposal (``studies/mcml_sizing.md``, second pass).
-     - ``swing`` bench, project row ``mcml_swing_sensitivity``: met at 0.95 (tt), 1.38 (ss) and 1.02 (ff) on the schematics. Open until the layout exists (``blocksynth:spec:mcml_swing_sensitivity``).
+     - ``swing`` bench, project row ``mcml_swing_sensitivity``: met at 0.95 (tt), 1.38 (ss) and 1.02 (ff) on the schematics (``signoff run signoff/blocksynth.toml --only spec`` at 197b6cf, 2026-12-24). Open until the layout exists (``blocksynth:spec:mcml_swing_sensitivity``).
    * - S2
      - The feedback device of stage 2 alone leaves the tail more drain voltage than a data pair of two devices, so the tail carried more current while Z was low. Z and ZN differed by 60 mV at ss.
      - medium
@@ -236,7 +236,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - The isolated ``loadbias`` node drifts while it floats (-0.04 V at 1 us and 0.18 V at 49 us into a sleep at tt), and ``tailbias`` falls from 0.80 to 0.49 V in the same time, so after a long sleep a woken cell kicks the shared VRFP and VRFN. After 100 us of sleep, 15 waking muxes lifted the awake mux's swing to 0.532 V at ss.
      - high
      - Dummy devices on ``sleepd`` (XMDP on ``loadbias``, XMDN on ``tailbias``) cancel the charge that sleep entry takes from the bias nodes, and weak devices (XMWP 0.15/8, XMWN 0.15/4) always join the nodes to VRFP and VRFN, so a sleeping node sits at its bias level after any sleep. ``sleepd`` follows ``sleep`` through about 20 kOhm and falls at once when ACTIVE rises, so the dummies move with the virtual rails at both edges.
-     - ``neighbour`` bench with its 200 ns and 100 us sleeps and its sleep from the DC operating point: the awake mux stays within 0.344 to 0.450 V over every case and corner, so ``mcml_swing_neighbours_max`` is met on the schematics (``blocksynth:spec:mcml_swing_neighbours_max``).
+     - ``neighbour`` bench with its 200 ns and 100 us sleeps and its sleep from the DC operating point: the awake mux stays within 0.344 to 0.450 V over every case and corner, so ``mcml_swing_neighbours_max`` is met on the schematics (``signoff sim signoff/blocksynth.toml neighbour --schematic --samples 0`` at 0d79417, 2026-12-24) (``blocksynth:spec:mcml_swing_neighbours_max``).
    * - S7
      - The second sizing pass grows the mux from 121 to 180 sites (58.08 to 86.4 um): the kick dummies, the weak paths and the delay resistor take about 57 sites, and the wider stage-2 devices and longer resistors the rest. The block's taps leave a run of 126 sites, so the mux no longer fits between them (row Q2).
      - high
@@ -246,7 +246,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - A mux whose neighbours power up asleep loses its swing at their first wake. While VDD and IREF ramp with ACTIVE low, the 5/1 um capacitor on each sleeping ``loadbias`` pulls that node up with VDD, to 0.97 V at ss, 1.09 V at tt and 1.20 V at ff, far above VRFP (0.133, 0.193 and 0.391 V). At the first wake each mux returns 56 to 64 fC into VRFP, against 0.4 to 0.9 fC after a 200 ns sleep, VRFP peaks at 0.475 to 0.708 V, and the awake mux swings up to 0.90 V and misses bits for 18 to 34 ns at the full load of 15 neighbours. The ``neighbour`` bench started awake and ``bias_loop`` powers up with ACTIVE high, so neither saw it.
      - high
      - The ``neighbour`` bench has a case ``powerup`` in which VDD and IREF ramp from 0 in 10 ns with the neighbours asleep and they wake at 600 ns. The weak paths of row S6 bring ``loadbias`` and ``tailbias`` to VRFP and VRFN from power-up, so the first wake returns the same small charge as any other.
-     - ``neighbour`` bench, case ``powerup``: the awake mux stays within 0.361 to 0.450 V over the corners on the schematics.
+     - ``neighbour`` bench, case ``powerup``: the awake mux stays within 0.361 to 0.450 V over the corners on the schematics (``signoff sim signoff/blocksynth.toml neighbour --schematic --samples 0`` at 0d79417, 2026-12-24).
    * - Q2
      - With the platform's taps at a distance of 15 um in a checkerboard, every row held a 0.96 um ``bs_tap`` every 30 um, so its longest free run was about 29 um, and the core was 40.32 um wide. Neither the 60 um mux nor the 130 um bias cell could be legalised, so ``routed`` and the IR-drop check could not run with them.
      - high
@@ -256,11 +256,11 @@ This table keeps the findings of the four rounds of the architecture's design re
      - Holding a sleeping mux's ``loadbias`` and ``tailbias`` at VRFP and VRFN makes the awake mux worse, not better. Sleep entry kicks ``loadbias`` by -0.181 V at ss and the wake kicks it back, so the charge balances only if the node still holds the kicked level. A woken mux returns 0.36 fC into VRFP after a floating 200 ns sleep, 5.5 fC after a floating 20 us sleep and 11.4 fC after a 20 us sleep held at VRFP through 20 MOhm. At the full load after 20 us the floating design keeps the awake mux at 0.450 to 0.474 V, and the held one reaches 0.635 V for 72 ns.
      - medium
      - A hold alone is struck. The kick is cancelled by the dummies of row S6, and only then are the nodes held at VRFP and VRFN. On the first-pass sizes a woken mux then returned 0.3 to 1.6 fC into VRFP after every kind of sleep (exploratory decks, ``studies/mcml_sizing.md``, "Sleep state").
-     - ``neighbour`` bench, case ``steady``, whose sleep starts from the sleeping cells' DC operating point and so stands for a sleep of any length: the awake mux stays within 0.361 to 0.450 V over the corners on the schematics.
+     - ``neighbour`` bench, case ``steady``, whose sleep starts from the sleeping cells' DC operating point and so stands for a sleep of any length: the awake mux stays within 0.361 to 0.450 V over the corners on the schematics (``signoff sim signoff/blocksynth.toml neighbour --schematic --samples 0`` at 0d79417, 2026-12-24).
    * - Q4
      - Longer devices give the bias loop no more gain. The amplifier alone, with VRFP forced to its closed-loop level, has an input offset of -14.29 mV at ss and -8.78 mV at tt, the replica errors of the sizing study, while with VRFP forced to the NMOS mirror diode's 0.34 V it is +2.84 and -0.01 mV. The NMOS output copies work at VRFP's drain voltage, where a 2/0.5 um copy of a 5 uA diode carries 4.03 uA at ss, and their output resistance at 0.133 V is 117, 114, 109 and 107 kOhm for L = 0.5, 1, 2 and 4 um. A cascode has no headroom, and another gain stage adds a pole to a loop with 49.8 degrees at ss.
      - medium
-     - Partly fixed. A cascode on the mirror diode, whose gate is one PMOS follower shift above VRFP, holds the diode's drain near VRFP without a second loop. The error is -7.6 mV at tt, -3.7 mV at ss and +0.2 mV at ff, against -8.8, -14.3 and +2.2 mV before. An exact hold (a small amplifier on the cascode's gate) brought the error under 0.3 mV but made full-load settling miss (216.2 ns at tt on the kept loads and tails), because an exact loop makes VRFP follow VRFN's slower settling.
+     - Partly fixed. A cascode on the mirror diode, whose gate is one PMOS follower shift above VRFP, holds the diode's drain near VRFP without a second loop. The error is -7.6 mV at tt, -3.7 mV at ss and +0.2 mV at ff (``python3 studies/bias_loop_ac.py`` at aaee64b, 2026-12-23), against -8.8, -14.3 and +2.2 mV before. An exact hold (a small amplifier on the cascode's gate) brought the error under 0.3 mV but made full-load settling miss (216.2 ns at tt on the kept loads and tails), because an exact loop makes VRFP follow VRFN's slower settling.
      - ``studies/bias_loop_ac.py`` prints the error and the amplifier's offset at every corner, and ``bias_loop`` holds its rows (``project:design:bias_mirror_drain`` for the part of the error that remains).
    * - Q5
      - The pin-access rule asked for one free point per pin, where a block router needs a window. In an SRMCML cell VRFN and VRFP run the full width on Metal2 (y = 0.34 to 0.54 and 2.40 to 2.60 um). A Via1 on track 0.84 brings its Metal2 0.20 um from VRFN against the 0.21 um of M2.b, track 2.10 mirrors it, and tracks 0.42 and 2.52 lie under the bias tracks, so only tracks 1.26 and 1.68 take a via. Metal2 cannot leave past the bias tracks and the cell's Metal3 is an obstruction, so the block stacks Via1, Via2 and Via3 there. The stack's Metal3 (0.29 by 0.21 um) is under the 0.144 um2 of Mn.d, so it grows to 0.72 um along the track and needs Mn.b to the cell's Metal3 at each end, 1.14 um of free track in all. A bias pin is reached by a Via2 on its own track, whose Metal3 reaches 0.20 um from a Metal3 wire on track 0.84 (or 2.10), so that track must be free there too.
