@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from blocksynth import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("decks", ROOT / "benches" / "decks.py")
 decks = importlib.util.module_from_spec(SPEC)
@@ -99,6 +101,16 @@ def case_of(name):
 def pwl_points(line):
     words = re.search(r"pwl\((.*)\)", line).group(1).split()
     return [(float(words[i].rstrip("n")), words[i + 1]) for i in range(0, len(words), 2)]
+
+
+def test_neighbour_figures_read_every_sample_of_the_deck():
+    print("neighbour: the figures read each of the deck's samples, and its cases are those the figures require")
+    samples = SAMPLE.findall(decks.neighbour_deck())
+    log = "\n".join(f"{side}_{name} = {1.0 if side == 'hi' else 0.6}" for side, name, _, _ in samples)
+    found = dict(figures.neighbour(log))
+    assert set(decks.NEIGHBOUR_CASES) == set(figures.NEIGHBOUR_CASES)
+    assert found["samples"] == len(samples) / 2
+    assert found["dv_min_v"] == pytest.approx(0.4) and found["dv_max_v"] == pytest.approx(0.4)
 
 
 def test_neighbour_samples_follow_the_data():
