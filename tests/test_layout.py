@@ -88,6 +88,27 @@ def test_notch_between_parallel_runs():
     assert not route.notch((0.0, 0.0, 0.16, 1.0), (0.0, 0.9, 1.0, 1.06), space)
 
 
+def oriented(box, kind):
+    return box if kind == "v" else (box[1], box[0], box[3], box[2])
+
+
+@pytest.mark.parametrize("kind", ["v", "h"])
+def test_notch_between_nested_runs_at_each_edge(kind):
+    # a wire nested in a wider run of its own net, flush with one edge, then one grid step past it
+    space, width, step = rules.rule("M1.b"), rules.rule("M1.a"), rules.grid()
+    wide = oriented((0.40, 0.0, 0.70, 1.0), kind)
+    for edge, low, shift in (("lower", 0.40, -step), ("upper", 0.70 - width, step)):
+        flush = oriented((low, 0.5, low + width, 2.0), kind)
+        past = oriented((low + shift, 0.5, low + width + shift, 2.0), kind)
+        print(f"{kind} runs: a {width} um wire flush with the {edge} edge of a 0.3 um run, then {abs(shift)} um past it")
+
+        # check the wire as the second run (around) and as the first (inside)
+        assert not route.notch(wide, flush, space)
+        assert not route.notch(flush, wide, space)
+        assert route.notch(wide, past, space)
+        assert route.notch(past, wide, space)
+
+
 def test_separation_takes_corners_euclidean():
     assert route.separation((0, 0, 1, 1), (1.3, 1.4, 2, 2)) == pytest.approx(0.5)
     assert route.separation((0, 0, 1, 1), (0.5, 0.5, 2, 2)) < 0
