@@ -3,7 +3,8 @@
 import pytest
 
 from blocksynth import rules
-from blocksynth.route import RouteError, Router, Terminal, access_name, bridge, least_runs, union_area
+from blocksynth.route import (HISTORY_STEP, NEIGHBOUR_NETS, RouteError, Router, Terminal, access_name, bridge,
+                              least_runs, union_area)
 from blocksynth.template import TEMPLATE
 
 WIDTH = 4.8
@@ -131,6 +132,41 @@ def test_negotiation_fails_after_its_rounds():
     router = Router(WIDTH, terminals, obstacles=wall, metal3=True)
     with pytest.raises(RouteError):
         router.negotiate(["A"], rounds=2)
+
+
+def crossed_run(verticals):
+    """A router after one round on A's Metal1 run along track 1.26, crossed by `verticals` nets.
+
+    Each crossing net joins a strip below the track to one above it, both M1.b clear of A's wire,
+    so that crossing A costs less in the first round than a Metal2 hop.
+    """
+    nets = ["A"] + [f"X{index}" for index in range(verticals)]
+    columns = [1.44 * (index + 1) for index in range(verticals)]
+    terminals = [strip("A", 0.48, 1.10, 1.42), strip("A", 7.20, 1.10, 1.42)]
+    for net, x in zip(nets[1:], columns):
+        terminals += [strip(net, x, 0.40, 1.00), strip(net, x, 1.52, 2.40)]
+    router = Router(7.68, terminals, metal3=True)
+    with pytest.raises(RouteError, match="still cross after 1 rounds"):
+        router.negotiate(nets, rounds=1)
+    return router, columns
+
+
+@pytest.mark.parametrize("verticals, charged", [(NEIGHBOUR_NETS - 1, True), (NEIGHBOUR_NETS, False)],
+                         ids=["at_the_limit", "one_past"])
+def test_history_near_crossings_once_few_nets_cross(verticals, charged):
+    router, columns = crossed_run(verticals)
+    history = {(node[0], *(round(value, 4) for value in router.point(node))): value
+               for node, value in router.history.items()}
+
+    # take A's node 0.48 um before each crossing, clear of every crossing net but within reach
+    for x in columns:
+        near = history.get((0, round(x - 0.48, 4), 1.26), 0.0)
+        print(f"A at x = {x - 0.48:.2f} um, before the crossing at {x:.2f} um: history {near}")
+        assert near == pytest.approx(HISTORY_STEP if charged else 0.0)
+
+    crossing = router.crossings()
+    print(f"{len(crossing)} nets cross after the first round: {', '.join(sorted(crossing))}")
+    assert len(crossing) == verticals + 1
 
 
 def mended(boxes, walls=()):
