@@ -176,7 +176,7 @@ This table keeps the findings of the four rounds of the architecture's design re
      - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried on Metal1 and Metal2 left one net without a path.
      - high
      - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.3 per round, and a place where they crossed gains history; once four or fewer nets cross, every step within 0.6 um along x of a crossing gains history too, so that a net in the way moves. Each signal pin gets its access point in the same search (row Q5). Each group's row search now continues the band run that the groups before it left open, so all four load gates share one loadbias pad, and the recipe's groups run sleep driver, both header slices with their loads, stage 2's pull-down, then stage 1's pull-down at the far side. With these the mux routed in 24 rounds at 121 sites (58.08 um, 281 s) and was drawn, and signoff ``drc`` and ``lvs`` of that drawing on a scratch configuration found rows F11, F12 and F13 and an LU.a error (below). With F11 fixed, XMCP moves 0.35 um to the right in the same 121 sites, and 40 rounds no longer close: 9 nets still crossed at round 32 with the content centred (the run was stopped there), 5 with the content at the left (loadbias, sleep, st, str, znr), 5 at the right (n1, sleep, st, str, znr), 6 at 122 sites (loadbias, sleep, st, str, tailbias, vv1), 9 with 0.12 um more room between band runs, and 11 at 123 sites at round 38. The earlier runs, before the band-run change and the new order, left 2 to 10 nets (loadbias and sn at best, at 125 sites); with stage 2's six 2 um devices at 1.72 um in two fingers, tried on a copy of the schematic and not as a sizing, 40 rounds left 8 nets at 120 sites. All these runs were made on 2026-12-23 with the router of this change, and none of them is a test. The levers, in the order expected to pay: a second row for the pull-downs, with a band of its own, which frees the one band of the stage-2 combs and of stage 1's pads; vertical Metal3 jogs between the tracks, which the architecture does not allow today; and a search over group orders and offsets, each of which costs a 15 to 20 minute negotiation. No device was shrunk. LU.a: in signoff's row of the cell between two taps, the PMOS of the sleep driver and both header slices spans 0.34 to 20.745 um, and its far end lies about 21.2 um from the left tap's well tie, past 20 um; no PMOS lies in the right 37 um. An order with a header slice at the right end, or a well tie inside the cell where its upper half is empty, would meet it.
-     - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss at 8 rounds), ``tests/test_route_metal3.py`` for the router, ``project:cell:bs_mcml_mux2``.
+     - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss at 8 rounds), ``tests/test_route_metal3.py`` for the router, ``project:cell:bs_mcml_mux2``. ``tests/test_route_metal3.py::test_history_near_crossings_once_few_nets_cross`` pins the trigger of the history near crossings: three nets cross a Metal1 run of net A in the first round, so four nets cross and A's node 0.48 um before each crossing gains one history step, while with a fourth net across the run (five nets) that node gains none. ``tests/test_layout.py::test_notch_between_nested_runs_at_each_edge`` pins the nesting test of ``notch`` at all four edges: a wire flush with either edge of a wider run of its own net is no notch, whether it is the first run or the second, and the same wire one grid step (0.005 um) past that edge is one. A draw of single mutations over the router left four changes that no test can see, and you can expect them to survive the next draw too: the search's choice between two ends of equal cost, the tolerance of the neck test, a separation of exactly the space less the 1e-6 um tolerance, and the bias half-width in ``signal_tracks``, which on this template gives the same two tracks (1.26 and 1.68 um) at either value.
    * - P1
      - Merged actives of unequal width broke Gat.d: the wider active ran 0.04 um from the narrower device's poly end cap.
      - high
