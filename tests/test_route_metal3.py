@@ -158,15 +158,16 @@ def test_history_near_crossings_once_few_nets_cross(verticals, charged):
     history = {(node[0], *(round(value, 4) for value in router.point(node))): value
                for node, value in router.history.items()}
 
+    # count the crossing nets again, after the round's history is read
+    crossing = router.crossings()
+    print(f"{len(crossing)} nets cross after the first round: {', '.join(sorted(crossing))}")
+    assert len(crossing) == verticals + 1
+
     # take A's node 0.48 um before each crossing, clear of every crossing net but within reach
     for x in columns:
         near = history.get((0, round(x - 0.48, 4), 1.26), 0.0)
         print(f"A at x = {x - 0.48:.2f} um, before the crossing at {x:.2f} um: history {near}")
         assert near == pytest.approx(HISTORY_STEP if charged else 0.0)
-
-    crossing = router.crossings()
-    print(f"{len(crossing)} nets cross after the first round: {', '.join(sorted(crossing))}")
-    assert len(crossing) == verticals + 1
 
 
 def mended(boxes, walls=()):
