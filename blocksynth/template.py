@@ -53,15 +53,24 @@ class Template:
 
     @property
     def metal2_tracks(self):
-        """Horizontal Metal2 tracks between the bias tracks, at the least width and space of Metal2."""
+        """Horizontal Metal2 tracks between the bias tracks: the Via2 rows, where a Via2 or Via1 landing
+        on one track keeps Mn.b from a wire on the next."""
         from blocksynth import rules
 
-        width = rules.rule("Mn.a")
-        pitch = width + rules.rule("Mn.b")
-        first = self.vrfn_y + self.bias_width / 2 + rules.rule("Mn.b") + width / 2
-        last = self.vrfp_y - self.bias_width / 2 - rules.rule("Mn.b") - width / 2
-        count = int((last - first) / pitch + 1e-6) + 1
-        return [round(first + index * pitch, 3) for index in range(count)]
+        space = rules.rule("Mn.b")
+        tracks = []
+        for row, _ in self.via2_rows:
+            if not tracks or row - tracks[-1] >= self.landing_half + space + rules.rule("Mn.a") / 2 - 1e-9:
+                tracks.append(row)
+        return tracks
+
+    @property
+    def landing_half(self):
+        """Half height of a Via1 or Via2 landing on a horizontal Metal2 track, its short enclosure across."""
+        from blocksynth import rules
+
+        return round(max(rules.rule("Vn.a") / 2 + rules.rule("Vn.c"), rules.rule("V1.a") / 2 + rules.rule("Mn.c"),
+                         rules.rule("Mn.a") / 2), 4)
 
     @property
     def via2_rows(self):

@@ -90,11 +90,48 @@ def test_metal2_tracks_from_rule_table():
     space = rules.rule("Mn.b")
     tracks = TEMPLATE.metal2_tracks
     print(f"Metal2 tracks: {tracks}")
-    assert tracks == [0.85, 1.26, 1.67, 2.08]
+    assert tracks == [0.85, 1.26, 1.68, 2.09]
+    assert tracks == [row for row, _ in TEMPLATE.via2_rows]
     for low, high in zip(tracks, tracks[1:]):
         assert high - low >= width + space - 1e-9
     assert tracks[0] - width / 2 - (TEMPLATE.vrfn_y + TEMPLATE.bias_width / 2) >= space - 1e-9
     assert TEMPLATE.vrfp_y - TEMPLATE.bias_width / 2 - (tracks[-1] + width / 2) >= space - 1e-9
+
+
+def test_landing_half_from_rule_table():
+    half = TEMPLATE.landing_half
+    print(f"Via1 and Via2 landings are {2 * half:.2f} um tall on a Metal2 track")
+    assert half == pytest.approx(rules.rule("Vn.a") / 2 + rules.rule("Vn.c"))
+    assert half == pytest.approx(rules.rule("V1.a") / 2 + rules.rule("Mn.c"))
+    assert half >= rules.rule("Mn.a") / 2 - 1e-9
+
+
+def landing_gap(landing_row, wire_row):
+    """Space between a Via2 landing on one Metal2 row and a wire on another, in nm."""
+    half = TEMPLATE.landing_half
+    wire = rules.rule("Mn.a") / 2
+    low, high = sorted((landing_row, wire_row))
+    lower_half, upper_half = (half, wire) if landing_row < wire_row else (wire, half)
+    return round((high - upper_half - low - lower_half) * 1000)
+
+
+@pytest.mark.parametrize("index", range(3))
+def test_via2_landing_keeps_space_to_the_next_track(index):
+    tracks = TEMPLATE.metal2_tracks
+    space = round(rules.rule("Mn.b") * 1000)
+    first, second = tracks[index], tracks[index + 1]
+    gaps = (landing_gap(first, second), landing_gap(second, first))
+    print(f"Via2 landing on {first} to a wire on {second}, and back: {gaps} nm")
+    assert min(gaps) >= space
+
+
+def test_via2_landing_beside_the_former_track_breaks_spacing():
+    # a wire on 2.08, the Metal2 track before the tracks moved onto the Via2 rows, comes 0.20 um
+    # from a Via2 landing on row 1.68
+    tracks = TEMPLATE.metal2_tracks
+    gap = landing_gap(tracks[2], round(tracks[3] - rules.grid(), 3))
+    print(f"Via2 landing on {tracks[2]} to a wire one grid step under {tracks[3]}: {gap} nm")
+    assert gap < round(rules.rule("Mn.b") * 1000)
 
 
 def drop(y, rail):
