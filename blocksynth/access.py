@@ -235,6 +235,10 @@ def clear(box, others, space):
     return True
 
 
+def touching(box, other):
+    return max(other[0] - box[2], box[0] - other[2]) <= 0 and max(other[1] - box[3], box[1] - other[3]) <= 0
+
+
 def near(boxes, y, reach):
     return [box for box in boxes if box[1] - reach < y < box[3] + reach]
 
@@ -256,7 +260,11 @@ def grid_points(ranges):
 
 
 def pin_access(macro, pin):
-    """Access points in nm of one pin: Via1 onto its Metal1 or Via2 onto its Metal2, then Via2 and Via3."""
+    """Access points in nm of one pin: Via1 onto its Metal1 or Via2 onto its Metal2, then Via2 and Via3.
+
+    The stack's Metal2 landing keeps Mn.b from every Metal2 shape of the cell that it does not touch,
+    the pin's own included, and its Metal3 from every Metal3 shape.
+    """
     shape = stack()
     metal1_space = nm(rules.rule("M1.b"))
     metal_space = nm(rules.rule("Mn.b"))
@@ -280,6 +288,7 @@ def pin_access(macro, pin):
     for y in tracks:
         landing1 = near(others["Metal1"], y, shape.metal1[1] + metal1_space)
         landing2 = near(others["Metal2"], y, shape.metal2[1] + metal_space)
+        own_landing2 = near(own_metal2, y, shape.metal2[1] + metal_space)
         wires3 = near(metal3, y, shape.metal3[1] + metal_space)
         wires4 = near(metal4, y, shape.metal4[1] + metal_space)
         via1_spans = [] if pin.name in BIAS else spans(own_metal1, y)
@@ -300,8 +309,9 @@ def pin_access(macro, pin):
             stacked = False
             if not direct and any(low <= x <= high for low, high in via1_spans):
                 first, second = around(x, y, shape.metal1), around(x, y, shape.metal2)
+                apart = [box for box in own_landing2 if not touching(second, box)]
                 stacked = (inside_cell(macro, [first, second]) and clear(first, landing1, metal1_space)
-                           and clear(second, landing2, metal_space))
+                           and clear(second, landing2 + apart, metal_space))
             if direct or stacked:
                 points.append((x, y))
     return points

@@ -92,3 +92,16 @@ def test_command_line(capsys):
     output = capsys.readouterr().out
     assert "window_exact A: 1 access points, first at x = 1.920, y = 1.260" in output
     assert "window_short A: no access point" in output
+
+
+def test_metal2_on_the_next_track_at_space_passes():
+    found = access.check(text("next_track"), "next_track_at_space")
+    print(f"next_track_at_space: {found}")
+    assert found == {"A": [(1.92, 1.68)]}
+
+
+@pytest.mark.parametrize("name", ["next_track_inside", "own_next_track_inside"])
+def test_metal2_on_the_next_track_inside_space_fails(name):
+    print(f"{name}: a Metal2 wire on the next track one grid step inside Mn.b of the landing")
+    with pytest.raises(AccessError, match="no access point for A"):
+        access.check(text("next_track"), name)

@@ -109,6 +109,35 @@ def test_no_access_point_fails():
         router.route("A")
 
 
+def landing_price(wall):
+    """The access price of a Metal1 node at x = 2.40 on track 1.68, beside another net's Metal2 wall."""
+    router = access_router(wall)
+    node = (0, router.columns.index(2.4), router.m1_rows.index(1.68))
+    return router.access_price("A", node)
+
+
+def test_access_landing_keeps_space_to_cell_metal2():
+    # the stack's Metal2 landing ends Via1's long enclosure past x = 2.40
+    space = rules.rule("Mn.b")
+    edge = 2.4 + rules.rule("V1.a") / 2 + rules.rule("V1.c1")
+    at = Terminal("B", round(edge + space, 3), 1.58, 4.0, 1.78, "Metal2")
+    inside = Terminal("B", round(edge + space - rules.grid(), 3), 1.58, 4.0, 1.78, "Metal2")
+    print(f"Metal2 of B from x = {at.x0} (Mn.b from the landing) and {inside.x0}")
+    assert landing_price(at) == 0.0
+    assert landing_price(inside) is None
+
+
+def test_access_landing_is_as_tall_as_the_template_says():
+    # the template spaces its Metal2 tracks for this landing, so a wire on the next track keeps Mn.b
+    tracks = TEMPLATE.metal2_tracks
+    router = access_router()
+    node = (0, router.columns.index(2.4), router.m1_rows.index(tracks[2]))
+    landing = next(box for layer, box, _, _ in router.stack_shapes("A", node) if layer == "Metal2")
+    print(f"Metal2 landing on {tracks[2]}: {landing}")
+    assert (landing[3] - landing[1]) / 2 == pytest.approx(TEMPLATE.landing_half)
+    assert tracks[3] - rules.rule("Mn.a") / 2 - landing[3] >= rules.rule("Mn.b") - 1e-9
+
+
 def test_access_name_is_its_own_net():
     assert access_name("A") == "(access A)"
 
