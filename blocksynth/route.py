@@ -157,7 +157,7 @@ class Router:
     it, keeping spacing to every shape of other nets.
 
     Metal1 runs on the template's tracks and on the strip and pad columns; Metal2 runs both ways
-    between the bias tracks; Metal3 runs only along its tracks. A step is taken only where its
+    between the bias tracks; Metal3 runs along its tracks and jogs vertically between them. A step is taken only where its
     wire, with its landings, keeps the layer's spacing from every shape of another net: strips,
     pads, rails and wires already drawn.
     """
@@ -250,8 +250,7 @@ class Router:
         for step in (-1, 1):
             if 0 <= column + step < len(self.columns):
                 yield (layer, column + step, row)
-            # Metal3 runs along its tracks only
-            if layer < 2 and 0 <= row + step < len(rows):
+            if 0 <= row + step < len(rows):
                 yield (layer, column, row + step)
         y = rows[row]
         if layer == 0 and y in self.m2_rows:
@@ -301,6 +300,9 @@ class Router:
             if layer == "Metal2" and (box[1] < self.m2_low - EPSILON or box[3] > self.m2_high + EPSILON):
                 if not (landing and self.on_track(net, box)):
                     return False
+            # and from its top and bottom edges, which a flipped neighbour row shares
+            if layer == "Metal3" and (box[1] < space / 2 - EPSILON or box[3] > TEMPLATE.height - space / 2 + EPSILON):
+                return False
             for item in self.shapes[layer].near(box, space):
                 other, fixed = item
                 if other == net and layer not in VIAS:

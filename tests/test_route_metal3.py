@@ -64,6 +64,40 @@ def test_metal3_passes_a_metal2_wall():
     assert all(box[1] > 0.3 and box[3] < TEMPLATE.height - 0.3 for layer, box in router.drawn["A"] if layer == "Metal3")
 
 
+def jog_router():
+    """Two pieces of A, walled apart on Metal1 and Metal2, where Metal3 is free only on track 0.84 at
+    the left and on track 2.10 at the right, so that A must jog between them."""
+    walls = [Terminal("B", 1.5, 0.33, 3.3, 2.61), Terminal("B", 1.5, 0.3, 3.3, 2.6, "Metal2"),
+             Terminal("C", 0.0, 1.16, 1.8, 2.2, "Metal3"), Terminal("C", 3.0, 0.74, WIDTH, 1.78, "Metal3")]
+    terminals = [strip("A", 0.96, 0.40, 2.40), strip("A", 3.84, 0.40, 2.40)]
+    return Router(WIDTH, terminals, obstacles=walls, metal3=True)
+
+
+def test_metal3_jogs_between_its_tracks():
+    router = jog_router()
+    router.route("A")
+    router.finish()
+    metal3 = [box for layer, box in router.drawn["A"] if layer == "Metal3"]
+    jogs = [box for box in metal3 if box[3] - box[1] > TEMPLATE.track_pitch]
+    print(f"A jogs on Metal3 at {jogs}")
+    assert len(jogs) == 1
+    jog = jogs[0]
+    assert jog[2] - jog[0] == pytest.approx(rules.rule("Mn.a"))
+    assert 1.5 < jog[0] and jog[2] < 3.3
+    assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2 for box in metal3)
+
+
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_metal3_keeps_half_a_space_from_the_edges(edge):
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
+    half = rules.rule("Mn.b") / 2
+    width = rules.rule("Mn.a")
+    for inset, allowed in ((half, True), (round(half - rules.grid(), 3), False)):
+        box = (2.0, inset, 2.0 + width, 1.0) if edge == "bottom" else (2.0, 2.0, 2.0 + width, TEMPLATE.height - inset)
+        print(f"Metal3 {inset} um inside the {edge} edge: {'allowed' if allowed else 'refused'}")
+        assert router.legal("A", [("Metal3", box)]) == allowed
+
+
 def test_static_router_has_no_metal3():
     wall1 = Terminal("B", 2.3, -0.2, 2.5, 3.2)
     wall2 = Terminal("B", 2.3, 0.3, 2.5, 2.6, "Metal2")
@@ -136,6 +170,28 @@ def test_access_landing_is_as_tall_as_the_template_says():
     print(f"Metal2 landing on {tracks[2]}: {landing}")
     assert (landing[3] - landing[1]) / 2 == pytest.approx(TEMPLATE.landing_half)
     assert tracks[3] - rules.rule("Mn.a") / 2 - landing[3] >= rules.rule("Mn.b") - 1e-9
+
+
+def test_jog_through_an_access_window_is_refused():
+    router = access_router()
+    router.route("A")
+    x, y = router.points["A"]
+    (_, stack) = router.stacks["A"]
+    window = next(box for layer, box, _, _ in stack if layer == "Metal3")
+    print(f"A is reached at ({x}, {y}), its block Metal3 at {window}")
+
+    # a jog of B across the access track, through the window and just clear of it
+    tracks = router.m3_rows
+    low, high = tracks.index(y) - 1, tracks.index(y) + 1
+    half = rules.rule("Mn.a") / 2
+    clear = min(column for column, at in enumerate(router.columns)
+                if at - half >= window[2] + rules.rule("Mn.b") - 1e-9)
+    through = router.columns.index(x)
+    for column, allowed in ((through, False), (clear - 1, False), (clear, True)):
+        shapes = router.step_shapes((2, column, low), (2, column, low + 1)) + \
+            router.step_shapes((2, column, low + 1), (2, column, high))
+        print(f"B jogs at x = {router.columns[column]}: {'allowed' if allowed else 'refused'}")
+        assert router.legal("B", shapes) == allowed
 
 
 def test_access_name_is_its_own_net():
