@@ -5,14 +5,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-from blocksynth import build, layout, lef, stack_case
+from blocksynth import build, layout, lef, metal_cases, route, stack_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
 CONFIG = ROOT / "signoff" / "cases.toml"
 
 # cases drawn shape by shape instead of placed from their schematic
-DRAWN = {stack_case.NAME: stack_case.write}
+DRAWN = {stack_case.NAME: stack_case.write, metal_cases.VIA2_NAME: metal_cases.write_via2_rows,
+         metal_cases.JOG_NAME: metal_cases.write_jog}
 
 
 def recipe(path):
@@ -50,7 +51,7 @@ def main(argv=None):
                 DRAWN[path.stem](build_dir)
             else:
                 build_case(path, build_dir)
-        except (layout.LayoutError, lef.AbstractError, OSError) as error:
+        except (layout.LayoutError, lef.AbstractError, route.RouteError, OSError) as error:
             print(f"case {path.stem} failed: {error}", flush=True)
             failed.append(path.stem)
     return 1 if failed else 0

@@ -61,13 +61,10 @@ def metal3_wires(stack_box):
     return wires
 
 
-def shapes(stack=True):
-    """Every shape of the case in um, each with its net ("" for the cell's unconnected Metal3)."""
-    cell_width = width()
+def frame(cell_width, bias=True):
+    """Rails, boundary and wells of a cell of the given width, and its full bias tracks."""
     half_rail = TEMPLATE.rail_width / 2
     half_track = TEMPLATE.bias_width / 2
-    x, y = stack_point()
-    shape = access.stack()
     found = []
 
     # rails, boundary and wells
@@ -80,8 +77,18 @@ def shapes(stack=True):
     found.append(Shape("pSD", "", (-implant, TEMPLATE.psd[0], cell_width + implant, TEMPLATE.psd[1])))
 
     # bias tracks
-    for net, track in (("VRFN", TEMPLATE.vrfn_y), ("VRFP", TEMPLATE.vrfp_y)):
-        found.append(Shape("Metal2", net, (0.0, round(track - half_track, 4), cell_width, round(track + half_track, 4))))
+    if bias:
+        for net, track in (("VRFN", TEMPLATE.vrfn_y), ("VRFP", TEMPLATE.vrfp_y)):
+            found.append(Shape("Metal2", net, (0.0, round(track - half_track, 4), cell_width, round(track + half_track, 4))))
+    return found
+
+
+def shapes(stack=True):
+    """Every shape of the case in um, each with its net ("" for the cell's unconnected Metal3)."""
+    cell_width = width()
+    x, y = stack_point()
+    shape = access.stack()
+    found = frame(cell_width)
 
     # input pad, as the synthesiser draws a band pad
     low, high, half_x = place.pad_metal()
@@ -122,23 +129,27 @@ def region(items):
 
 def draw(stack=True):
     """Layout of the case, each drawing layer merged, with pins and labels like a library cell's."""
+    return draw_case(NAME, shapes(stack), PORTS, pin_layer, label_point)
+
+
+def draw_case(name, found, ports, layer_of, point_of):
+    """Layout of a drawn case from its shapes, with each port's metal on the pin purpose and its label."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(NAME)
-    found = shapes(stack)
+    cell = layout.create_cell(name)
 
     # drawing layers
-    for name, pair in DRAWN_LAYERS.items():
-        pieces = [item for item in found if item.layer == name]
+    for layer, pair in DRAWN_LAYERS.items():
+        pieces = [item for item in found if item.layer == layer]
         if pieces:
             cell.shapes(layout.layer(*pair)).insert(region(pieces))
 
     # pins and labels
-    for net in PORTS:
-        layer = pin_layer(net)
+    for net in ports:
+        layer = layer_of(net)
         metal = region([item for item in found if item.layer == layer and item.net == net])
         cell.shapes(layout.layer(*DRAWN_LAYERS[f"{layer}.pin"])).insert(metal)
-        x, y = label_point(net)
+        x, y = point_of(net)
         text = db.Text(net, db.Trans(db.Vector(round(x * 1000), round(y * 1000))))
         cell.shapes(layout.layer(*DRAWN_LAYERS[f"{layer}.text"])).insert(text)
     return layout, cell
@@ -155,16 +166,20 @@ def rectangles(metal):
 
 def abstract(stack=True):
     """LEF of the case in the library's format, with every metal of the stack's four layers."""
-    found = shapes(stack)
-    cell_width = width()
-    lines = [HEADER, "VERSION 5.8 ;\n", 'BUSBITCHARS "[]" ;\n', 'DIVIDERCHAR "/" ;\n\n']
-    lines += [f"MACRO {NAME}\n", "  CLASS CORE ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {NAME} 0 0 ;\n",
+    return abstract_case(NAME, shapes(stack), PORTS, pin_layer, width(), HEADER)
+
+
+def abstract_case(name, found, ports, layer_of, cell_width, header):
+    """LEF of a drawn case in the library's format: each port on its pin layer, the rest of every metal
+    as obstructions."""
+    lines = [header, "VERSION 5.8 ;\n", 'BUSBITCHARS "[]" ;\n', 'DIVIDERCHAR "/" ;\n\n']
+    lines += [f"MACRO {name}\n", "  CLASS CORE ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {name} 0 0 ;\n",
               f"  SIZE {cell_width:.3f} BY {TEMPLATE.height:.3f} ;\n", "  SYMMETRY X Y ;\n",
               f"  SITE {TEMPLATE.site_name} ;\n"]
 
     # pins on their labelled layer
-    for net in PORTS:
-        layer = pin_layer(net)
+    for net in ports:
+        layer = layer_of(net)
         lines.append(f"  PIN {net}\n")
         if net in ("VDD", "VSS"):
             use = "POWER" if net == "VDD" else "GROUND"
@@ -179,29 +194,34 @@ def abstract(stack=True):
     # the rest of each metal
     lines.append("  OBS\n")
     for layer in METALS:
-        rest = region([item for item in found if item.layer == layer and not (item.net in PORTS and pin_layer(item.net) == layer)])
+        rest = region([item for item in found if item.layer == layer and not (item.net in ports and layer_of(item.net) == layer)])
         if rest.is_empty():
             continue
         lines.append(f"    LAYER {layer} ;\n")
         lines += ["      RECT {:.3f} {:.3f} {:.3f} {:.3f} ;\n".format(*box) for box in rectangles(rest)]
-    lines += ["  END\n", f"END {NAME}\n\nEND LIBRARY\n"]
+    lines += ["  END\n", f"END {name}\n\nEND LIBRARY\n"]
     return "".join(lines)
 
 
 def write(build_dir):
     """Write the case's GDS and LEF under the build folder."""
-    start = time.monotonic()
     layout, _ = draw()
-    gds = Path(build_dir) / "gds" / f"{NAME}.gds"
+    write_case(build_dir, NAME, layout, abstract())
+
+
+def write_case(build_dir, name, layout, text):
+    """Write a drawn case's GDS and LEF under the build folder."""
+    start = time.monotonic()
+    gds = Path(build_dir) / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     options.gds2_write_timestamps = False
     layout.write(str(gds), options)
-    lef = Path(build_dir) / "lef" / f"{NAME}.lef"
+    lef = Path(build_dir) / "lef" / f"{name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_text(abstract())
-    print(f"case {NAME}: {gds} and {lef} in {time.monotonic() - start:.1f} s", flush=True)
+    lef.write_text(text)
+    print(f"case {name}: {gds} and {lef} in {time.monotonic() - start:.1f} s", flush=True)
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from blocksynth import rules
+from blocksynth import metal_cases, rules
 from blocksynth.route import RouteError, Router, Terminal, access_name, bridge, least_runs, union_area
 from blocksynth.template import TEMPLATE
 
@@ -64,17 +64,10 @@ def test_metal3_passes_a_metal2_wall():
     assert all(box[1] > 0.3 and box[3] < TEMPLATE.height - 0.3 for layer, box in router.drawn["A"] if layer == "Metal3")
 
 
-def jog_router():
-    """Two pieces of A, walled apart on Metal1 and Metal2, where Metal3 is free only on track 0.84 at
-    the left and on track 2.10 at the right, so that A must jog between them."""
-    walls = [Terminal("B", 1.5, 0.33, 3.3, 2.61), Terminal("B", 1.5, 0.3, 3.3, 2.6, "Metal2"),
-             Terminal("C", 0.0, 1.16, 1.8, 2.2, "Metal3"), Terminal("C", 3.0, 0.74, WIDTH, 1.78, "Metal3")]
-    terminals = [strip("A", 0.96, 0.40, 2.40), strip("A", 3.84, 0.40, 2.40)]
-    return Router(WIDTH, terminals, obstacles=walls, metal3=True)
-
-
 def test_metal3_jogs_between_its_tracks():
-    router = jog_router()
+    # A's strips are walled apart on Metal1 and Metal2, and Metal3 is free on track 0.84 only at the left
+    # and on 2.10 only at the right
+    router = metal_cases.jog_router()
     router.route("A")
     router.finish()
     metal3 = [box for layer, box in router.drawn["A"] if layer == "Metal3"]
@@ -83,7 +76,8 @@ def test_metal3_jogs_between_its_tracks():
     assert len(jogs) == 1
     jog = jogs[0]
     assert jog[2] - jog[0] == pytest.approx(rules.rule("Mn.a"))
-    assert 1.5 < jog[0] and jog[2] < 3.3
+    wall = next(terminal for terminal in metal_cases.jog_terminals()[1] if terminal.layer == "Metal2")
+    assert wall.x0 < jog[0] and jog[2] < wall.x1
     assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2 for box in metal3)
 
 
