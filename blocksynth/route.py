@@ -152,17 +152,16 @@ class Shapes:
                     yield item
 
 
-class Router:
-    """Grid maze router on Metal1 and Metal2 with Via1, and on Metal3 with Via2 where a cell may use
-    it, keeping spacing to every shape of other nets.
+class Grid:
+    """The routing grid of one cell and every shape drawn on it.
 
-    Metal1 runs on the template's tracks and on the strip and pad columns; Metal2 runs both ways
-    between the bias tracks; Metal3 runs along its tracks and jogs vertically between them. A step is taken only where its
-    wire, with its landings, keeps the layer's spacing from every shape of another net: strips,
-    pads, rails and wires already drawn.
+    Metal1 runs on the template's tracks and on the strip and pad columns, Metal2 both ways between
+    the bias tracks, and Metal3, where a cell may use it, along the tracks that Via2 reaches and
+    vertically between them. A step is taken only where its wire, with its landings, keeps the
+    layer's spacing from every shape of another net: strips, pads, rails and wires already drawn.
     """
 
-    def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=(), metal3=False, access=()):
+    def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=(), metal3=False):
         self.width = width
         self.m1_half = rules.rule("M1.a") / 2
         self.m2_half = rules.rule("Mn.a") / 2
@@ -198,10 +197,9 @@ class Router:
         self.tracks = list(tracks)
         bias_rows = {round((track.y0 + track.y1) / 2, 4) for track in self.tracks}
 
-        # with Metal3, the Metal2 rows lie under the Metal3 tracks that Via2 can reach
+        # the Metal2 tracks lie on the Via2 rows, under the Metal3 tracks that Via2 reaches
         self.via2_rows = dict(TEMPLATE.via2_rows) if metal3 else {}
-        metal2_rows = self.via2_rows if metal3 else TEMPLATE.metal2_tracks
-        self.m2_rows = sorted(set(metal2_rows) | bias_rows)
+        self.m2_rows = sorted(set(TEMPLATE.metal2_tracks) | bias_rows)
         self.m1_rows = sorted({0.0, TEMPLATE.height, *TEMPLATE.tracks, *self.m2_rows})
         self.m3_rows = sorted(self.via2_rows.values())
         self.rows = {0: self.m1_rows, 1: self.m2_rows, 2: self.m3_rows}
@@ -214,24 +212,14 @@ class Router:
                  Terminal("VDD", 0, TEMPLATE.vdd_rail[0], width, TEMPLATE.vdd_rail[1])]
         for terminal in self.terminals + rails + list(obstacles) + self.tracks:
             self.shapes[terminal.layer].add(terminal.net, terminal.box)
-        # negotiated routing: the price of crossing another net's wire (None: never), and history
-        self.present = None
-        self.history = {}
-        self.paths = {}
 
-        # nets that need a point where a block router's via stack can reach them, and the points found
-        self.access = set(access)
-        self.link_cache = {}
-        self.points = {}
-        self.stacks = {}
+        # the grid nodes of each net's fixed pieces
         self.pieces = {}
         for terminal in rails + self.terminals + self.tracks:
             nodes = self.inside(terminal)
             if not nodes:
                 raise RouteError(f"terminal of {terminal.net} at {terminal.box} covers no grid node")
             self.pieces.setdefault(terminal.net, []).append(nodes)
-
-    # grid
 
     def inside(self, terminal):
         layer = LAYERS.index(terminal.layer)
@@ -263,6 +251,18 @@ class Router:
             below = next(m2 for m2, m3 in self.via2_rows.items() if m3 == y)
             yield (1, column, self.m2_rows.index(below))
 
+    def heading(self, first, second):
+        if first[0] != second[0]:
+            return "z"
+        return "h" if first[1] != second[1] else "v"
+
+    def cost(self, first, second):
+        (x0, y0), (x1, y1) = self.point(first), self.point(second)
+        if first[0] != second[0]:
+            return VIA_COST
+        length = abs(x1 - x0) + abs(y1 - y0)
+        return length * (1.0, METAL2_COST, METAL3_COST)[first[0]]
+
     def step_shapes(self, first, second):
         """The boxes that a step between two neighbouring nodes draws, by layer."""
         (x0, y0), (x1, y1) = self.point(first), self.point(second)
@@ -286,6 +286,31 @@ class Router:
         half = self.m1_half if first[0] == 0 else self.m2_half
         box = (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
         return [(layer, box)]
+
+    def path_shapes(self, path):
+        """The boxes of a path, with each straight run on one layer drawn as one box."""
+        shapes = []
+        run = None
+        for first, second in zip(path, path[1:]):
+            if first[0] != second[0]:
+                if run:
+                    shapes.append(run[1:])
+                    run = None
+                shapes += [(layer, box) for layer, box, *_ in self.step_shapes(first, second)]
+                continue
+            (layer, box), = self.step_shapes(first, second)
+            heading = self.heading(first, second)
+            if run and run[0] == heading:
+                previous = run[2]
+                run = (heading, layer, (min(previous[0], box[0]), min(previous[1], box[1]),
+                                        max(previous[2], box[2]), max(previous[3], box[3])))
+            else:
+                if run:
+                    shapes.append(run[1:])
+                run = (heading, layer, box)
+        if run:
+            shapes.append(run[1:])
+        return shapes
 
     def legal(self, net, shapes, crossed=None):
         """Whether the shapes keep every rule; with `crossed`, another net's wire is no bar but is
@@ -327,14 +352,9 @@ class Router:
         return any(track.net == net and track.y0 - EPSILON <= box[1] and box[3] <= track.y1 + EPSILON
                    for track in self.tracks)
 
-    def cost(self, first, second):
-        (x0, y0), (x1, y1) = self.point(first), self.point(second)
-        if first[0] != second[0]:
-            return VIA_COST
-        length = abs(x1 - x0) + abs(y1 - y0)
-        return length * (1.0, METAL2_COST, METAL3_COST)[first[0]]
 
-    # search
+class Search:
+    """Cheapest legal paths on the grid, with the via rules of each run."""
 
     def search(self, net, sources, targets, accept=None):
         """Cheapest legal path from any source node to any target node, bends costing extra.
@@ -452,11 +472,6 @@ class Router:
             need = max(need, self.via_pitch[via])
         return length >= need - EPSILON
 
-    def heading(self, first, second):
-        if first[0] != second[0]:
-            return "z"
-        return "h" if first[1] != second[1] else "v"
-
     def route(self, net):
         """Join every piece of a net to its first piece; return the steps taken."""
         pieces = [piece for piece in self.pieces.get(net, []) if piece]
@@ -481,7 +496,14 @@ class Router:
         self.paths[net] = steps
         return steps
 
-    # access points
+    def route_all(self, nets):
+        for net in nets:
+            self.route(net)
+        return self.drawn
+
+
+class Access:
+    """Points where a block router's via stack reaches a pin of the cell."""
 
     def stack_shapes(self, net, node):
         """The via stack that a block router drops onto a pin at a node, as (layer, box, owner, drawn).
@@ -550,6 +572,10 @@ class Router:
             rows = [self.rows[layer].index(y) for y in ACCESS_ROWS if y in self.rows[layer]]
             nodes |= {(layer, column, row) for column in range(len(self.columns)) for row in rows}
         return nodes
+
+
+class Negotiation:
+    """Routing by negotiation: nets may cross at a price that grows each round, until none cross."""
 
     def rip_up(self, net):
         for shapes in self.shapes.values():
@@ -626,6 +652,10 @@ class Router:
             self.present *= PRESENT_GROWTH
         raise RouteError(f"{', '.join(sorted(crossing))} still cross after {rounds} rounds", sorted(crossing)[0])
 
+
+class Mend:
+    """Gaps and small pieces closed after routing."""
+
     def finish(self):
         """Close each net's gaps under the layer's space, and grow each piece under its least area.
 
@@ -686,35 +716,24 @@ class Router:
                 return boxes
         raise RouteError(f"{net}: no room to grow {layer} at ({x0:.3f}, {y0:.3f}) to its least area", net)
 
-    def path_shapes(self, path):
-        """The boxes of a path, with each straight run on one layer drawn as one box."""
-        shapes = []
-        run = None
-        for first, second in zip(path, path[1:]):
-            if first[0] != second[0]:
-                if run:
-                    shapes.append(run[1:])
-                    run = None
-                shapes += [(layer, box) for layer, box, *_ in self.step_shapes(first, second)]
-                continue
-            (layer, box), = self.step_shapes(first, second)
-            heading = self.heading(first, second)
-            if run and run[0] == heading:
-                previous = run[2]
-                run = (heading, layer, (min(previous[0], box[0]), min(previous[1], box[1]),
-                                        max(previous[2], box[2]), max(previous[3], box[3])))
-            else:
-                if run:
-                    shapes.append(run[1:])
-                run = (heading, layer, box)
-        if run:
-            shapes.append(run[1:])
-        return shapes
 
-    def route_all(self, nets):
-        for net in nets:
-            self.route(net)
-        return self.drawn
+class Router(Negotiation, Mend, Access, Search, Grid):
+    """Grid maze router on Metal1 and Metal2 with Via1, and on Metal3 with Via2 where a cell may use
+    it, keeping spacing to every shape of other nets."""
+
+    def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=(), metal3=False, access=()):
+        super().__init__(width, terminals, pitch=pitch, obstacles=obstacles, tracks=tracks, metal3=metal3)
+        self.link_cache = {}
+
+        # negotiated routing: the price of crossing another net's wire (None: never), and history
+        self.present = None
+        self.history = {}
+        self.paths = {}
+
+        # nets that need a point where a block router's via stack can reach them, and the points found
+        self.access = set(access)
+        self.points = {}
+        self.stacks = {}
 
 
 def bridge(first, second):
