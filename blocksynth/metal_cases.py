@@ -108,7 +108,8 @@ def jog_terminals():
     """
     width = jog_width()
     half_rail = TEMPLATE.rail_width / 2
-    space = rules.rule("M1.b")
+    # the wall is wider than M1.e's width, so it keeps M1.e from the rails along its whole run
+    space = rules.rule("M1.e")
     wire = rules.rule("Mn.a") / 2
     tracks = [track for _, track in TEMPLATE.via2_rows]
     strip = rules.rule("M1.a") / 2

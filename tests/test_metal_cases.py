@@ -107,3 +107,13 @@ def test_jog_case_written(tmp_path):
     print(f"cells in the jog case: {[cell.name for cell in layout.each_cell()]}")
     assert layout.cell(metal_cases.JOG_NAME) is not None
     assert (tmp_path / "lef" / f"{metal_cases.JOG_NAME}.lef").read_text().startswith(metal_cases.HEADER)
+
+
+def test_jog_wall_keeps_m1_e_from_the_rails():
+    # the Metal1 wall is wider than M1.e's width and runs longer than its parallel run beside the rails
+    wall = next(item for item in metal_cases.jog_terminals()[1] if item.layer == "Metal1")
+    half_rail = TEMPLATE.rail_width / 2
+    gaps = (round(wall.y0 - half_rail, 4), round(TEMPLATE.height - half_rail - wall.y1, 4))
+    print(f"wall {wall.box}, {gaps} um from the rails")
+    assert wall.y1 - wall.y0 > rules.rule("M1.e_w") and wall.x1 - wall.x0 > rules.rule("M1.e_cr")
+    assert min(gaps) >= rules.rule("M1.e") - 1e-9
