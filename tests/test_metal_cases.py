@@ -43,16 +43,6 @@ def test_landing_keeps_mn_b_from_the_next_track():
     assert min(gaps) == space
 
 
-@pytest.mark.parametrize("name", ["Metal2", "Metal3"])
-def test_via2_rows_width_space_and_area(name):
-    metal = via2_layer(name)
-    least = min(polygon.area() for polygon in metal.each()) / 1e6
-    print(f"{name}: {metal.count()} pieces, least area {least:.4f} um2")
-    assert metal.width_check(nm(rules.rule("Mn.a"))).is_empty()
-    assert metal.space_check(nm(rules.rule("Mn.b"))).is_empty()
-    assert least >= rules.rule("Mn.d") - 1e-9
-
-
 def test_via2_rows_enclosures():
     cuts = via2_layer("Via2")
     for metal, enclosure in (("Metal2", "Vn.c"), ("Metal3", "Mn.c")):
@@ -78,18 +68,42 @@ def test_jog_case_is_joined_on_metal3():
     assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2 for box in metal3)
 
 
-@pytest.mark.parametrize("name, width, space, area", [
-    ("Metal1", "M1.a", "M1.b", "M1.d"),
-    ("Metal2", "Mn.a", "Mn.b", "Mn.d"),
-    ("Metal3", "Mn.a", "Mn.b", "Mn.d"),
-])
-def test_jog_case_width_space_and_area(name, width, space, area):
-    metal = jog_layer(name)
-    least = min(polygon.area() for polygon in metal.each()) / 1e6
-    print(f"{name}: {metal.count()} pieces, least area {least:.4f} um2")
-    assert metal.width_check(nm(rules.rule(width))).is_empty()
-    assert metal.space_check(nm(rules.rule(space))).is_empty()
-    assert least >= rules.rule(area) - 1e-9
+RULES = {"Metal1": ("M1.a", "M1.b", "M1.d"), "Metal2": ("Mn.a", "Mn.b", "Mn.d"), "Metal3": ("Mn.a", "Mn.b", "Mn.d")}
+
+
+def broken_rules(metal, layer):
+    """The width, space and area rules that a layer's merged metal breaks."""
+    width, space, area = RULES[layer]
+    broken = []
+    if not metal.width_check(nm(rules.rule(width))).is_empty():
+        broken.append(width)
+    if not metal.space_check(nm(rules.rule(space))).is_empty():
+        broken.append(space)
+    if any(polygon.area() / 1e6 < rules.rule(area) - 1e-9 for polygon in metal.each()):
+        broken.append(area)
+    return broken
+
+
+@pytest.mark.parametrize("case, layer", [("via2_rows", "Metal2"), ("via2_rows", "Metal3"), ("metal3_jog", "Metal1"),
+                                         ("metal3_jog", "Metal2"), ("metal3_jog", "Metal3")])
+def test_case_metal_keeps_width_space_and_area(case, layer):
+    metal = via2_layer(layer) if case == "via2_rows" else jog_layer(layer)
+    broken = broken_rules(metal, layer)
+    print(f"{case} {layer}: {metal.count()} pieces, broken rules {broken}")
+    assert broken == []
+
+
+def test_broken_rules_are_found():
+    # a wire one grid step narrow, two wires one step under the space, and a piece under the least area
+    step = nm(rules.grid())
+    width, space = nm(rules.rule("Mn.a")), nm(rules.rule("Mn.b"))
+    narrow = db.Region(db.Box(0, 0, 2000, width - step))
+    close = db.Region(db.Box(0, 0, 2000, width)) + db.Region(db.Box(0, width + space - step, 2000, 2 * width + space))
+    small = db.Region(db.Box(0, 0, 700, width))
+    print("narrow, close and small Metal2")
+    assert "Mn.a" in broken_rules(narrow, "Metal2")
+    assert broken_rules(close.merged(), "Metal2") == ["Mn.b"]
+    assert broken_rules(small, "Metal2") == ["Mn.d"]
 
 
 def test_jog_case_vias_are_enclosed():
