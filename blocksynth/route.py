@@ -325,7 +325,7 @@ class Grid:
             if layer == "Metal2" and (box[1] < self.m2_low - EPSILON or box[3] > self.m2_high + EPSILON):
                 if not (landing and self.on_track(net, box)):
                     return False
-            # and from its top and bottom edges, which a flipped neighbour row shares
+            # keep Metal3 half a space inside the top and bottom edges, which a flipped row shares
             if layer == "Metal3" and (box[1] < space / 2 - EPSILON or box[3] > TEMPLATE.height - space / 2 + EPSILON):
                 return False
             for item in self.shapes[layer].near(box, space):
