@@ -25,9 +25,9 @@ XMDF sleepd ACTIVE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * stage 1: buffers S into st (S) and sn (!S)
 XMH1 vv1 sleep VDD VDD sg13_lv_pmos w=2.67u l=0.13u ng=3
 XML1N snr loadbias vv1 VDD sg13_lv_pmos w=1.1u l=0.3u ng=1
-XRL1N snr sn VSS rhigh w=0.5u l=4.9u b=0
+XRL1N snr sn VDD rhigh w=0.5u l=4.9u b=0
 XML1T str loadbias vv1 VDD sg13_lv_pmos w=1.1u l=0.3u ng=1
-XRL1T str st VSS rhigh w=0.5u l=4.9u b=0
+XRL1T str st VDD rhigh w=0.5u l=4.9u b=0
 XMN1 sn S t1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMF1 st sn t1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMT1 t1 tailbias ts1 VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -36,9 +36,9 @@ XRT1 ts1 VSS VSS rhigh w=0.5u l=5u b=0
 * stage 2: ZN falls for (S . D1) + (!S . D0), the select device at the bottom of each pair
 XMH2 vv2 sleep VDD VDD sg13_lv_pmos w=2.67u l=0.13u ng=3
 XML2N znr loadbias vv2 VDD sg13_lv_pmos w=1.1u l=0.3u ng=1
-XRL2N znr ZN VSS rhigh w=0.5u l=4.9u b=0
+XRL2N znr ZN VDD rhigh w=0.5u l=4.9u b=0
 XML2Z zr loadbias vv2 VDD sg13_lv_pmos w=1.1u l=0.3u ng=1
-XRL2Z zr Z VSS rhigh w=0.5u l=4.9u b=0
+XRL2Z zr Z VDD rhigh w=0.5u l=4.9u b=0
 XMD1 ZN D1 n1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMS1 n1 st t2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMD0 ZN D0 n0 VSS sg13_lv_nmos w=4u l=0.13u ng=2
