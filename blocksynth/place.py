@@ -19,10 +19,13 @@ MODELS = {
     "ihp-sg13g2": {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"},
 }
 
-# kit resistors the placer can draw in the lane under the band
+# kit resistors the placer can draw in a resistor lane
 RESISTORS = {
     "ihp-sg13g2": {"rhigh"},
 }
+
+# resistor lane of each body net: the lower lane on the substrate, the upper lane over NWell
+LANES = {"VSS": "lower", "VDD": "upper"}
 
 # kit devices it knows but cannot draw
 OTHER_DEVICES = {
@@ -129,13 +132,14 @@ class Pad:
 
 @dataclass
 class Laid:
-    """A resistor laid along x in the lane under the band, its body from x0 to x1."""
+    """A resistor laid along x in one of the two lanes, its body from x0 to x1."""
 
     resistor: Resistor
     x0: float
     x1: float
     y0: float
     y1: float
+    lane: str = "lower"
 
     def heads(self):
         """Each end's net and the centre of its contact."""
@@ -263,9 +267,9 @@ def read_schematic(path, kit=KIT):
         if device.bulk != rail:
             raise PlaceError(f"{path}:{device.line}: {name}: {device.name} has its bulk on {device.bulk}, not {rail}")
     for resistor in resistors:
-        if resistor.bulk != RAILS["n"]:
+        if resistor.bulk not in LANES:
             raise PlaceError(f"{path}:{resistor.line}: {name}: {resistor.name} has its bulk on {resistor.bulk}; "
-                             f"the resistor lane lies on the substrate, {RAILS['n']}")
+                             f"a resistor lane lies on {' or '.join(LANES)}")
     return Schematic(name, ports, tuple(devices), str(path), tuple(resistors))
 
 
@@ -718,8 +722,9 @@ def split_groups(schematic, groups):
 def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, groups=()):
     """Order, fold and column-place every device of a schematic, with its gate pads.
 
-    Groups are placed left to right, each ordered on its own, and each group's resistors are laid
-    before the next group's NMOS. `align` puts the content at the left (0), middle (0.5) or right
+    Groups are placed left to right, each ordered on its own, and each group's lower-lane resistors
+    are laid before the next group's NMOS. Upper-lane resistors are laid last, over the columns that
+    the rows leave free. `align` puts the content at the left (0), middle (0.5) or right
     (1) of the spare width, and `spread` adds room between the band runs of different nets for
     pads and wires.
     """
@@ -737,9 +742,9 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
         breaks += group[1]
         visited += group[2]
 
-        # lay the group's resistors before the next group's NMOS
-        if part.resistors:
-            more = lay_resistors(part, rows, row_strips(rows, inner), band_pads(rows), lane)
+        # lay the group's lower-lane resistors before the next group's NMOS
+        more = lay_resistors(part, rows, row_strips(rows, inner), band_pads(rows), lane)
+        if more:
             laid += more
             lane = max(resistor_span(item)[1] for item in more)
             sweep.n_floor = lane + lane_clearance()
@@ -755,6 +760,9 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
 
     strips = row_strips(rows, inner)
     pads = band_pads(rows) + outer_pads(rows)
+
+    # lay the upper lane over what the rows leave free
+    laid += lay_upper(schematic, rows, strips, pads, lane_side("upper"))
 
     # size the cell and put the content at the asked side
     extent = content_extent(rows, pads, laid)
@@ -872,7 +880,7 @@ def outer_pads(rows):
 
 def content_extent(rows, pads, laid=()):
     """Width from the cell's left side to the right end of the rightmost active, pad or resistor, with its margin."""
-    right = max([0.0] + [resistor_span(item)[1] + lane_side() for item in laid])
+    right = max([0.0] + [resistor_span(item)[1] + lane_side(item.lane) for item in laid])
     for row, fingers in rows.items():
         if fingers:
             last = fingers[-1]
@@ -889,16 +897,48 @@ def head_length():
     return rules.rule("Rhi.d") + rules.rule("Cnt.a") + rules.rule("Cnt.d")
 
 
-def lane_body():
-    """Bottom and top of a resistor body in the lane of the lower half.
+def lane_body(lane="lower"):
+    """Top of a resistor body in one lane.
 
-    The SalBlock keeps Sal.d below the band pads' poly, and the EXTBlock keeps EXTB.c below the
-    p row's pSD.
+    In the lower lane the SalBlock keeps Sal.d below the band pads' poly, and the EXTBlock keeps
+    EXTB.c below the p row's pSD. In the upper lane the EXTBlock keeps EXTB.c, and the implants
+    pSD.b, from the pSD that a flipped row above draws past the shared VDD edge.
     """
-    pad_bottom = TEMPLATE.gate_contact_y - pad_half()
-    top = min(pad_bottom - rules.rule("Sal.d") - rules.rule("Sal.c"),
-              TEMPLATE.psd[0] - rules.rule("EXTB.c") - max(rules.rule("Sal.c"), rules.rule("Rhi.e")))
+    if lane == "lower":
+        pad_bottom = TEMPLATE.gate_contact_y - pad_half()
+        top = min(pad_bottom - rules.rule("Sal.d") - rules.rule("Sal.c"),
+                  TEMPLATE.psd[0] - rules.rule("EXTB.c") - block_reach())
+        return snap(top)
+    if lane != "upper":
+        raise PlaceError(f"no resistor lane {lane}")
+    above = TEMPLATE.height - (TEMPLATE.psd[1] - TEMPLATE.height)
+    top = min(above - rules.rule("EXTB.c") - block_reach(), above - rules.rule("pSD.b") - rules.rule("Rhi.c"))
     return snap(top)
+
+
+def block_reach():
+    """How far a resistor's SalBlock and EXTBlock reach past its body across the lane."""
+    return max(rules.rule("Sal.c"), rules.rule("Rhi.e"))
+
+
+def lane_span(lane, width):
+    """Bottom and top of a body of the given width in one lane; an upper-lane body must leave its
+    whole resistor over the NWell and clear of the lower lane's blocks and implants."""
+    top = lane_body(lane)
+    bottom = round(top - width, 4)
+    if lane == "upper":
+        # the kit states no NWell enclosure of rhigh, but LVS takes the body from the well under
+        # the resistor, so every layer of the resistor stays over the NWell
+        lowest = bottom - max(block_reach(), rules.rule("Rhi.c"))
+        if lowest < TEMPLATE.well_edge - 1e-9:
+            raise PlaceError(f"a {width:g} um body in the upper lane reaches {lowest:.3f} um, below the NWell "
+                             f"at {TEMPLATE.well_edge} um")
+        lower = lane_body("lower") + max(block_reach(), rules.rule("Rhi.c"))
+        space = max(rules.rule("Sal.b"), rules.rule("EXTB.b"), rules.rule("EXTB.c"), rules.rule("pSD.b"))
+        if lowest < lower + space - 1e-9:
+            raise PlaceError(f"a {width:g} um body in the upper lane comes {lowest - lower:.3f} um from the "
+                             f"lower lane, under {space} um")
+    return bottom, top
 
 
 def resistor_span(item):
@@ -907,9 +947,15 @@ def resistor_span(item):
     return round(item.x0 - reach, 4), round(item.x1 + reach, 4)
 
 
-def lane_side():
-    """Least space from a resistor's implants to the cell's side, half of EXTB.c, so that a neighbour's
-    substrate tie, held back by half of pSD.b, keeps EXTB.c."""
+def lane_side(lane="lower"):
+    """Least space from a resistor's implants to the cell's side.
+
+    In the lower lane it is half of EXTB.c, so that a neighbour's substrate tie, held back by half of
+    pSD.b, keeps EXTB.c. In the upper lane a neighbour's p row draws its pSD past its side, so the
+    EXTBlock keeps EXTB.c from that.
+    """
+    if lane == "upper":
+        return snap_up(rules.rule("EXTB.c") + psd_overhang())
     return snap_up(max(rules.rule("EXTB.c"), rules.rule("pSD.b")) / 2)
 
 
@@ -918,10 +964,29 @@ def lane_clearance():
     return snap_up(max(rules.rule("EXTB.c"), rules.rule("pSD.d"), rules.rule("Sal.d")))
 
 
+def upper_clearance():
+    """Least space from an upper-lane resistor's implants to a PMOS active: the p row's pSD, cut back
+    EXTB.c from the EXTBlock, must still enclose the active by pSD.c."""
+    return snap_up(max(rules.rule("EXTB.c") + rules.rule("pSD.c"), lane_clearance()))
+
+
+def lane_of(resistor):
+    return LANES[resistor.bulk]
+
+
+def aim_of(resistor, strips, pads):
+    """The middle of the strips and pads of a resistor's nets other than the rails."""
+    nets = {resistor.plus, resistor.minus} - set(RAILS.values())
+    xs = [strip.x for strip in strips if strip.net in nets and strip.contacted]
+    xs += [pad.x for pad in pads if pad.net in nets]
+    return sum(xs) / len(xs) if xs else 0.0
+
+
 def lay_resistors(schematic, rows, strips, pads, cursor):
-    """Lay every resistor along the lower half where no NMOS stands, in the order of their nets'
-    places, each in the first free stretch right of the last; implants of neighbours abut."""
-    if not schematic.resistors:
+    """Lay every lower-lane resistor along the lower half where no NMOS stands, in the order of their
+    nets' places, each in the first free stretch right of the last; implants of neighbours abut."""
+    resistors = [item for item in schematic.resistors if lane_of(item) == "lower"]
+    if not resistors:
         return []
     reach = head_length() + rules.rule("Rhi.c")
     clear = lane_clearance()
@@ -931,17 +996,10 @@ def lay_resistors(schematic, rows, strips, pads, cursor):
         blocked.append((finger.x - half - clear, finger.x + half + clear))
     blocked.sort()
 
-    # aim each resistor at the middle of the strips and pads of its nets
-    def aim(resistor):
-        nets = {resistor.plus, resistor.minus} - set(RAILS.values())
-        xs = [strip.x for strip in strips if strip.net in nets and strip.contacted]
-        xs += [pad.x for pad in pads if pad.net in nets]
-        return sum(xs) / len(xs) if xs else 0.0
-
-    top = lane_body()
     laid = []
-    for resistor in sorted(schematic.resistors, key=lambda item: (aim(item), item.line)):
+    for resistor in sorted(resistors, key=lambda item: (aim_of(item, strips, pads), item.line)):
         span = resistor.l + 2 * reach
+        bottom, top = lane_span("lower", resistor.w)
 
         # take the first free stretch of the lane right of the last resistor that holds it
         start = snap_up(cursor)
@@ -953,6 +1011,72 @@ def lay_resistors(schematic, rows, strips, pads, cursor):
                     start = snap_up(high)
                     moved = True
         x0 = round(start + reach, 4)
-        laid.append(Laid(resistor, x0, round(x0 + resistor.l, 4), round(top - resistor.w, 4), top))
+        laid.append(Laid(resistor, x0, round(x0 + resistor.l, 4), bottom, top))
+        cursor = round(start + span, 4)
+    return laid
+
+
+def upper_blocked(rows, pads, body_bottom):
+    """Stretches of x where the upper lane cannot lie: PMOS fingers with their actives and strips,
+    band pads with their poly bars, and NMOS poly that rises too near the lane."""
+    clear = lane_clearance()
+    blocked = []
+    for finger in rows["p"]:
+        half = max(finger.l / 2, pad_half()) + end_reach() + upper_clearance()
+        blocked.append((finger.x - half, finger.x + half))
+    for pad in pads:
+        if pad.where != "band":
+            continue
+        low = min([pad.x - pad_half()] + [finger.x - finger.l / 2 for finger in pad.fingers])
+        high = max([pad.x + pad_half()] + [finger.x + finger.l / 2 for finger in pad.fingers])
+        blocked.append((low - clear, high + clear))
+
+    # an NMOS finger contacted at its outer end may stand under the lane if its poly, active and
+    # gate keep Sal.d, pSD.d and pSD.j from the lane's blocks and implants
+    salblock = body_bottom - rules.rule("Sal.c")
+    implant = body_bottom - rules.rule("Rhi.c")
+    for finger in rows["n"]:
+        fits = (finger.contact == "outer"
+                and finger.y1 + rules.rule("Gat.c") + rules.rule("Sal.d") <= salblock + 1e-9
+                and finger.y1 + max(rules.rule("pSD.d"), rules.rule("pSD.j")) <= implant + 1e-9)
+        if not fits:
+            half = max(finger.l / 2, pad_half()) + end_reach() + clear
+            blocked.append((finger.x - half, finger.x + half))
+    return sorted(blocked)
+
+
+def lay_upper(schematic, rows, strips, pads, side):
+    """Lay every upper-lane resistor where no PMOS, band pad or rising NMOS poly stands, each as near
+    its nets as a free stretch right of the last allows, or beyond the content."""
+    resistors = [item for item in schematic.resistors if lane_of(item) == "upper"]
+    if not resistors:
+        return []
+    reach = head_length() + rules.rule("Rhi.c")
+    laid = []
+    cursor = side
+    for resistor in sorted(resistors, key=lambda item: (aim_of(item, strips, pads), item.line)):
+        span = resistor.l + 2 * reach
+        bottom, top = lane_span("upper", resistor.w)
+        blocked = upper_blocked(rows, pads, bottom)
+
+        # free stretches right of the cursor, the last one open-ended
+        gaps = []
+        low = cursor
+        for left, right in blocked:
+            if right <= low + 1e-9:
+                continue
+            if left - low >= span - 1e-9:
+                gaps.append((low, left - span))
+            low = max(low, right)
+        gaps.append((low, math.inf))
+
+        # the start nearest the aim in each stretch, then the nearest of those
+        target = aim_of(resistor, strips, pads) - span / 2
+        starts = [min(max(target, first), last) for first, last in gaps]
+        start = snap_up(min(starts, key=lambda x: (abs(x - target), x)))
+        if any(start < right - 1e-9 and start + span > left + 1e-9 for left, right in blocked):
+            start = snap_up(low)
+        x0 = round(start + reach, 4)
+        laid.append(Laid(resistor, x0, round(x0 + resistor.l, 4), bottom, top, "upper"))
         cursor = round(start + span, 4)
     return laid

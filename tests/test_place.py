@@ -169,7 +169,7 @@ def test_search_limit_fails():
     ("multiplier", r"multiplier.spice:3: multiplier: XMN has m=2"),
     ("resistor", r"resistor.spice:4: resistor: XR is a rppd"),
     ("bent", r"bent.spice:4: bent: XR has b=1"),
-    ("resistor_bulk", r"resistor_bulk.spice:4: resistor_bulk: XR has its bulk on VDD"),
+    ("resistor_bulk", r"resistor_bulk.spice:4: resistor_bulk: XR has its bulk on VRFN; a resistor lane lies on VSS or VDD"),
 ])
 def test_schematic_faults_name_cell_and_line(name, message):
     print(f"{name} must fail")

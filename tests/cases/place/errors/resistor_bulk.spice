@@ -1,6 +1,6 @@
-* resistor_bulk: a series rhigh whose bulk is VDD, while the lane lies on the substrate
+* resistor_bulk: a series rhigh whose bulk is VRFN, which no resistor lane lies on
 .subckt resistor_bulk A Y VDD VSS
 XMN m A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XR m Y VDD rhigh w=0.5u l=3u b=0
+XR m Y VRFN rhigh w=0.5u l=3u b=0
 XMP Y A VDD VDD sg13_lv_pmos w=0.89u l=0.13u ng=1
 .ends resistor_bulk
