@@ -290,6 +290,15 @@ def head_landing(x, y):
     track = min(TEMPLATE.tracks, key=lambda item: (abs(item - y), item))
     half_wire = rules.rule("M1.a") / 2
     low, high = min(low, track - half_wire), max(high, track + half_wire)
+
+    # also hold a track wire that would pass under M1.b from the landing, because a wire of the
+    # same net there would leave a notch
+    space = rules.rule("M1.b")
+    for other in TEMPLATE.tracks:
+        if high < other - half_wire < high + space - 1e-9:
+            high = other + half_wire
+        if low - space + 1e-9 < other + half_wire < low:
+            low = other - half_wire
     return round(x - half_x, 4), round(low, 4), round(x + half_x, 4), round(high, 4)
 
 
@@ -381,7 +390,7 @@ def draw_tie(canvas, tie, width):
         canvas.rect("pSD", inset, psd_floor(), width - inset, snap_up(top))
 
 
-def draw_template(canvas, recipe, width, has_p):
+def draw_template(canvas, recipe, width, has_p, upper=()):
     half = TEMPLATE.rail_width / 2
 
     # rails, boundary and wells
@@ -394,7 +403,26 @@ def draw_template(canvas, recipe, width, has_p):
     # a fill carries the logic cells' pSD band across the gap it fills
     if has_p or recipe.role == "fill":
         implant = place.psd_overhang()
-        canvas.rect("pSD", -implant, TEMPLATE.psd[0], width + implant, TEMPLATE.psd[1])
+        if not upper:
+            canvas.rect("pSD", -implant, TEMPLATE.psd[0], width + implant, TEMPLATE.psd[1])
+            return
+        for low, high in psd_pieces(-implant, width + implant, upper):
+            canvas.rect("pSD", low, TEMPLATE.psd[0], high, TEMPLATE.psd[1])
+
+
+def psd_pieces(left, right, upper):
+    """The p row's pSD band cut back EXTB.c from every upper-lane resistor, less pieces under pSD.a."""
+    cuts = sorted((low - rules.rule("EXTB.c"), high + rules.rule("EXTB.c"))
+                  for low, high in (place.resistor_span(item) for item in upper))
+    pieces = []
+    start = left
+    for low, high in cuts:
+        if low > start:
+            pieces.append((start, min(low, right)))
+        start = max(start, high)
+    if start < right:
+        pieces.append((start, right))
+    return [(round(low, 4), round(high, 4)) for low, high in pieces if high - low >= rules.rule("pSD.a") - 1e-9]
 
 
 # pads
@@ -624,7 +652,8 @@ def build(recipe):
     canvas = Canvas(recipe.name)
     placement = result.placement
     width = result.width
-    draw_template(canvas, recipe, width, bool(placement and placement.rows["p"]))
+    upper = [item for item in placement.resistors if item.lane == "upper"] if placement else []
+    draw_template(canvas, recipe, width, bool(placement and placement.rows["p"]), upper)
 
     # devices, strips and pads
     if placement:
