@@ -332,8 +332,7 @@ def psd_inset():
 
 
 def psd_floor():
-    """Bottom of a substrate tie's pSD, half of pSD.b above the VSS rail's centre."""
-    return snap_up(rules.rule("pSD.b") / 2)
+    return place.psd_floor()
 
 
 def tie_inset(net):

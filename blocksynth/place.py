@@ -781,7 +781,9 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
         pad.x = round(pad.x + shift, 4)
     for item in laid:
         item.x0, item.x1 = round(item.x0 + shift, 4), round(item.x1 + shift, 4)
-    return Placement(schematic, rows, strips, pads, width, sites, breaks, visited, laid)
+    placement = Placement(schematic, rows, strips, pads, width, sites, breaks, visited, laid)
+    check_lanes(placement)
+    return placement
 
 
 def place_group(part, sweep, rows, inner, limit):
@@ -921,11 +923,30 @@ def block_reach():
     return max(rules.rule("Sal.c"), rules.rule("Rhi.e"))
 
 
+def vss_keepout(bottom=None):
+    """How far above its VSS edge a cell must draw no pSD, so that a flipped row's lower-lane resistor
+    keeps EXTB.c from its EXTBlock and pSD.b from its implants across the shared edge. Without a
+    body bottom, that of the least-width body."""
+    if bottom is None:
+        bottom = lane_body("lower") - rules.rule("Rhi.a")
+    return snap_up(max(rules.rule("EXTB.c") - (bottom - block_reach()),
+                       rules.rule("pSD.b") - (bottom - rules.rule("Rhi.c"))))
+
+
+def psd_floor():
+    """Bottom of a substrate tie's pSD above the VSS rail's centre: half of pSD.b, so that a mirrored
+    tie keeps pSD.b at any offset, and never inside the VSS keep-out."""
+    return snap_up(max(rules.rule("pSD.b") / 2, vss_keepout()))
+
+
 def lane_span(lane, width):
     """Bottom and top of a body of the given width in one lane; an upper-lane body must leave its
     whole resistor over the NWell and clear of the lower lane's blocks and implants."""
     top = lane_body(lane)
     bottom = round(top - width, 4)
+    if lane == "lower" and vss_keepout(bottom) > psd_floor() + 1e-9:
+        raise PlaceError(f"a {width:g} um body in the lower lane needs {vss_keepout(bottom):.3f} um free of pSD "
+                         f"above the VSS edge, more than the {psd_floor():.3f} um that the cells keep")
     if lane == "upper":
         # the kit states no NWell enclosure of rhigh, but LVS takes the body from the well under
         # the resistor, so every layer of the resistor stays over the NWell
@@ -1017,19 +1038,19 @@ def lay_resistors(schematic, rows, strips, pads, cursor):
 
 
 def upper_blocked(rows, pads, body_bottom):
-    """Stretches of x where the upper lane cannot lie: PMOS fingers with their actives and strips,
-    band pads with their poly bars, and NMOS poly that rises too near the lane."""
+    """Stretches of x where the upper lane cannot lie, each with what stands there: PMOS fingers with
+    their actives and strips, band pads with their poly bars, and NMOS poly that rises too near the lane."""
     clear = lane_clearance()
     blocked = []
     for finger in rows["p"]:
         half = max(finger.l / 2, pad_half()) + end_reach() + upper_clearance()
-        blocked.append((finger.x - half, finger.x + half))
+        blocked.append((finger.x - half, finger.x + half, f"{finger.device.name}"))
     for pad in pads:
         if pad.where != "band":
             continue
         low = min([pad.x - pad_half()] + [finger.x - finger.l / 2 for finger in pad.fingers])
         high = max([pad.x + pad_half()] + [finger.x + finger.l / 2 for finger in pad.fingers])
-        blocked.append((low - clear, high + clear))
+        blocked.append((low - clear, high + clear, f"the band pad of {pad.net}"))
 
     # an NMOS finger contacted at its outer end may stand under the lane if its poly, active and
     # gate keep Sal.d, pSD.d and pSD.j from the lane's blocks and implants
@@ -1041,8 +1062,21 @@ def upper_blocked(rows, pads, body_bottom):
                 and finger.y1 + max(rules.rule("pSD.d"), rules.rule("pSD.j")) <= implant + 1e-9)
         if not fits:
             half = max(finger.l / 2, pad_half()) + end_reach() + clear
-            blocked.append((finger.x - half, finger.x + half))
+            blocked.append((finger.x - half, finger.x + half, f"{finger.device.name}"))
     return sorted(blocked)
+
+
+def check_lanes(placement):
+    """Refuse an upper-lane resistor that lies over a PMOS, a band pad or rising NMOS poly."""
+    schematic = placement.schematic
+    for item in placement.resistors:
+        if item.lane != "upper":
+            continue
+        low, high = resistor_span(item)
+        for left, right, what in upper_blocked(placement.rows, placement.pads, item.y0):
+            if low < right - 1e-9 and high > left + 1e-9:
+                raise PlaceError(f"{schematic.path}:{item.resistor.line}: {schematic.name}: {item.resistor.name} "
+                                 f"in the upper lane from x = {low} to {high} lies over {what}")
 
 
 def lay_upper(schematic, rows, strips, pads, side):
@@ -1062,7 +1096,7 @@ def lay_upper(schematic, rows, strips, pads, side):
         # free stretches right of the cursor, the last one open-ended
         gaps = []
         low = cursor
-        for left, right in blocked:
+        for left, right, _ in blocked:
             if right <= low + 1e-9:
                 continue
             if left - low >= span - 1e-9:
@@ -1074,7 +1108,7 @@ def lay_upper(schematic, rows, strips, pads, side):
         target = aim_of(resistor, strips, pads) - span / 2
         starts = [min(max(target, first), last) for first, last in gaps]
         start = snap_up(min(starts, key=lambda x: (abs(x - target), x)))
-        if any(start < right - 1e-9 and start + span > left + 1e-9 for left, right in blocked):
+        if any(start < right - 1e-9 and start + span > left + 1e-9 for left, right, _ in blocked):
             start = snap_up(low)
         x0 = round(start + reach, 4)
         laid.append(Laid(resistor, x0, round(x0 + resistor.l, 4), bottom, top, "upper"))

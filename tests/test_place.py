@@ -231,6 +231,97 @@ def test_lane_keeps_sal_d_and_extb_c_exactly():
     assert min(pad_bottom - salblock - step - rules.rule("Sal.d"), 1.47 - extblock - step - rules.rule("EXTB.c")) < 0
 
 
+def test_upper_lane_keeps_extb_c_from_the_row_above_exactly():
+    bottom, top = place.lane_span("upper", 0.5)
+    print(f"upper lane body from {bottom} to {top} um")
+    assert (bottom, top) == (1.77, 2.27)
+
+    # the flipped row above draws pSD 0.16 um past the shared VDD edge
+    above = 2.94 - 0.16
+    extblock = top + max(rules.rule("Sal.c"), rules.rule("Rhi.e"))
+    implant = top + rules.rule("Rhi.c")
+    margin = min(above - extblock - rules.rule("EXTB.c"), above - implant - rules.rule("pSD.b"))
+    assert margin == pytest.approx(0)
+    assert margin - rules.grid() < 0
+
+
+def test_upper_lane_sits_over_the_nwell_and_clear_of_the_lower_lane():
+    # 0.53 um keeps Sal.b from the lower lane's SalBlock; one grid step wider does not
+    bottom, _ = place.lane_span("upper", 0.53)
+    print(f"0.53 um body from {bottom} um, SalBlock from {bottom - rules.rule('Sal.c'):.3f} um")
+    assert bottom - rules.rule("Sal.c") >= 1.47 - 1e-9
+    with pytest.raises(PlaceError, match="0.535 um body in the upper lane comes"):
+        place.lane_span("upper", 0.535)
+
+
+def test_lower_lane_keeps_the_vss_keepout():
+    # the lower lane's EXTBlock reaches 0.22 um, so a flipped row's pSD stays 0.09 um past the edge
+    print(f"VSS keep-out {place.vss_keepout()} um, tie pSD from {place.psd_floor()} um")
+    assert place.vss_keepout() == pytest.approx(rules.rule("EXTB.c") - (0.42 - rules.rule("Sal.c")))
+    assert place.psd_floor() >= place.vss_keepout() - 1e-9
+    place.lane_span("lower", 0.565)
+    with pytest.raises(PlaceError, match="0.57 um body in the lower lane needs 0.160 um free of pSD"):
+        place.lane_span("lower", 0.57)
+
+
+def test_no_library_cell_draws_psd_in_the_vss_keepout():
+    keepout = place.vss_keepout()
+    for name in ("bs_tap", "bs_fill_1", "bs_inv_1", "bs_buf_1"):
+        cell_layout = db.Layout()
+        cell_layout.read(str(Path(__file__).parents[1] / "build" / "gds" / f"{name}.gds"))
+        region = db.Region(cell_layout.top_cell().begin_shapes_rec(cell_layout.layer(14, 0)))
+        lowest = min((box.bottom * cell_layout.dbu for box in (polygon.bbox() for polygon in region.each())),
+                     default=None)
+        print(f"{name}: lowest pSD at {lowest} um")
+        assert lowest is None or lowest >= keepout - 1e-9
+
+
+def test_two_lanes_case_places_each_resistor_by_its_body():
+    placement = placed("two_lanes")
+    lanes = {item.resistor.name: item for item in placement.resistors}
+    for name, item in lanes.items():
+        print(f"{name}: {item.lane} lane, body x {item.x0} to {item.x1}, y {item.y0} to {item.y1}")
+    assert lanes["XRN"].lane == "lower" and (lanes["XRN"].y0, lanes["XRN"].y1) == (0.42, 0.92)
+    assert lanes["XRP"].lane == "upper" and (lanes["XRP"].y0, lanes["XRP"].y1) == (1.77, 2.27)
+
+    # the upper resistor stands beyond the PMOS, clear of it by the upper clearance, and stacked over the lower one
+    low, high = place.resistor_span(lanes["XRP"])
+    for finger in placement.rows["p"]:
+        reach = max(finger.l / 2, place.pad_half()) + place.end_reach() + place.upper_clearance()
+        assert finger.x + reach <= low + 1e-9 or high <= finger.x - reach + 1e-9
+    lower = place.resistor_span(lanes["XRN"])
+    assert low < lower[1] and high > lower[0]
+    assert high <= placement.width - place.lane_side("upper") + 1e-9
+
+
+def test_upper_lane_over_a_band_pad_is_refused():
+    placement = placed("two_lanes")
+    item = next(item for item in placement.resistors if item.lane == "upper")
+    (pad,) = band_pads(placement)
+    length = item.x1 - item.x0
+    item.x0 = pad.x - length / 2
+    item.x1 = item.x0 + length
+    print(f"XRP moved over the pad of {pad.net} at x = {pad.x}")
+    with pytest.raises(PlaceError, match=r"two_lanes.spice:6: two_lanes: XRP in the upper lane from .* lies over"):
+        place.check_lanes(placement)
+
+
+def test_upper_lane_faults_name_the_pad_and_the_pmos():
+    placement = placed("two_lanes")
+    item = next(item for item in placement.resistors if item.lane == "upper")
+    (pad,) = band_pads(placement)
+    blocked = place.upper_blocked(placement.rows, placement.pads, item.y0)
+    print(blocked)
+    assert any(what == f"the band pad of {pad.net}" for _, _, what in blocked)
+    assert any(what == "XMP" for _, _, what in blocked)
+
+
+def test_third_body_net_fails_with_file_line_and_resistor():
+    print("a resistor on VRFN fits no lane")
+    with pytest.raises(PlaceError, match=r"resistor_bulk.spice:4: resistor_bulk: XR has its bulk on VRFN"):
+        place.read_schematic(ERRORS / "resistor_bulk.spice")
+
+
 def test_groups_are_placed_left_to_right():
     schematic = place.read_schematic(CASES / "nand2.spice")
     names = [device.name for device in schematic.devices]
