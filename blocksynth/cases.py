@@ -5,14 +5,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from blocksynth import build, layout, lef, stack_case
+from blocksynth import build, lane_case, layout, lef, stack_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
 CONFIG = ROOT / "signoff" / "cases.toml"
 
 # cases drawn shape by shape instead of placed from their schematic
-DRAWN = {stack_case.NAME: stack_case.write}
+DRAWN = {stack_case.NAME: stack_case.write, lane_case.NAME: lane_case.write}
 
 
 def recipe(path):

@@ -1,0 +1,73 @@
+"""Resistor lanes between flipped rows."""
+
+import klayout.db as db
+import pytest
+
+from blocksynth import lane_case, place, rules
+from blocksynth.template import LAYERS, TEMPLATE
+
+
+def regions():
+    target, top = lane_case.compose()
+    found = {}
+    for name in ("pSD", "EXTBlock", "SalBlock", "PolyRes", "NWell"):
+        found[name] = db.Region(top.begin_shapes_rec(target.layer(*LAYERS[name]))).merged()
+    return found
+
+
+def um(value):
+    return round(value * 0.001, 4)
+
+
+def test_both_lanes_keep_extb_c_and_psd_b_from_the_flipped_rows():
+    found = regions()
+    resistors = list(found["PolyRes"].each())
+    assert len(resistors) == 2
+    lower, upper = sorted((polygon.bbox() for polygon in resistors), key=lambda box: box.bottom)
+    print(f"lower body {um(lower.bottom)} to {um(lower.top)}, upper body {um(upper.bottom)} to {um(upper.top)} um")
+    assert (um(lower.bottom), um(lower.top)) == (0.42, 0.92)
+    assert (um(upper.bottom), um(upper.top)) == (1.77, 2.27)
+
+    # pSD of the flipped rows: p_row's band above, the taps' substrate ties below
+    above = [box for box in (polygon.bbox() for polygon in found["pSD"].each()) if box.bottom > 2700]
+    below = [box for box in (polygon.bbox() for polygon in found["pSD"].each()) if box.top < 0]
+    assert above and below
+    floor = min(um(box.bottom) for box in above)
+    ceiling = max(um(box.top) for box in below)
+    print(f"p_row pSD from {floor} um, tap pSD up to {ceiling} um")
+    assert floor == pytest.approx(TEMPLATE.height - (TEMPLATE.psd[1] - TEMPLATE.height))
+    assert ceiling == pytest.approx(-place.psd_floor())
+
+    # the upper lane's EXTBlock is exactly EXTB.c under the row above, the lower lane's more than that over the taps
+    blocks = sorted((polygon.bbox() for polygon in found["EXTBlock"].each()), key=lambda box: box.bottom)
+    assert floor - um(blocks[-1].top) == pytest.approx(rules.rule("EXTB.c"))
+    assert um(blocks[0].bottom) - ceiling >= rules.rule("EXTB.c") - 1e-9
+
+
+def test_every_lane_block_keeps_extb_c_in_the_case():
+    found = regions()
+    space = round(rules.rule("EXTB.c") / 0.001)
+    foreign = found["pSD"].not_interacting(found["EXTBlock"])
+    violations = found["EXTBlock"].separation_check(foreign, space)
+    print(f"{violations.count()} EXTB.c violations against pSD of other shapes")
+    assert violations.count() == 0
+
+    # the same rows one grid step closer must fail
+    step = round(rules.grid() / 0.001)
+    closer = found["EXTBlock"].separation_check(foreign.sized(0, step, 2), space)
+    assert closer.count() > 0
+
+
+def test_upper_resistor_lies_over_the_nwell():
+    found = regions()
+    upper = max((polygon.bbox() for polygon in found["PolyRes"].each()), key=lambda box: box.bottom)
+    reach = round(rules.rule("Sal.c") / 0.001)
+    outside = db.Region(upper.enlarged(db.Vector(reach, reach))) - found["NWell"]
+    assert outside.is_empty()
+
+
+def test_copies_cover_the_middle_row():
+    print("2.88 um cells over 7.2 um, and a cell of exactly the width")
+    assert lane_case.copies(7.2, 2.88) == 3
+    assert lane_case.copies(7.2, 7.2) == 1
+    assert lane_case.copies(7.2, 0.96) == 8
