@@ -472,6 +472,17 @@ def slide_pads(placement, width):
             right = max([other.x + half_pad] + [finger.x + finger.l / 2 for finger in other.fingers])
             low = max(low, right + space + half_pad)
 
+        # and stay out from under the upper lane
+        for item in placement.resistors:
+            if item.lane != "upper":
+                continue
+            left, right = place.resistor_span(item)
+            reach = place.lane_clearance() + half_pad
+            if right <= pad.x + 1e-9:
+                low = max(low, right + reach)
+            else:
+                high = min(high, left - reach)
+
         # take the position nearest the fingers that blocks the fewest crossings
         best = None
         count = int(round((high - low) / step)) + 1 if high >= low - 1e-9 else 0
@@ -656,6 +667,10 @@ def build(recipe):
 
     # devices, strips and pads
     if placement:
+        try:
+            place.check_lanes(placement)
+        except place.PlaceError as error:
+            raise LayoutError(str(error)) from error
         draw_actives(canvas, placement)
         draw_gates(canvas, placement)
         half = rules.rule("Cnt.a") / 2

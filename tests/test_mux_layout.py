@@ -23,14 +23,39 @@ def test_mux_places_every_device():
     assert {finger.device.name for finger in fingers} == {device.name for device in schematic.devices}
     assert sorted(item.resistor.name for item in result.resistors) == sorted(r.name for r in schematic.resistors)
 
-    # resistors side by side in the lane, clear of every NMOS
-    spans = sorted(place.resistor_span(item) for item in result.resistors)
-    assert all(left[1] <= right[0] + 1e-9 for left, right in zip(spans, spans[1:]))
+
+def test_mux_lays_each_resistor_in_its_body_lane():
+    result = placement()
+    lanes = {item.resistor.name: item.lane for item in result.resistors}
+    print(lanes)
+    assert {name for name, lane in lanes.items() if lane == "upper"} == {"XRL1N", "XRL1T", "XRL2N", "XRL2Z"}
+    assert {name for name, lane in lanes.items() if lane == "lower"} == {"XRDS", "XRT1", "XRT2"}
+    for item in result.resistors:
+        assert (item.y0, item.y1) == place.lane_span(item.lane, item.resistor.w)
+
+    # each lane's resistors side by side, the lower lane clear of every NMOS
+    for lane in ("lower", "upper"):
+        spans = sorted(place.resistor_span(item) for item in result.resistors if item.lane == lane)
+        assert all(left[1] <= right[0] + 1e-9 for left, right in zip(spans, spans[1:]))
+        assert all(low >= place.lane_side(lane) - 1e-9 and high <= result.width - place.lane_side(lane) + 1e-9
+                   for low, high in spans)
     clear = place.lane_clearance()
+    lower = [place.resistor_span(item) for item in result.resistors if item.lane == "lower"]
     for finger in result.rows["n"]:
         reach = max(finger.l / 2, place.pad_half()) + place.end_reach()
         assert all(finger.x + reach + clear <= low + 1e-9 or high + clear <= finger.x - reach + 1e-9
-                   for low, high in spans)
+                   for low, high in lower)
+
+    # the upper lane clear of every PMOS, band pad and rising NMOS poly
+    place.check_lanes(result)
+
+
+@pytest.mark.xfail(strict=True, reason="the gate band alone spans about 61 um, and the upper lane needs pad-free "
+                                       "columns beyond it, so the mux takes 183 sites, not the 142 of the free run")
+def test_mux_fits_the_free_run_between_taps():
+    result = placement()
+    print(f"{result.sites} sites against 142")
+    assert result.sites <= 142
 
 
 def test_mux_is_an_srmcml_cell():
