@@ -182,6 +182,10 @@ def neighbour_deck():
     # wire's capacitance in each fixture was needed as well, at ss, where the shunt alone stopped at 23 ns.
     lines += [".option rshunt=1e12", ""]
 
+    # tighten reltol to 1e-4: with the load resistors' bodies on VDD the run stopped with "timestep too
+    # small" at the power-up fixture's IREF node again, 24 ns in at tt and ss, even with the shunt
+    lines += [".option reltol=1e-4", ""]
+
     # data toggles inside the windows only, so that the long sleep runs in large steps
     points = ["0 0"]
     for start, stop in toggle_windows():
