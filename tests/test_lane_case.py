@@ -71,3 +71,34 @@ def test_copies_cover_the_middle_row():
     assert lane_case.copies(7.2, 2.88) == 3
     assert lane_case.copies(7.2, 7.2) == 1
     assert lane_case.copies(7.2, 0.96) == 8
+
+
+def upper_at(x0, length=3.0):
+    resistor = place.Resistor("XR", "rhigh", "a", "b", "VDD", 0.5, length, 1)
+    return place.Laid(resistor, x0, x0 + length, 1.77, 2.27, "upper")
+
+
+def test_psd_band_is_cut_extb_c_from_an_upper_resistor():
+    from blocksynth import layout
+    item = upper_at(5.0)
+    low, high = place.resistor_span(item)
+    pieces = layout.psd_pieces(-0.06, 12.0, [item])
+    print(f"resistor implants {low} to {high}, pSD pieces {pieces}")
+    assert pieces == [(-0.06, round(low - rules.rule("EXTB.c"), 4)), (round(high + rules.rule("EXTB.c"), 4), 12.0)]
+
+
+def test_psd_piece_under_psd_a_is_dropped():
+    from blocksynth import layout
+    reach = place.head_length() + rules.rule("Rhi.c")
+    edge = rules.rule("EXTB.c") + reach
+    # a piece exactly pSD.a wide stays, one grid step narrower goes
+    kept = layout.psd_pieces(0.0, 12.0, [upper_at(round(rules.rule("pSD.a") + edge, 4))])
+    dropped = layout.psd_pieces(0.0, 12.0, [upper_at(round(rules.rule("pSD.a") - rules.grid() + edge, 4))])
+    print(f"kept {kept}, dropped {dropped}")
+    assert len(kept) == 2 and kept[0][1] - kept[0][0] == pytest.approx(rules.rule("pSD.a"))
+    assert len(dropped) == 1
+
+
+def test_no_upper_resistor_leaves_the_band_whole():
+    from blocksynth import layout
+    assert layout.psd_pieces(-0.06, 12.0, []) == [(-0.06, 12.0)]
