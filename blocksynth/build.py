@@ -9,18 +9,22 @@ from blocksynth import lef, layout
 from blocksynth.cells.static import RECIPES, chosen
 
 
-def build_cell(recipe, build_dir):
-    start = time.monotonic()
-    drawing, cell = layout.build(recipe)
-
-    # write the layout and its abstract
-    gds = build_dir / "gds" / f"{recipe.name}.gds"
+def write_gds(drawing, gds):
     gds.parent.mkdir(parents=True, exist_ok=True)
     options = layout.db.SaveLayoutOptions()
     options.write_context_info = False
     # leave the clock out of the GDS headers, so that a rebuild is byte-equal
     options.gds2_write_timestamps = False
     drawing.write(str(gds), options)
+
+
+def build_cell(recipe, build_dir):
+    start = time.monotonic()
+    drawing, cell = layout.build(recipe)
+
+    # write the layout and its abstract
+    gds = build_dir / "gds" / f"{recipe.name}.gds"
+    write_gds(drawing, gds)
     abstract = build_dir / "lef" / f"{recipe.name}.lef"
     abstract.parent.mkdir(parents=True, exist_ok=True)
     abstract.write_text(lef.write(recipe, cell))

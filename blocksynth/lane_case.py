@@ -1,14 +1,12 @@
 """Resistor lanes between flipped rows."""
 
-import argparse
 import math
-import sys
 import time
 from pathlib import Path
 
 import klayout.db as db
 
-from blocksynth import layout
+from blocksynth import build, layout
 from blocksynth.cells.static import BS_TAP
 from blocksynth.template import LAYERS, TEMPLATE
 
@@ -81,21 +79,5 @@ def write(build_dir):
     start = time.monotonic()
     target, _ = compose()
     gds = Path(build_dir) / "gds" / f"{NAME}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    options.gds2_write_timestamps = False
-    target.write(str(gds), options)
+    build.write_gds(target, gds)
     print(f"case {NAME}: {gds} in {time.monotonic() - start:.1f} s", flush=True)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the resistor lanes between flipped rows for signoff/cases.toml.")
-    parser.add_argument("--build", default="build/cases", help="build folder")
-    args = parser.parse_args(argv)
-    write(args.build)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
