@@ -1044,7 +1044,7 @@ def upper_blocked(rows, pads, body_bottom):
     blocked = []
     for finger in rows["p"]:
         half = max(finger.l / 2, pad_half()) + end_reach() + upper_clearance()
-        blocked.append((finger.x - half, finger.x + half, f"{finger.device.name}"))
+        blocked.append((finger.x - half, finger.x + half, finger.device.name))
     for pad in pads:
         if pad.where != "band":
             continue
@@ -1062,7 +1062,7 @@ def upper_blocked(rows, pads, body_bottom):
                 and finger.y1 + max(rules.rule("pSD.d"), rules.rule("pSD.j")) <= implant + 1e-9)
         if not fits:
             half = max(finger.l / 2, pad_half()) + end_reach() + clear
-            blocked.append((finger.x - half, finger.x + half, f"{finger.device.name}"))
+            blocked.append((finger.x - half, finger.x + half, finger.device.name))
     return sorted(blocked)
 
 
