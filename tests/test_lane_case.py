@@ -102,3 +102,23 @@ def test_psd_piece_under_psd_a_is_dropped():
 def test_no_upper_resistor_leaves_the_band_whole():
     from blocksynth import layout
     assert layout.psd_pieces(-0.06, 12.0, []) == [(-0.06, 12.0)]
+
+
+def test_head_landing_holds_a_track_wire_within_m1_b():
+    from blocksynth import layout
+    half_wire = rules.rule("M1.a") / 2
+    _, half_y = layout.resistor_landing()
+
+    # an upper-lane head at 2.02 um: track 1.68's wire would pass 0.085 um under the landing
+    _, low, _, high = layout.head_landing(5.0, 2.02)
+    print(f"upper head landing from {low} to {high} um")
+    assert low == pytest.approx(1.68 - half_wire) and high >= 2.10 + half_wire - 1e-9
+
+    # exactly M1.b below the landing stays apart, one grid step nearer is taken in
+    apart = round(1.68 + half_wire + rules.rule("M1.b") + half_y, 4)
+    assert layout.head_landing(5.0, apart)[1] == pytest.approx(apart - half_y)
+    assert layout.head_landing(5.0, apart - rules.grid())[1] == pytest.approx(1.68 - half_wire)
+
+    # the lower lane's head keeps its landing
+    _, low, _, high = layout.head_landing(5.0, 0.67)
+    assert (low, high) == (pytest.approx(0.67 - half_y), pytest.approx(0.84 + half_wire))
