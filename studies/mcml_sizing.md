@@ -83,6 +83,22 @@ The phase margin comes from the overshoot of VRFP after a 0.2 uA step into the r
 
 The neighbour bench runs one awake mux at the full load in each of three fixtures (section "Sleep state") and samples its swing in every 2 ns bit around each wake. Its largest time step is 10 ns, so that the 100 us sleep runs in large steps. A corner takes about 8 minutes on one core.
 
+### Load resistors on VDD
+
+The four load resistors (XRL1N, XRL1T, XRL2N and XRL2Z) have their body on VDD, so that they can lie in the upper resistor lane over the NWell. The rhigh model joins its body only through the resistor's capacitance and its depletion terms, and the kit sets the depletion factor near zero (`dfinf` of 1e-4), so the figures should not move. They were run again on the schematics after the change, with each neighbour figure's change against the table under Figures in parentheses:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `swing.dv_min_v` (V) | 0.394 | 0.418 | 0.349 |
+| `swing.dv_max_v` (V) | 0.425 | 0.470 | 0.381 |
+| `swing.sensitivity` (V/V) | 0.95 | 1.38 | 1.02 |
+| `neighbour.dv_min_v` (V) | 0.387 (+2.7 mV) | 0.421 (-0.7 mV) | 0.345 (+0.7 mV) |
+| `neighbour.dv_max_v` (V) | 0.441 (-2.2 mV) | 0.446 (-4.1 mV) | 0.408 (+0.7 mV) |
+
+Every swing figure equals the one under Figures to the millivolt, and the least swing over the 30 mismatch samples is 0.361 V (sample 24) as before. The swing figures come from `signoff sim signoff/blocksynth.toml swing --schematic` at commit 28cbe4c.
+
+With the bodies on VDD the neighbour bench stopped with "timestep too small" at the power-up fixture's IREF node, 24 ns into the run at tt and at ss, although the shunt and the IREF wire were in place. The neighbour deck therefore runs at `reltol` 1e-4 (commit 193e527), and its figures come from `signoff sim signoff/blocksynth.toml neighbour --schematic --corner C`, one corner a run, at that commit. A corner then takes 12 to 17 minutes on one core. The neighbour changes in the table are those of the tighter tolerance, not of the bodies: the previous schematics (commit 0954f62) with the new deck gave the same figures within 0.2 mV, 0.387 and 0.441 V at tt and 0.421 and 0.446 V at ss, and the ff run with the bodies on VDD and the previous deck gave 0.344 and 0.407 V.
+
 ## Loop gain
 
 `python3 studies/bias_loop_ac.py` opens the loop at the gate of the replica load, keeps it closed at DC through an inductor, and runs an AC analysis of the loop gain on the schematic, with no load and with the full load. It also prints the loop's error and the amplifier's offset (section "Second pass: the loop's error"). On 2026-12-23, at commit aaee64b, which has the kept bias cell and the kept mux without its sleep state, it gave:
