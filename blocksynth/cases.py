@@ -5,15 +5,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-from blocksynth import build, layout, lef, metal_cases, route, stack_case
+from blocksynth import build, lane_case, layout, lef, metal_cases, route, stack_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
 CONFIG = ROOT / "signoff" / "cases.toml"
 
 # cases drawn shape by shape instead of placed from their schematic
-DRAWN = {stack_case.NAME: stack_case.write, metal_cases.VIA2_NAME: metal_cases.write_via2_rows,
-         metal_cases.JOG_NAME: metal_cases.write_jog}
+DRAWN = {stack_case.NAME: stack_case.write, lane_case.NAME: lane_case.write,
+         metal_cases.VIA2_NAME: metal_cases.write_via2_rows, metal_cases.JOG_NAME: metal_cases.write_jog}
 
 
 def recipe(path):
