@@ -363,12 +363,13 @@ def gate_edge(row):
 
 
 def outer_edge(row):
-    """How far a row's actives may reach towards their rail: Act.b to the mirrored row, and for
-    NMOS gates pSD.j to the substrate tie's pSD across the rail."""
+    """How far a row's actives may reach towards their rail: Act.b to the mirrored row, for NMOS
+    gates pSD.j to the substrate tie's pSD across the rail, and for PMOS gates pSD.i inside the
+    template's pSD, which ends short of the mirrored row's gates."""
     half = rules.rule("Act.b") / 2
     if row == "n":
         return snap_up(max(half, rules.rule("pSD.j")))
-    return snap(TEMPLATE.height - half)
+    return snap(min(TEMPLATE.height - half, TEMPLATE.psd[1] - rules.rule("pSD.i")))
 
 
 def row_edge(row, widths):

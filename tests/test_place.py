@@ -7,6 +7,7 @@ import pytest
 
 from blocksynth import layout, place, rules
 from blocksynth.place import PlaceError
+from blocksynth.template import TEMPLATE
 
 CASES = Path(__file__).parent / "cases" / "place"
 ERRORS = CASES / "errors"
@@ -309,6 +310,12 @@ def test_widest_finger_stays_whole_and_one_step_more_folds():
             counts[finger.device.name] = counts.get(finger.device.name, 0) + 1
     print(f"fingers per device: {counts}")
     assert counts == {"XP1": 1, "XP2": 2, "XN1": 1, "XN2": 2}
+
+    # the widest PMOS gate keeps pSD.i exactly inside the template's pSD
+    whole = next(finger for finger in placement.rows["p"] if finger.device.name == "XP1")
+    enclosure = round(TEMPLATE.psd[1] - whole.y1, 4)
+    print(f"XP1's gate ends at y = {whole.y1}, {enclosure} um inside the pSD at {TEMPLATE.psd[1]}")
+    assert enclosure == pytest.approx(rules.rule("pSD.i"))
 
 
 def test_outer_fingers_on_one_net_share_one_pad():
