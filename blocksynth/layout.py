@@ -113,7 +113,8 @@ def finger_span(finger):
 
 
 def strip_contacts(strip, placement, recipe):
-    """Contacts of one strip, kept inside the narrower of its two actives and clear of pads and tracks.
+    """Contacts of one strip, kept inside its landing (the narrower of its two actives, or its dogbone)
+    and clear of pads and tracks.
 
     Returns the contacts' bottoms and the heights that the strip's Metal1 may span.
     """
@@ -148,10 +149,9 @@ def strip_contacts(strip, placement, recipe):
             else:
                 high = min(high, pad.y - half_y - space - cap)
 
-    # then inside the narrower of the two actives
-    spans = [finger_span(finger) for finger in (strip.left, strip.right) if finger is not None]
-    first = max(low, max(span[0] for span in spans) + enclosure)
-    last = min(high, min(span[1] for span in spans) - enclosure)
+    # then inside the landing
+    first = max(low, strip.y0 + enclosure)
+    last = min(high, strip.y1 - enclosure)
     length = last - first
     if length < contact - 1e-9:
         raise LayoutError(f"{recipe.name}: the {strip.net} strip at x = {strip.x} has no room for a contact")
@@ -214,6 +214,20 @@ def draw_actives(canvas, placement):
                     edge = max(edge, cut) if sign < 0 else min(edge, cut)
                 edges.append(edge)
             canvas.rect("Activ", edges[0], bottom, edges[1], top)
+
+    # widen each dogbone strip from Gat.d beyond the poly of a finger that does not cover it
+    for strip in placement.strips:
+        landing = (strip.y0, strip.y1)
+        sides = (strip.left, strip.right)
+        if not strip.contacted or all(place.covers(finger, landing) for finger in sides if finger is not None):
+            continue
+        edges = []
+        for finger, sign in zip(sides, (-1, 1)):
+            if finger is None or place.covers(finger, landing):
+                edges.append(strip.x + sign * contact_reach)
+            else:
+                edges.append(finger.x - sign * (place.poly_reach(finger) + rules.rule("Gat.d")))
+        canvas.rect("Activ", edges[0], strip.y0, edges[1], strip.y1)
 
 
 def draw_gates(canvas, placement):

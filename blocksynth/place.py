@@ -114,6 +114,8 @@ class Strip:
     left: object = None
     right: object = None
     contacted: bool = True
+    y0: float = 0.0
+    y1: float = 0.0
 
 
 @dataclass
@@ -372,6 +374,11 @@ def outer_edge(row):
     return snap(min(TEMPLATE.height - half, TEMPLATE.psd[1] - rules.rule("pSD.i")))
 
 
+def row_edges(fingers):
+    """The band-side edge of each row, from every finger of the cell."""
+    return {row: row_edge(row, [finger.w for finger in fingers if finger.row == row]) for row in RAILS}
+
+
 def row_edge(row, widths):
     """The band-side edge of one row of a cell: as near the band as its widest device needs."""
     edge = gate_edge(row)
@@ -424,17 +431,61 @@ def poly_reach(finger):
     return finger.l / 2
 
 
-def contacted_gap(left_l, right_l):
-    return left_l / 2 + 2 * rules.rule("Cnt.f") + rules.rule("Cnt.a") + right_l / 2
-
-
 def end_reach():
     """Gate edge to active end across an end strip."""
     return rules.rule("Cnt.f") + rules.rule("Cnt.a") + rules.rule("Cnt.c")
 
 
-def break_gap(left_l, right_l):
-    return left_l / 2 + 2 * end_reach() + rules.rule("Act.b") + right_l / 2
+def align_to_edge(finger, edge):
+    """Put a finger's active against its row's band-side edge."""
+    if finger.row == "n":
+        finger.y0, finger.y1 = round(edge - finger.w, 4), edge
+    else:
+        finger.y0, finger.y1 = edge, round(edge + finger.w, 4)
+
+
+def strip_landing(left, right):
+    """Heights of the active that holds a strip's contacts.
+
+    That is the narrower finger's span where it holds a contact inside the row's contact zone.
+    Otherwise the strip gets a dogbone: its active runs on from the band-side edge, away from the
+    band, until one contact fits Cnt.c inside it and inside the zone.
+    """
+    fingers = [finger for finger in (left, right) if finger is not None]
+    low = max(finger.y0 for finger in fingers)
+    high = min(finger.y1 for finger in fingers)
+    contact = rules.rule("Cnt.a")
+    enclosure = rules.rule("Cnt.c")
+    zone_low, zone_high = contact_zone(fingers[0].row)
+    if fingers[0].row == "n":
+        top = min(zone_high, high - enclosure)
+        return min(low, snap(top - contact - enclosure)), high
+    bottom = max(zone_low, low + enclosure)
+    return low, max(high, snap(bottom + contact + enclosure))
+
+
+def covers(finger, landing):
+    return finger.y0 <= landing[0] + 1e-9 and finger.y1 >= landing[1] - 1e-9
+
+
+def strip_offset(finger, landing):
+    """Gate centre to the near edge of a contact beside the finger: Cnt.f, or past a dogbone's step,
+    which stands Gat.d from the poly, by Cnt.c."""
+    if covers(finger, landing):
+        return finger.l / 2 + rules.rule("Cnt.f")
+    return poly_reach(finger) + rules.rule("Gat.d") + rules.rule("Cnt.c")
+
+
+def finger_reach(finger):
+    """Gate centre to the end of a finger's active across an end strip."""
+    offset = strip_offset(finger, strip_landing(finger, None))
+    return offset + rules.rule("Cnt.a") + rules.rule("Cnt.c")
+
+
+def strip_gap(left, right):
+    """Gate to gate across a contacted strip that two fingers share."""
+    landing = strip_landing(left, right)
+    return strip_offset(left, landing) + rules.rule("Cnt.a") + strip_offset(right, landing)
 
 
 # folding and pairing
@@ -575,8 +626,9 @@ class Sweep:
     reaches the band with its end cap, so it stands in the band as an obstacle of no net.
     """
 
-    def __init__(self, spread=0.0):
+    def __init__(self, spread=0.0, edges=None):
         self.spread = spread
+        self.edges = edges or {}
         self.last = {"n": None, "p": None}
         self.band = None
         self.band_right = None
@@ -588,15 +640,15 @@ class Sweep:
         row = finger.row
         previous = self.last[row]
         if previous is None:
-            x = side_margin(row) + end_reach() + finger.l / 2
+            x = side_margin(row) + finger_reach(finger)
         elif shared and contacted:
-            x = previous.x + max(contacted_gap(previous.l, finger.l), self.step_gap(previous, finger))
+            x = previous.x + max(strip_gap(previous, finger), self.step_gap(previous, finger))
         elif shared:
             x = previous.x + previous.l / 2 + self.poly_space + finger.l / 2
         else:
-            x = previous.x + break_gap(previous.l, finger.l)
+            x = previous.x + finger_reach(previous) + rules.rule("Act.b") + finger_reach(finger)
         if row == "n":
-            x = max(x, self.n_floor + end_reach() + max(finger.l / 2, pad_half()))
+            x = max(x, self.n_floor + max(end_reach() + max(finger.l / 2, pad_half()), finger_reach(finger)))
         net = finger.gate if finger.contact == "band" else None
         if self.band_right is not None and (net is None or self.band != net):
             x = max(x, self.band_right + self.poly_space + self.spread + (max(self.pad_half, finger.l / 2) if net else finger.l / 2))
@@ -726,7 +778,7 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
     """
     check_pass_gates(schematic)
     inner = internal_nets(schematic)
-    sweep = Sweep(spread)
+    sweep = Sweep(spread, row_edges(fingers_of(schematic)))
     rows = {"n": [], "p": []}
     fingers = []
     laid = []
@@ -749,10 +801,7 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
     for row, members in rows.items():
         edge = row_edge(row, [finger.w for finger in members])
         for finger in members:
-            if row == "n":
-                finger.y0, finger.y1 = round(edge - finger.w, 4), edge
-            else:
-                finger.y0, finger.y1 = edge, round(edge + finger.w, 4)
+            align_to_edge(finger, edge)
 
     strips = row_strips(rows, inner)
     pads = band_pads(rows) + outer_pads(rows)
@@ -784,6 +833,8 @@ def place_group(part, sweep, rows, inner, limit):
     # continue the band run that the groups before left open
     moves, breaks, visited = row_order(part, limit, sweep.band)
     fingers = fingers_of(part)
+    for finger in fingers:
+        align_to_edge(finger, sweep.edges[finger.row])
 
     # take the fingers in the searched order
     pool = {}
@@ -821,21 +872,29 @@ def row_strips(rows, inner):
         for finger in fingers:
             if previous is None or previous.right != finger.left:
                 if previous is not None:
-                    strips.append(Strip(row, previous.right, snap(previous.x + previous.l / 2 + rules.rule("Cnt.f")
-                                                                  + rules.rule("Cnt.a") / 2), previous, None))
-                strips.append(Strip(row, finger.left, snap(finger.x - finger.l / 2 - rules.rule("Cnt.f")
-                                                           - rules.rule("Cnt.a") / 2), None, finger))
+                    strips.append(end_strip(row, previous, None))
+                strips.append(end_strip(row, None, finger))
             else:
                 contacted = not (finger.left in inner and abs(previous.w - finger.w) < 1e-9)
-                reach = rules.rule("Cnt.f") + rules.rule("Cnt.a") / 2
-                low = previous.x + previous.l / 2 + reach
-                high = finger.x - finger.l / 2 - reach
-                strips.append(Strip(row, finger.left, snap((low + high) / 2), previous, finger, contacted))
+                landing = strip_landing(previous, finger)
+                half = rules.rule("Cnt.a") / 2
+                low = previous.x + strip_offset(previous, landing) + half
+                high = finger.x - strip_offset(finger, landing) - half
+                strips.append(Strip(row, finger.left, snap((low + high) / 2), previous, finger, contacted, *landing))
             previous = finger
         if previous is not None:
-            strips.append(Strip(row, previous.right, snap(previous.x + previous.l / 2 + rules.rule("Cnt.f")
-                                                          + rules.rule("Cnt.a") / 2), previous, None))
+            strips.append(end_strip(row, previous, None))
     return strips
+
+
+def end_strip(row, left, right):
+    """The strip at a row's end or at a break, beside one finger."""
+    finger = left or right
+    landing = strip_landing(left, right)
+    reach = strip_offset(finger, landing) + rules.rule("Cnt.a") / 2
+    x = finger.x + reach if left else finger.x - reach
+    net = left.right if left else right.left
+    return Strip(row, net, snap(x), left, right, True, *landing)
 
 
 def band_pads(rows):
@@ -877,7 +936,7 @@ def content_extent(rows, pads, laid=()):
     for row, fingers in rows.items():
         if fingers:
             last = fingers[-1]
-            right = max(right, last.x + last.l / 2 + end_reach() + side_margin(row))
+            right = max(right, last.x + finger_reach(last) + side_margin(row))
     for pad in pads:
         right = max(right, pad.x + pad_half() + rules.rule("Gat.b") / 2)
     return round(right, 4)
@@ -928,7 +987,7 @@ def lay_resistors(schematic, rows, strips, pads, cursor):
     clear = lane_clearance()
     blocked = []
     for finger in rows["n"]:
-        half = max(finger.l / 2, pad_half()) + end_reach()
+        half = max(max(finger.l / 2, pad_half()) + end_reach(), finger_reach(finger))
         blocked.append((finger.x - half - clear, finger.x + half + clear))
     blocked.sort()
 

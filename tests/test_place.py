@@ -334,3 +334,103 @@ def test_outer_fingers_on_two_nets_never_share_a_pad():
     print(f"outer pads: {[(pad.net, [finger.device.name for finger in pad.fingers]) for pad in outer]}")
     assert sorted(pad.net for pad in outer) == ["VRFN", "VRFP"]
     assert all(len({finger.gate for finger in pad.fingers}) == 1 for pad in outer)
+
+
+def drawn_case(name):
+    recipe = layout.Recipe(name, schematic_path=str(CASES / f"{name}.spice"))
+    print(f"drawing {name}")
+    drawing, cell = layout.build(recipe)
+    active = db.Region(cell.shapes(drawing.layer(1, 0))).merged()
+    contacts = db.Region(cell.shapes(drawing.layer(6, 0)))
+    return layout.plan(recipe).placement, active, contacts
+
+
+def dogbones(placement):
+    """Each contacted strip with a finger beside it that its landing runs past."""
+    found = []
+    for item in placement.strips:
+        landing = (item.y0, item.y1)
+        short = [finger for finger in (item.left, item.right) if finger and not place.covers(finger, landing)]
+        if item.contacted and short:
+            found.append((item, short))
+    return found
+
+
+def test_dogbone_steps_gat_d_from_the_narrow_gate():
+    placement, active, _ = drawn_case("dogbone")
+    found = dogbones(placement)
+    print(f"dogbone strips: {[(item.row, item.net) for item, _ in found]}")
+    assert sorted((item.row, item.net) for item, _ in found) == [("n", "Y"), ("n", "nb"), ("p", "Y"), ("p", "pb")]
+    for item, short in found:
+        for finger in short:
+            # probe the strip's active just past the narrow finger's outer end
+            y = finger.y0 - 0.01 if finger.row == "n" else finger.y1 + 0.01
+            probe = db.Region(db.Box(0, round(y * 1000), round(placement.width * 1000), round(y * 1000) + 2))
+            pieces = [piece.bbox().to_dtype(0.001) for piece in (active & probe).each()]
+            piece = next(piece for piece in pieces if piece.left <= item.x <= piece.right)
+            if item.x > finger.x:
+                gap = piece.left - (finger.x + finger.l / 2)
+            else:
+                gap = (finger.x - finger.l / 2) - piece.right
+            print(f"{item.row} {item.net}: the dogbone steps {gap:.3f} um from {finger.device.name}'s gate")
+            assert gap == pytest.approx(rules.rule("Gat.d"))
+
+
+def test_dogbone_contacts_sit_cnt_c_inside_the_step():
+    placement, active, contacts = drawn_case("dogbone")
+    enclosure = round(rules.rule("Cnt.c") * 1000)
+    tall = rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c")
+    for item, short in dogbones(placement):
+        low, high = sorted((item.y0, item.y1))
+        column = db.Region(db.Box(round((item.x - 0.01) * 1000), round(low * 1000),
+                                  round((item.x + 0.01) * 1000), round(high * 1000)))
+        own = contacts.interacting(column)
+        outside = own.sized(enclosure) - active
+        print(f"{item.row} {item.net}: {own.count()} contacts in a landing from {item.y0} to {item.y1}")
+        assert own.count() >= 1 and outside.is_empty()
+        assert item.y1 - item.y0 >= tall - 1e-9
+
+        # the dogbone keeps the row's band-side edge and widens towards the rail
+        edge = placement.rows[item.row][0].y1 if item.row == "n" else placement.rows[item.row][0].y0
+        assert (item.y1 if item.row == "n" else item.y0) == pytest.approx(edge)
+        for finger in short:
+            step = finger.x + finger.l / 2 + rules.rule("Gat.d") if item.x > finger.x \
+                else finger.x - finger.l / 2 - rules.rule("Gat.d")
+            near = item.x - rules.rule("Cnt.a") / 2 if item.x > finger.x else item.x + rules.rule("Cnt.a") / 2
+            print(f"  the contact stands {abs(near - step):.3f} um inside the step beside {finger.device.name}")
+            assert abs(near - step) >= rules.rule("Cnt.c") - 1e-9
+
+
+def test_dogbone_starts_one_grid_step_under_a_contact():
+    # a device exactly Cnt.a plus twice Cnt.c wide holds its contact, one a grid step narrower does not
+    tall = round(rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c"), 4)
+    placement, _, _ = drawn_case("dogbone_edge")
+    for row in "np":
+        whole, narrow = placement.rows[row]
+        print(f"{row} row: {whole.device.name} {whole.w} um and {narrow.device.name} {narrow.w} um against {tall} um")
+        assert whole.w == pytest.approx(tall) and narrow.w == pytest.approx(tall - rules.grid())
+        beside = {finger.device.name: [] for finger in (whole, narrow)}
+        for item in placement.strips:
+            if item.row != row:
+                continue
+            for finger in (item.left, item.right):
+                if finger is not None:
+                    beside[finger.device.name].append(place.covers(finger, (item.y0, item.y1)))
+        print(f"  strips that each device covers: {beside}")
+        assert beside[whole.device.name] == [True, True]
+        assert beside[narrow.device.name] == [False, False]
+
+
+def test_mux_weak_paths_get_dogbones():
+    from blocksynth.cells.mcml import BS_MCML_MUX2
+
+    placement = place.place(BS_MCML_MUX2.schematic(), groups=BS_MCML_MUX2.groups)
+    weak = {}
+    for item in placement.strips:
+        for finger in (item.left, item.right):
+            if finger is not None and finger.w < rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c"):
+                weak.setdefault(finger.device.name, []).append(item.y1 - item.y0)
+    print(f"landings beside the mux's narrow devices: {weak}")
+    assert sorted(weak) == ["XMWN", "XMWP"]
+    assert all(len(heights) == 2 for heights in weak.values())
+    assert min(min(heights) for heights in weak.values()) >= rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c") - 1e-9
