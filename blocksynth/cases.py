@@ -14,9 +14,13 @@ CONFIG = ROOT / "signoff" / "cases.toml"
 # cases drawn shape by shape instead of placed from their schematic
 DRAWN = {stack_case.NAME: stack_case.write}
 
+# cases drawn as SRMCML cells, with their own ties and routed on Metal1 to Metal3 by negotiation
+FAMILIES = {"tie_inside": "srmcml", "tie_past": "srmcml"}
+
 
 def recipe(path):
-    return layout.Recipe(Path(path).stem, schematic_path=str(path))
+    name = Path(path).stem
+    return layout.Recipe(name, schematic_path=str(path), family=FAMILIES.get(name, "static"))
 
 
 def build_case(path, build_dir):

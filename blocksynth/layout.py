@@ -50,6 +50,11 @@ class Recipe:
         """SRMCML cells wire on Metal3 as well; static cells leave it to the block."""
         return self.family == "srmcml"
 
+    @property
+    def own_ties(self):
+        """SRMCML cells carry their own substrate and well ties; static cells lean on bs_tap."""
+        return self.family == "srmcml"
+
     def schematic(self):
         path = Path(self.schematic_path) if self.schematic_path else place.schematic_path(self.name)
         return place.read_schematic(path, self.kit)
@@ -395,6 +400,58 @@ def draw_tie(canvas, tie, width):
         canvas.rect("pSD", inset, psd_floor(), width - inset, snap_up(top))
 
 
+def tie_contact(tie):
+    """Bottom of a tie column's contact, at the rail end of its active."""
+    low, high = place.tie_span(tie.row)
+    if tie.row == "n":
+        return round(low + rules.rule("Cnt.c"), 4)
+    return round(high - rules.rule("Cnt.c") - rules.rule("Cnt.a"), 4)
+
+
+def tie_metal(tie):
+    """Metal1 from a tie column's contact to its rail, one contact wide."""
+    middle = (tie.x0 + tie.x1) / 2
+    half = rules.rule("Cnt.a") / 2
+    bottom = tie_contact(tie)
+    if tie.row == "n":
+        return round(middle - half, 4), 0.0, round(middle + half, 4), round(bottom + 2 * half + rules.rule("M1.c1"), 4)
+    return round(middle - half, 4), round(bottom - rules.rule("M1.c1"), 4), round(middle + half, 4), TEMPLATE.height
+
+
+def draw_column_ties(canvas, placement, width):
+    """Active, contact and implant of each tie column; a well tie cuts the row's pSD from the well's
+    edge past the cell's top, and to the cell's side where no PMOS stands between."""
+    half = rules.rule("Cnt.a") / 2
+    for tie in placement.ties:
+        low, high = place.tie_span(tie.row)
+        canvas.rect("Activ", tie.x0, low, tie.x1, high)
+        middle = (tie.x0 + tie.x1) / 2
+        bottom = tie_contact(tie)
+        canvas.rect("Cont", middle - half, bottom, middle + half, bottom + 2 * half)
+        if tie.row == "n":
+            enclosure = rules.rule("pSD.c1")
+            wide = tie.x1 - tie.x0 + 2 * enclosure
+            top = snap_up(max(high + enclosure, psd_floor() + rules.rule("pSD.k") / wide))
+            canvas.rect("pSD", tie.x0 - enclosure, psd_floor(), tie.x1 + enclosure, top)
+
+    # cut the PMOS row's pSD around each well tie
+    wells = [tie for tie in placement.ties if tie.row == "p"]
+    if not wells:
+        return
+    boxes = place.active_boxes(placement, "p")
+    space = rules.rule("pSD.d1")
+    beyond = place.psd_overhang() + space
+    holes = db.Region()
+    for tie in wells:
+        left = tie.x0 - space if any(item[2] < tie.x0 for item in boxes) else -beyond
+        right = tie.x1 + space if any(item[0] > tie.x1 for item in boxes) else width + beyond
+        holes.insert(box(left, TEMPLATE.psd[0], right, TEMPLATE.psd[1] + space))
+    index = canvas.index["pSD"]
+    kept = db.Region(canvas.cell.shapes(index)) - holes
+    canvas.cell.shapes(index).clear()
+    canvas.cell.shapes(index).insert(kept)
+
+
 def draw_template(canvas, recipe, width, has_p):
     half = TEMPLATE.rail_width / 2
 
@@ -495,6 +552,8 @@ def terminals_of(placement, recipe):
     for item in placement.resistors:
         for net, x, y in item.heads():
             terminals.append(route.Terminal(net, *head_landing(x, y)))
+    for tie in placement.ties:
+        terminals.append(route.Terminal(tie.net, *tie_metal(tie)))
     return terminals, contacts
 
 
@@ -532,7 +591,7 @@ def plan(recipe):
         return result
     # a schematic that the placer refuses stops here with its own message
     try:
-        place.place(schematic, recipe.sites, groups=recipe.groups)
+        place.place(schematic, recipe.sites, groups=recipe.groups, ties=recipe.own_ties)
     except place.PlaceError as error:
         raise LayoutError(str(error)) from error
     if recipe.metal3:
@@ -576,7 +635,7 @@ def plan_metal3(recipe, schematic):
     by negotiation, which also finds each signal pin's access point. One placement is tried,
     because a negotiation takes minutes."""
     access = [port for port in schematic.ports if port not in RAILS]
-    placement = place.place(schematic, recipe.sites, groups=recipe.groups)
+    placement = place.place(schematic, recipe.sites, groups=recipe.groups, ties=recipe.own_ties)
     slide_pads(placement, placement.width)
     terminals, _ = terminals_of(placement, recipe)
     print(f"{recipe.name}: routing {placement.sites} sites by negotiation", flush=True)
@@ -653,6 +712,7 @@ def build(recipe):
         for pad in placement.pads:
             draw_pad(canvas, pad)
         draw_resistors(canvas, placement)
+        draw_column_ties(canvas, placement, width)
         draw_bias_tracks(canvas, placement, width)
         for net, shapes in result.wires.items():
             for layer, shape in shapes:

@@ -148,6 +148,19 @@ class Laid:
 
 
 @dataclass
+class TieColumn:
+    """A one-contact tie in a column of its own row: P+ on VSS in the NMOS row, N+ on VDD in the PMOS row."""
+
+    row: str
+    x0: float
+    x1: float
+
+    @property
+    def net(self):
+        return RAILS[self.row]
+
+
+@dataclass
 class Placement:
     schematic: Schematic
     rows: dict
@@ -158,6 +171,7 @@ class Placement:
     breaks: int
     visited: int
     resistors: list = field(default_factory=list)
+    ties: list = field(default_factory=list)
 
 
 # schematic reading
@@ -626,9 +640,12 @@ class Sweep:
     reaches the band with its end cap, so it stands in the band as an obstacle of no net.
     """
 
-    def __init__(self, spread=0.0, edges=None):
+    def __init__(self, spread=0.0, edges=None, slots=frozenset()):
         self.spread = spread
         self.edges = edges or {}
+        self.slots = slots
+        self.count = {"n": 0, "p": 0}
+        self.ties = []
         self.last = {"n": None, "p": None}
         self.band = None
         self.band_right = None
@@ -649,6 +666,9 @@ class Sweep:
             x = previous.x + finger_reach(previous) + rules.rule("Act.b") + finger_reach(finger)
         if row == "n":
             x = max(x, self.n_floor + max(end_reach() + max(finger.l / 2, pad_half()), finger_reach(finger)))
+        tie = self.last_tie(row)
+        if tie is not None:
+            x = max(x, tie.x1 + tie_gap(row) + finger_reach(finger))
         net = finger.gate if finger.contact == "band" else None
         if self.band_right is not None and (net is None or self.band != net):
             x = max(x, self.band_right + self.poly_space + self.spread + (max(self.pad_half, finger.l / 2) if net else finger.l / 2))
@@ -662,7 +682,32 @@ class Sweep:
         reach = poly_reach(narrow)
         return reach + rules.rule("Gat.d") + rules.rule("Act.a") + wide.l / 2
 
+    def last_tie(self, row):
+        """The row's tie if it stands after the row's last finger."""
+        tie = next((tie for tie in reversed(self.ties) if tie.row == row), None)
+        previous = self.last[row]
+        if tie is None or (previous is not None and previous.x > tie.x1):
+            return None
+        return tie
+
+    def put_tie(self, row, lane_end=None):
+        """Stand a tie after the row's last finger, its pSD clear of the resistors laid so far."""
+        previous = self.last[row]
+        x0 = tie_side(row) if previous is None else previous.x + finger_reach(previous) + tie_gap(row)
+        if row == "n":
+            x0 = max(x0, self.n_floor - lane_clearance() + resistor_tie_space())
+            if lane_end is not None:
+                x0 = max(x0, lane_end + resistor_tie_space())
+        x0 = snap_up(x0)
+        self.ties.append(TieColumn(row, x0, round(x0 + tie_width(), 4)))
+
     def place(self, fingers, shared, contacted):
+        for finger, flag in zip(fingers, shared):
+            if (finger.row, self.count[finger.row]) in self.slots:
+                if flag:
+                    raise PlaceError(f"a tie cannot split the shared strip before {finger.device.name}")
+                self.put_tie(finger.row)
+            self.count[finger.row] += 1
         x = snap_up(max(self.least(finger, flag, contact)
                         for finger, flag, contact in zip(fingers, shared, contacted)))
         for finger in fingers:
@@ -768,17 +813,20 @@ def split_groups(schematic, groups):
     return parts
 
 
-def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, groups=()):
+def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, groups=(), ties=False, slots=None):
     """Order, fold and column-place every device of a schematic, with its gate pads.
 
     Groups are placed left to right, each ordered on its own, and each group's resistors are laid
     before the next group's NMOS. `align` puts the content at the left (0), middle (0.5) or right
     (1) of the spare width, and `spread` adds room between the band runs of different nets for
-    pads and wires.
+    pads and wires. With `ties` the cell carries its own substrate and well ties, the fewest that
+    reach every active; `slots` places ties before the given (row, finger index) pairs instead.
     """
+    if ties and slots is None:
+        slots = choose_ties(schematic, limit, spread, groups)
     check_pass_gates(schematic)
     inner = internal_nets(schematic)
-    sweep = Sweep(spread, row_edges(fingers_of(schematic)))
+    sweep = Sweep(spread, row_edges(fingers_of(schematic)), frozenset(slots or ()))
     rows = {"n": [], "p": []}
     fingers = []
     laid = []
@@ -797,6 +845,13 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
             lane = max(resistor_span(item)[1] for item in more)
             sweep.n_floor = lane + lane_clearance()
 
+    # stand the ties that close a row after its last finger and the resistors
+    lane_end = max([resistor_span(item)[1] for item in laid], default=None)
+    for row, members in rows.items():
+        if (row, len(members)) in sweep.slots:
+            sweep.put_tie(row, lane_end)
+    check_tie_lane(schematic, sweep.ties, laid)
+
     # align every active of a row to its band-side edge
     for row, members in rows.items():
         edge = row_edge(row, [finger.w for finger in members])
@@ -807,7 +862,7 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
     pads = band_pads(rows) + outer_pads(rows)
 
     # size the cell and put the content at the asked side
-    extent = content_extent(rows, pads, laid)
+    extent = max([content_extent(rows, pads, laid)] + [tie.x1 + tie_side(tie.row) for tie in sweep.ties])
     computed = max(1, math.ceil(extent / TEMPLATE.site_width - 1e-9))
     if sites is None:
         sites = computed
@@ -823,7 +878,9 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
         pad.x = round(pad.x + shift, 4)
     for item in laid:
         item.x0, item.x1 = round(item.x0 + shift, 4), round(item.x1 + shift, 4)
-    return Placement(schematic, rows, strips, pads, width, sites, breaks, visited, laid)
+    for tie in sweep.ties:
+        tie.x0, tie.x1 = round(tie.x0 + shift, 4), round(tie.x1 + shift, 4)
+    return Placement(schematic, rows, strips, pads, width, sites, breaks, visited, laid, sweep.ties)
 
 
 def place_group(part, sweep, rows, inner, limit):
@@ -1016,3 +1073,171 @@ def lay_resistors(schematic, rows, strips, pads, cursor):
         laid.append(Laid(resistor, x0, round(x0 + resistor.l, 4), round(top - resistor.w, 4), top))
         cursor = round(start + span, 4)
     return laid
+
+
+# ties inside a cell
+
+def tie_width():
+    """A tie column's active, one contact wide."""
+    return round(rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c"), 4)
+
+
+def tie_gap(row):
+    """Least space from a tie's active to a device's active in its row: Act.b, and the tie's own pSD
+    (NMOS row) or the row's pSD cut back from the tie (PMOS row) keeping pSD.d or pSD.c."""
+    if row == "n":
+        return snap_up(max(rules.rule("Act.b"), rules.rule("pSD.c1") + rules.rule("pSD.d")))
+    return snap_up(max(rules.rule("Act.b"), rules.rule("pSD.d1") + rules.rule("pSD.c")))
+
+
+def tie_side(row):
+    """Least space from a tie's active to the cell's side, as for the ties of bs_tap."""
+    # layout imports this module, so take its helper at call time
+    from blocksynth import layout
+
+    return layout.tie_inset(RAILS[row])
+
+
+def tie_span(row):
+    """Bottom and top of a tie column's active: a substrate tie with its pSD inside the cell's own half,
+    a well tie clear of the pSD that a flipped row above draws past the VDD edge; each tall enough
+    for Act.d."""
+    from blocksynth import layout
+
+    tall = snap_up(max(tie_width(), rules.rule("Act.d") / tie_width()))
+    if row == "n":
+        low = snap_up(max(layout.psd_floor() + rules.rule("pSD.c1"), rules.rule("Act.b") / 2))
+        return low, round(low + tall, 4)
+    above = TEMPLATE.height - (TEMPLATE.psd[1] - TEMPLATE.height)
+    high = snap(above - max(rules.rule("Cnt.g1"), rules.rule("pSD.d1")))
+    return round(high - tall, 4), high
+
+
+def tie_reach(row):
+    """How far any point of a row's actives may lie from a tie: LU.b for N+ in the substrate, LU.a
+    for P+ in the NWell."""
+    return rules.rule("LU.b") if row == "n" else rules.rule("LU.a")
+
+
+def resistor_tie_space():
+    """Least space from a resistor's implants to a substrate tie's active: EXTB.c and pSD.b to the
+    tie's pSD, which encloses the active by pSD.c1."""
+    return snap_up(max(rules.rule("EXTB.c"), rules.rule("pSD.b")) + rules.rule("pSD.c1"))
+
+
+def check_tie_lane(schematic, ties, laid):
+    """Refuse a substrate tie that a resistor laid after it comes too near."""
+    space = resistor_tie_space()
+    for tie in ties:
+        if tie.row != "n":
+            continue
+        for item in laid:
+            low, high = resistor_span(item)
+            if tie.x0 < high + space - 1e-9 and tie.x1 > low - space + 1e-9:
+                raise PlaceError(f"{schematic.name}: the substrate tie at x = {tie.x0} comes within {space} um "
+                                 f"of {item.resistor.name}")
+
+
+def tie_candidates(fingers):
+    """Where a row can take a tie without splitting a shared strip: its start, each break, its end."""
+    return [0] + [index for index in range(1, len(fingers)) if fingers[index - 1].right != fingers[index].left] \
+        + [len(fingers)]
+
+
+def active_boxes(placement, row):
+    """Each finger's active with its strips, as (x0, y0, x1, y1), in the row's order."""
+    reach = rules.rule("Cnt.a") / 2 + rules.rule("Cnt.c")
+    sides = {}
+    for strip in placement.strips:
+        for finger in (strip.left, strip.right):
+            if finger is not None:
+                sides.setdefault(id(finger), []).append(strip)
+    boxes = []
+    for finger in placement.rows[row]:
+        strips = sides[id(finger)]
+        boxes.append((round(min(strip.x for strip in strips) - reach, 4),
+                      min([finger.y0] + [strip.y0 for strip in strips]),
+                      round(max(strip.x for strip in strips) + reach, 4),
+                      max([finger.y1] + [strip.y1 for strip in strips])))
+    return boxes
+
+
+def tie_distance(box, tie):
+    """Distance from the farthest point of an active box to a tie's active."""
+    low, high = tie_span(tie.row)
+    worst = 0.0
+    for x in (box[0], box[2]):
+        for y in (box[1], box[3]):
+            dx = max(tie.x0 - x, 0.0, x - tie.x1)
+            dy = max(low - y, 0.0, y - high)
+            worst = max(worst, math.hypot(dx, dy))
+    return worst
+
+
+def reached(box, ties, row):
+    """The stretches of x where a row's ties reach every point of an active box's height. At each x
+    the farthest point of the box lies at its top or bottom."""
+    stretches = []
+    for tie in ties:
+        low, high = tie_span(row)
+        rise = max(max(low - y, 0.0, y - high) for y in (box[1], box[3]))
+        if rise > tie_reach(row):
+            continue
+        run = math.sqrt(tie_reach(row) ** 2 - rise ** 2)
+        stretches.append((tie.x0 - run, tie.x1 + run))
+    return sorted(stretches)
+
+
+def first_gap(box, ties, row):
+    """The leftmost x of an active box that no tie of the row reaches, or None."""
+    x = box[0]
+    for first, last in reached(box, ties, row):
+        if first <= x + 1e-9:
+            x = max(x, last)
+    return None if x >= box[2] - 1e-9 else round(x, 4)
+
+
+def uncovered(placement):
+    """Every point out of its row's tie reach, as (row, finger index, offset into the finger's active
+    box), the leftmost first; a finger counts once, at its leftmost such point."""
+    missing = []
+    for row in placement.rows:
+        ties = [tie for tie in placement.ties if tie.row == row]
+        for index, box in enumerate(active_boxes(placement, row)):
+            x = first_gap(box, ties, row)
+            if x is not None:
+                missing.append((x, row, index, round(x - box[0], 4)))
+    return [(row, index, offset) for _, row, index, offset in sorted(missing)]
+
+
+def reaches(placement, row, index, offset):
+    """Whether a row's ties reach the point at an offset into a finger's active box."""
+    box = active_boxes(placement, row)[index]
+    x = round(box[0] + offset, 4)
+    ties = [tie for tie in placement.ties if tie.row == row]
+    return any(first - 1e-9 <= x <= last + 1e-9 for first, last in reached(box, ties, row))
+
+
+def choose_ties(schematic, limit=SEARCH_LIMIT, spread=0.0, groups=()):
+    """The fewest tie slots that reach every active: the leftmost point out of reach takes a tie at
+    the rightmost start, break or end of its row that still reaches it."""
+    slots = set()
+    while True:
+        placement = place(schematic, None, limit, 0.0, spread, groups, slots=frozenset(slots))
+        missing = uncovered(placement)
+        if not missing:
+            return frozenset(slots)
+        row, index, offset = missing[0]
+        chosen = None
+        for candidate in reversed(tie_candidates(placement.rows[row])):
+            if (row, candidate) in slots:
+                continue
+            trial = place(schematic, None, limit, 0.0, spread, groups, slots=frozenset(slots | {(row, candidate)}))
+            if reaches(trial, row, index, offset):
+                chosen = candidate
+                break
+        if chosen is None:
+            finger = placement.rows[row][index]
+            raise PlaceError(f"{schematic.name}: no start, break or end of the {row} row puts a tie within "
+                             f"{tie_reach(row)} um of {finger.device.name}")
+        slots.add((row, chosen))
