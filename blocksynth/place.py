@@ -1194,7 +1194,7 @@ def first_gap(box, ties, row):
     for first, last in reached(box, ties, row):
         if first <= x + 1e-9:
             x = max(x, last)
-    return None if x >= box[2] - 1e-9 else round(x, 4)
+    return None if x >= box[2] - 1e-9 else x
 
 
 def uncovered(placement):
@@ -1206,14 +1206,15 @@ def uncovered(placement):
         for index, box in enumerate(active_boxes(placement, row)):
             x = first_gap(box, ties, row)
             if x is not None:
-                missing.append((x, row, index, round(x - box[0], 4)))
+                missing.append((x, row, index, x - box[0]))
     return [(row, index, offset) for _, row, index, offset in sorted(missing)]
 
 
 def reaches(placement, row, index, offset):
-    """Whether a row's ties reach the point at an offset into a finger's active box."""
+    """Whether a row's ties reach just past the point at an offset into a finger's active box, which
+    is where the last reach ended."""
     box = active_boxes(placement, row)[index]
-    x = round(box[0] + offset, 4)
+    x = box[0] + offset + 1e-6
     ties = [tie for tie in placement.ties if tie.row == row]
     return any(first - 1e-9 <= x <= last + 1e-9 for first, last in reached(box, ties, row))
 
