@@ -482,24 +482,25 @@ def covers(finger, landing):
     return finger.y0 <= landing[0] + 1e-9 and finger.y1 >= landing[1] - 1e-9
 
 
-def strip_offset(finger, landing):
-    """Gate centre to the near edge of a contact beside the finger: Cnt.f, or past a dogbone's step,
-    which stands Gat.d from the poly, by Cnt.c."""
+def strip_reach(finger, landing):
+    """Gate edge to the centre of a contact beside the finger: Cnt.f to the contact, or a dogbone's
+    step Gat.d from the poly and Cnt.c on from the step."""
+    half = rules.rule("Cnt.a") / 2
     if covers(finger, landing):
-        return finger.l / 2 + rules.rule("Cnt.f")
-    return poly_reach(finger) + rules.rule("Gat.d") + rules.rule("Cnt.c")
+        return rules.rule("Cnt.f") + half
+    return poly_reach(finger) - finger.l / 2 + rules.rule("Gat.d") + rules.rule("Cnt.c") + half
 
 
 def finger_reach(finger):
     """Gate centre to the end of a finger's active across an end strip."""
-    offset = strip_offset(finger, strip_landing(finger, None))
-    return offset + rules.rule("Cnt.a") + rules.rule("Cnt.c")
+    reach = strip_reach(finger, strip_landing(finger, None))
+    return finger.l / 2 + reach + rules.rule("Cnt.a") / 2 + rules.rule("Cnt.c")
 
 
 def strip_gap(left, right):
     """Gate to gate across a contacted strip that two fingers share."""
     landing = strip_landing(left, right)
-    return strip_offset(left, landing) + rules.rule("Cnt.a") + strip_offset(right, landing)
+    return left.l / 2 + strip_reach(left, landing) + strip_reach(right, landing) + right.l / 2
 
 
 # folding and pairing
@@ -934,9 +935,8 @@ def row_strips(rows, inner):
             else:
                 contacted = not (finger.left in inner and abs(previous.w - finger.w) < 1e-9)
                 landing = strip_landing(previous, finger)
-                half = rules.rule("Cnt.a") / 2
-                low = previous.x + strip_offset(previous, landing) + half
-                high = finger.x - strip_offset(finger, landing) - half
+                low = previous.x + previous.l / 2 + strip_reach(previous, landing)
+                high = finger.x - finger.l / 2 - strip_reach(finger, landing)
                 strips.append(Strip(row, finger.left, snap((low + high) / 2), previous, finger, contacted, *landing))
             previous = finger
         if previous is not None:
@@ -948,7 +948,7 @@ def end_strip(row, left, right):
     """The strip at a row's end or at a break, beside one finger."""
     finger = left or right
     landing = strip_landing(left, right)
-    reach = strip_offset(finger, landing) + rules.rule("Cnt.a") / 2
+    reach = finger.l / 2 + strip_reach(finger, landing)
     x = finger.x + reach if left else finger.x - reach
     net = left.right if left else right.left
     return Strip(row, net, snap(x), left, right, True, *landing)
