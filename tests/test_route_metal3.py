@@ -2,8 +2,9 @@
 
 import pytest
 
-from blocksynth import rules
-from blocksynth.route import RouteError, Router, Terminal, access_name, bridge, least_runs, union_area
+from blocksynth import metal_cases, rules
+from blocksynth.route import (HISTORY_STEP, NEIGHBOUR_NETS, RouteError, Router, Terminal, access_name, bridge,
+                              least_runs, union_area)
 from blocksynth.template import TEMPLATE
 
 WIDTH = 4.8
@@ -64,6 +65,34 @@ def test_metal3_passes_a_metal2_wall():
     assert all(box[1] > 0.3 and box[3] < TEMPLATE.height - 0.3 for layer, box in router.drawn["A"] if layer == "Metal3")
 
 
+def test_metal3_jogs_between_its_tracks():
+    # A's strips are walled apart on Metal1 and Metal2, and Metal3 is free on track 0.84 only at the left
+    # and on 2.10 only at the right
+    router = metal_cases.jog_router()
+    router.route("A")
+    router.finish()
+    metal3 = [box for layer, box in router.drawn["A"] if layer == "Metal3"]
+    jogs = [box for box in metal3 if box[3] - box[1] > TEMPLATE.track_pitch]
+    print(f"A jogs on Metal3 at {jogs}")
+    assert len(jogs) == 1
+    jog = jogs[0]
+    assert jog[2] - jog[0] == pytest.approx(rules.rule("Mn.a"))
+    wall = next(terminal for terminal in metal_cases.jog_terminals()[1] if terminal.layer == "Metal2")
+    assert wall.x0 < jog[0] and jog[2] < wall.x1
+    assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2 for box in metal3)
+
+
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_metal3_keeps_half_a_space_from_the_edges(edge):
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
+    half = rules.rule("Mn.b") / 2
+    width = rules.rule("Mn.a")
+    for inset, allowed in ((half, True), (round(half - rules.grid(), 3), False)):
+        box = (2.0, inset, 2.0 + width, 1.0) if edge == "bottom" else (2.0, 2.0, 2.0 + width, TEMPLATE.height - inset)
+        print(f"Metal3 {inset} um inside the {edge} edge: {'allowed' if allowed else 'refused'}")
+        assert router.legal("A", [("Metal3", box)]) == allowed
+
+
 def test_static_router_has_no_metal3():
     wall1 = Terminal("B", 2.3, -0.2, 2.5, 3.2)
     wall2 = Terminal("B", 2.3, 0.3, 2.5, 2.6, "Metal2")
@@ -109,6 +138,57 @@ def test_no_access_point_fails():
         router.route("A")
 
 
+def landing_price(wall):
+    """The access price of a Metal1 node at x = 2.40 on track 1.68, beside another net's Metal2 wall."""
+    router = access_router(wall)
+    node = (0, router.columns.index(2.4), router.m1_rows.index(1.68))
+    return router.access_price("A", node)
+
+
+def test_access_landing_keeps_space_to_cell_metal2():
+    # the stack's Metal2 landing ends Via1's long enclosure past x = 2.40
+    space = rules.rule("Mn.b")
+    edge = 2.4 + rules.rule("V1.a") / 2 + rules.rule("V1.c1")
+    at = Terminal("B", round(edge + space, 3), 1.58, 4.0, 1.78, "Metal2")
+    inside = Terminal("B", round(edge + space - rules.grid(), 3), 1.58, 4.0, 1.78, "Metal2")
+    print(f"Metal2 of B from x = {at.x0} (Mn.b from the landing) and {inside.x0}")
+    assert landing_price(at) == 0.0
+    assert landing_price(inside) is None
+
+
+def test_access_landing_is_as_tall_as_the_template_says():
+    # the template spaces its Metal2 tracks for this landing, so a wire on the next track keeps Mn.b
+    tracks = TEMPLATE.metal2_tracks
+    router = access_router()
+    node = (0, router.columns.index(2.4), router.m1_rows.index(tracks[2]))
+    landing = next(box for layer, box, _, _ in router.stack_shapes("A", node) if layer == "Metal2")
+    print(f"Metal2 landing on {tracks[2]}: {landing}")
+    assert (landing[3] - landing[1]) / 2 == pytest.approx(TEMPLATE.landing_half)
+    assert tracks[3] - rules.rule("Mn.a") / 2 - landing[3] >= rules.rule("Mn.b") - 1e-9
+
+
+def test_jog_through_an_access_window_is_refused():
+    router = access_router()
+    router.route("A")
+    x, y = router.points["A"]
+    (_, stack) = router.stacks["A"]
+    window = next(box for layer, box, _, _ in stack if layer == "Metal3")
+    print(f"A is reached at ({x}, {y}), its block Metal3 at {window}")
+
+    # a jog of B across the access track, through the window and just clear of it
+    tracks = router.m3_rows
+    low, high = tracks.index(y) - 1, tracks.index(y) + 1
+    half = rules.rule("Mn.a") / 2
+    clear = min(column for column, at in enumerate(router.columns)
+                if at - half >= window[2] + rules.rule("Mn.b") - 1e-9)
+    through = router.columns.index(x)
+    for column, allowed in ((through, False), (clear - 1, False), (clear, True)):
+        shapes = router.step_shapes((2, column, low), (2, column, low + 1)) + \
+            router.step_shapes((2, column, low + 1), (2, column, high))
+        print(f"B jogs at x = {router.columns[column]}: {'allowed' if allowed else 'refused'}")
+        assert router.legal("B", shapes) == allowed
+
+
 def test_access_name_is_its_own_net():
     assert access_name("A") == "(access A)"
 
@@ -131,6 +211,42 @@ def test_negotiation_fails_after_its_rounds():
     router = Router(WIDTH, terminals, obstacles=wall, metal3=True)
     with pytest.raises(RouteError):
         router.negotiate(["A"], rounds=2)
+
+
+def crossed_run(verticals):
+    """A router after one round on A's Metal1 run along track 1.26, crossed by `verticals` nets.
+
+    Each crossing net joins a strip below the track to one above it, both M1.b clear of A's wire,
+    so that crossing A costs less in the first round than a Metal2 hop.
+    """
+    nets = ["A"] + [f"X{index}" for index in range(verticals)]
+    columns = [1.44 * (index + 1) for index in range(verticals)]
+    terminals = [strip("A", 0.48, 1.10, 1.42), strip("A", 7.20, 1.10, 1.42)]
+    for net, x in zip(nets[1:], columns):
+        terminals += [strip(net, x, 0.40, 1.00), strip(net, x, 1.52, 2.40)]
+    router = Router(7.68, terminals, metal3=True)
+    with pytest.raises(RouteError, match="still cross after 1 rounds"):
+        router.negotiate(nets, rounds=1)
+    return router, columns
+
+
+@pytest.mark.parametrize("verticals, charged", [(NEIGHBOUR_NETS - 1, True), (NEIGHBOUR_NETS, False)],
+                         ids=["at_the_limit", "one_past"])
+def test_history_near_crossings_once_few_nets_cross(verticals, charged):
+    router, columns = crossed_run(verticals)
+    history = {(node[0], *(round(value, 4) for value in router.point(node))): value
+               for node, value in router.history.items()}
+
+    # count the crossing nets again, after the round's history is read
+    crossing = router.crossings()
+    print(f"{len(crossing)} nets cross after the first round: {', '.join(sorted(crossing))}")
+    assert len(crossing) == verticals + 1
+
+    # take A's node 0.48 um before each crossing, clear of every crossing net but within reach
+    for x in columns:
+        near = history.get((0, round(x - 0.48, 4), 1.26), 0.0)
+        print(f"A at x = {x - 0.48:.2f} um, before the crossing at {x:.2f} um: history {near}")
+        assert near == pytest.approx(HISTORY_STEP if charged else 0.0)
 
 
 def mended(boxes, walls=()):
