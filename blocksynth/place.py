@@ -383,13 +383,15 @@ def gate_edge(row):
 
 
 def outer_edge(row):
-    """How far a row's actives may reach towards their rail: Act.b to the mirrored row, for NMOS
-    gates pSD.j to the substrate tie's pSD across the rail, and for PMOS gates pSD.i inside the
-    template's pSD, which ends short of the mirrored row's gates."""
-    half = rules.rule("Act.b") / 2
+    """How far a row's actives may reach towards their rail: Act.b to the mirrored row, the gate's
+    end cap Gat.b from the mirrored row's end cap, for NMOS gates pSD.j to the substrate tie's pSD
+    across the rail, and for PMOS gates pSD.i inside the template's pSD, which ends short of the
+    mirrored row's gates."""
+    half = max(rules.rule("Act.b"), rules.rule("Gat.b")) / 2
+    cap = rules.rule("Gat.b") / 2 + rules.rule("Gat.c")
     if row == "n":
-        return snap_up(max(half, rules.rule("pSD.j")))
-    return snap(min(TEMPLATE.height - half, TEMPLATE.psd[1] - rules.rule("pSD.i")))
+        return snap_up(max(half, cap, rules.rule("pSD.j")))
+    return snap(min(TEMPLATE.height - half, TEMPLATE.height - cap, TEMPLATE.psd[1] - rules.rule("pSD.i")))
 
 
 def row_edges(fingers):

@@ -72,9 +72,9 @@ def test_wide_devices_fold():
     placement = placed("folded")
     widths = {row: [finger.w for finger in placement.rows[row]] for row in "np"}
     print(f"finger widths: {widths}")
-    assert widths == {"n": [0.6, 0.6, 0.6], "p": [1.0, 1.0]}
+    assert widths == {"n": [0.6, 0.6, 0.6], "p": [0.665, 0.67, 0.665]}
     assert [net for net, _ in strips(placement, "n")] == ["VSS", "Y", "VSS", "Y"]
-    assert [net for net, _ in strips(placement, "p")] == ["VDD", "Y", "VDD"]
+    assert [net for net, _ in strips(placement, "p")] == ["VDD", "Y", "VDD", "Y"]
     assert max(widths["n"]) <= place.widest("n") and max(widths["p"]) <= place.widest("p")
 
 
@@ -402,11 +402,21 @@ def test_widest_finger_stays_whole_and_one_step_more_folds():
     print(f"fingers per device: {counts}")
     assert counts == {"XP1": 1, "XP2": 2, "XN1": 1, "XN2": 2}
 
-    # the widest PMOS gate keeps pSD.i exactly inside the template's pSD
+    # the widest PMOS gate keeps pSD.i inside the template's pSD, and its end cap stops half of Gat.b
+    # short of the VDD edge, so that a flipped row's end cap at the same x keeps Gat.b
     whole = next(finger for finger in placement.rows["p"] if finger.device.name == "XP1")
     enclosure = round(TEMPLATE.psd[1] - whole.y1, 4)
-    print(f"XP1's gate ends at y = {whole.y1}, {enclosure} um inside the pSD at {TEMPLATE.psd[1]}")
-    assert enclosure == pytest.approx(rules.rule("pSD.i"))
+    cap = round(TEMPLATE.height - (whole.y1 + rules.rule("Gat.c")), 4)
+    print(f"XP1's gate ends at y = {whole.y1}, {enclosure} um inside the pSD at {TEMPLATE.psd[1]}, "
+          f"its end cap {cap} um short of the VDD edge")
+    assert enclosure >= rules.rule("pSD.i") - 1e-9
+    assert cap == pytest.approx(rules.rule("Gat.b") / 2)
+
+    # the NMOS gate's end cap keeps the same half space from the VSS edge
+    whole = next(finger for finger in placement.rows["n"] if finger.device.name == "XN1")
+    cap = round(whole.y0 - rules.rule("Gat.c"), 4)
+    print(f"XN1's end cap stops {cap} um above the VSS edge")
+    assert cap >= rules.rule("Gat.b") / 2 - 1e-9
 
 
 def test_outer_fingers_on_one_net_share_one_pad():
