@@ -93,6 +93,7 @@ class Finger:
     contact: str = "band"
     y0: float = 0.0
     y1: float = 0.0
+    apart: bool = False
 
     @property
     def row(self):
@@ -923,13 +924,19 @@ def place_group(part, sweep, rows, inner, limit):
             chosen.append(finger)
 
         # place the column
-        shared, contacted = [], []
+        shared, contacted, free = [], [], []
         for finger in chosen:
             previous = sweep.last[finger.row]
             same = previous is not None and previous.right == finger.left
             shared.append(same)
             contacted.append(not (same and finger.left in inner and abs(previous.w - finger.w) < 1e-9))
-        sweep.place(chosen, shared, contacted)
+            free.append(sweep.least(finger, False, True) if same else None)
+        x = sweep.place(chosen, shared, contacted)
+
+        # break a shared strip that the column's place stretches as far as a break would stand, so that
+        # no active runs under the columns of the other row or under the resistor lane
+        for finger, alone in zip(chosen, free):
+            finger.apart = alone is not None and x >= alone - 1e-9
         for finger in chosen:
             rows[finger.row].append(finger)
     return fingers, breaks, visited
@@ -940,7 +947,7 @@ def row_strips(rows, inner):
     for row, fingers in rows.items():
         previous = None
         for finger in fingers:
-            if previous is None or previous.right != finger.left:
+            if previous is None or previous.right != finger.left or finger.apart:
                 if previous is not None:
                     strips.append(end_strip(row, previous, None))
                 strips.append(end_strip(row, None, finger))
@@ -1306,7 +1313,8 @@ def check_tie_lane(schematic, ties, laid):
 
 def tie_candidates(fingers):
     """Where a row can take a tie without splitting a shared strip: its start, each break, its end."""
-    return [0] + [index for index in range(1, len(fingers)) if fingers[index - 1].right != fingers[index].left] \
+    return [0] + [index for index in range(1, len(fingers))
+                  if fingers[index - 1].right != fingers[index].left or fingers[index].apart] \
         + [len(fingers)]
 
 
