@@ -156,8 +156,8 @@ class Grid:
     """The routing grid of one cell and every shape drawn on it.
 
     Metal1 runs on the template's tracks and on the strip and pad columns, Metal2 both ways between
-    the bias tracks, and Metal3, where a cell may use it, along the tracks that Via2 reaches and
-    vertically between them. A step is taken only where its wire, with its landings, keeps the
+    the bias tracks, and Metal3, where a cell may use it, along every Metal3 track and vertically
+    between them, with a Via2 only on the tracks that Via2 reaches. A step is taken only where its wire, with its landings, keeps the
     layer's spacing from every shape of another net: strips, pads, rails and wires already drawn.
     """
 
@@ -197,11 +197,13 @@ class Grid:
         self.tracks = list(tracks)
         bias_rows = {round((track.y0 + track.y1) / 2, 4) for track in self.tracks}
 
-        # the Metal2 tracks lie on the Via2 rows, under the Metal3 tracks that Via2 reaches
+        # the Metal2 tracks lie on the Via2 rows, under the Metal3 tracks that Via2 reaches; the outer
+        # Metal3 tracks lie over the bias tracks, where no Metal2 can take a Via2, and are reached by a jog
         self.via2_rows = dict(TEMPLATE.via2_rows) if metal3 else {}
+        self.via2_below = {track: row for row, track in self.via2_rows.items()}
         self.m2_rows = sorted(set(TEMPLATE.metal2_tracks) | bias_rows)
         self.m1_rows = sorted({0.0, TEMPLATE.height, *TEMPLATE.tracks, *self.m2_rows})
-        self.m3_rows = sorted(self.via2_rows.values())
+        self.m3_rows = sorted(TEMPLATE.tracks) if metal3 else []
         self.rows = {0: self.m1_rows, 1: self.m2_rows, 2: self.m3_rows}
 
         # fixed shapes, with the rails
@@ -247,9 +249,8 @@ class Grid:
             yield (0, column, self.m1_rows.index(y))
             if y in self.via2_rows:
                 yield (2, column, self.m3_rows.index(self.via2_rows[y]))
-        if layer == 2:
-            below = next(m2 for m2, m3 in self.via2_rows.items() if m3 == y)
-            yield (1, column, self.m2_rows.index(below))
+        if layer == 2 and y in self.via2_below:
+            yield (1, column, self.m2_rows.index(self.via2_below[y]))
 
     def heading(self, first, second):
         if first[0] != second[0]:

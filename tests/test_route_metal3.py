@@ -82,6 +82,51 @@ def test_metal3_jogs_between_its_tracks():
     assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2 for box in metal3)
 
 
+def outer_router():
+    """A's strips walled apart on Metal1 and Metal2, with C's Metal3 over the four Via2 tracks
+    between them, so that only an outer Metal3 track joins them."""
+    wire = rules.rule("Mn.a") / 2
+    tracks = [track for _, track in TEMPLATE.via2_rows]
+    walls = [Terminal("B", 2.3, -0.2, 2.5, 3.2), Terminal("B", 2.3, 0.3, 2.5, 2.6, "Metal2"),
+             Terminal("C", 1.6, tracks[0] - wire, 3.2, tracks[-1] + wire, "Metal3")]
+    terminals = [strip("A", 0.96, 0.40, 2.40), strip("A", 3.84, 0.40, 2.40)]
+    return Router(WIDTH, terminals, obstacles=walls, metal3=True)
+
+
+def test_metal3_rows_include_the_outer_tracks():
+    router = outer_router()
+    print(f"Metal3 rows: {router.m3_rows}")
+    assert router.m3_rows == TEMPLATE.tracks
+    assert Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)]).m3_rows == []
+
+
+def test_walled_net_routes_over_an_outer_track():
+    router = outer_router()
+    router.route("A")
+    router.finish()
+    outer = (TEMPLATE.tracks[0], TEMPLATE.tracks[-1])
+    runs = [box for layer, box in router.drawn["A"] if layer == "Metal3" and box[2] - box[0] > 1.6]
+    print(f"A's Metal3 runs past C: {runs}")
+    assert runs and all(round((box[1] + box[3]) / 2, 3) in outer for box in runs)
+    assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2
+               for layer, box in router.drawn["A"] if layer == "Metal3")
+
+
+def test_no_via2_on_an_outer_track():
+    router = outer_router()
+    router.route("A")
+    rows = [row for row, _ in TEMPLATE.via2_rows]
+    vias = [box for layer, box in router.drawn["A"] if layer == "Via2"]
+    print(f"A's Via2 at y = {sorted({round((box[1] + box[3]) / 2, 3) for box in vias})}")
+    assert vias and all(round((box[1] + box[3]) / 2, 3) in rows for box in vias)
+
+    # an outer track has no step down, only along and to the next track
+    for track in (TEMPLATE.tracks[0], TEMPLATE.tracks[-1]):
+        row = router.m3_rows.index(track)
+        for column in range(len(router.columns)):
+            assert all(other[0] == 2 for other in router.neighbours((2, column, row)))
+
+
 @pytest.mark.parametrize("edge", ["bottom", "top"])
 def test_metal3_keeps_half_a_space_from_the_edges(edge):
     router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
