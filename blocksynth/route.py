@@ -18,6 +18,7 @@ BEND_COST = 0.2
 
 LAYERS = ("Metal1", "Metal2", "Metal3")
 VIAS = ("Via1", "Via2")
+VIA_LAYERS = (0, 1)
 
 # Metal1 tracks where a block router reaches a pin through Via1, Via2 and Via3, past the bias tracks
 ACCESS_ROWS = (1.26, 1.68)
@@ -143,6 +144,18 @@ class Shapes:
         for key in gone:
             del self.wires[key]
 
+    def close(self, box, reach):
+        """The shapes whose bounding box comes within the reach of a box, cheaper than `near` for a
+        check that may see a shape twice: a shape that spans several bins comes once from each."""
+        x0, y0, x1, y1 = box[0] - reach, box[1] - reach, box[2] + reach, box[3] + reach
+        found = []
+        for index in range(int(math.floor(x0 / BIN)), int(math.floor(x1 / BIN)) + 1):
+            for item in self.bins.get(index, ()):
+                fixed = item[1]
+                if fixed[0] <= x1 and fixed[2] >= x0 and fixed[1] <= y1 and fixed[3] >= y0:
+                    found.append(item)
+        return found
+
     def near(self, box, reach):
         seen = set()
         for index in range(int(math.floor((box[0] - reach) / BIN)), int(math.floor((box[2] + reach) / BIN)) + 1):
@@ -183,6 +196,10 @@ class Grid:
                          1: least_runs(rules.rule("Mn.d"), rules.rule("Mn.a"), self.via_m2),
                          2: least_runs(rules.rule("Mn.d"), rules.rule("Mn.a"), self.via2_m3)}
         self.longest_need = max(max(self.via_pitch.values()), *(max(pair) for pair in self.area_run.values()))
+
+        # past this run every via off the layer is allowed, so the search keeps one state for it
+        self.full_run = {layer: max(*self.area_run[layer], *(self.via_pitch[via] for via in (layer - 1, layer) if via in VIA_LAYERS))
+                         for layer in range(len(LAYERS))}
         self.m2_low = TEMPLATE.vrfn_y + self.m2_half + self.space["Metal2"]
         self.m2_high = TEMPLATE.vrfp_y - self.m2_half - self.space["Metal2"]
 
@@ -329,7 +346,7 @@ class Grid:
             # keep Metal3 half a space inside the top and bottom edges, which a flipped row shares
             if layer == "Metal3" and (box[1] < space / 2 - EPSILON or box[3] > TEMPLATE.height - space / 2 + EPSILON):
                 return False
-            for item in self.shapes[layer].near(box, space):
+            for item in self.shapes[layer].close(box, space):
                 other, fixed = item
                 if other == net and layer not in VIAS:
                     # a landing is drawn whole, so it may not stop short of its own net's shapes either
@@ -360,32 +377,37 @@ class Search:
     def search(self, net, sources, targets, accept=None):
         """Cheapest legal path from any source node to any target node, bends costing extra.
 
-        A state carries the run on its layer since the last via, up to the least run, so that a
-        cheaper path with too short a run never hides one that may still take a via there. With
-        `accept`, a target is taken only at the extra price that it gives, and never where it
-        gives None.
+        A state carries the run on its layer since the last via, up to the longest run that a via
+        off the layer needs, so that a cheaper path with too short a run never hides one that may
+        still take a via there. With `accept`, a target is taken only at the extra price that it
+        gives, and never where it gives None.
         """
         # search within the pieces' span and a margin, so that a search that fails fails fast
         xs = [self.columns[node[1]] for node in list(sources) + list(targets)]
         low, high = min(xs) - WINDOW, max(xs) + WINDOW
-        start = [(node, "", (self.longest_need, False, -1)) for node in sorted(sources)]
+        full = {layer: (length, False, -1) for layer, length in self.full_run.items()}
+        start = [(node, "", full[node[0]]) for node in sorted(sources)]
         allowed = {}
         best = {state: 0.0 for state in start}
         previous = {state: None for state in start}
 
         # steer by the distance to the targets' box at the cheapest cost per um, which never overestimates
         points = [self.point(node) for node in targets]
-        box = (min(x for x, _ in points), min(y for _, y in points), max(x for x, _ in points), max(y for _, y in points))
+        left, bottom = min(x for x, _ in points), min(y for _, y in points)
+        right, top = max(x for x, _ in points), max(y for _, y in points)
         unit = min(1.0, METAL2_COST, METAL3_COST)
 
         def guess(node):
             x, y = self.point(node)
-            return unit * (max(box[0] - x, 0.0, x - box[2]) + max(box[1] - y, 0.0, y - box[3]))
+            return unit * (max(left - x, 0.0, x - right) + max(bottom - y, 0.0, y - top))
 
         queue = [(guess(state[0]), 0.0, state) for state in start]
         heapq.heapify(queue)
+        pop, push = heapq.heappop, heapq.heappush
+        expanded = {}
+        links, need, full_run = self.link_cache, self.via_need, self.full_run
         while queue:
-            _, cost, state = heapq.heappop(queue)
+            _, cost, state = pop(queue)
             if state[1] == "end":
                 path = []
                 state = previous[state]
@@ -393,9 +415,13 @@ class Search:
                     path.append(state[0])
                     state = previous[state]
                 return path[::-1]
-            if cost > best.get(state, math.inf) + EPSILON:
+            if cost > best[state] + EPSILON:
                 continue
             node, heading, run = state
+            labels = expanded.setdefault(node, [])
+            if dominated(labels, cost, heading, run):
+                continue
+            labels.append((cost, heading, run))
             if node in targets:
                 extra = 0.0 if accept is None else accept(node, run)
                 if extra is not None:
@@ -403,36 +429,44 @@ class Search:
                     if cost + extra < best.get(end, math.inf) - EPSILON:
                         best[end] = cost + extra
                         previous[end] = state
-                        heapq.heappush(queue, (cost + extra, cost + extra, end))
+                        push(queue, (cost + extra, cost + extra, end))
                     if accept is None:
                         continue
-            for other, step, turn, length, via, (x1, y1) in self.links(node):
+            layer = node[0]
+            bends = heading in ("h", "v")
+            steps = links.get(node) or self.links(node)
+            for other, step, turn, length, via, x1, y1 in steps:
                 if not low <= x1 <= high:
                     continue
                 total = cost + step
-                if heading and turn != heading and "z" not in (turn, heading):
+                if bends and turn != heading and turn != "z":
                     total += BEND_COST
                 if via is not None:
-                    if not self.via_allowed(node[0], run, via):
+                    if run[0] < need[layer, run[1], run[2], via] - EPSILON:
                         continue
                     following = (other, turn, (0.0, True, via))
                 else:
-                    following = (other, turn, (round(min(run[0] + length, self.longest_need), 4),
-                                               run[1] and turn == "v", run[2]))
-                if total >= best.get(following, math.inf) - EPSILON:
+                    reach = run[0] + length
+                    if reach >= full_run[layer] - EPSILON:
+                        following = (other, turn, full[layer])
+                    else:
+                        following = (other, turn, (round(reach, 4), run[1] and turn == "v", run[2]))
+                known = best.get(following, math.inf) - EPSILON
+                if total >= known:
                     continue
-                price = allowed.get((node, other), False)
+                key = (node, other)
+                price = allowed.get(key, False)
                 if price is False:
-                    price = allowed[(node, other)] = self.price(net, node, other)
+                    price = allowed[key] = self.price(net, node, other)
                 if price is None:
                     continue
                 total += price
-                if total >= best.get(following, math.inf) - EPSILON:
+                if total >= known:
                     continue
                 best[following] = total
                 previous[following] = state
-                heapq.heappush(queue, (total + unit * (max(box[0] - x1, 0.0, x1 - box[2]) + max(box[1] - y1, 0.0, y1 - box[3])),
-                                       total, following))
+                push(queue, (total + unit * (max(left - x1, 0.0, x1 - right) + max(bottom - y1, 0.0, y1 - top)),
+                             total, following))
         return None
 
     def links(self, node):
@@ -445,17 +479,20 @@ class Search:
                 (x0, y0), (x1, y1) = self.point(node), self.point(other)
                 via = min(node[0], other[0]) if other[0] != node[0] else None
                 cached.append((other, self.cost(node, other), self.heading(node, other),
-                               abs(x1 - x0) + abs(y1 - y0), via, (x1, y1)))
+                               abs(x1 - x0) + abs(y1 - y0), via, x1, y1))
             self.link_cache[node] = cached
         return cached
 
     def price(self, net, node, other):
         """Extra cost of a step: None where it breaks a rule, otherwise the price of the wires of
         other nets that it crosses and the history of its node."""
+        shapes = self.step_cache.get((node, other))
+        if shapes is None:
+            shapes = self.step_cache[(node, other)] = self.step_shapes(node, other)
         if self.present is None:
-            return 0.0 if self.legal(net, self.step_shapes(node, other)) else None
+            return 0.0 if self.legal(net, shapes) else None
         crossed = set()
-        if not self.legal(net, self.step_shapes(node, other), crossed):
+        if not self.legal(net, shapes, crossed):
             return None
         return self.present * len(crossed) + self.history.get(other, 0.0)
 
@@ -465,13 +502,16 @@ class Search:
         `run` is the run's length, whether it went straight up or down, and the via layer it came
         in through (-1 for a path's start, which may take a via at once).
         """
-        length, vertical, entered = run
+        return run[0] >= self.need(layer, run[1], run[2], via) - EPSILON
+
+    def need(self, layer, vertical, entered, via):
+        """The least run before a via, by the run's layer and direction and the vias at either end."""
         if entered < 0:
-            return True
+            return 0.0
         need = self.area_run[layer][1 if vertical else 0]
         if entered == via:
             need = max(need, self.via_pitch[via])
-        return length >= need - EPSILON
+        return need
 
     def route(self, net):
         """Join every piece of a net to its first piece; return the steps taken."""
@@ -725,6 +765,10 @@ class Router(Negotiation, Mend, Access, Search, Grid):
     def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=(), metal3=False, access=()):
         super().__init__(width, terminals, pitch=pitch, obstacles=obstacles, tracks=tracks, metal3=metal3)
         self.link_cache = {}
+        self.step_cache = {}
+        self.via_need = {(layer, vertical, entered, via): self.need(layer, vertical, entered, via)
+                         for layer in range(len(LAYERS)) for vertical in (False, True) for entered in (-1, 0, 1)
+                         for via in VIA_LAYERS}
 
         # negotiated routing: the price of crossing another net's wire (None: never), and history
         self.present = None
@@ -735,6 +779,19 @@ class Router(Negotiation, Mend, Access, Search, Grid):
         self.access = set(access)
         self.points = {}
         self.stacks = {}
+
+
+def dominated(labels, cost, heading, run):
+    """Whether a search state is no better than one already taken at its node: one that cost no
+    more, counting the bend that its heading may still cost, and whose run allows every via that
+    this run allows, now and after any further run."""
+    for taken, turn, other in labels:
+        margin = BEND_COST if turn in ("h", "v") and turn != heading else 0.0
+        if taken + margin > cost + EPSILON:
+            continue
+        if other[2] < 0 or (other[2] == run[2] and other[0] >= run[0] - EPSILON and (other[1] or not run[1])):
+            return True
+    return False
 
 
 def bridge(first, second):

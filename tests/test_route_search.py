@@ -1,0 +1,66 @@
+"""Search states, their pruning, and the shape bins."""
+
+import pytest
+
+from blocksynth.route import BEND_COST, EPSILON, Router, Shapes, Terminal, dominated
+
+FULL = (0.43, False, -1)
+
+
+@pytest.mark.parametrize("extra, pruned", [(0.0, True), (0.01, True), (-0.01, False)], ids=["equal", "dearer", "cheaper"])
+def test_a_state_is_pruned_only_when_it_costs_no_less(extra, pruned):
+    taken = [(1.0, "h", (0.3, False, 0))]
+    print(f"state at {1.0 + extra:.2f} after one at 1.00: {'pruned' if pruned else 'kept'}")
+    assert dominated(taken, 1.0 + extra, "h", (0.3, False, 0)) == pruned
+
+
+@pytest.mark.parametrize("extra, pruned", [(BEND_COST, True), (BEND_COST - 0.01, False)], ids=["at_bend", "under_bend"])
+def test_another_heading_is_pruned_only_past_a_bend(extra, pruned):
+    taken = [(1.0, "h", FULL)]
+    assert dominated(taken, 1.0 + extra, "v", FULL) == pruned
+    # a state that came through a via owes no bend, so it prunes either heading at its own cost
+    assert dominated([(1.0, "z", FULL)], 1.0, "v", FULL)
+
+
+def test_a_shorter_run_never_prunes_a_longer_one():
+    short, long = (0.12, False, 0), (0.30, False, 0)
+    for first, second, pruned in ((long, short, True), (short, long, False)):
+        print(f"run {second[0]} after run {first[0]} at the same cost: {'pruned' if pruned else 'kept'}")
+        assert dominated([(1.0, "h", first)], 1.0, "h", second) == pruned
+    # runs within the rounding of each other count as equal
+    assert dominated([(1.0, "h", (0.3 - EPSILON / 2, False, 0))], 1.0, "h", (0.3, False, 0))
+
+
+def test_runs_through_other_vias_or_bent_runs_do_not_prune():
+    assert not dominated([(1.0, "h", (0.3, False, 1))], 1.0, "h", (0.3, False, 0))
+    assert not dominated([(1.0, "v", (0.3, False, 0))], 1.0, "v", (0.3, True, 0))
+    assert dominated([(1.0, "v", (0.3, True, 0))], 1.0, "v", (0.3, False, 0))
+    # a full run allows every via, but a short run never prunes a full one
+    assert dominated([(1.0, "h", FULL)], 1.0, "h", (0.3, True, 1))
+    assert not dominated([(1.0, "h", (0.3, True, 1))], 1.0, "h", FULL)
+    assert not dominated([], 0.0, "", FULL)
+
+
+def test_close_shapes_reach_just_the_space():
+    shapes = Shapes()
+    shapes.add("A", (1.0, 1.0, 1.2, 1.2))
+    shapes.add("B", (1.41, 1.0, 1.6, 1.2))
+    found = {net for net, _ in shapes.close((0.6, 1.0, 0.79, 1.2), 0.21)}
+    print(f"shapes within 0.21 um of a box 0.21 um left of A: {found}")
+    assert found == {"A"}
+    assert {net for net, _ in shapes.close((0.6, 1.0, 0.78, 1.2), 0.21)} == set()
+    assert {net for net, _ in shapes.close((1.0, 1.0, 1.2, 1.2), 0.21)} == {"A", "B"}
+
+
+def test_full_run_is_the_longest_need_of_each_layer():
+    router = Router(4.8, [Terminal("A", 0.4, 0.4, 0.56, 1.0)], metal3=True)
+    print(f"full runs by layer: {router.full_run}")
+    assert router.full_run[0] == pytest.approx(max(*router.area_run[0], router.via_pitch[0]))
+    assert router.full_run[1] == pytest.approx(max(*router.area_run[1], *router.via_pitch.values()))
+    assert router.full_run[2] == pytest.approx(max(*router.area_run[2], router.via_pitch[1]))
+    # past its full run a state allows every via off its layer
+    for layer, via in ((0, 0), (1, 0), (1, 1), (2, 1)):
+        for vertical in (False, True):
+            for entered in (-1, 0, 1):
+                assert router.via_allowed(layer, (router.full_run[layer], vertical, entered), via)
+
