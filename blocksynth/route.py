@@ -170,8 +170,9 @@ class Grid:
 
     Metal1 runs on the template's tracks and on the strip and pad columns, Metal2 both ways between
     the bias tracks, and Metal3, where a cell may use it, along every Metal3 track and vertically
-    between them, with a Via2 only on the tracks that Via2 reaches. A step is taken only where its wire, with its landings, keeps the
-    layer's spacing from every shape of another net: strips, pads, rails and wires already drawn.
+    between them, with a Via2 only on the tracks that Via2 reaches. A step is taken only where its
+    wire, with its landings, keeps the layer's spacing from every shape of another net: strips,
+    pads, rails and wires already drawn.
     """
 
     def __init__(self, width, terminals, pitch=None, obstacles=(), tracks=(), metal3=False):
@@ -195,11 +196,14 @@ class Grid:
         self.area_run = {0: least_runs(rules.rule("M1.d"), rules.rule("M1.a"), self.via_m1),
                          1: least_runs(rules.rule("Mn.d"), rules.rule("Mn.a"), self.via_m2),
                          2: least_runs(rules.rule("Mn.d"), rules.rule("Mn.a"), self.via2_m3)}
-        self.longest_need = max(max(self.via_pitch.values()), *(max(pair) for pair in self.area_run.values()))
 
         # past this run every via off the layer is allowed, so the search keeps one state for it
-        self.full_run = {layer: max(*self.area_run[layer], *(self.via_pitch[via] for via in (layer - 1, layer) if via in VIA_LAYERS))
-                         for layer in range(len(LAYERS))}
+        self.full_run = {}
+        for layer in range(len(LAYERS)):
+            vias = [self.via_pitch[via] for via in VIA_LAYERS if via in (layer - 1, layer)]
+            self.full_run[layer] = max(*self.area_run[layer], *vias)
+        # a straight vertical run takes a via sooner on every layer of this kit, which the search's pruning uses
+        self.upright = all(vertical <= horizontal + EPSILON for horizontal, vertical in self.area_run.values())
         self.m2_low = TEMPLATE.vrfn_y + self.m2_half + self.space["Metal2"]
         self.m2_high = TEMPLATE.vrfp_y - self.m2_half - self.space["Metal2"]
 
@@ -419,7 +423,7 @@ class Search:
                 continue
             node, heading, run = state
             labels = expanded.setdefault(node, [])
-            if dominated(labels, cost, heading, run):
+            if dominated(labels, cost, heading, run, self.upright):
                 continue
             labels.append((cost, heading, run))
             if node in targets:
@@ -781,15 +785,18 @@ class Router(Negotiation, Mend, Access, Search, Grid):
         self.stacks = {}
 
 
-def dominated(labels, cost, heading, run):
+def dominated(labels, cost, heading, run, upright=True):
     """Whether a search state is no better than one already taken at its node: one that cost no
     more, counting the bend that its heading may still cost, and whose run allows every via that
-    this run allows, now and after any further run."""
+    this run allows, now and after any further run. A straight vertical run counts as the longer
+    only where it is `upright`, so that it needs no more run than a bent one."""
     for taken, turn, other in labels:
         margin = BEND_COST if turn in ("h", "v") and turn != heading else 0.0
         if taken + margin > cost + EPSILON:
             continue
-        if other[2] < 0 or (other[2] == run[2] and other[0] >= run[0] - EPSILON and (other[1] or not run[1])):
+        if other[2] < 0:
+            return True
+        if other[2] == run[2] and other[0] >= run[0] - EPSILON and (other[1] == run[1] or (upright and other[1])):
             return True
     return False
 

@@ -7,7 +7,8 @@ from blocksynth.route import BEND_COST, EPSILON, Router, Shapes, Terminal, domin
 FULL = (0.43, False, -1)
 
 
-@pytest.mark.parametrize("extra, pruned", [(0.0, True), (0.01, True), (-0.01, False)], ids=["equal", "dearer", "cheaper"])
+@pytest.mark.parametrize("extra, pruned", [(0.0, True), (0.01, True), (-0.01, False)],
+                         ids=["equal", "dearer", "cheaper"])
 def test_a_state_is_pruned_only_when_it_costs_no_less(extra, pruned):
     taken = [(1.0, "h", (0.3, False, 0))]
     print(f"state at {1.0 + extra:.2f} after one at 1.00: {'pruned' if pruned else 'kept'}")
@@ -29,6 +30,15 @@ def test_a_shorter_run_never_prunes_a_longer_one():
         assert dominated([(1.0, "h", first)], 1.0, "h", second) == pruned
     # runs within the rounding of each other count as equal
     assert dominated([(1.0, "h", (0.3 - EPSILON / 2, False, 0))], 1.0, "h", (0.3, False, 0))
+
+
+def test_a_straight_vertical_run_prunes_a_bent_one_only_where_it_needs_less():
+    vertical, bent = (0.3, True, 0), (0.3, False, 0)
+    for upright in (True, False):
+        print(f"vertical runs need {'less' if upright else 'more'}: a bent run is "
+              f"{'pruned' if upright else 'kept'}, a vertical one kept")
+        assert dominated([(1.0, "v", vertical)], 1.0, "v", bent, upright) == upright
+        assert not dominated([(1.0, "v", bent)], 1.0, "v", vertical, upright)
 
 
 def test_runs_through_other_vias_or_bent_runs_do_not_prune():
@@ -55,6 +65,7 @@ def test_close_shapes_reach_just_the_space():
 def test_full_run_is_the_longest_need_of_each_layer():
     router = Router(4.8, [Terminal("A", 0.4, 0.4, 0.56, 1.0)], metal3=True)
     print(f"full runs by layer: {router.full_run}")
+    assert router.upright
     assert router.full_run[0] == pytest.approx(max(*router.area_run[0], router.via_pitch[0]))
     assert router.full_run[1] == pytest.approx(max(*router.area_run[1], *router.via_pitch.values()))
     assert router.full_run[2] == pytest.approx(max(*router.area_run[2], router.via_pitch[1]))
