@@ -226,6 +226,9 @@ class Grid:
         self.m1_rows = sorted({0.0, TEMPLATE.height, *TEMPLATE.tracks, *self.m2_rows})
         self.m3_rows = sorted(TEMPLATE.tracks) if metal3 else []
         self.rows = {0: self.m1_rows, 1: self.m2_rows, 2: self.m3_rows}
+        widths = {0: 2 * self.m1_half, 1: 2 * self.m2_half, 2: 2 * self.m2_half}
+        self.twins = {layer: [[other for other, y in enumerate(rows) if abs(y - at) < widths[layer] - EPSILON]
+                              for at in rows] for layer, rows in self.rows.items()}
 
         # fixed shapes, with the rails
         self.shapes = {layer: Shapes() for layer in LAYERS + VIAS}
@@ -652,7 +655,7 @@ class Negotiation:
                 crossed = crossed_by(net, self.step_shapes(node, other))
                 if crossed:
                     nets |= crossed | {net}
-                    self.history[other] = self.history.get(other, 0.0) + HISTORY_STEP
+                    self.charge(other)
 
         for net, (node, stack) in self.stacks.items():
             crossed = set()
@@ -672,8 +675,20 @@ class Negotiation:
                     if any(low <= x <= high for low, high in sites):
                         near.add(other)
             for node in near:
-                self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP
+                self.charge(node)
         return nets
+
+    def charge(self, node):
+        """Add history to a node and to every node of its column on a row less than a wire from it.
+
+        Rows that close stand on one place, such as a Metal1 track and the Via1 row beside it, and a
+        path that steps over to the other row would escape the history while it crosses as before,
+        leaving runs side by side that no mend can join.
+        """
+        layer, column, row = node
+        for twin in self.twins[layer][row]:
+            key = (layer, column, twin)
+            self.history[key] = self.history.get(key, 0.0) + HISTORY_STEP
 
     def negotiate(self, nets, rounds=None):
         """Route every net, letting wires of different nets cross at a price that grows each round,
@@ -718,7 +733,10 @@ class Mend:
                     for second in boxes:
                         gap = separation(first, second)
                         if first < second and 0 < gap < self.space[layer] - EPSILON:
-                            self.mend(net, layer, bridge(first, second))
+                            # a gap that another box of the net fills already needs no bridge
+                            joint = bridge(first, second)
+                            if not covered(joint, [box for kind, box in self.drawn[net] if kind == layer]):
+                                self.mend(net, layer, joint)
 
                 # grow the pieces under the least area along their run
                 # a strip, pad or bias track of the net gives a piece its area
@@ -833,6 +851,15 @@ def pieces(boxes, fixed=()):
                     todo.append(other)
         groups.append(group)
     return groups
+
+
+def covered(box, boxes):
+    """Whether a set of boxes covers the whole of a box."""
+    clipped = [(max(other[0], box[0]), max(other[1], box[1]), min(other[2], box[2]), min(other[3], box[3]))
+               for other in boxes]
+    clipped = [other for other in clipped if other[2] - other[0] > EPSILON and other[3] - other[1] > EPSILON]
+    width, height = box[2] - box[0], box[3] - box[1]
+    return bool(clipped) and union_area(clipped) >= width * height - EPSILON * (width + height)
 
 
 def union_area(boxes):

@@ -3,7 +3,7 @@
 import pytest
 
 from blocksynth import metal_cases, rules
-from blocksynth.route import (HISTORY_STEP, NEIGHBOUR_NETS, RouteError, Router, Terminal, access_name, bridge,
+from blocksynth.route import (HISTORY_STEP, NEIGHBOUR_NETS, RouteError, Router, Terminal, access_name, bridge, covered,
                               least_runs, union_area)
 from blocksynth.template import TEMPLATE
 
@@ -353,3 +353,26 @@ def test_gap_under_the_space_is_bridged_and_one_at_the_space_is_not():
     assert area_of(under, "A", "Metal3") == pytest.approx(3.0 * 0.2)
     at = mended([("A", "Metal3", (0.5, 1.58, 2.0, 1.78)), ("A", "Metal3", (2.0 + space, 1.58, 3.5, 1.78))])
     assert len(at.drawn["A"]) == 2
+
+
+def test_covered_needs_every_part_of_the_box():
+    box = (1.0, 1.0, 1.4, 1.2)
+    halves = [(0.8, 0.9, 1.2, 1.3), (1.2, 1.0, 1.5, 1.2)]
+    print(f"{box} under {halves}: {covered(box, halves)}")
+    assert covered(box, halves)
+    # the same halves one grid step apart leave a sliver, in either order
+    apart = [(0.8, 0.9, 1.2, 1.3), (1.205, 1.0, 1.5, 1.2)]
+    assert not covered(box, apart) and not covered(box, apart[::-1])
+    assert not covered(box, [(1.0, 1.0, 1.4, 1.195)])
+    assert not covered(box, [])
+
+
+def test_gap_filled_by_a_third_box_needs_no_bridge():
+    # a Metal3 staircase: two jogs 0.04 um apart, joined by the run between them
+    width = rules.rule("Mn.a")
+    first = (2.0, 1.16, 2.0 + width, 1.78)
+    run = (1.76, 1.58, 2.0 + width, 1.78)
+    second = (1.76, 1.58, 1.96, 2.2)
+    router = mended([("A", "Metal3", first), ("A", "Metal3", run), ("A", "Metal3", second)])
+    print(f"Metal3 after the mend: {router.drawn['A']}")
+    assert sorted(box for _, box in router.drawn["A"]) == sorted([first, run, second])
