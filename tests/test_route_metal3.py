@@ -376,3 +376,20 @@ def test_gap_filled_by_a_third_box_needs_no_bridge():
     router = mended([("A", "Metal3", first), ("A", "Metal3", run), ("A", "Metal3", second)])
     print(f"Metal3 after the mend: {router.drawn['A']}")
     assert sorted(box for _, box in router.drawn["A"]) == sorted([first, run, second])
+
+
+def test_history_charges_the_rows_within_a_wire():
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
+    rows = router.m1_rows
+    track, beside = rows.index(0.84), rows.index(0.85)
+    router.charge((0, 5, track))
+    charged = sorted(router.point(node)[1] for node in router.history)
+    print(f"a charge on Metal1 track 0.84 reaches rows {charged}")
+    assert charged == [0.84, 0.85]
+    assert all(value == pytest.approx(HISTORY_STEP) for value in router.history.values())
+
+    # rows a whole wire or more apart stand on places of their own
+    width = rules.rule("M1.a")
+    for row, twins in enumerate(router.twins[0]):
+        assert all(abs(rows[twin] - rows[row]) < width for twin in twins)
+        assert all(abs(rows[other] - rows[row]) >= width - 1e-9 for other in range(len(rows)) if other not in twins)
