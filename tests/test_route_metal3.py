@@ -3,7 +3,7 @@
 import pytest
 
 from blocksynth import metal_cases, rules
-from blocksynth.route import (HISTORY_STEP, NEIGHBOUR_NETS, RouteError, Router, Terminal, access_name, bridge,
+from blocksynth.route import (HISTORY_STEP, NEIGHBOUR_NETS, RouteError, Router, Terminal, access_name, bridge, covered,
                               least_runs, union_area)
 from blocksynth.template import TEMPLATE
 
@@ -80,6 +80,51 @@ def test_metal3_jogs_between_its_tracks():
     wall = next(terminal for terminal in metal_cases.jog_terminals()[1] if terminal.layer == "Metal2")
     assert wall.x0 < jog[0] and jog[2] < wall.x1
     assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2 for box in metal3)
+
+
+def outer_router():
+    """A's strips walled apart on Metal1 and Metal2, with C's Metal3 over the four Via2 tracks
+    between them, so that only an outer Metal3 track joins them."""
+    wire = rules.rule("Mn.a") / 2
+    tracks = [track for _, track in TEMPLATE.via2_rows]
+    walls = [Terminal("B", 2.3, -0.2, 2.5, 3.2), Terminal("B", 2.3, 0.3, 2.5, 2.6, "Metal2"),
+             Terminal("C", 1.6, tracks[0] - wire, 3.2, tracks[-1] + wire, "Metal3")]
+    terminals = [strip("A", 0.96, 0.40, 2.40), strip("A", 3.84, 0.40, 2.40)]
+    return Router(WIDTH, terminals, obstacles=walls, metal3=True)
+
+
+def test_metal3_rows_include_the_outer_tracks():
+    router = outer_router()
+    print(f"Metal3 rows: {router.m3_rows}")
+    assert router.m3_rows == TEMPLATE.tracks
+    assert Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)]).m3_rows == []
+
+
+def test_walled_net_routes_over_an_outer_track():
+    router = outer_router()
+    router.route("A")
+    router.finish()
+    outer = (TEMPLATE.tracks[0], TEMPLATE.tracks[-1])
+    runs = [box for layer, box in router.drawn["A"] if layer == "Metal3" and box[2] - box[0] > 1.6]
+    print(f"A's Metal3 runs past C: {runs}")
+    assert runs and all(round((box[1] + box[3]) / 2, 3) in outer for box in runs)
+    assert all(box[1] >= rules.rule("Mn.b") / 2 and box[3] <= TEMPLATE.height - rules.rule("Mn.b") / 2
+               for layer, box in router.drawn["A"] if layer == "Metal3")
+
+
+def test_no_via2_on_an_outer_track():
+    router = outer_router()
+    router.route("A")
+    rows = [row for row, _ in TEMPLATE.via2_rows]
+    vias = [box for layer, box in router.drawn["A"] if layer == "Via2"]
+    print(f"A's Via2 at y = {sorted({round((box[1] + box[3]) / 2, 3) for box in vias})}")
+    assert vias and all(round((box[1] + box[3]) / 2, 3) in rows for box in vias)
+
+    # an outer track has no step down, only along and to the next track
+    for track in (TEMPLATE.tracks[0], TEMPLATE.tracks[-1]):
+        row = router.m3_rows.index(track)
+        for column in range(len(router.columns)):
+            assert all(other[0] == 2 for other in router.neighbours((2, column, row)))
 
 
 @pytest.mark.parametrize("edge", ["bottom", "top"])
@@ -308,3 +353,43 @@ def test_gap_under_the_space_is_bridged_and_one_at_the_space_is_not():
     assert area_of(under, "A", "Metal3") == pytest.approx(3.0 * 0.2)
     at = mended([("A", "Metal3", (0.5, 1.58, 2.0, 1.78)), ("A", "Metal3", (2.0 + space, 1.58, 3.5, 1.78))])
     assert len(at.drawn["A"]) == 2
+
+
+def test_covered_needs_every_part_of_the_box():
+    box = (1.0, 1.0, 1.4, 1.2)
+    halves = [(0.8, 0.9, 1.2, 1.3), (1.2, 1.0, 1.5, 1.2)]
+    print(f"{box} under {halves}: {covered(box, halves)}")
+    assert covered(box, halves)
+    # the same halves one grid step apart leave a sliver, in either order
+    apart = [(0.8, 0.9, 1.2, 1.3), (1.205, 1.0, 1.5, 1.2)]
+    assert not covered(box, apart) and not covered(box, apart[::-1])
+    assert not covered(box, [(1.0, 1.0, 1.4, 1.195)])
+    assert not covered(box, [])
+
+
+def test_gap_filled_by_a_third_box_needs_no_bridge():
+    # a Metal3 staircase: two jogs 0.04 um apart, joined by the run between them
+    width = rules.rule("Mn.a")
+    first = (2.0, 1.16, 2.0 + width, 1.78)
+    run = (1.76, 1.58, 2.0 + width, 1.78)
+    second = (1.76, 1.58, 1.96, 2.2)
+    router = mended([("A", "Metal3", first), ("A", "Metal3", run), ("A", "Metal3", second)])
+    print(f"Metal3 after the mend: {router.drawn['A']}")
+    assert sorted(box for _, box in router.drawn["A"]) == sorted([first, run, second])
+
+
+def test_history_charges_the_rows_within_a_wire():
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
+    rows = router.m1_rows
+    track, beside = rows.index(0.84), rows.index(0.85)
+    router.charge((0, 5, track))
+    charged = sorted(router.point(node)[1] for node in router.history)
+    print(f"a charge on Metal1 track 0.84 reaches rows {charged}")
+    assert charged == [0.84, 0.85]
+    assert all(value == pytest.approx(HISTORY_STEP) for value in router.history.values())
+
+    # rows a whole wire or more apart stand on places of their own
+    width = rules.rule("M1.a")
+    for row, twins in enumerate(router.twins[0]):
+        assert all(abs(rows[twin] - rows[row]) < width for twin in twins)
+        assert all(abs(rows[other] - rows[row]) >= width - 1e-9 for other in range(len(rows)) if other not in twins)
