@@ -32,7 +32,7 @@ The function of `bs_buf_1` is X = A. The libraries give output X the Liberty fun
 
 ## Typical corner, 1.2 V and 25 C
 
-Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay from A to X
 
@@ -66,7 +66,7 @@ Each entry gives the internal energy in fJ per transition of X, rising and then 
 |---|---|---|---|---|---|
 | 10 | 3.10 / 6.57 | 3.28 / 6.74 | 3.40 / 6.82 | 3.43 / 6.84 | 3.43 / 6.85 |
 | 40 | 2.88 / 6.37 | 3.02 / 6.51 | 3.18 / 6.63 | 3.24 / 6.67 | 3.26 / 6.68 |
-| 150 | 2.82 / 6.34 | 2.91 / 6.45 | 3.07 / 6.60 | 3.18 / 6.68 | 3.23 / 6.71 |
+| 150 | 2.82 / 6.35 | 2.91 / 6.45 | 3.07 / 6.60 | 3.18 / 6.68 | 3.23 / 6.71 |
 | 500 | 3.51 / 7.07 | 3.52 / 7.08 | 3.62 / 7.19 | 3.74 / 7.30 | 3.82 / 7.35 |
 | 1500 | 6.26 / 9.88 | 6.14 / 9.71 | 6.12 / 9.69 | 6.19 / 9.77 | 6.28 / 9.84 |
 
@@ -81,7 +81,7 @@ The library gives a cell leakage of 91.2 pW.
 
 ## Slow corner, 1.08 V and 125 C
 
-Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to X
 
@@ -89,7 +89,7 @@ These rows are the diagonal of the library's 5 x 5 tables, each transition of A 
 
 | A transition (ps) | X load (fF) | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) |
 |---|---|---|---|---|---|
-| 10 | 1 | 62.9 | 67.4 | 24.7 | 21.6 |
+| 10 | 1 | 62.9 | 67.4 | 24.8 | 21.6 |
 | 40 | 5 | 99.5 | 98.4 | 54.6 | 40.2 |
 | 150 | 20 | 229 | 203 | 170 | 112 |
 | 500 | 60 | 537 | 446 | 480 | 310 |
@@ -116,7 +116,7 @@ The library gives a cell leakage of 456 pW.
 
 ## Fast corner, 1.32 V and -40 C
 
-Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to X
 
@@ -126,7 +126,7 @@ These rows are the diagonal of the library's 5 x 5 tables, each transition of A 
 |---|---|---|---|---|---|
 | 10 | 1 | 27.4 | 28.9 | 10.3 | 8.88 |
 | 40 | 5 | 48.9 | 48.2 | 22.6 | 16.7 |
-| 150 | 20 | 109 | 99.0 | 70.9 | 47.9 |
+| 150 | 20 | 109 | 99.0 | 70.9 | 48.0 |
 | 500 | 60 | 239 | 201 | 200 | 130 |
 | 1500 | 150 | 508 | 403 | 492 | 318 |
 

@@ -32,7 +32,7 @@ Its extracted netlist holds no device, only wiring capacitance, so its leakage f
 
 ## Typical corner, 1.2 V and 25 C
 
-Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Leakage
 
@@ -40,7 +40,7 @@ The library gives a cell leakage of 0 pW.
 
 ## Slow corner, 1.08 V and 125 C
 
-Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Leakage
 
@@ -48,7 +48,7 @@ The library gives a cell leakage of 0 pW.
 
 ## Fast corner, 1.32 V and -40 C
 
-Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Leakage
 

@@ -32,7 +32,7 @@ The function of `bs_inv_1` is Y = !A. The libraries give output Y the Liberty fu
 
 ## Typical corner, 1.2 V and 25 C
 
-Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_typ_1p20V_25C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay from A to Y
 
@@ -81,7 +81,7 @@ The library gives a cell leakage of 51.3 pW.
 
 ## Slow corner, 1.08 V and 125 C
 
-Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_slow_1p08V_125C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to Y
 
@@ -116,7 +116,7 @@ The library gives a cell leakage of 255 pW.
 
 ## Fast corner, 1.32 V and -40 C
 
-Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-23 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
+Figures from lib/blocksynth_fast_1p32V_m40C.lib, characterised on 2026-12-24 by make (blocksynth.characterise, ngspice on the netlist that signoff extract writes). The library's comment reads "characterised by blocksynth.characterise with ngspice on extracted netlists".
 
 ### Delay and transition from A to Y
 
