@@ -10,7 +10,7 @@ ROUNDS = 8
 
 
 def placement():
-    result = place.place(BS_MCML_MUX2.schematic(), groups=BS_MCML_MUX2.groups)
+    result = place.place(BS_MCML_MUX2.schematic(), groups=BS_MCML_MUX2.groups, ties=True)
     layout.slide_pads(result, result.width)
     return result
 
@@ -50,12 +50,27 @@ def test_mux_lays_each_resistor_in_its_body_lane():
     place.check_lanes(result)
 
 
-@pytest.mark.xfail(strict=True, reason="the gate band alone spans about 61 um, and the upper lane needs pad-free "
-                                       "columns beyond it, so the mux takes 183 sites, not the 142 of the free run")
+@pytest.mark.xfail(strict=True, reason="the gate band alone spans about 62 um, and the upper lane needs pad-free "
+                                       "columns beyond it, so the mux takes about 190 sites, not the 142 of the "
+                                       "free run (design review S7)")
 def test_mux_fits_the_free_run_between_taps():
     result = placement()
     print(f"{result.sites} sites against 142")
     assert result.sites <= 142
+
+
+def test_no_shared_strip_runs_under_the_lower_lane():
+    # XMDF and XMDN once shared the sleepd strip across the PMOS-only columns between them, so one
+    # active ran 16 um under XRDS and XRT2 (design review F15)
+    result = placement()
+    lower = [place.resistor_span(item) for item in result.resistors if item.lane == "lower"]
+    shared = [strip for strip in result.strips
+              if strip.row == "n" and strip.left is not None and strip.right is not None]
+    print(f"{len(shared)} shared strips, lower lane at {lower}")
+    for strip in shared:
+        low, high = strip.left.x, strip.right.x
+        assert not any(low < right and high > left for left, right in lower), \
+            f"the {strip.net} strip from {strip.left.device.name} to {strip.right.device.name} runs under the lane"
 
 
 def test_mux_is_an_srmcml_cell():
