@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the four rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third and rows Q1 to Q5 from the fourth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, and rows S1 to S7 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the five rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third, rows Q1 to Q5 from the fourth and rows U1 to U5 from the fifth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, rows F14 and F15 while it was laid out in two resistor lanes, and rows S1 to S7 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +240,8 @@ This table keeps the findings of the four rounds of the architecture's design re
    * - S7
      - The second sizing pass grows the mux from 121 to 180 sites (58.08 to 86.4 um): the kick dummies, the weak paths and the delay resistor take about 57 sites, and the wider stage-2 devices and longer resistors the rest. The block's taps leave a run of 126 sites, so the mux no longer fits between them (row Q2).
      - high
-     - None yet. The mux must either shrink (a MOS delay in place of XRDS, the dummies and weak paths folded into the upper half) or be placed as a block with its wells tied inside, like the bias cell.
-     - Not built yet (``project:cell:bs_mcml_mux2``).
+     - Not fixed. The fifth round moved the four load resistors into an upper lane (row U1), which was expected to bring the mux to about 135 sites, but the single gate band sets the width instead. Every MOS finger of the mux is contacted in the band, because its tails and loads are gated by the cell's own ``tailbias`` and ``loadbias`` and their fingers (0.665 and 0.55 um) are wider than the 0.36 um that a contact at the outer end allows. The band's pad runs of different nets cannot overlap, so they span about 62 um, and the upper lane may lie only where the band holds no pad, which is beyond that span. With the ties of its own and PMOS fingers of at most 0.89 um (row F14) the mux is placed in 191 sites (91.68 um), against 142 sites in the free run between taps at a distance of 35 um. Before the ties and row F14, the best of the 120 orders of the recipe's five groups gave 180 sites, against 183 for the recipe's own order. A tap distance of 37 um (152 sites) is not enough. The mux needs the double-height cell of the plan (two rows, two gate bands), or tails and loads contacted at their outer ends. No device was shrunk.
+     - ``tests/test_mux_layout.py::test_mux_fits_the_free_run_between_taps``, a listed miss (``project:cell:bs_mcml_mux2``).
    * - Q1
      - A mux whose neighbours power up asleep loses its swing at their first wake. While VDD and IREF ramp with ACTIVE low, the 5/1 um capacitor on each sleeping ``loadbias`` pulls that node up with VDD, to 0.97 V at ss, 1.09 V at tt and 1.20 V at ff, far above VRFP (0.133, 0.193 and 0.391 V). At the first wake each mux returns 56 to 64 fC into VRFP, against 0.4 to 0.9 fC after a 200 ns sleep, VRFP peaks at 0.475 to 0.708 V, and the awake mux swings up to 0.90 V and misses bits for 18 to 34 ns at the full load of 15 neighbours. The ``neighbour`` bench started awake and ``bias_loop`` powers up with ACTIVE high, so neither saw it.
      - high
@@ -267,3 +267,38 @@ This table keeps the findings of the four rounds of the architecture's design re
      - medium
      - Every signal pin of an SRMCML or bias cell has an access point on track 1.26 or 1.68 under at least 1.14 um of Metal3 track with no other shape, the net's own Metal3 included, and each bias pin has a point where a Via2 on its track fits. The cell router finds each point while it routes, as the end of a path that must leave room for the block's stack.
      - ``tests/test_access.py`` (a 1.14 um window passes, one grid step less fails, another net's Metal3 in the window fails), ``tests/test_pin_stack.py`` and the ``pin_stack`` case, clean in signoff ``drc`` and ``lvs`` through ``signoff/cases.toml``. The mux's LEF and the routed block are covered in the rows of ``signoff/pending`` until the mux routes.
+   * - U1
+     - The upper resistor lane, drawn from y = 2.02 to 2.52 um, put the resistor's pSD 0.08 um and its EXTBlock 0.06 um from the pSD that a flipped row above draws 0.16 um past the shared VDD edge, where pSD.b and EXTB.c need 0.31 um. Over a band pad, Sal.d keeps the body above 1.93 um. The lower lane has the same margin above a substrate tie of the row below.
+     - high
+     - Both lanes are computed from the rule table. The upper lane comes out at 1.77 to 2.27 um for a 0.5 um body, where EXTB.c from the flipped row's pSD binds, and it lies only where no PMOS, band pad, well tie or NMOS poly that rises into the band stands within the clearances. The p row's pSD is cut back EXTB.c around it. The resistor's body terminal picks the lane (VSS the lower, VDD the upper), and a third net stops the build with the file, the line and the resistor. No cell draws pSD within 0.09 um of its VSS edge, because the lower lane's EXTBlock reaches 0.22 um above the shared edge (Sal.c below the body). ``bs_tap`` already kept its substrate tie's pSD 0.155 um above the rail's centre, so its layout is unchanged.
+     - The lane tests in ``tests/test_place.py`` (both lanes' spans, a third body net, an upper-lane resistor over a pad, the keep-out), ``tests/test_lane_case.py``, and the cases ``two_lanes`` (a resistor in each lane) and ``lane_rows`` (both lanes under a flipped row of 0.89 um PMOS fingers and over a flipped row of ``bs_tap``), clean in signoff ``drc`` and ``lvs`` through ``signoff/cases.toml``.
+   * - U2
+     - The mux's weak paths XMWP (0.15/8 um) and XMWN (0.15/4 um) have 0.15 um of active, while a contact needs 0.30 um (Cnt.a plus twice Cnt.c). Their strips got either a contact that the kit's maximal deck flags (Cnt.g) or none, an LVS open.
+     - high
+     - A strip whose narrower active cannot hold a contact inside the row's contact zone gets a dogbone. Its active runs on from the row's band-side edge towards the rail until one contact fits Cnt.c inside it, and it steps out Gat.d from the poly of the finger that it widens past. The rows stay aligned at their band-side edges, and a column beside a dogbone is 0.03 um wider.
+     - ``tests/test_place.py`` (the step's Gat.d, the contact's Cnt.c, 0.30 um without a dogbone and 0.295 um with one, the mux's weak paths), and the cases ``dogbone`` and ``dogbone_edge``, clean in signoff ``drc`` and ``lvs``.
+   * - U3
+     - The template ends pSD 0.16 um past the VDD edge, which encloses the gate of a 1.055 um PMOS finger by 0.265 um, where pSD.i needs 0.30 um. The bias cell's 40/1 um capacitor folds into fingers of that width.
+     - medium
+     - pSD.i alone allows 1.02 um. A tighter limit binds, row F14, so the widest PMOS finger is 0.89 um. The NMOS limit stays 0.86 um.
+     - ``tests/test_place.py::test_widest_finger_stays_whole_and_one_step_more_folds`` on ``tests/cases/place/widest.spice`` (0.89 um stays whole, 0.895 um folds into two, and the gate keeps pSD.i inside the pSD).
+   * - U4
+     - With the 75 um bias cell fixed in an inner row, tapcell's default 2 um halo cut three rows, and the rows above and below got a tap at every distance, so their free runs fell to 70 sites. The cut costs about 44 um2 per mux at 16 muxes.
+     - medium
+     - The bias cell goes in the first or last row, with a halo of 0 on ``cut_rows`` and ``tapcell``.
+     - Not built yet. The block's taps at a distance of 35 um and the bias cell as a block wait for the mux in the routed block (``blocksynth:routed:bs_mcml_mux2``) and the bias cell's layout (``project:cell:bs_mcml_bias``).
+   * - U5
+     - The Metal2 tracks sat at 0.85, 1.26, 1.67 and 2.08 um and the Via2 rows at 0.85, 1.26, 1.68 and 2.09 um. A Via2 landing on row 1.68 (1.58 to 1.78 um) came 0.20 um from a wire on track 2.08, where Mn.b needs 0.21 um, and a block's access stack on a pin at track 1.68 lands the same pad.
+     - medium
+     - The Metal2 tracks are the Via2 rows, each kept only where a landing on it keeps Mn.b from a wire on the next track. The Metal2 landing of a block's access stack keeps Mn.b from every Metal2 shape of the cell that it does not touch, the pin's own included. ``bs_buf_1``'s crossing moved from 2.08 to 2.09 um, and its LEF, libraries and datasheet were rebuilt. No figure of its libraries moved by more than 0.04 %.
+     - ``tests/test_template.py`` (the track values and the landing's space to each next track), ``tests/test_access.py`` on ``tests/cases/access/next_track.lef`` (a wire on 2.09 passes, one on 2.08 of another net or of the pin's own fails), the router's landing tests in ``tests/test_route_metal3.py``, the case ``via2_rows`` (clean in signoff ``drc`` and ``lvs``), and signoff ``drc``, ``lvs``, ``lef``, ``abutment`` and ``routed`` of ``bs_buf_1``.
+   * - F14
+     - A PMOS finger wider than 0.89 um carries its poly end cap (Gat.c, 0.18 um) past the half of Gat.b that is its share of the space to the VDD edge. The row above is flipped about that edge, so an end cap of a flipped cell at the same x comes closer than Gat.b or joins this one, a short between two gate nets. A draft of ``lane_rows`` with 1.02 um fingers failed signoff ``drc`` on Gat.b at (0.637, 2.875). The plan's limit of 1.02 um (row U3) does not hold against it, and the mux's 5 um capacitor XMCP had fingers of 1.0 um.
+     - high
+     - The placer keeps each row's end caps half of Gat.b from the cell's edge, which gives 0.89 um for a PMOS finger. NMOS fingers already keep pSD.j (0.30 um) from the VSS edge, which leaves their end caps 0.12 um from it. ``bs_inv_1`` and ``bs_buf_1`` draw 0.89 um fingers at most, so their layouts are unchanged, and XMCP now folds into six fingers.
+     - ``tests/test_place.py::test_widest_finger_stays_whole_and_one_step_more_folds`` (the widest PMOS end cap stops exactly half of Gat.b short of the VDD edge, the NMOS one at least that far from the VSS edge) and ``test_wide_devices_fold``, and the ``lane_rows`` case with 0.89 um fingers in its flipped rows. No drawn case puts two flipped rows of the widest PMOS fingers at one x. Signoff ``abutment`` does so for the library cells, whose widest PMOS finger is 0.89 um.
+   * - F15
+     - In the mux, XMDF and XMDN share the ``sleepd`` strip in the searched order, but PMOS-only columns stand between them, so the shared strip stretched one active 16 um along the NMOS row, under the lower lane's XRDS and XRT2. The kit's maximal deck flagged Act.c, Gat.c, Gat.f, Sal.c, Cnt.f, Cnt.j and Rhi.d between x = 4.2 and 17.2 um on the unrouted placement.
+     - high
+     - A shared strip is broken when its column's place stretches it as far as a break would stand, so that no active runs under the other row's columns or the lane. The static cells and the placement cases are unchanged.
+     - ``tests/test_mux_layout.py::test_no_shared_strip_runs_under_the_lower_lane``, which fails on the placer before the fix with the ``sleepd`` strip. The unrouted mux placement with its ties and dogbones is clean in the kit's default deck (``run_drc.py --mp=2 --no_density`` on a drawing of the placement without wires, 2026-12-24), which is a run and not a test.
