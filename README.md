@@ -30,7 +30,8 @@ The first `make` creates a Python environment in `build/venv` and installs the p
 | rails | Metal1, 0.30 um wide, VSS centred on y = 0 and VDD on y = 2.94 |
 | signal pins | Metal1, on tracks y = 0.42 to 2.52 |
 | bias tracks | Metal2, 0.20 um wide, VRFN at y = 0.44 and VRFP at y = 2.50 |
-| Metal2 tracks | y = 0.85, 1.26, 1.67 and 2.08, from the rule table's Metal2 width and space between the bias tracks |
+| Metal2 tracks | y = 0.85, 1.26, 1.68 and 2.09, on the Via2 rows, spaced so that a Via1 or Via2 landing on one track keeps Mn.b from a wire on the next |
+| resistor lanes | lower lane, body from y = 0.42 to 0.92, for a resistor whose body is on VSS; upper lane over NWell, body from y = 1.77 to 2.27, for one whose body is on VDD |
 | gate contacts | between y = 1.30 and 1.64 |
 | NWell | y = 1.47 to 0.31 um above the VDD rail's edge |
 | pSD | y = 1.47 to 0.16 um above the row's top edge, over PMOS active |
@@ -60,49 +61,65 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 
 A recipe names what the schematic cannot say: the function, the kit counterpart, the role, the footprint, the sites of a cell with no devices, and groups of device names that stay together. It holds no coordinate. `blocksynth/place.py` reads `cells/CELL.spice` and places the devices:
 
-- Each device is split into fingers no wider than its row allows (0.86 um of NMOS, 1.055 um of PMOS), and never into fewer than its `ng`. Where the width does not divide on the 0.005 um grid, the middle fingers are one grid step wider (2 um in three fingers is 0.665, 0.67 and 0.665 um).
+- Each device is split into fingers no wider than its row allows (0.86 um of NMOS, 0.89 um of PMOS), and never into fewer than its `ng`. A PMOS finger stops where its gate's end cap keeps half of Gat.b from the VDD edge, because the row above is flipped about that edge and its end caps stand at the same height. pSD.i alone would allow 1.02 um. Where the width does not divide on the 0.005 um grid, the middle fingers are one grid step wider (2 um in three fingers is 0.665, 0.67 and 0.665 um).
 - Each NMOS finger is paired with a PMOS finger on the same gate net, so that both sit in one column.
 - A search orders both rows so that neighbours share a source or drain strip, with the fewest breaks. A quick pass that tries the cheapest move first sets a bound, and a second pass visits the schematic's devices in order and keeps the first order within that bound, so a rebuild is byte-equal.
 - The recipe's groups are placed left to right, each ordered on its own. Devices that no group names come last.
-- Every active of a row is aligned to the row's band-side edge. At a width step the wider active is cut back to Gat.d from the narrower gate, and the shared contacts stay inside the narrower active. A junction between two equal fingers on a net that nothing else touches gets no contact.
+- Every active of a row is aligned to the row's band-side edge. At a width step the wider active is cut back to Gat.d from the narrower gate, and the shared contacts stay inside the narrower active. A junction between two equal fingers on a net that nothing else touches gets no contact. Two fingers that the search lets share a strip get strips of their own where the other row's columns or the lane push them as far apart as a break would stand.
+- A strip whose narrower active cannot hold a contact inside the row's contact zone gets a dogbone. That is every device narrower than 0.30 um (Cnt.a plus twice Cnt.c), such as the mux's weak paths. Its active runs on from the row's band-side edge towards the rail until one contact fits Cnt.c inside it, and it steps out Gat.d from the poly of the finger that it widens past, so the column beside a dogbone is 0.03 um wider.
 - The gate-contact band (y = 1.30 to 1.64) holds one run of poly per gate net and one pad per run, at least 0.48 um apart. A VRFN or VRFP gate of a device narrow enough is contacted below or above its active and dropped onto its bias track with Via1. Each pad slides along its poly away from the columns where other nets cross the band or where a strip of a net with other strips must leave.
-- Straight `rhigh` resistors lie along x in a lane of the lower half, under PMOS columns or beyond the NMOS. The body sits from y = 0.42 to 0.92 um, so that its SalBlock keeps Sal.d below the band's poly and its EXTBlock keeps EXTB.c below the PMOS pSD. Each head carries one contact 0.2 um from the SalBlock (Rhi.d), the implants (pSD and nSD alike) reach Rhi.c past the poly, and neighbours' implants abut. A group's resistors are laid before the next group's NMOS.
-- The cell takes the fewest sites that hold its actives, pads and resistors.
+- Straight `rhigh` resistors lie along x in one of two lanes, and the resistor's body terminal picks the lane. A body on VSS puts it in the lower lane (body from y = 0.42 to 0.92 um), under PMOS columns or beyond the NMOS, where its SalBlock keeps Sal.d below the band's poly and its EXTBlock keeps EXTB.c below the PMOS pSD. A body on VDD puts it in the upper lane over the NWell (body from y = 1.77 to 2.27 um), where its EXTBlock keeps EXTB.c from the pSD that a flipped row above draws 0.16 um past the shared VDD edge. The upper lane lies only where no PMOS, well tie, band pad or NMOS poly that rises into the band stands within the clearances, and the p row's pSD is cut back EXTB.c around it. Each head carries one contact 0.2 um from the SalBlock (Rhi.d), its Metal1 covers any track wire that would pass within M1.b, the implants (pSD and nSD alike) reach Rhi.c past the poly, and neighbours' implants abut. A group's lower-lane resistors are laid before the next group's NMOS, and the upper lane is laid last, each resistor as near its nets as a free stretch allows.
+- No cell draws pSD within 0.09 um of its VSS edge, so that a flipped row's lower-lane EXTBlock, 0.22 um above the shared edge, keeps EXTB.c. `bs_tap` keeps its substrate tie's pSD 0.155 um above the rail's centre.
+- The cell takes the fewest sites that hold its actives, pads, resistors and ties.
+
+A recipe of the SRMCML family carries its own ties, because signoff judges such a cell between two taps of its own row only. The placer stands one-contact tie columns in the row of their own kind: a P+ substrate tie with its own pSD in the NMOS row, joined to VSS on Metal1, and an N+ well tie in the PMOS row, where the row's pSD is cut around it, joined to VDD. A tie goes at a row's start, at a break between fingers or at its end, never inside a shared strip, and clear of the lower lane's resistors. The placer takes the fewest ties that bring every point of every active within LU.b (NMOS) or LU.a (PMOS) of a tie, both read from the rule table, and it stops with a message that names the device when a run of shared strips is too long for one tie.
 
 `blocksynth/route.py` wires the strips, pads and resistor heads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. A wire that meets a shape of its own net must lie within that shape's width or pass its whole length, and a path takes a second via only after a run long enough for V1.b and the metal's least area. A strip on VRFN or VRFP reaches its bias track by a Via1 drop. At the least width the synthesiser routes the content centred and at either side of the cell, each with the pads slid and with the pads at their fingers, and keeps the layout with the least Metal2, then the fewest vias. Where none routes it tries one to three more sites, then more room between the band's runs. `bs_buf_1` keeps only X on Metal2, in one vertical run at its strip column, and its own Metal2 is part of the X pin.
 
-A recipe of the SRMCML family (`family="srmcml"`) also wires on Metal3, along tracks 0.84, 1.26, 1.68 and 2.10, which Via2 reaches from Metal2 rows 0.85, 1.26, 1.68 and 2.09. Tracks 0.42 and 2.52 lie over the bias tracks, where no Metal2 can carry a Via2. Such a cell is routed by negotiation. In each round every net is routed again, and a wire may cross another net's wire at a price that grows by 1.3 each round, while a place where wires crossed gains a history cost. The rounds end when no wires cross, or fail after 40. In the same search each signal pin gets its access point, a node on track 1.26 or 1.68 where the block's Via1, Via2 and Via3 fit with the Metal2 grown along its vertical track and the Metal3 grown to 0.72 um along its track, or a point on a bias track where a Via2 fits. Every Metal3 shape of a cell goes under OBS in its LEF. Static cells keep Metal1 and Metal2, and their layouts are byte-equal to those drawn before Metal3 was added.
+A recipe of the SRMCML family (`family="srmcml"`) also wires on Metal3, along all six tracks from 0.42 to 2.52 and vertically between them, so that a net can change track without a Via2 and Metal2 hop. Via2 reaches tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09. Tracks 0.42 and 2.52 lie over the bias tracks, where no Metal2 can carry a Via2, so a wire reaches them only by a jog. Metal3 keeps half of Mn.b inside the cell's top and bottom edges, because a flipped row shares them, and a jog through a pin's access window is refused. Such a cell is routed by negotiation. In each round every net is routed again, and a wire may cross another net's wire at a price that grows by 1.3 each round, while a place where wires crossed gains a history cost. The rounds end when no wires cross, or fail after 40. In the same search each signal pin gets its access point, a node on track 1.26 or 1.68 where the block's Via1, Via2 and Via3 fit with the Metal2 grown along its vertical track and the Metal3 grown to 0.72 um along its track, or a point on a bias track where a Via2 fits. Every Metal3 shape of a cell goes under OBS in its LEF. Static cells keep Metal1 and Metal2, and their layouts are byte-equal to those drawn before Metal3 was added.
 
-The placer stops with the file, the line and the cell for a model that is not a MOS device or an `rhigh` of the kit, a resistor that is bent or has its bulk off VSS, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, a group that names a device the schematic lacks or names one twice, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
+The router is built in stages: `Grid` holds the columns, rows and shapes and decides whether a step is legal, `Search` finds the cheapest path under the via rules, `Access` finds each pin's access point, `Negotiation` rips up and routes again the nets that cross, and `Mend` closes gaps and grows small pieces. The search keeps one state for a node once the run since the last via is as long as any via off that layer needs, and it drops a state when one already taken at the node cost no more, counting a possible bend, and allows every via that it allows. History is charged to a node and to the nodes of its column on rows less than a wire away, such as a Metal1 track and the Via1 row beside it. On a 185-site placement of `bs_mcml_mux2` one round of negotiation took about 12 s on one core, against about 57 s before these changes (2026-12-24, the same placement replayed with each router).
+
+The placer stops with the file, the line and the cell for a model that is not a MOS device or an `rhigh` of the kit, a resistor that is bent or whose body is on a net other than VSS or VDD, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, a group that names a device the schematic lacks or names one twice, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
 
 `make cells` (`python3 -m blocksynth.build`) prints a line per cell with its time. On 2026-12-23 on this machine each library cell was drawn in 0.2 s or less, and signoff's `drc` of the four cells together took 6 s, well under the minute that one cell may take.
 
 ### The SRMCML mux
 
-`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches, weak paths, kick dummies and the loadbias capacitor, both header slices with their loads and load resistors, stage 2's pull-down, and stage 1's pull-down with its tail and tail resistor at the far side. Every device and resistor of the second sizing pass is placed in 180 sites (86.4 um), but the cell does not route yet. Before that pass the cell took 121 sites (58.08 um), and after 40 rounds of negotiation 5 to 11 nets still crossed, depending on where the content sat in the cell. The second pass has not been routed. A cell of 180 sites no longer fits the block's tap gap of 126 sites, so it must either shrink or be placed as a block like the bias cell (design review S7). The design review's row M1 gives the numbers, what was tried and the levers expected to fix it. `tests/test_mux_layout.py` places the mux and keeps its routing (8 rounds) as a listed miss, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
+`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches, weak paths, kick dummies and the loadbias capacitor, both header slices with their loads and load resistors, stage 2's pull-down, and stage 1's pull-down with its tail and tail resistor at the far side. The four load resistors have their bodies on VDD and lie in the upper lane, and XRDS and the two tail resistors lie in the lower lane. With its five ties (three substrate and two well ties) the mux is placed in 191 sites (91.68 um). The single gate band sets that width. Every MOS finger of the mux is contacted in the band, because its tails and loads are gated by the cell's own `tailbias` and `loadbias` and are too wide for a contact at their outer ends, and the pad runs of different nets cannot overlap, so the band spans about 62 um. The upper lane may lie only where the band holds no pad, so the load resistors sit beyond it. The free run between the block's taps is 142 sites at a tap distance of 35 um, so the mux does not fit it (design review S7). It needs the double-height cell of the plan, with two gate bands.
+
+The mux does not route yet either. With the faster search, the jogs and the six Metal3 tracks, 40 rounds of negotiation still left about 20 nets crossing on the 191-site placement (design review M1 gives the runs). `tests/test_mux_layout.py` places the mux, checks its lanes, ties and strips, and keeps its width and its routing (8 rounds) as listed misses, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
 
 ### Placement test cases
 
-The schematics in `tests/cases/place/` that `signoff/cases.toml` lists are drawn by `make cases` (`python3 -m blocksynth.cases`) and judged by `signoff run signoff/cases.toml --only drc,lvs`, which `make test` runs as well. The other schematics there (`long_gate`, `driven`, `widest`, `outer_same`, `outer_two`) serve the placer's and the LEF writer's tests only. `widest` cannot be drawn today: its shared Y strip between a 0.86 um finger and a 0.435 um finger has no room for a contact. `tests/test_place.py` checks their column order, shared strips, finger counts and pad slots.
+The schematics in `tests/cases/place/` that `signoff/cases.toml` lists are drawn by `make cases` (`python3 -m blocksynth.cases`) and judged by `signoff run signoff/cases.toml --only drc,lvs`, which `make test` runs as well. The other schematics there (`long_gate`, `driven`, `widest`, `outer_same`, `outer_two`, `mos_caps`, `lane_pair`, `p_row`, `tie_unreached` and the refused inputs under `errors/`) serve the tests only, and `lane_pair` and `p_row` are the cells that `lane_rows` is composed of. `tests/test_place.py` checks their column order, shared strips, finger counts and pad slots.
 
-| case | what it holds | sites | drawn in (`make cases`, 2026-12-23) |
+| case | what it holds | sites | drawn in (`make cases` at 6e343cc, 2026-12-24) |
 |---|---|---|---|
-| `nand2` | a series NMOS stack, its internal junction without contact | 4 | 0.2 s |
-| `nor2` | a series PMOS stack | 4 | 0.2 s |
-| `diffpair` | an NMOS pair on a shared tail under two PMOS loads, one break | 10 | 18.2 s |
-| `folded` | an inverter folded into three NMOS and two PMOS fingers | 5 | 0.5 s |
+| `nand2` | a series NMOS stack, its internal junction without contact | 4 | 0.1 s |
+| `nor2` | a series PMOS stack | 4 | 0.0 s |
+| `diffpair` | an NMOS pair on a shared tail under two PMOS loads, one break | 11 | 11.6 s |
+| `folded` | an inverter folded into three NMOS and three PMOS fingers | 5 | 0.1 s |
 | `steps` | a narrow, wide, narrow chain in each row | 5 | 0.0 s |
-| `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 125.9 s |
-| `series_r` | an inverter whose pull-down reaches Y through a 3 um `rhigh` in the resistor lane | 12 | 0.8 s |
+| `stage2` | shaped like the mux's stage 2: six NMOS gates on six nets, two VRFP loads, a three-finger header | 22 | 53.1 s |
+| `series_r` | an inverter whose pull-down reaches Y through a 3 um `rhigh` in the lower lane | 12 | 0.2 s |
+| `two_lanes` | an inverter whose pull-down reaches Y through an `rhigh` on VSS in the lower lane and whose pull-up reaches it through an `rhigh` on VDD in the upper lane | 13 | 0.1 s |
 | `pin_stack` | no devices: a block router's Via1, Via2 and Via3 on an input pad on track 1.26, between full-width bias tracks, in a 1.14 um gap of the cell's Metal3 | 8 | 0.0 s |
+| `lane_rows` | `lane_pair` (a resistor in each lane) and a `bs_tap`, under a flipped row of `p_row` cells (four 0.89 um PMOS fingers each) and over a flipped row of `bs_tap` | three rows | 0.2 s |
+| `via2_rows` | no devices: a Via2 on each Metal2 row, its landing beside another net's wire on the next track, between full-width bias tracks | 12 | 0.0 s |
+| `metal3_jog` | no devices: two strips of one net walled apart on Metal1 and Metal2 and joined by a vertical Metal3 jog | 10 | 0.0 s |
+| `dogbone` | a 0.15 um device with a long gate in each row, beside a wider device | 20 | 0.2 s |
+| `dogbone_edge` | 0.30 and 0.295 um devices in each row | 4 | 0.1 s |
+| `tie_inside` | an SRMCML-family case whose NMOS ends 19.9945 um from one substrate tie, which is all it gets | 44 | 0.0 s |
+| `tie_past` | the same with its NMOS ending 20.0045 um away, so it gets two substrate ties | 46 | 0.1 s |
 
-All seven are clean in signoff's `drc` and `lvs` on 2026-12-23 (the run of `make cases` above). `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. `stage2` took 39.9 s before the search, the pad slide and the router's rules of this change, and 125.9 s with them. Which of them adds the failed tries was not measured.
+All sixteen are clean in signoff's `drc` and `lvs` in that run. `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. The machine was shared with other runs, so the times are a guide only.
 
-`pin_stack` is drawn shape by shape by `blocksynth/stack_case.py` instead of being placed from its schematic, which has ports and no devices. It was clean in `drc` and `lvs` together with the other seven on 2026-12-23, and `tests/test_pin_stack.py` checks its widths, spaces, via enclosures and least areas against the rule table.
+`pin_stack` is drawn shape by shape by `blocksynth/stack_case.py` instead of being placed from its schematic, which has ports and no devices. `tests/test_pin_stack.py` checks its widths, spaces, via enclosures and least areas against the rule table. `via2_rows` and `metal3_jog` are drawn by `blocksynth/metal_cases.py`, and the jog is found by the router itself. `tests/test_metal_cases.py` checks their widths, spaces, least areas and via enclosures. `lane_rows` is composed by `blocksynth/lane_case.py` of cells that the synthesiser draws, placed flipped about the shared rails at multiples of each cell's own width and then flattened, and signoff judges it as a block (`row = false`).
 
 ### Pin access
 
-In an SRMCML cell the full-width bias tracks keep Metal2 from leaving a pin, and every Metal3 shape is an OBS, so a block router reaches a signal pin with a stack of Via1, Via2 and Via3 on track 1.26 or 1.68. The stack's Metal3 grows to 0.72 um along the track for Mn.d and needs Mn.b to the cell's Metal3 at both ends, 1.14 um of free track in all. A bias pin is reached by a Via2 on its own track. `python3 -m blocksynth.access LEF [MACRO]` reads a cell's LEF and prints the first access point of each signal pin, and it exits non-zero when a pin has none or when the LEF holds something that it cannot read.
+In an SRMCML cell the full-width bias tracks keep Metal2 from leaving a pin, and every Metal3 shape is an OBS, so a block router reaches a signal pin with a stack of Via1, Via2 and Via3 on track 1.26 or 1.68. The stack's Metal3 grows to 0.72 um along the track for Mn.d and needs Mn.b to the cell's Metal3 at both ends, 1.14 um of free track in all. The stack's Metal2 landing must also keep Mn.b from every Metal2 shape of the cell that it does not touch, the pin's own included. A bias pin is reached by a Via2 on its own track. `python3 -m blocksynth.access LEF [MACRO]` reads a cell's LEF and prints the first access point of each signal pin, and it exits non-zero when a pin has none or when the LEF holds something that it cannot read.
 
 ### Two versions of the inverter
 
@@ -134,7 +151,7 @@ The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth
 
     signoff sim signoff/blocksynth.toml swing --schematic
 
-`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load, and prints the loop's error and the amplifier's offset. The benches are the slowest part of `make test`. On 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes. The neighbour bench has since grown to three fixtures, about 8 minutes a corner on one core. On 2026-12-24 the spec check alone at 197b6cf under `taskset` on 2 cores took 25.8 minutes, but its ss neighbour run stopped after 23 ns (the deck fault that 0d79417 fixed), so a whole spec check on 2 cores should take about 34 minutes. That last figure is an estimate, not a measurement.
+`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load, and prints the loop's error and the amplifier's offset. The benches are the slowest part of `make test`. On 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes. The neighbour bench has since grown to three fixtures, about 8 minutes a corner on one core. On 2026-12-24 the spec check alone at 197b6cf under `taskset` on 2 cores took 25.8 minutes, but its ss neighbour run stopped after 23 ns (the deck fault that 0d79417 fixed), so a whole spec check on 2 cores should take about 34 minutes. That last figure is an estimate, not a measurement. The neighbour deck now runs at `reltol` 1e-4, without which its power-up fixture stops at tt and ss once the load resistors' bodies are on VDD, and a corner then takes 12 to 17 minutes on one core (`studies/mcml_sizing.md`, "Load resistors on VDD"). A spec check on 2 cores would then take about 45 minutes, which is an estimate as well.
 
 ## Test block
 
