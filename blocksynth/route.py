@@ -412,6 +412,7 @@ class Search:
         heapq.heapify(queue)
         pop, push = heapq.heappop, heapq.heappush
         expanded = {}
+        runs = {}
         links, need, full_run = self.link_cache, self.via_need, self.full_run
         while queue:
             _, cost, state = pop(queue)
@@ -470,11 +471,61 @@ class Search:
                 total += price
                 if total >= known:
                     continue
+                # a straight step only lengthens its stretch, so only a bend or a via can leave a gap
+                if turn != heading and self.own_gap(state, other, previous, runs):
+                    continue
                 best[following] = total
                 previous[following] = state
                 push(queue, (total + unit * (max(left - x1, 0.0, x1 - right) + max(bottom - y1, 0.0, y1 - top)),
                              total, following))
         return None
+
+    def own_gap(self, state, other, previous, runs):
+        """Whether a step comes less than the space from the path's own run on its layer, back to the
+        via that entered the layer, without touching it.
+
+        Every step is checked against drawn shapes only, so a path could otherwise notch itself: a bend
+        0.225 to 0.405 um after a Via1 leaves a gap between the landing, which is taller than the wire,
+        and the wire that turns away, and no mend can fill it.
+        """
+        layer = LAYERS[state[0][0]]
+        boxes = [box for kind, box, *_ in self.shapes_of(state[0], other) if kind == layer]
+        run = self.own_run(state, previous, runs)
+        space = self.space[layer]
+        for new in boxes:
+            for box in run:
+                if 0 < separation(new, box) < space - EPSILON and not gap_filled(new, box, run + boxes):
+                    return True
+        return False
+
+    def own_run(self, state, previous, runs):
+        """The boxes of a path's run on its state's layer since the via that entered it, each straight
+        stretch as one box, kept per search."""
+        run = runs.get(state)
+        if run is not None:
+            return run
+        before = previous[state]
+        if before is None:
+            run = []
+        elif before[0][0] != state[0][0]:
+            layer = LAYERS[state[0][0]]
+            run = [box for kind, box, *_ in self.shapes_of(before[0], state[0]) if kind == layer]
+        else:
+            (_, box), = self.shapes_of(before[0], state[0])
+            run = list(self.own_run(before, previous, runs))
+            if run and before[1] == state[1]:
+                last = run[-1]
+                run[-1] = (min(last[0], box[0]), min(last[1], box[1]), max(last[2], box[2]), max(last[3], box[3]))
+            else:
+                run.append(box)
+        runs[state] = run
+        return run
+
+    def shapes_of(self, node, other):
+        shapes = self.step_cache.get((node, other))
+        if shapes is None:
+            shapes = self.step_cache[(node, other)] = self.step_shapes(node, other)
+        return shapes
 
     def links(self, node):
         """Each neighbour of a node with the step's cost, heading, length, via layer and end point, kept
@@ -493,9 +544,7 @@ class Search:
     def price(self, net, node, other):
         """Extra cost of a step: None where it breaks a rule, otherwise the price of the wires of
         other nets that it crosses and the history of its node."""
-        shapes = self.step_cache.get((node, other))
-        if shapes is None:
-            shapes = self.step_cache[(node, other)] = self.step_shapes(node, other)
+        shapes = self.shapes_of(node, other)
         if self.present is None:
             return 0.0 if self.legal(net, shapes) else None
         crossed = set()
@@ -830,6 +879,14 @@ def bridge(first, second):
         under, over = sorted((first, second), key=lambda box: box[1])
         return (low, under[3], high, over[1])
     raise RouteError(f"boxes {first} and {second} stop under the space apart at a corner")
+
+
+def gap_filled(first, second, boxes):
+    """Whether boxes fill the gap between two boxes in line; a gap at a corner is never filled."""
+    try:
+        return covered(bridge(first, second), boxes)
+    except RouteError:
+        return False
 
 
 def pieces(boxes, fixed=()):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from blocksynth.route import BEND_COST, EPSILON, Router, Shapes, Terminal, dominated
+from blocksynth.route import BEND_COST, EPSILON, Router, Shapes, Terminal, dominated, gap_filled, separation
 
 FULL = (0.43, False, -1)
 
@@ -75,3 +75,65 @@ def test_full_run_is_the_longest_need_of_each_layer():
             for entered in (-1, 0, 1):
                 assert router.via_allowed(layer, (router.full_run[layer], vertical, entered), via)
 
+
+
+def notch_case():
+    """Net A from a Metal2 piece down to a Metal1 strip 0.3 um to its right, with B's Metal1 under
+    the piece and B's Metal2 beside it, so that the cheapest path takes Via1 at once, runs 0.3 um
+    on Metal1 and turns down."""
+    x = 2.04
+    piece = Terminal("A", x - 0.145, 1.99, x + 0.145, 2.19, "Metal2")
+    strip = Terminal("A", x + 0.22, 1.2, x + 0.38, 1.7)
+    obstacles = [Terminal("B", 1.0, 1.7, 2.08, 1.8), Terminal("B", 2.4, 1.8, 3.0, 2.4, "Metal2")]
+    return Router(6.0, [piece, strip], obstacles=obstacles)
+
+
+def own_gaps(router, net):
+    boxes = router.drawn[net]
+    return [(first, second) for first in boxes for second in boxes
+            if first < second and first[0] == second[0]
+            and 0 < separation(first[1], second[1]) < router.space[first[0]] - EPSILON]
+
+
+def test_a_path_leaves_no_gap_to_its_own_landing():
+    router = notch_case()
+    router.route("A")
+    gaps = own_gaps(router, "A")
+    print(f"A drawn as {router.drawn['A']}, gaps to its own shapes: {gaps}")
+    assert not gaps
+
+
+def test_a_negotiation_that_closes_also_mends():
+    router = notch_case()
+    wires = router.negotiate(["A"], rounds=1)
+    print(f"A mended as {wires['A']}")
+    assert wires["A"]
+
+
+@pytest.mark.parametrize("run, gap", [(0.18, False), (0.24, True), (0.36, True), (0.42, False)],
+                         ids=["touching", "just_past_touching", "just_under_space", "past_space"])
+def test_a_bend_after_a_via1_is_refused_only_within_the_space_of_the_landing(run, gap):
+    router = notch_case()
+    column, row = router.columns.index(2.04), router.m1_rows.index(2.09)
+    state = ((1, column, router.m2_rows.index(2.09)), "", FULL)
+    previous = {state: None}
+    following = ((0, column, row), "z", (0.0, True, 0))
+    previous[following] = state
+    state = following
+    for step in range(1, round(run / 0.06) + 1):
+        following = ((0, column + step, row), "h", (0.06 * step, False, 0))
+        previous[following], state = state, following
+    down = (0, state[0][1], router.m1_rows.index(1.68))
+    refused = router.own_gap(state, down, previous, {})
+    print(f"bend {run} um after the via: {'refused' if refused else 'taken'}")
+    assert refused == gap
+
+
+def test_a_gap_is_filled_only_in_line_and_wholly():
+    first, second = (0.0, 0.0, 0.2, 0.2), (0.3, 0.0, 0.5, 0.2)
+    assert gap_filled(first, second, [(0.1, 0.0, 0.4, 0.2)])
+    assert not gap_filled(first, second, [(0.1, 0.0, 0.25, 0.2)])
+    assert not gap_filled(first, second, [(0.1, 0.05, 0.4, 0.2)])
+    assert not gap_filled(first, second, [])
+    # boxes that meet only at a corner leave a gap that nothing fills
+    assert not gap_filled(first, (0.3, 0.3, 0.5, 0.5), [(0.0, 0.0, 0.5, 0.5)])
