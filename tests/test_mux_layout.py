@@ -51,7 +51,7 @@ def test_mux_lays_each_resistor_in_its_body_lane():
 
 
 @pytest.mark.xfail(strict=True, reason="the gate band alone spans about 61 um, and the upper lane needs pad-free "
-                                       "columns beyond it, so the mux takes 183 sites, not the 142 of the free run")
+                                       "columns beyond it, so the mux takes 193 sites, not the 142 of the free run")
 def test_mux_fits_the_free_run_between_taps():
     result = placement()
     print(f"{result.sites} sites against 142")
