@@ -35,7 +35,7 @@ HISTORY_STEP = 0.6
 
 # once this few nets still cross, nets that pass within this reach of a crossing (um along x) gain
 # history too, so that a net which blocks the way without crossing moves over
-NEIGHBOUR_NETS = 4
+NEIGHBOUR_NETS = 10
 NEIGHBOUR_REACH = 0.6
 
 
@@ -233,6 +233,9 @@ class Grid:
         # fixed shapes, with the rails
         self.shapes = {layer: Shapes() for layer in LAYERS + VIAS}
         self.drawn = {}
+        # the run of a net's earlier paths at each of their nodes, while the net is routed
+        self.tree_runs = {}
+        self.path_runs = {}
         self.terminals = list(terminals)
         rails = [Terminal("VSS", 0, TEMPLATE.vss_rail[0], width, TEMPLATE.vss_rail[1]),
                  Terminal("VDD", 0, TEMPLATE.vdd_rail[0], width, TEMPLATE.vdd_rail[1])]
@@ -393,7 +396,8 @@ class Search:
         xs = [self.columns[node[1]] for node in list(sources) + list(targets)]
         low, high = min(xs) - WINDOW, max(xs) + WINDOW
         full = {layer: (length, False, -1) for layer, length in self.full_run.items()}
-        start = [(node, "", full[node[0]]) for node in sorted(sources)]
+        # a node of the net's own earlier path starts with that path's run there, a terminal's with a full run
+        start = [(node, "", self.tree_runs.get(node, full[node[0]])) for node in sorted(sources)]
         allowed = {}
         best = {state: 0.0 for state in start}
         previous = {state: None for state in start}
@@ -421,6 +425,7 @@ class Search:
                 state = previous[state]
                 while state is not None:
                     path.append(state[0])
+                    self.path_runs.setdefault(state[0], state[2])
                     state = previous[state]
                 return path[::-1]
             if cost > best[state] + EPSILON:
@@ -443,8 +448,10 @@ class Search:
             layer = node[0]
             bends = heading in ("h", "v")
             steps = links.get(node) or self.links(node)
+            # a step straight back draws no new metal, so it may not lengthen the run that a via needs
+            came = previous[state][0] if previous[state] is not None else None
             for other, step, turn, length, via, x1, y1 in steps:
-                if not low <= x1 <= high:
+                if not low <= x1 <= high or other == came:
                     continue
                 total = cost + step
                 if bends and turn != heading and turn != "z":
@@ -576,20 +583,30 @@ class Search:
             raise RouteError(f"net {net} has no terminal")
         tree = set(pieces[0])
         steps = []
+        # keep the run that each path had at its nodes, so that a later path from one of them takes
+        # a via only where the metal there reaches its least area, as a path from a terminal may at once
+        self.tree_runs = {}
+        fixed = set().union(*pieces)
         for piece in pieces[1:]:
             if tree & piece:
                 tree |= piece
                 continue
+            self.path_runs = {}
             path = self.search(net, tree, piece)
             if path is None:
                 raise RouteError(f"no route for {net}", net)
+            for node, run in self.path_runs.items():
+                if node not in fixed and node not in self.tree_runs:
+                    self.tree_runs[node] = run
             for layer, box in self.path_shapes(path):
                 self.shapes[layer].add(net, box, wire=self.present is not None)
                 self.drawn.setdefault(net, []).append((layer, box))
             steps += list(zip(path, path[1:]))
             tree |= set(path) | piece
         if net in self.access:
+            self.path_runs = {}
             steps += self.reach_access(net, tree)
+        self.tree_runs = {}
         self.paths[net] = steps
         return steps
 
@@ -785,7 +802,7 @@ class Mend:
                             # a gap that another box of the net fills already needs no bridge
                             joint = bridge(first, second)
                             if not covered(joint, [box for kind, box in self.drawn[net] if kind == layer]):
-                                self.mend(net, layer, joint)
+                                self.mend_gap(net, layer, joint, hull(first, second))
 
                 # grow the pieces under the least area along their run
                 # a strip, pad or bias track of the net gives a piece its area
@@ -798,6 +815,20 @@ class Mend:
                     area = union_area(piece)
                     if area < least[layer] - EPSILON:
                         self.mend(net, layer, *self.growth(net, layer, piece, least[layer] - area))
+
+    def mend_gap(self, net, layer, joint, whole):
+        """Fill a gap with the box between two boxes in line, or else with one run over both.
+
+        Each box is judged against each shape of its net alone, so the bridge between two landings
+        may seem to notch a pad that one of the landings overlaps; the run over both landings
+        overlaps that pad as well and leaves no notch.
+        """
+        if self.legal(net, [(layer, joint)]):
+            self.mend(net, layer, joint)
+        elif self.legal(net, [(layer, whole)]):
+            self.mend(net, layer, whole)
+        else:
+            raise RouteError(f"{net}: no room to mend {layer} at ({joint[0]:.3f}, {joint[1]:.3f})", net)
 
     def mend(self, net, layer, *boxes):
         for box in boxes:
@@ -887,6 +918,11 @@ def gap_filled(first, second, boxes):
         return covered(bridge(first, second), boxes)
     except RouteError:
         return False
+
+
+def hull(first, second):
+    """The least box over two boxes."""
+    return (min(first[0], second[0]), min(first[1], second[1]), max(first[2], second[2]), max(first[3], second[3]))
 
 
 def pieces(boxes, fixed=()):

@@ -266,10 +266,12 @@ def crossed_run(verticals):
     """
     nets = ["A"] + [f"X{index}" for index in range(verticals)]
     columns = [1.44 * (index + 1) for index in range(verticals)]
-    terminals = [strip("A", 0.48, 1.10, 1.42), strip("A", 7.20, 1.10, 1.42)]
+    # end A's run a column past the last crossing, and never short of 7.20 um
+    end = max(7.20, 1.44 * (verticals + 1))
+    terminals = [strip("A", 0.48, 1.10, 1.42), strip("A", end, 1.10, 1.42)]
     for net, x in zip(nets[1:], columns):
         terminals += [strip(net, x, 0.40, 1.00), strip(net, x, 1.52, 2.40)]
-    router = Router(7.68, terminals, metal3=True)
+    router = Router(end + 0.48, terminals, metal3=True)
     with pytest.raises(RouteError, match="still cross after 1 rounds"):
         router.negotiate(nets, rounds=1)
     return router, columns
@@ -353,6 +355,50 @@ def test_gap_under_the_space_is_bridged_and_one_at_the_space_is_not():
     assert area_of(under, "A", "Metal3") == pytest.approx(3.0 * 0.2)
     at = mended([("A", "Metal3", (0.5, 1.58, 2.0, 1.78)), ("A", "Metal3", (2.0 + space, 1.58, 3.5, 1.78))])
     assert len(at.drawn["A"]) == 2
+
+
+def landing_pair(gap):
+    """Two Via1 landings of A on one row, `gap` apart, the right one over the top of A's pad, as a
+    Metal1 wire comes up off the pad and back down beside it."""
+    pad = Terminal("A", 2.32, 1.18, 2.58, 1.60)
+    left = (2.305 - gap - 0.29, 1.575, 2.305 - gap, 1.785)
+    right = (2.305, 1.575, 2.595, 1.785)
+    return pad, left, right
+
+
+def pad_mended(gap, walls=()):
+    pad, left, right = landing_pair(gap)
+    router = Router(WIDTH, [pad], obstacles=list(walls), metal3=True)
+    for box in (left, right):
+        router.shapes["Metal1"].add("A", box)
+        router.drawn.setdefault("A", []).append(("Metal1", box))
+    router.finish()
+    return router
+
+
+def test_gap_beside_a_pad_is_filled_by_one_run_over_both_landings():
+    # the bridge alone stops 0.015 um short of the pad, which the pairwise test calls a notch
+    pad, left, right = landing_pair(0.17)
+    router = pad_mended(0.17)
+    print(f"Metal1 after the mend: {router.drawn['A']}")
+    assert not router.legal("A", [("Metal1", bridge(left, right))])
+    assert ("Metal1", (left[0], 1.575, right[2], 1.785)) in router.drawn["A"]
+    assert area_of(router, "A", "Metal1") == pytest.approx((right[2] - left[0]) * 0.21)
+
+
+@pytest.mark.parametrize("past, fails", [(0.0, False), (0.005, True)], ids=["at_the_space", "one_step_closer"])
+def test_gap_beside_a_pad_with_another_net_above(past, fails):
+    # another net's Metal1 over the gap, M1.b above the run's top, then one grid step closer
+    space = rules.rule("M1.b")
+    pad, left, right = landing_pair(0.17)
+    wall = Terminal("B", left[2], 1.785 + space - past, right[0], 2.4)
+    if fails:
+        with pytest.raises(RouteError, match="no room to mend"):
+            pad_mended(0.17, [wall])
+    else:
+        router = pad_mended(0.17, [wall])
+        print(f"Metal1 after the mend: {router.drawn['A']}")
+        assert ("Metal1", (left[0], 1.575, right[2], 1.785)) in router.drawn["A"]
 
 
 def test_covered_needs_every_part_of_the_box():

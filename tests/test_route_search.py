@@ -137,3 +137,41 @@ def test_a_gap_is_filled_only_in_line_and_wholly():
     assert not gap_filled(first, second, [])
     # boxes that meet only at a corner leave a gap that nothing fills
     assert not gap_filled(first, (0.3, 0.3, 0.5, 0.5), [(0.0, 0.0, 0.5, 0.5)])
+
+
+def landing_case():
+    """A Metal2 landing of net A over a Metal1 strip of A, so that a Via1 at once joins them."""
+    x = 2.04
+    landing = Terminal("A", x - 0.145, 1.16, x + 0.145, 1.36, "Metal2")
+    strip = Terminal("A", x - 0.08, 0.40, x + 0.08, 1.40)
+    router = Router(6.0, [landing, strip], metal3=True)
+    source = (1, router.columns.index(x), router.m2_rows.index(1.26))
+    target = (0, router.columns.index(x), router.m1_rows.index(1.26))
+    return router, source, target
+
+
+@pytest.mark.parametrize("run, at_once", [(None, True), ((0.0, True, 1), False)],
+                         ids=["from_a_terminal", "from_a_via2_landing"])
+def test_a_path_from_its_own_landing_runs_to_least_area_before_a_via(run, at_once):
+    router, source, target = landing_case()
+    if run is not None:
+        router.tree_runs = {source: run}
+    path = router.search("A", {source}, {target})
+    layers = [node[0] for node in path]
+    metal2 = [router.point(node) for node in path if node[0] == 1]
+    print(f"start run {run}: path over layers {layers}, Metal2 nodes {metal2}")
+    assert (len(path) == 2) == at_once
+    # no step goes straight back to the node before, which would lengthen the run without metal
+    assert all(path[index] != path[index + 2] for index in range(len(path) - 2))
+    if not at_once:
+        # the Metal2 run before the Via1 is at least the least-area run of a vertical run from a Via2
+        xs, ys = [x for x, _ in metal2], [y for _, y in metal2]
+        length = max(xs) - min(xs) + max(ys) - min(ys)
+        assert length >= router.need(1, length == max(ys) - min(ys), 1, 0) - EPSILON
+
+
+def test_route_keeps_the_runs_of_earlier_paths_only_while_its_net_is_routed():
+    router, source, target = landing_case()
+    router.route("A")
+    print(f"after routing A: tree runs {router.tree_runs}")
+    assert router.tree_runs == {}
