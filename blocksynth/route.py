@@ -421,13 +421,20 @@ class Search:
         while queue:
             _, cost, state = pop(queue)
             if state[1] == "end":
-                path = []
+                states = []
                 state = previous[state]
                 while state is not None:
-                    path.append(state[0])
-                    self.path_runs.setdefault(state[0], state[2])
+                    states.append(state)
                     state = previous[state]
-                return path[::-1]
+                states.reverse()
+                # each stretch of the path between vias keeps the run that it reached at its end
+                end = None
+                for index in range(len(states) - 1, -1, -1):
+                    node, _, run = states[index]
+                    if end is None or states[index + 1][0][0] != node[0]:
+                        end = run
+                    self.path_runs.setdefault(node, end)
+                return [state[0] for state in states]
             if cost > best[state] + EPSILON:
                 continue
             node, heading, run = state
@@ -583,8 +590,9 @@ class Search:
             raise RouteError(f"net {net} has no terminal")
         tree = set(pieces[0])
         steps = []
-        # keep the run that each path had at its nodes, so that a later path from one of them takes
-        # a via only where the metal there reaches its least area, as a path from a terminal may at once
+        # keep the run that each stretch of a path reached between its vias, so that a later path from
+        # one of its nodes takes a via only where that metal reaches its least area, as a path from a
+        # terminal may at once
         self.tree_runs = {}
         fixed = set().union(*pieces)
         for piece in pieces[1:]:
