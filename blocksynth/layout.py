@@ -454,6 +454,11 @@ def draw_column_ties(canvas, placement, width):
         left = tie.x0 - space if any(item[2] < tie.x0 for item in boxes) else -beyond
         right = tie.x1 + space if any(item[0] > tie.x1 for item in boxes) else width + beyond
         holes.insert(box(left, TEMPLATE.psd[0], right, TEMPLATE.psd[1] + space))
+    # keep each resistor's own implant, which a cut to the cell's side would take with the row's pSD
+    implant = rules.rule("Rhi.c")
+    for item in placement.resistors:
+        low, high = place.resistor_span(item)
+        holes -= db.Region(box(low, item.y0 - implant, high, item.y1 + implant))
     index = canvas.index["pSD"]
     kept = db.Region(canvas.cell.shapes(index)) - holes
     canvas.cell.shapes(index).clear()

@@ -28,15 +28,15 @@ WINDOW = 3.0
 
 # negotiated routing: rounds, the price of crossing another net's wire and its growth per round,
 # and the history added where nets still overlap at the end of a round
-ROUNDS = 40
+ROUNDS = 100
 PRESENT_START = 0.5
-PRESENT_GROWTH = 1.3
+PRESENT_GROWTH = 1.25
 HISTORY_STEP = 0.6
 
 # once this few nets still cross, nets that pass within this reach of a crossing (um along x) gain
 # history too, so that a net which blocks the way without crossing moves over
 NEIGHBOUR_NETS = 10
-NEIGHBOUR_REACH = 0.6
+NEIGHBOUR_REACH = 0.9
 
 
 class RouteError(RuntimeError):

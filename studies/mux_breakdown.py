@@ -1,0 +1,73 @@
+"""Mux width by half."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from blocksynth import place  # noqa: E402
+from blocksynth.cells.mcml import BS_MCML_MUX2  # noqa: E402
+from blocksynth.template import TEMPLATE  # noqa: E402
+
+# each half: its MOS row and its resistor lane
+HALVES = (("lower", "n", "lower"), ("upper", "p", "upper"))
+
+# margin beyond a finger's gate and beyond a strip's centre, in um
+GATE_MARGIN = 0.1
+STRIP_HALF = 0.155
+
+
+def merged(intervals):
+    """The union of intervals on x, as sorted disjoint intervals."""
+    out = []
+    for low, high in sorted(intervals):
+        if high < low:
+            raise ValueError(f"interval ({low}, {high}) ends before it starts")
+        if out and low <= out[-1][1] + 1e-9:
+            out[-1][1] = max(out[-1][1], high)
+        else:
+            out.append([low, high])
+    return [tuple(item) for item in out]
+
+
+def length(intervals):
+    return sum(high - low for low, high in merged(intervals))
+
+
+def breakdown(placement):
+    """Sites that MOS fingers, resistor bodies and ties take in each half, and the sites left empty."""
+    site = TEMPLATE.site_width
+    lanes = {lane for _, _, lane in HALVES}
+    for laid in placement.resistors:
+        if laid.lane not in lanes:
+            raise ValueError(f"resistor {laid.resistor.name} lies in no known lane ({laid.lane})")
+    result = {}
+    for half, row, lane in HALVES:
+        # take each strip and each finger's gate with its margin
+        mos = [(strip.x - STRIP_HALF, strip.x + STRIP_HALF) for strip in placement.strips if strip.row == row]
+        mos += [(finger.x - finger.device.l / 2 - GATE_MARGIN, finger.x + finger.device.l / 2 + GATE_MARGIN)
+                for finger in placement.rows[row]]
+        resistors = [(laid.x0, laid.x1) for laid in placement.resistors if laid.lane == lane]
+        ties = [(tie.x0, tie.x1) for tie in placement.ties if tie.row == row]
+        used = length(mos + resistors + ties)
+        result[half] = {"mos": length(mos) / site, "resistors": length(resistors) / site,
+                        "resistor_count": len(resistors), "ties": length(ties) / site, "tie_count": len(ties),
+                        "empty": (placement.width - used) / site}
+    return result
+
+
+def main():
+    recipe = BS_MCML_MUX2
+    print(f"placing {recipe.name}", flush=True)
+    placement = place.place(recipe.schematic(), recipe.sites, groups=recipe.groups, ties=recipe.own_ties)
+    print(f"{placement.sites} sites, {placement.width:.2f} um")
+    for half, figures in breakdown(placement).items():
+        print(f"{half} half: MOS {figures['mos']:.1f} sites, resistors {figures['resistors']:.1f} sites "
+              f"({figures['resistor_count']}), ties {figures['ties']:.1f} sites ({figures['tie_count']}), "
+              f"empty {figures['empty']:.1f} sites")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
