@@ -906,6 +906,7 @@ def place_group(part, sweep, rows, inner, limit):
     fingers = fingers_of(part)
     for finger in fingers:
         align_to_edge(finger, sweep.edges[finger.row])
+    single = single_fingered(fingers)
 
     # take the fingers in the searched order
     pool = {}
@@ -929,7 +930,7 @@ def place_group(part, sweep, rows, inner, limit):
             previous = sweep.last[finger.row]
             same = previous is not None and previous.right == finger.left
             shared.append(same)
-            contacted.append(not (same and finger.left in inner and abs(previous.w - finger.w) < 1e-9))
+            contacted.append(not (same and junction(previous, finger, inner, single)))
             free.append(sweep.least(finger, False, True) if same else None)
         x = sweep.place(chosen, shared, contacted)
 
@@ -942,8 +943,26 @@ def place_group(part, sweep, rows, inner, limit):
     return fingers, breaks, visited
 
 
+def single_fingered(fingers):
+    """Names of the devices that fold into one finger."""
+    counts = {}
+    for finger in fingers:
+        counts[finger.device.name] = counts.get(finger.device.name, 0) + 1
+    return {name for name, count in counts.items() if count == 1}
+
+
+def junction(previous, finger, inner, single):
+    """Whether a strip that two fingers share is a junction that needs no contact: its net joins only
+    these two devices, each one finger of equal width, so that the strip is the net's only diffusion.
+    A folded device has the net on other strips as well, which only a contact joins."""
+    return (finger.left in inner and previous.device.name != finger.device.name
+            and previous.device.name in single and finger.device.name in single
+            and abs(previous.w - finger.w) < 1e-9)
+
+
 def row_strips(rows, inner):
     strips = []
+    single = single_fingered([finger for fingers in rows.values() for finger in fingers])
     for row, fingers in rows.items():
         previous = None
         for finger in fingers:
@@ -952,7 +971,7 @@ def row_strips(rows, inner):
                     strips.append(end_strip(row, previous, None))
                 strips.append(end_strip(row, None, finger))
             else:
-                contacted = not (finger.left in inner and abs(previous.w - finger.w) < 1e-9)
+                contacted = not junction(previous, finger, inner, single)
                 landing = strip_landing(previous, finger)
                 low = previous.x + previous.l / 2 + strip_reach(previous, landing)
                 high = finger.x - finger.l / 2 - strip_reach(finger, landing)

@@ -50,6 +50,16 @@ def test_nand_shares_strips_and_columns():
     check_pad_slots(placement)
 
 
+def test_internal_net_of_folded_devices_is_contacted_on_every_strip():
+    # n joins only XMA and XMB, but both fold into fingers, so n lies on several strips that only
+    # contacts join; an uncontacted strip would leave each junction a net of its own
+    placement = placed("folded_series")
+    found = [item for item in strips(placement, "n") if item[0] == "n"]
+    print(f"strips of n: {found}")
+    assert len(found) > 1
+    assert all(contacted for _, contacted in found)
+
+
 def test_nor_shares_strips_and_columns():
     placement = placed("nor2")
     assert strips(placement, "n") == [("VSS", True), ("Y", True), ("VSS", True)]
