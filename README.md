@@ -78,7 +78,7 @@ A recipe of the SRMCML family carries its own ties, because signoff judges such 
 
 A recipe of the SRMCML family (`family="srmcml"`) also wires on Metal3, along all six tracks from 0.42 to 2.52 and vertically between them, so that a net can change track without a Via2 and Metal2 hop. Via2 reaches tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09. Tracks 0.42 and 2.52 lie over the bias tracks, where no Metal2 can carry a Via2, so a wire reaches them only by a jog. Metal3 keeps half of Mn.b inside the cell's top and bottom edges, because a flipped row shares them, and a jog through a pin's access window is refused. Such a cell is routed by negotiation. In each round every net is routed again, and a wire may cross another net's wire at a price that grows by 1.3 each round, while a place where wires crossed gains a history cost. The rounds end when no wires cross, or fail after 40. In the same search each signal pin gets its access point, a node on track 1.26 or 1.68 where the block's Via1, Via2 and Via3 fit with the Metal2 grown along its vertical track and the Metal3 grown to 0.72 um along its track, or a point on a bias track where a Via2 fits. Every Metal3 shape of a cell goes under OBS in its LEF. Static cells keep Metal1 and Metal2, and their layouts are byte-equal to those drawn before Metal3 was added.
 
-The router is built in stages: `Grid` holds the columns, rows and shapes and decides whether a step is legal, `Search` finds the cheapest path under the via rules, `Access` finds each pin's access point, `Negotiation` rips up and routes again the nets that cross, and `Mend` closes gaps and grows small pieces. The search keeps one state for a node once the run since the last via is as long as any via off that layer needs, and it drops a state when one already taken at the node cost no more, counting a possible bend, and allows every via that it allows. History is charged to a node and to the nodes of its column on rows less than a wire away, such as a Metal1 track and the Via1 row beside it. On a 185-site placement of `bs_mcml_mux2` one round of negotiation took about 12 s on one core, against about 57 s before these changes (2026-12-24, the same placement replayed with each router).
+The router is built in stages: `Grid` holds the columns, rows and shapes and decides whether a step is legal, `Search` finds the cheapest path under the via rules, `Access` finds each pin's access point, `Negotiation` rips up and routes again the nets that cross, and `Mend` closes gaps and grows small pieces. The search keeps one state for a node once the run since the last via is as long as any via off that layer needs, and it drops a state when one already taken at the node cost no more, counting a possible bend, and allows every via that it allows. History is charged to a node and to the nodes of its column on rows less than a wire away, such as a Metal1 track and the Via1 row beside it. The search never steps straight back, which would lengthen a run without drawing metal, and a later path of a net starts from its earlier paths with the run that each stretch reached between vias, so that a via taken there finds metal of its least area. The price of crossing grows by 1.25 each round, for at most 100 rounds, and once ten or fewer nets cross, every step within 0.9 um of a crossing gains history too. `Mend` fills a gap between two boxes in line with the box between them, or else with one run over both. On a 185-site placement of `bs_mcml_mux2` one round of negotiation took about 12 s on one core, against about 57 s before these changes (2026-12-24, the same placement replayed with each router).
 
 The placer stops with the file, the line and the cell for a model that is not a MOS device or an `rhigh` of the kit, a resistor that is bent or whose body is on a net other than VSS or VDD, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, a group that names a device the schematic lacks or names one twice, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
 
@@ -86,9 +86,16 @@ The placer stops with the file, the line and the cell for a model that is not a 
 
 ### The SRMCML mux
 
-`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups are the sleep driver with the bias switches, weak paths, kick dummies and the loadbias capacitor, both header slices with their loads and load resistors, stage 2's pull-down, and stage 1's pull-down with its tail and tail resistor at the far side. The four load resistors have their bodies on VDD and lie in the upper lane, and XRDS and the two tail resistors lie in the lower lane. With its five ties (three substrate and two well ties) the mux is placed in 191 sites (91.68 um). The single gate band sets that width. Every MOS finger of the mux is contacted in the band, because its tails and loads are gated by the cell's own `tailbias` and `loadbias` and are too wide for a contact at their outer ends, and the pad runs of different nets cannot overlap, so the band spans about 62 um. The upper lane may lie only where the band holds no pad, so the load resistors sit beyond it. The free run between the block's taps is 142 sites at a tap distance of 35 um, so the mux does not fit it (design review S7). It needs the double-height cell of the plan, with two gate bands.
+`bs_mcml_mux2` has a recipe (`blocksynth/cells/mcml.py`) whose five groups run, from the left, the sleep driver with the bias switches, weak paths, kick dummies and the loadbias capacitor, stage 1's pull-down with its tail and tail resistor, stage 2's pull-down, and then both header slices with their loads, next to the load resistors. The four load resistors have their bodies on VDD and lie in the upper lane, and XRDS and the two tail resistors lie in the lower lane. With its four ties (two substrate and two well ties) the mux is placed in 195 sites (93.60 um). The single gate band sets that width. Every MOS finger of the mux is contacted in the band, because its tails and loads are gated by the cell's own `tailbias` and `loadbias` and are too wide for a contact at their outer ends, and the pad runs of different nets cannot overlap, so its pads run from 1.8 to 66.8 um. The upper lane may lie only where the band holds no pad, so the load resistors sit beyond it. The free run between the block's taps is 142 sites at a tap distance of 35 um, so the mux does not fit it (design review S7). A tap distance of 37 um (152 sites) would not hold it either; it needs the double-height cell of the plan, with two gate bands.
 
-The mux does not route yet either. With the faster search, the jogs and the six Metal3 tracks, 40 rounds of negotiation still left about 20 nets crossing on the 191-site placement (design review M1 gives the runs). `tests/test_mux_layout.py` places the mux, checks its lanes, ties and strips, and keeps its width and its routing (8 rounds) as listed misses, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`.
+The width breakdown, from `python3 studies/mux_breakdown.py` at af275f0 (each finger's active and gate with 0.1 um either side, resistor bodies without heads, tie columns), is:
+
+| half | MOS | resistors | ties | empty |
+|---|---|---|---|---|
+| lower (NMOS row and lower lane) | 80.9 sites | 33.3 sites (3 in the lower lane) | 1.2 sites (2) | 79.5 sites |
+| upper (PMOS row and upper lane) | 57.3 sites | 40.8 sites (4 in the upper lane) | 1.2 sites (2) | 95.6 sites |
+
+The mux does not route yet either. With the faster search, the jogs, the six Metal3 tracks and the router's present constants, the 193-site placement of the order before routed in 74 rounds (743 s on one core) and was clean in signoff's `drc`, `lef`, `original`, `abutment` and `pex` on a scratch run, but `lvs` showed that an internal net of folded devices lay on uncontacted strips (design review F17). With that fixed the mux takes 195 sites, and 100 rounds left 11 nets crossing (design review M1 gives the runs, all of 2026-12-24). `tests/test_mux_layout.py` places the mux, checks its lanes, ties and strips, and keeps its width and its routing (8 rounds) as listed misses, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`. `studies/mux_route.py` places the groups in another order and negotiates, and lists where nets still cross.
 
 ### Placement test cases
 
@@ -112,8 +119,10 @@ The schematics in `tests/cases/place/` that `signoff/cases.toml` lists are drawn
 | `dogbone_edge` | 0.30 and 0.295 um devices in each row | 4 | 0.1 s |
 | `tie_inside` | an SRMCML-family case whose NMOS ends 19.9945 um from one substrate tie, which is all it gets | 44 | 0.0 s |
 | `tie_past` | the same with its NMOS ending 20.0045 um away, so it gets two substrate ties | 46 | 0.1 s |
+| `lane_tie` | `two_lanes` as an SRMCML-family case, whose well tie stands between its PMOS and its upper-lane resistor (drawn at 5f4f9d3) | 14 | 0.0 s |
+| `folded_series` | a two-high NMOS stack of folded devices, whose internal net lies on five strips, each contacted (drawn at af275f0) | 12 | 1.1 s |
 
-All sixteen are clean in signoff's `drc` and `lvs` in that run. `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. The machine was shared with other runs, so the times are a guide only.
+All eighteen are clean in signoff's `drc` and `lvs` at af275f0. `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. The machine was shared with other runs, so the times are a guide only.
 
 `pin_stack` is drawn shape by shape by `blocksynth/stack_case.py` instead of being placed from its schematic, which has ports and no devices. `tests/test_pin_stack.py` checks its widths, spaces, via enclosures and least areas against the rule table. `via2_rows` and `metal3_jog` are drawn by `blocksynth/metal_cases.py`, and the jog is found by the router itself. `tests/test_metal_cases.py` checks their widths, spaces, least areas and via enclosures. `lane_rows` is composed by `blocksynth/lane_case.py` of cells that the synthesiser draws, placed flipped about the shared rails at multiples of each cell's own width and then flattened, and signoff judges it as a block (`row = false`).
 
