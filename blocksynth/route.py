@@ -529,7 +529,7 @@ class Search:
             run = list(self.own_run(before, previous, runs))
             if run and before[1] == state[1]:
                 last = run[-1]
-                run[-1] = (min(last[0], box[0]), min(last[1], box[1]), max(last[2], box[2]), max(last[3], box[3]))
+                run[-1] = hull(last, box)
             else:
                 run.append(box)
         runs[state] = run
@@ -612,7 +612,6 @@ class Search:
             steps += list(zip(path, path[1:]))
             tree |= set(path) | piece
         if net in self.access:
-            self.path_runs = {}
             steps += self.reach_access(net, tree)
         self.tree_runs = {}
         self.paths[net] = steps
@@ -831,12 +830,7 @@ class Mend:
         may seem to notch a pad that one of the landings overlaps; the run over both landings
         overlaps that pad as well and leaves no notch.
         """
-        if self.legal(net, [(layer, joint)]):
-            self.mend(net, layer, joint)
-        elif self.legal(net, [(layer, whole)]):
-            self.mend(net, layer, whole)
-        else:
-            raise RouteError(f"{net}: no room to mend {layer} at ({joint[0]:.3f}, {joint[1]:.3f})", net)
+        self.mend(net, layer, joint if self.legal(net, [(layer, joint)]) else whole)
 
     def mend(self, net, layer, *boxes):
         for box in boxes:

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blocksynth import place  # noqa: E402
+from blocksynth import place, route  # noqa: E402
 from blocksynth.cells.mcml import BS_MCML_MUX2  # noqa: E402
 from blocksynth.template import TEMPLATE  # noqa: E402
 
@@ -18,21 +18,12 @@ GATE_MARGIN = 0.1
 STRIP_HALF = 0.155
 
 
-def merged(intervals):
-    """The union of intervals on x, as sorted disjoint intervals."""
-    out = []
-    for low, high in sorted(intervals):
+def length(intervals):
+    """Length on x that intervals cover, each counted once, by the router's union of boxes."""
+    for low, high in intervals:
         if high < low:
             raise ValueError(f"interval ({low}, {high}) ends before it starts")
-        if out and low <= out[-1][1] + 1e-9:
-            out[-1][1] = max(out[-1][1], high)
-        else:
-            out.append([low, high])
-    return [tuple(item) for item in out]
-
-
-def length(intervals):
-    return sum(high - low for low, high in merged(intervals))
+    return route.union_area([(low, 0.0, high, 1.0) for low, high in intervals])
 
 
 def breakdown(placement):

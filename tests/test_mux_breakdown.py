@@ -17,19 +17,18 @@ SPEC.loader.exec_module(study)
 
 @pytest.mark.parametrize("intervals", [[(0.0, 1.0), (0.5, 2.0)], [(0.5, 2.0), (0.0, 1.0)]], ids=["in_order", "reversed"])
 def test_overlapping_intervals_count_once_in_either_order(intervals):
-    print(f"{intervals}: {study.merged(intervals)}")
-    assert study.merged(intervals) == [(0.0, 2.0)]
+    print(f"{intervals}: {study.length(intervals)}")
     assert study.length(intervals) == pytest.approx(2.0)
 
 
 def test_intervals_one_step_apart_stay_apart():
     assert study.length([(0.0, 1.0), (1.005, 2.0)]) == pytest.approx(1.995)
-    assert len(study.merged([(1.005, 2.0), (0.0, 1.0)])) == 2
+    assert study.length([(1.005, 2.0), (0.0, 1.0)]) == pytest.approx(1.995)
 
 
 def test_a_garbled_interval_fails():
     with pytest.raises(ValueError, match="ends before it starts"):
-        study.merged([(1.0, 0.5)])
+        study.length([(1.0, 0.5)])
 
 
 def test_a_resistor_in_no_known_lane_fails():
