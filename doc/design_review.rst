@@ -175,7 +175,7 @@ This table keeps the findings of the five rounds of the architecture's design re
    * - M1
      - ``bs_mcml_mux2`` is placed (all 21 MOS devices and its six rhigh resistors) but does not route. Over stage 2's pull-down, seven folded devices each need a comb joining their strips (Z, f2, t2, n1, ZN, n0, ts2), and sn, st, vv2, tailbias and ZN pass over it. Strips block Metal1 tracks 0.42 and 0.84, the band pads block 1.26 and 1.68, and Metal2 has four tracks between the bias tracks, so every order of nets that was tried on Metal1 and Metal2 left one net without a path.
      - high
-     - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.25 per round (1.3 in the runs of 2026-12-23), and a place where they crossed gains history; once ten or fewer nets cross (four before), every step within 0.9 um along x of a crossing (0.6 um before) gains history too, so that a net in the way moves. Each signal pin gets its access point in the same search (row Q5). Each group's row search now continues the band run that the groups before it left open, so all four load gates share one loadbias pad, and the recipe's groups run sleep driver, both header slices with their loads, stage 2's pull-down, then stage 1's pull-down at the far side. With these the mux routed in 24 rounds at 121 sites (58.08 um, 281 s) and was drawn, and signoff ``drc`` and ``lvs`` of that drawing on a scratch configuration found rows F11, F12 and F13 and an LU.a error (below). With F11 fixed, XMCP moves 0.35 um to the right in the same 121 sites, and 40 rounds no longer close: 9 nets still crossed at round 32 with the content centred (the run was stopped there), 5 with the content at the left (loadbias, sleep, st, str, znr), 5 at the right (n1, sleep, st, str, znr), 6 at 122 sites (loadbias, sleep, st, str, tailbias, vv1), 9 with 0.12 um more room between band runs, and 11 at 123 sites at round 38. The earlier runs, before the band-run change and the new order, left 2 to 10 nets (loadbias and sn at best, at 125 sites); with stage 2's six 2 um devices at 1.72 um in two fingers, tried on a copy of the schematic and not as a sizing, 40 rounds left 8 nets at 120 sites. All these runs were made on 2026-12-23 with the router of this change, and none of them is a test. The levers, in the order expected to pay: a second row for the pull-downs, with a band of its own, which frees the one band of the stage-2 combs and of stage 1's pads; vertical Metal3 jogs between the tracks, which the architecture does not allow today; and a search over group orders and offsets, each of which costs a 15 to 20 minute negotiation. No device was shrunk. LU.a: in signoff's row of the cell between two taps, the PMOS of the sleep driver and both header slices spans 0.34 to 20.745 um, and its far end lies about 21.2 um from the left tap's well tie, past 20 um; no PMOS lies in the right 37 um. An order with a header slice at the right end, or a well tie inside the cell where its upper half is empty, would meet it. Fifth round, on the placement with two resistor lanes and the mux's own ties (193 sites, 92.64 um), each run on one core of this machine on 2026-12-24 and none of them a test: with the vertical Metal3 jogs, the six Metal3 tracks and the faster search, 40 rounds left 20 nets crossing with the groups in the order before (805 s). The recipe now runs the bias group, stage 1, stage 2 and both header slices next to the upper lane, and 40 rounds left 8 nets (Z, ZN, loadbias, sn, st, t2, tailbias and vv2, 583 s), all over stage 2's XMF2 and XMG2 between 49 and 54 um, where ten nets must pass the cut. Of the 48 orders with the bias group at either end, 28 were started with 15 rounds each through ``studies/mux_route.py`` before the screen was stopped, and 22 of them ran all 15: among these the recipe's order (01234) left the fewest at best (10), 12340 and 01243 left 12, and the rest 13 to 24; the six cut short had 18 to 28 crossing when they stopped. Over 60 rounds, history near crossings once 10 nets or fewer cross (instead of 4) left 2 nets (ZN and sn); a slower price growth (1.15), a history step of 2.0 and a search window of 6 um left 7 to 9. With the trigger at 10 the crossings closed at round 75 (1047 s), and the mend then stopped twice, which this change repairs: a gap between two Via1 landings of VDD beside its pad, where the bridge alone seems to notch the pad, is now filled by one run over both landings; and a Metal2 piece of n1 between a Via1 and a Via2 0.07 um apart, boxed in by t2 and VRFN under its least area, came from a search that stepped back and forth between two nodes to lengthen its run, and from a later path that took a via at once on a landing of the net's earlier path. The search now refuses a step straight back, and a later path starts from each node of an earlier path with the run that its stretch reached between vias. With the trigger at 10, a price growth of 1.25 and history within 0.9 um of a crossing (the router's constants now, with 100 rounds as its limit), the 193-site placement closed at round 74 (743 s) and was drawn in 695 s. Signoff's ``drc``, ``lef``, ``original``, ``abutment`` and ``pex`` passed that drawing on a scratch configuration, and ``lvs`` found rows F16 and F17. With F17 fixed the mux takes 195 sites, and 100 rounds no longer close: 11 nets still cross (D0, Z, ZN, loadbias, n0, n1, sn, st, str, t2 and tailbias, about 1300 s), and four runs with other constants (price growth 1.3 or 1.2, history step 1.0, trigger at 12) had 12 to 15 crossing at rounds 84 to 94 when they were stopped. So the mux still does not route, and a route of 12 to 22 minutes is far past the minute that one cell may take. It needs the double-height cell for its width as well: with the pull-downs in a row and band of their own, the ten nets that must pass over stage 2 today would have a second band's tracks.
+     - Not fixed yet. SRMCML cells now wire on Metal3 as well. Via2 reaches Metal3 tracks 0.84, 1.26, 1.68 and 2.10 from Metal2 rows 0.85, 1.26, 1.68 and 2.09, while tracks 0.42 and 2.52 lie over the bias tracks and take no Via2. The router negotiates: in each round every net is routed again, wires of different nets may cross at a price that grows by 1.25 per round (1.3 in the runs of 2026-12-23), and a place where they crossed gains history; once ten or fewer nets cross (four before), every step within 0.9 um along x of a crossing (0.6 um before) gains history too, so that a net in the way moves. Each signal pin gets its access point in the same search (row Q5). Each group's row search now continues the band run that the groups before it left open, so all four load gates share one loadbias pad, and the recipe's groups run sleep driver, both header slices with their loads, stage 2's pull-down, then stage 1's pull-down at the far side. With these the mux routed in 24 rounds at 121 sites (58.08 um, 281 s) and was drawn, and signoff ``drc`` and ``lvs`` of that drawing on a scratch configuration found rows F11, F12 and F13 and an LU.a error (below). With F11 fixed, XMCP moves 0.35 um to the right in the same 121 sites, and 40 rounds no longer close: 9 nets still crossed at round 32 with the content centred (the run was stopped there), 5 with the content at the left (loadbias, sleep, st, str, znr), 5 at the right (n1, sleep, st, str, znr), 6 at 122 sites (loadbias, sleep, st, str, tailbias, vv1), 9 with 0.12 um more room between band runs, and 11 at 123 sites at round 38. The earlier runs, before the band-run change and the new order, left 2 to 10 nets (loadbias and sn at best, at 125 sites); with stage 2's six 2 um devices at 1.72 um in two fingers, tried on a copy of the schematic and not as a sizing, 40 rounds left 8 nets at 120 sites. All these runs were made on 2026-12-23 with the router of this change, and none of them is a test. The levers, in the order expected to pay: a second row for the pull-downs, with a band of its own, which frees the one band of the stage-2 combs and of stage 1's pads; vertical Metal3 jogs between the tracks, which the architecture does not allow today; and a search over group orders and offsets, each of which costs a 15 to 20 minute negotiation. No device was shrunk. LU.a: in signoff's row of the cell between two taps, the PMOS of the sleep driver and both header slices spans 0.34 to 20.745 um, and its far end lies about 21.2 um from the left tap's well tie, past 20 um; no PMOS lies in the right 37 um. An order with a header slice at the right end, or a well tie inside the cell where its upper half is empty, would meet it. Fifth round, on the placement with two resistor lanes and the mux's own ties, each run on one core of this machine on 2026-12-24 and none of them a test: with the vertical Metal3 jogs, the six Metal3 tracks and the faster search, 40 rounds left 20 nets crossing with the groups in the order before (191 sites, at ae10358, 805 s). The recipe now runs the bias group, stage 1, stage 2 and both header slices next to the upper lane, and at 4201e6a (193 sites, 92.64 um) 40 rounds left 8 nets (Z, ZN, loadbias, sn, st, t2, tailbias and vv2, 583 s), all over stage 2's XMF2 and XMG2 between 49 and 54 um, where ten nets must pass the cut. Of the 48 orders with the bias group at either end, at 4201e6a, 28 were started with 15 rounds each through ``studies/mux_route.py`` before the screen was stopped, and 22 of them ran all 15: among these the recipe's order (01234) left the fewest at best (10), 12340 and 01243 left 12, and the rest 13 to 24; the six cut short had 18 to 28 crossing when they stopped. Over 60 rounds at 4201e6a with the constants set by hand, history near crossings once 10 nets or fewer cross (instead of 4) left 2 nets (ZN and sn); a slower price growth (1.15), a history step of 2.0 and a search window of 6 um left 7 to 9. With the trigger at 10 the crossings closed at round 75 (1047 s), and the mend then stopped twice, which this change repairs: a gap between two Via1 landings of VDD beside its pad, where the bridge alone seems to notch the pad, is now filled by one run over both landings; and a Metal2 piece of n1 between a Via1 and a Via2 0.07 um apart, boxed in by t2 and VRFN under its least area, came from a search that stepped back and forth between two nodes to lengthen its run, and from a later path that took a via at once on a landing of the net's earlier path. The search now refuses a step straight back, and a later path starts from each node of an earlier path with the run that its stretch reached between vias. With the trigger at 10, a price growth of 1.25 and history within 0.9 um of a crossing (the router's constants since 5f4f9d3, with 100 rounds as its limit), the 193-site placement closed at round 74 at 75b7d9a (743 s) and was drawn in 695 s. On a scratch configuration signoff's ``drc`` passed that drawing and ``lvs`` found row F16; the drawing at 5f4f9d3, with F16 fixed, passed ``drc``, ``lef``, ``original``, ``abutment`` and ``pex``, and ``lvs`` found row F17. With F17 fixed (af275f0) the mux takes 195 sites, and 100 rounds no longer close: 11 nets still cross (D0, Z, ZN, loadbias, n0, n1, sn, st, str, t2 and tailbias, about 1300 s), and four runs with other constants (price growth 1.3 or 1.2, history step 1.0, trigger at 12) had 12 to 15 crossing at rounds 84 to 94 when they were stopped. So the mux still does not route, and a route of 12 to 22 minutes is far past the minute that one cell may take. It needs the double-height cell for its width as well: with the pull-downs in a row and band of their own, the ten nets that must pass over stage 2 today would have a second band's tracks.
      - ``tests/test_mux_layout.py`` (``test_mux_routes``, a listed miss at 8 rounds), ``tests/test_route_metal3.py`` for the router, ``project:cell:bs_mcml_mux2``. ``tests/test_route_metal3.py::test_history_near_crossings_once_few_nets_cross`` pins the trigger of the history near crossings: nine nets cross a Metal1 run of net A in the first round, so ten nets cross and A's node 0.48 um before each crossing gains one history step, while with a tenth net across the run (eleven nets) that node gains none. ``test_gap_beside_a_pad_is_filled_by_one_run_over_both_landings`` and ``test_gap_beside_a_pad_with_another_net_above`` (another net M1.b above the run, then one grid step closer, which must fail) pin the mend beside a pad, and ``tests/test_route_search.py::test_a_path_from_its_own_landing_runs_to_least_area_before_a_via`` the start from an earlier path's Via2 landing and the refused step back. ``tests/test_layout.py::test_notch_between_nested_runs_at_each_edge`` pins the nesting test of ``notch`` at all four edges: a wire flush with either edge of a wider run of its own net is no notch, whether it is the first run or the second, and the same wire one grid step (0.005 um) past that edge is one. A draw of single mutations over the router left four changes that no test can see, and you can expect them to survive the next draw too: the search's choice between two ends of equal cost, the tolerance of the neck test, a separation of exactly the space less the 1e-6 um tolerance, and the bias half-width in ``signal_tracks``, which on this template gives the same two tracks (1.26 and 1.68 um) at either value.
    * - P1
      - Merged actives of unequal width broke Gat.d: the wider active ran 0.04 um from the narrower device's poly end cap.

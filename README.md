@@ -95,7 +95,7 @@ The width breakdown, from `python3 studies/mux_breakdown.py` at af275f0 (each fi
 | lower (NMOS row and lower lane) | 80.9 sites | 33.3 sites (3 in the lower lane) | 1.2 sites (2) | 79.5 sites |
 | upper (PMOS row and upper lane) | 57.3 sites | 40.8 sites (4 in the upper lane) | 1.2 sites (2) | 95.6 sites |
 
-The mux does not route yet either. With the faster search, the jogs, the six Metal3 tracks and the router's present constants, the 193-site placement of the order before routed in 74 rounds (743 s on one core) and was clean in signoff's `drc`, `lef`, `original`, `abutment` and `pex` on a scratch run, but `lvs` showed that an internal net of folded devices lay on uncontacted strips (design review F17). With that fixed the mux takes 195 sites, and 100 rounds left 11 nets crossing (design review M1 gives the runs, all of 2026-12-24). `tests/test_mux_layout.py` places the mux, checks its lanes, ties and strips, and keeps its width and its routing (8 rounds) as listed misses, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`. `studies/mux_route.py` places the groups in another order and negotiates, and lists where nets still cross.
+The mux does not route yet either. With the faster search, the jogs, the six Metal3 tracks and the router's present constants, a 193-site placement routed in 74 rounds at 75b7d9a (743 s on one core); on scratch runs its drawing was clean in signoff's `drc`, `lef`, `original`, `abutment` and `pex` at 5f4f9d3, but `lvs` showed that a well tie's cut took the upper-lane resistors' implant and that an internal net of folded devices lay on uncontacted strips (design review F16 and F17). With both fixed (af275f0) the mux takes 195 sites, and 100 rounds left 11 nets crossing (design review M1 gives the runs, all of 2026-12-24). `tests/test_mux_layout.py` places the mux, checks its lanes, ties and strips, and keeps its width and its routing (8 rounds) as listed misses, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`. `studies/mux_route.py` places the groups in another order and negotiates, and lists where nets still cross.
 
 ### Placement test cases
 
