@@ -113,7 +113,7 @@ def toggle_windows():
     return merged
 
 
-def neighbour_fixture(case, spec):
+def neighbour_fixture(case, spec, lumped=True):
     """Bias cell, wires, awake mux and neighbours of one case, every node named for the case."""
     ramp = case == "powerup"
     vdd, vrfn, vrfp = f"vdd_{case}", f"vrfn_{case}", f"vrfp_{case}"
@@ -161,18 +161,39 @@ def neighbour_fixture(case, spec):
             points += ["0 {vdd}"] if not points else []
             points += [f"{sleep}n {{vdd}}", f"{sleep + 0.1}n 0"]
         points += [f"{wake}n 0", f"{wake + 0.1}n {{vdd}}"]
-    lines += [f"* case {case}: {NEIGHBOURS} neighbours, with the awake mux the bias cell's full load of 32 tails",
-              f"vactive_{case} active_{case} 0 pwl({' '.join(points)})"]
+    active = f"vactive_{case} active_{case} 0 pwl({' '.join(points)})"
+    if not lumped:
+        lines += [f"* case {case}: {NEIGHBOURS} neighbours, with the awake mux the bias cell's full load of 32 tails",
+                  active]
+        lines += [
+            f"xn{index}_{case} {lo} {hi} {hi} active_{case} nz{index}_{case} nzn{index}_{case} "
+            f"{vrfn} {vrfp} {vdd} 0 bs_mcml_mux2"
+            for index in range(NEIGHBOURS)
+        ]
+        return lines + [""]
+
+    # stand one neighbour for all, which are identical and switch together. Each F element draws NEIGHBOURS - 1
+    # times its sense source's current, the neighbour's pin current, from the bias net.
+    copies = NEIGHBOURS - 1
+    pin_n, pin_p = f"vrfn_neighbour_{case}", f"vrfp_neighbour_{case}"
     lines += [
-        f"xn{index}_{case} {lo} {hi} {hi} active_{case} nz{index}_{case} nzn{index}_{case} "
-        f"{vrfn} {vrfp} {vdd} 0 bs_mcml_mux2"
-        for index in range(NEIGHBOURS)
+        f"* case {case}: one neighbour whose VRFN and VRFP currents count {NEIGHBOURS} times, so that with the",
+        f"* awake mux the bias cell carries its full load of 32 tails",
+        active,
+        f"xn_{case} {lo} {hi} {hi} active_{case} nz_{case} nzn_{case} {pin_n} {pin_p} {vdd} 0 bs_mcml_mux2",
+        f"vsense_vrfn_{case} {vrfn} {pin_n} 0",
+        f"vsense_vrfp_{case} {vrfp} {pin_p} 0",
+        f"fcopies_vrfn_{case} {vrfn} 0 vsense_vrfn_{case} {copies}",
+        f"fcopies_vrfp_{case} {vrfp} 0 vsense_vrfp_{case} {copies}",
     ]
     return lines + [""]
 
 
-def neighbour_deck():
-    """One awake mux at the bias cell's full load while 15 muxes sleep and wake, in one fixture per case."""
+def neighbour_deck(lumped=True):
+    """One awake mux at the bias cell's full load while 15 muxes sleep and wake, in one fixture per case.
+
+    Lumped, one neighbour instance stands for the 15, its bias pin currents multiplied by current-controlled sources.
+    """
     lines = header("* neighbour: awake mux swing while the other cells on its bias nets sleep and wake")
     bit = NEIGHBOUR_BIT_NS
 
@@ -201,7 +222,7 @@ def neighbour_deck():
     lines += [f"+ {point}" for point in points] + ["+ )", ""]
 
     for case, spec in NEIGHBOUR_CASES.items():
-        lines += neighbour_fixture(case, spec)
+        lines += neighbour_fixture(case, spec, lumped)
 
     # sample each bit near its end; D1 is high in even bits, and then Z is high
     stop = max(window[1] for case in NEIGHBOUR_CASES.values() for window in case["windows"])

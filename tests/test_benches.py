@@ -143,20 +143,69 @@ def test_neighbour_powerup_samples_after_the_loop_settles():
     assert min(times) >= decks.NEIGHBOUR_RAMP_NS + 200
 
 
+def copies(deck, case, net):
+    """Gains of the F elements that draw from a bias net of the case, each sensing that net's source."""
+    return [float(gain) for gain in re.findall(rf"^f\S+ {net}_{case} 0 vsense_{net}_{case} (\S+)$", deck, re.M)]
+
+
 @pytest.mark.parametrize("case", decks.NEIGHBOUR_CASES)
 def test_neighbour_full_load(case):
     print(f"neighbour: case {case} has its own bias cell, 32 tails and 0.5 pF on each bias net")
     deck = decks.neighbour_deck()
-    muxes = re.findall(rf"^x\S+ .* vrfn_{case} vrfp_{case} vdd_{case} 0 bs_mcml_mux2$", deck, re.M)
-    assert 2 * len(muxes) == 32
+    awake = re.findall(rf"^x\S+ .* vrfn_{case} vrfp_{case} vdd_{case} 0 bs_mcml_mux2$", deck, re.M)
+    lumped = re.findall(rf"^x\S+ .* vrfn_neighbour_{case} vrfp_neighbour_{case} vdd_{case} 0 bs_mcml_mux2$", deck, re.M)
+    assert len(awake) == 1 and len(lumped) == 1
+    for net in ("vrfn", "vrfp"):
+        assert 2 * (len(awake) + len(lumped) * (1 + sum(copies(deck, case, net)))) == 32
     assert len(re.findall(rf"^x\S+ iref_{case} vrfn_{case} vrfp_{case} vdd_{case} 0 bs_mcml_bias$", deck, re.M)) == 1
     assert f"cwn_{case} vrfn_{case} 0 0.5p" in deck and f"cwp_{case} vrfp_{case} 0 0.5p" in deck
 
 
-def test_neighbour_fixtures_share_no_node():
-    print("neighbour: every element and node belongs to one case, beside ground and the data toggle")
+@pytest.mark.parametrize("case", decks.NEIGHBOUR_CASES)
+def test_neighbour_lumped_into_one_instance(case):
+    print(f"neighbour: case {case} has one neighbour instance, its VRFN and VRFP pins each behind a 0 V sense source")
     deck = decks.neighbour_deck()
-    elements = [line.split() for line in deck.splitlines() if re.match(r"^[xvibc]", line) and line != "vtoggle toggle 0 pwl("]
+    muxes = [line.split() for line in re.findall(rf"^x\S+ .* vdd_{case} 0 bs_mcml_mux2$", deck, re.M)]
+    neighbours = [words for words in muxes if words[0] != f"xdut_{case}"]
+    assert len(neighbours) == 1
+    ports = dict(zip(decks.MUX_PORTS.split(), neighbours[0][1:-1]))
+    assert ports["ACTIVE"] == f"active_{case}"
+    for net, port in (("vrfn", "VRFN"), ("vrfp", "VRFP")):
+        assert re.findall(rf"^vsense_{net}_{case} .*$", deck, re.M) == [f"vsense_{net}_{case} {net}_{case} {ports[port]} 0"]
+        assert ports[port] != f"{net}_{case}" and len(re.findall(rf"\b{ports[port]}\b", deck)) == 2
+
+
+@pytest.mark.parametrize("case", decks.NEIGHBOUR_CASES)
+def test_neighbour_copies_draw_from_the_bias_nets(case):
+    print(f"neighbour: case {case} has an F element of gain {decks.NEIGHBOURS - 1} from each bias net to ground")
+    deck = decks.neighbour_deck()
+    assert len(re.findall(rf"^f\S*_{case} ", deck, re.M)) == 2
+    for net in ("vrfn", "vrfp"):
+        assert copies(deck, case, net) == [decks.NEIGHBOURS - 1]
+
+
+@pytest.mark.parametrize("case", decks.NEIGHBOUR_CASES)
+def test_neighbour_instances_full_load(case):
+    print(f"neighbour: the deck with instances has {decks.NEIGHBOURS} neighbours of case {case} on its bias nets")
+    deck = decks.neighbour_deck(lumped=False)
+    muxes = re.findall(rf"^x\S+ .* vrfn_{case} vrfp_{case} vdd_{case} 0 bs_mcml_mux2$", deck, re.M)
+    assert 2 * len(muxes) == 32 and len(muxes) == decks.NEIGHBOURS + 1
+    assert not re.search(r"^(vsense_|f)", deck, re.M)
+
+
+def test_neighbour_decks_differ_only_in_the_neighbours():
+    print("neighbour: the lumped deck and the deck with instances differ only in the neighbours and their comments")
+    neighbours = re.compile(r"^(\*|xn\d*_|vsense_|fcopies_)")
+    lumped, instances = ([line for line in deck.splitlines() if not neighbours.match(line)]
+                         for deck in (decks.neighbour_deck(), decks.neighbour_deck(lumped=False)))
+    assert lumped == instances
+
+
+@pytest.mark.parametrize("lumped", (True, False))
+def test_neighbour_fixtures_share_no_node(lumped):
+    print(f"neighbour: every element and node belongs to one case, beside ground and the data toggle (lumped {lumped})")
+    deck = decks.neighbour_deck(lumped=lumped)
+    elements = [line.split() for line in deck.splitlines() if re.match(r"^[xvibcf]", line) and line != "vtoggle toggle 0 pwl("]
     assert elements
     for words in elements:
         case = case_of(words[0])
@@ -165,6 +214,9 @@ def test_neighbour_fixtures_share_no_node():
             nodes = words[1:-1]
         elif words[0].startswith("b"):
             nodes = words[1:3] + re.findall(r"v\((\w+)\)", " ".join(words[3:]))
+        elif words[0].startswith("f"):
+            nodes = words[1:3]
+            assert case_of(words[3]) == case, f"{words[0]} senses {words[3]}"
         else:
             nodes = words[1:3]
         for node in nodes:
