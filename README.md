@@ -160,7 +160,20 @@ The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth
 
     signoff sim signoff/blocksynth.toml swing --schematic
 
-`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load, and prints the loop's error and the amplifier's offset. The benches are the slowest part of `make test`. On 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes. The neighbour bench has since grown to three fixtures, about 8 minutes a corner on one core. On 2026-12-24 the spec check alone at 197b6cf under `taskset` on 2 cores took 25.8 minutes, but its ss neighbour run stopped after 23 ns (the deck fault that 0d79417 fixed), so a whole spec check on 2 cores should take about 34 minutes. That last figure is an estimate, not a measurement. The neighbour deck now runs at `reltol` 1e-4, without which its power-up fixture stops at tt and ss once the load resistors' bodies are on VDD, and a corner then takes 12 to 17 minutes on one core (`studies/mcml_sizing.md`, "Load resistors on VDD"). A spec check on 2 cores would then take about 45 minutes, which is an estimate as well.
+`make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load, and prints the loop's error and the amplifier's offset. The benches are the slowest part of `make test`. On 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes. The neighbour bench then grew to three fixtures and moved to `reltol` 1e-4, and with its 15 neighbour instances a corner of the deck took 12 to 17 minutes on one core (`studies/mcml_sizing.md`, "Load resistors on VDD"). Each fixture now holds one neighbour instance, and F elements draw 14 times its VRFN and VRFP currents from the bias nets. At ss this gives every figure of the 15 instances within 0.001 mV (`python3 studies/neighbour_lumped.py`, `studies/mcml_sizing.md`, "Lumped neighbours"), and a corner takes about 1.5 minutes on one core.
+
+At 159641b on 2026-12-24, `taskset -c 0,1 signoff run signoff/blocksynth.toml --only spec` took 19.2 minutes (1153 s), against the 25 minutes of a whole signoff run. It printed `OPEN spec 8 of 23 items passed` and `SIGNOFF PARTIAL`, with every row that has a bench met on the schematics except `bias_settle`, as `signoff/pending` lists. Read from the times of the run folders' files, its ngspice runs took about 16 core-minutes in `bias_loop` (3 runs), 14 in `swing` (33 runs, 30 of them mismatch samples), 4 in `neighbour` and under 1 in `header`. The machine's 8 cores were shared with other runs. Its load average was 4.2 at the start, about 2 for most of the check, which was the check's own two runs, and 1.0 at the end.
+
+The committed decks hold these elements outside their `.control` blocks (159641b):
+
+| deck | bias cells | muxes | sources | capacitors | devices in the cells |
+|---|---|---|---|---|---|
+| `swing.sp` | 1 | 12 | 16 (15 V, 1 I) | 0 | 443 |
+| `neighbour.sp` | 3 | 6 | 34 (19 V, 3 I, 6 B, 6 F) | 9 | 339 |
+| `header.sp` | 1 | 1 | 4 (3 V, 1 I) | 0 | 80 |
+| `bias_loop.sp` | 3 | 32 | 8 (3 V, 5 I) | 4 | 1197 |
+
+A mux holds 33 devices (26 MOS and 7 resistors) and a bias cell 47 (39 MOS and 8 resistors). With its 15 neighbour instances the neighbour deck held 48 muxes, 22 sources and 1725 devices.
 
 ## Test block
 

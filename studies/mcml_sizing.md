@@ -81,7 +81,7 @@ The swing bench drives each mux from two muxes at the weakest stated levels (1 =
 
 The phase margin comes from the overshoot of VRFP after a 0.2 uA step into the reference node, read as a second-order loop. No overshoot reads as 76.3 degrees, which is a lower bound. The loop-gain check below compares it with a second simulation. The full load is 16 awake muxes (32 tails) with 0.5 pF of wire on each of VRFN and VRFP, and that case does not overshoot at any corner. Settling is timed from power-up and, in a third case, from IREF arriving 300 ns after the supply, both at the full load. It is limited by the slew of the output stage into the full load and by VRFN's own settling, which is why the output stage has eight copies.
 
-The neighbour bench runs one awake mux at the full load in each of three fixtures (section "Sleep state") and samples its swing in every 2 ns bit around each wake. Its largest time step is 10 ns, so that the 100 us sleep runs in large steps. A corner takes about 8 minutes on one core.
+The neighbour bench runs one awake mux at the full load in each of three fixtures (section "Sleep state") and samples its swing in every 2 ns bit around each wake. Its largest time step is 10 ns, so that the 100 us sleep runs in large steps. Each fixture holds one neighbour instance that stands for 15 (section "Lumped neighbours"), and a corner takes about 1.5 minutes on one core.
 
 ### Load resistors on VDD
 
@@ -97,7 +97,7 @@ The four load resistors (XRL1N, XRL1T, XRL2N and XRL2Z) have their body on VDD, 
 
 Every swing figure equals the one under Figures to the millivolt, and the least swing over the 30 mismatch samples is 0.361 V (sample 24) as before. The swing figures come from `signoff sim signoff/blocksynth.toml swing --schematic` at commit 28cbe4c.
 
-With the bodies on VDD the neighbour bench stopped with "timestep too small" at the power-up fixture's IREF node, 24 ns into the run at tt and at ss, although the shunt and the IREF wire were in place. The neighbour deck therefore runs at `reltol` 1e-4 (commit 193e527), and its figures come from `signoff sim signoff/blocksynth.toml neighbour --schematic --corner C`, one corner a run, at that commit. A corner then takes 12 to 17 minutes on one core. The neighbour changes in the table are those of the tighter tolerance, not of the bodies: the previous schematics (commit 0954f62) with the new deck gave the same figures within 0.2 mV, 0.387 and 0.441 V at tt and 0.421 and 0.446 V at ss, and the ff run with the bodies on VDD and the previous deck gave 0.344 and 0.407 V.
+With the bodies on VDD the neighbour bench stopped with "timestep too small" at the power-up fixture's IREF node, 24 ns into the run at tt and at ss, although the shunt and the IREF wire were in place. The neighbour deck therefore runs at `reltol` 1e-4 (commit 193e527), and its figures come from `signoff sim signoff/blocksynth.toml neighbour --schematic --corner C`, one corner a run, at that commit. With its 15 neighbour instances a corner then took 12 to 17 minutes on one core. The neighbour changes in the table are those of the tighter tolerance, not of the bodies: the previous schematics (commit 0954f62) with the new deck gave the same figures within 0.2 mV, 0.387 and 0.441 V at tt and 0.421 and 0.446 V at ss, and the ff run with the bodies on VDD and the previous deck gave 0.344 and 0.407 V.
 
 ## Loop gain
 
@@ -193,7 +193,38 @@ A sleeping cell must return to VRFP and VRFN exactly the charge that sleep entry
 
 The dummies track the loads over the corners, but the tail dummy does not track the tails exactly. On the first-pass sizes it was set to null the charge at ss, which left about +5 fC per mux into VRFN at tt and ff. Charge per woken mux into VRFP on the first-pass sizes, from exploratory decks with the bias nets held by sources (2026-12-23, not kept), was 0.3 to 1.6 fC after a 200 ns sleep, a 20 us sleep, a sleep from the DC operating point and a power-up asleep, against 0.5 to 63 fC for the floating nodes. Other schemes were left: weak paths alone returned 12 to 27 fC, dummies alone left the drift, dummies with no switches let every edge's timing mismatch reach the shared nets, and dummies that moved on `sleep` itself kicked VRFN by +41 mV at ss at sleep entry.
 
-The `neighbour` bench has three fixtures, each with its own bias cell, wire, awake mux and 15 neighbours: the sleeps of 200 ns and 100 us (case `sleep`), a sleep that starts from the sleeping cells' DC operating point and ends at 300 ns, which stands for a sleep of any length (case `steady`), and a power-up with the neighbours asleep and their first wake at 600 ns (case `powerup`). Every node carries 1 TOhm to ground (`.option rshunt`), because the power-up fixture otherwise stopped with a time step too small during its ramp. On the first-pass cells with the kept sleep state the shunt changed no figure in its fourth digit at ss and ff. On the first-pass cells with floating nodes, both new cases put the awake mux in the wrong state (swings down to -0.93 V), and the ff run stopped at 26.9 ns even with the shunt.
+The `neighbour` bench has three fixtures, each with its own bias cell, wire, awake mux and 15 neighbours, lumped into one instance (next section): the sleeps of 200 ns and 100 us (case `sleep`), a sleep that starts from the sleeping cells' DC operating point and ends at 300 ns, which stands for a sleep of any length (case `steady`), and a power-up with the neighbours asleep and their first wake at 600 ns (case `powerup`). Every node carries 1 TOhm to ground (`.option rshunt`), because the power-up fixture otherwise stopped with a time step too small during its ramp. On the first-pass cells with the kept sleep state the shunt changed no figure in its fourth digit at ss and ff. On the first-pass cells with floating nodes, both new cases put the awake mux in the wrong state (swings down to -0.93 V), and the ff run stopped at 26.9 ns even with the shunt.
+
+### Lumped neighbours
+
+The 15 neighbours of a fixture are identical and switch together, so the deck holds one neighbour instance and multiplies its bias pin currents. A 0 V source sits in series with the neighbour's VRFN pin and another with its VRFP pin. From each bias net an F element of gain 14 (`NEIGHBOURS - 1` in `benches/decks.py`) draws 14 times the current of that net's source to ground, so that the bias net carries 15 times the neighbour's pin current, and the bias cell still sees its full load of 32 tails with the awake mux. The sign was checked in scratch operating-point decks at ss on 2026-12-24 (not kept), with VRFN and VRFP held by sources at 0.914 and 0.209 V. With the F elements the sources delivered 15.000 times the neighbour's pin current, awake and asleep, and without them 1.000 times. The pin currents there are 0.09 nA (awake) and 0.18 nA (asleep) into VRFN and 0.17 nA out of VRFP.
+
+`python3 studies/neighbour_lumped.py` shows that the lumped neighbour stands for the 15 instances. It writes the lumped deck and the deck with the 15 instances from the same generator, `neighbour_deck(lumped=False)` for the latter, and wraps each as `signoff sim ... --schematic` does, with the same corner header and `cells.spice`. It then runs both side by side at ss, one ngspice thread each, in `build/studies/neighbour_lumped/`, and reads both logs with `blocksynth.figures`. It fails when a swing figure differs by more than 2 mV, when a sample count differs, and when a log is missing, garbled or lacks a figure. The study runs at ss, because `dv_max_v` is largest there and waking neighbours show as a lift of the awake mux's swing (design review R4), so a wrong neighbour current would show there first. At 159641b on 2026-12-24 it printed:
+
+| figure | lumped (V) | 15 instances (V) | difference (mV) |
+|---|---|---|---|
+| `dv_min_v` | 0.421349 | 0.421348 | +0.000 |
+| `dv_max_v` | 0.445921 | 0.445920 | +0.001 |
+| `dv_min_sleep_v` | 0.423639 | 0.423638 | +0.001 |
+| `dv_max_sleep_v` | 0.445622 | 0.445622 | -0.000 |
+| `dv_min_steady_v` | 0.421349 | 0.421348 | +0.000 |
+| `dv_max_steady_v` | 0.445644 | 0.445643 | +0.001 |
+| `dv_min_powerup_v` | 0.421907 | 0.421907 | +0.000 |
+| `dv_max_powerup_v` | 0.445921 | 0.445920 | +0.001 |
+
+Both runs took 1067 samples (571 in case `sleep`, 248 each in `steady` and `powerup`), and the study passed. The lumped run took 1.5 minutes and the run with instances 11.9 minutes, on a machine whose 8 cores other runs shared. The lumped run's `run.sp` and `cells.spice` are byte-equal to those that `signoff sim signoff/blocksynth.toml neighbour --schematic --corner ss` wrote at the same commit, and its figures equal that run's.
+
+`signoff sim signoff/blocksynth.toml neighbour --schematic --corner C` at 159641b on 2026-12-24, one corner a run, gave these figures of the lumped bench:
+
+| figure (V) | tt | ss | ff |
+|---|---|---|---|
+| `neighbour.dv_min_v` | 0.386659 | 0.421349 | 0.344728 |
+| `neighbour.dv_max_v` | 0.440837 | 0.445921 | 0.407748 |
+| case `sleep` | 0.386659 to 0.440837 | 0.423639 to 0.445622 | 0.344728 to 0.407748 |
+| case `steady` | 0.404352 to 0.439663 | 0.421349 to 0.445644 | 0.362633 to 0.405419 |
+| case `powerup` | 0.404267 to 0.439648 | 0.421907 to 0.445921 | 0.362581 to 0.405548 |
+
+`dv_min_v` and `dv_max_v` equal the figures of the 15 instances at 193e527 (section "Load resistors on VDD") to the millivolt at every corner, within 0.35 mV of the rounded table. Each run took 1.5 to 1.8 minutes on one core. The case rows of the table under Figures come from 0d79417, before the load resistors' bodies moved to VDD and the deck to `reltol` 1e-4, and they differ from these by up to 4.4 mV (`sleep` and `steady` at ss, 0.450 against 0.4456 V).
 
 ## Still open
 
