@@ -49,11 +49,17 @@ def macro_sizes(lef_text):
     return sizes
 
 
-def placed(def_text):
-    """DEF units, the rows' sites, and instance -> master."""
+def def_units(def_text):
+    """DEF units per um."""
     units = re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", def_text, re.M)
     if not units:
         raise BlockError("the DEF has no UNITS DISTANCE MICRONS")
+    return int(units.group(1))
+
+
+def placed(def_text):
+    """DEF units, the rows' sites, and instance -> master."""
+    units = def_units(def_text)
     rows = re.findall(r"^ROW\s+\S+\s+(\S+)\s+-?\d+\s+-?\d+\s+\S+\s+DO\s+(\d+)\s+BY\s+(\d+)\s+STEP\s+(\d+)\s+\d+\s*;",
                       def_text, re.M)
     if not rows:
@@ -64,7 +70,7 @@ def placed(def_text):
     instances = dict(re.findall(r"^\s*-\s+(\S+)\s+(\S+)", section.group(2), re.M))
     if len(instances) != int(section.group(1)):
         raise BlockError(f"the DEF declares {section.group(1)} components and lists {len(instances)}")
-    return int(units.group(1)), rows, instances
+    return units, rows, instances
 
 
 def figures(def_text, lef_text):
@@ -111,23 +117,24 @@ def locations(def_text):
         raise BlockError("the DEF has no COMPONENTS section")
     found = {}
     for name, master, rest in re.findall(r"^\s*-\s+(\S+)\s+(\S+)([^;]*);", section.group(1), re.M):
+        if not re.search(r"\+\s+(?:PLACED|FIXED|COVER)\b", rest):
+            continue
         where = re.search(r"\+\s+(?:PLACED|FIXED|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", rest)
-        if where:
-            found[name] = (master, int(where.group(1)), int(where.group(2)))
+        if not where:
+            raise BlockError(f"unread placement of component {name}")
+        found[name] = (master, int(where.group(1)), int(where.group(2)))
     return found
 
 
 def free_runs(def_text, lef_text):
     """Row name -> the runs of sites between the taps of that row, from left to right."""
-    units = re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", def_text, re.M)
-    if not units:
-        raise BlockError("the DEF has no UNITS DISTANCE MICRONS")
+    units = def_units(def_text)
     sizes = macro_sizes(lef_text)
     taps = [name for name, recipe in RECIPES.items() if recipe.role == "tap"]
     missing = [name for name in taps if name not in sizes]
     if missing:
         raise BlockError(f"the LEF has no size for {', '.join(missing)}")
-    placed_taps = [(x, round(sizes[master][0] * int(units.group(1))), y)
+    placed_taps = [(x, round(sizes[master][0] * units), y)
                    for master, x, y in locations(def_text).values() if master in taps]
 
     # split each row at its taps

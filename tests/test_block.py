@@ -145,6 +145,8 @@ def test_free_runs_of_a_garbled_or_tapless_lef_fail():
         block.free_runs(tapped(5, 12).replace("END COMPONENTS", "END"), TAP_LEF)
     with pytest.raises(BlockError, match="no UNITS"):
         block.free_runs(tapped(5, 12).replace("UNITS", "UNIT"), TAP_LEF)
+    with pytest.raises(BlockError, match="unread placement of component tap1"):
+        block.free_runs(tapped(5, 12).replace("FIXED ( 2400 2940 )", "FIXED ( 24x0 2940 )"), TAP_LEF)
 
 
 # the routed block of make block

@@ -9,10 +9,10 @@
 # stop short of its PMOS.
 #
 # LU.b reads "Max. space from any portion of N+Activ inside PWell to an
-# pSD-PWell tie is 20.00 um". Every point of a row is within 34.56 um along x
-# of a tap in its own row or within 34.56 um of one in the next row, 2.94 um
-# away. The worst point is as far from both, (34.56^2 + 2.94^2) / 69.12 =
-# 17.4 um, which leaves 2.6 um of the rule.
+# pSD-PWell tie is 20.00 um". A point of a row lies between a tap of its own
+# row and a tap of the next row, 2.94 um away and 34.56 um further along. The
+# worst point is as far from both, (34.56^2 + 2.94^2) / 69.12 = 17.4 um, which
+# leaves 2.6 um of the rule.
 #
 # A block wider than the free run, such as the bias cell, goes into the first
 # or last row with no halo. With tapcell's default halo of 2 um a block in an
