@@ -515,25 +515,30 @@ class Search:
     def own_run(self, state, previous, runs):
         """The boxes of a path's run on its state's layer since the via that entered it, each straight
         stretch as one box, kept per search."""
-        run = runs.get(state)
-        if run is not None:
-            return run
-        before = previous[state]
-        if before is None:
-            run = []
-        elif before[0][0] != state[0][0]:
-            layer = LAYERS[state[0][0]]
-            run = [box for kind, box, *_ in self.shapes_of(before[0], state[0]) if kind == layer]
-        else:
+        # walk back along the layer to a state whose run is known or that starts one, without recursion,
+        # because a straight run may take more steps than Python's recursion limit
+        chain = []
+        while state not in runs:
+            before = previous[state]
+            if before is None:
+                runs[state] = []
+            elif before[0][0] != state[0][0]:
+                layer = LAYERS[state[0][0]]
+                runs[state] = [box for kind, box, *_ in self.shapes_of(before[0], state[0]) if kind == layer]
+            else:
+                chain.append((state, before))
+                state = before
+
+        # then extend the run forward, state by state
+        for state, before in reversed(chain):
             (_, box), = self.shapes_of(before[0], state[0])
-            run = list(self.own_run(before, previous, runs))
+            run = list(runs[before])
             if run and before[1] == state[1]:
-                last = run[-1]
-                run[-1] = hull(last, box)
+                run[-1] = hull(run[-1], box)
             else:
                 run.append(box)
-        runs[state] = run
-        return run
+            runs[state] = run
+        return runs[state]
 
     def shapes_of(self, node, other):
         shapes = self.step_cache.get((node, other))

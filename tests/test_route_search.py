@@ -175,3 +175,31 @@ def test_route_keeps_the_runs_of_earlier_paths_only_while_its_net_is_routed():
     router.route("A")
     print(f"after routing A: tree runs {router.tree_runs}")
     assert router.tree_runs == {}
+
+
+def test_a_run_longer_than_the_recursion_limit_is_walked():
+    import sys
+
+    steps = sys.getrecursionlimit() + 500
+    router = Router.__new__(Router)
+    # a straight Metal2 run of unit steps along x, entered from Metal1 by a via at its start
+    nodes = [(1, index, 0) for index in range(steps + 1)]
+    states = [(node, "h") for node in nodes]
+    previous = {states[0]: ((0, 0, 0), "z")}
+    previous[((0, 0, 0), "z")] = None
+    for before, state in zip(states, states[1:]):
+        previous[state] = before
+
+    def shapes_of(node, other):
+        low, high = sorted((node[1], other[1]))
+        return [("Metal2", (float(low), 0.0, float(high) + 0.2, 0.2))]
+
+    router.shapes_of = shapes_of
+    print(f"a run of {steps} steps on Metal2")
+    run = router.own_run(states[-1], previous, {})
+    assert run == [(0.0, 0.0, float(steps) + 0.2, 0.2)]
+
+    # a bend starts a second box
+    bent = ((1, steps, 1), "v")
+    previous[bent] = states[-1]
+    assert len(router.own_run(bent, previous, {})) == 2
