@@ -16,7 +16,7 @@ DRAWN = {stack_case.NAME: stack_case.write, lane_case.NAME: lane_case.write,
          metal_cases.VIA2_NAME: metal_cases.write_via2_rows, metal_cases.JOG_NAME: metal_cases.write_jog}
 
 # cases drawn as SRMCML cells, with their own ties and routed on Metal1 to Metal3 by negotiation
-FAMILIES = {"tie_inside": "srmcml", "tie_past": "srmcml", "lane_tie": "srmcml"}
+FAMILIES = {"tie_inside": "srmcml", "tie_past": "srmcml", "lane_tie": "srmcml", "tie_split": "srmcml"}
 
 
 def recipe(path):

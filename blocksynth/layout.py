@@ -323,19 +323,20 @@ def head_landing(x, y):
 
 def draw_resistors(canvas, placement):
     """Body, heads, contacts, SalBlock, implants and EXTBlock of every laid resistor."""
-    head = place.head_length()
-    implant = rules.rule("Rhi.c")
     block = rules.rule("Sal.c")
     half = rules.rule("Cnt.a") / 2
     for item in placement.resistors:
+        model = item.resistor.model
+        head = place.head_length(model)
+        implant = place.resistor_rule("implant", model)
         canvas.rect("PolyRes", item.x0, item.y0, item.x1, item.y1)
         canvas.rect("GatPoly", item.x0 - head, item.y0, item.x0, item.y1)
         canvas.rect("GatPoly", item.x1, item.y0, item.x1 + head, item.y1)
         canvas.rect("SalBlock", item.x0, item.y0 - block, item.x1, item.y1 + block)
 
-        # nSD must match pSD exactly over an rhigh
+        # draw the model's implants, nSD exactly over pSD for an rhigh
         low, high = place.resistor_span(item)
-        for layer in ("pSD", "nSD", "EXTBlock"):
+        for layer in place.RESISTOR_IMPLANTS[model] + ("EXTBlock",):
             canvas.rect(layer, low, item.y0 - implant, high, item.y1 + implant)
         canvas.rect("EXTBlock", item.x0, item.y0 - block, item.x1, item.y1 + block)
         for _, x, y in item.heads():
@@ -455,8 +456,8 @@ def draw_column_ties(canvas, placement, width):
         right = tie.x1 + space if any(item[0] > tie.x1 for item in boxes) else width + beyond
         holes.insert(box(left, TEMPLATE.psd[0], right, TEMPLATE.psd[1] + space))
     # keep each resistor's own implant, which a cut to the cell's side would take with the row's pSD
-    implant = rules.rule("Rhi.c")
     for item in placement.resistors:
+        implant = place.resistor_rule("implant", item.resistor.model)
         low, high = place.resistor_span(item)
         holes -= db.Region(box(low, item.y0 - implant, high, item.y1 + implant))
     index = canvas.index["pSD"]

@@ -21,15 +21,25 @@ MODELS = {
 
 # kit resistors the placer can draw in a resistor lane
 RESISTORS = {
-    "ihp-sg13g2": {"rhigh"},
+    "ihp-sg13g2": {"rhigh", "rppd"},
 }
+
+# the kit's rule of each resistor for its least width, the implants' enclosure, the SalBlock's space to
+# the head contact, the EXTBlock's enclosure and the least SalBlock length
+RESISTOR_RULES = {
+    "rhigh": {"width": "Rhi.a", "implant": "Rhi.c", "contact": "Rhi.d", "block": "Rhi.e", "length": "Rhi.f"},
+    "rppd": {"width": "Rppd.a", "implant": "Rppd.b", "contact": "Rppd.c", "block": "Rppd.d", "length": "Rppd.e"},
+}
+
+# the implants each resistor draws: rhigh has nSD identical to its pSD (Rhi.b), rppd has none
+RESISTOR_IMPLANTS = {"rhigh": ("pSD", "nSD"), "rppd": ("pSD",)}
 
 # resistor lane of each body net: the lower lane on the substrate, the upper lane over NWell
 LANES = {"VSS": "lower", "VDD": "upper"}
 
 # kit devices it knows but cannot draw
 OTHER_DEVICES = {
-    "ihp-sg13g2": {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim"},
+    "ihp-sg13g2": {"sg13_hv_nmos", "sg13_hv_pmos", "rsil", "cap_cmim"},
 }
 
 # most orderings the row search visits
@@ -146,7 +156,7 @@ class Laid:
 
     def heads(self):
         """Each end's net and the centre of its contact."""
-        reach = rules.rule("Rhi.d") + rules.rule("Cnt.a") / 2
+        reach = resistor_rule("contact", self.resistor.model) + rules.rule("Cnt.a") / 2
         middle = round((self.y0 + self.y1) / 2, 4)
         return [(self.resistor.plus, round(self.x0 - reach, 4), middle),
                 (self.resistor.minus, round(self.x1 + reach, 4), middle)]
@@ -314,13 +324,15 @@ def read_resistor(words, plain, where, number):
     if params.get("b", "0") not in ("0", "0.0"):
         raise PlaceError(f"{where}: {words[0]} has b={params['b']}; the lane holds straight resistors only")
     w, l = size(params["w"], where), size(params["l"], where)
-    if w < rules.rule("Rhi.a") - 1e-9 or l < rules.rule("Rhi.f") - 1e-9:
-        raise PlaceError(f"{where}: {words[0]} of w={w:g} um and l={l:g} um is under Rhi.a or Rhi.f")
+    model = plain[3]
+    least_w, least_l = (RESISTOR_RULES[model][key] for key in ("width", "length"))
+    if w < rules.rule(least_w) - 1e-9 or l < rules.rule(least_l) - 1e-9:
+        raise PlaceError(f"{where}: {words[0]} of w={w:g} um and l={l:g} um is under {least_w} or {least_l}")
     for value in (w, l):
         if abs(snap(value) - value) > 1e-6:
             raise PlaceError(f"{where}: {words[0]} has a size off the {grid()} um grid")
     plus, minus, bulk = plain[:3]
-    return Resistor(words[0], plain[3], plus, minus, bulk, w, l, number)
+    return Resistor(words[0], model, plus, minus, bulk, w, l, number)
 
 
 def schematic_path(cell):
@@ -652,6 +664,7 @@ class Sweep:
         self.spread = spread
         self.edges = edges or {}
         self.slots = slots
+        self.split = set()
         self.count = {"n": 0, "p": 0}
         self.ties = []
         self.last = {"n": None, "p": None}
@@ -710,10 +723,15 @@ class Sweep:
         self.ties.append(TieColumn(row, x0, round(x0 + tie_width(), 4)))
 
     def place(self, fingers, shared, contacted):
-        for finger, flag in zip(fingers, shared):
+        for index, finger in enumerate(fingers):
             if (finger.row, self.count[finger.row]) in self.slots:
-                if flag:
-                    raise PlaceError(f"a tie cannot split the shared strip before {finger.device.name}")
+                if shared[index]:
+                    if finger.left != RAILS[finger.row]:
+                        raise PlaceError(f"a tie cannot split the shared strip of {finger.left} before "
+                                         f"{finger.device.name}")
+                    # split a shared rail strip, so that each side keeps a contacted strip of its own
+                    shared[index], contacted[index] = False, True
+                    self.split.add(id(finger))
                 self.put_tie(finger.row)
             self.count[finger.row] += 1
         x = snap_up(max(self.least(finger, flag, contact)
@@ -937,7 +955,7 @@ def place_group(part, sweep, rows, inner, limit):
         # break a shared strip that the column's place stretches as far as a break would stand, so that
         # no active runs under the columns of the other row or under the resistor lane
         for finger, alone in zip(chosen, free):
-            finger.apart = alone is not None and x >= alone - 1e-9
+            finger.apart = id(finger) in sweep.split or (alone is not None and x >= alone - 1e-9)
         for finger in chosen:
             rows[finger.row].append(finger)
     return fingers, breaks, visited
@@ -1039,9 +1057,29 @@ def content_extent(rows, pads, laid=()):
 
 # resistor lane
 
-def head_length():
+def resistor_rule(what, model=None):
+    """One rule of a resistor model, or without a model the greatest over the models a lane may hold."""
+    if model is not None:
+        return rules.rule(RESISTOR_RULES[model][what])
+    return max(rules.rule(names[what]) for names in RESISTOR_RULES.values())
+
+
+def head_length(model=None):
     """Poly from a resistor's body to the end of its head: SalBlock to contact, contact, enclosure."""
-    return rules.rule("Rhi.d") + rules.rule("Cnt.a") + rules.rule("Cnt.d")
+    return resistor_rule("contact", model) + rules.rule("Cnt.a") + rules.rule("Cnt.d")
+
+
+def resistor_reach(model=None):
+    """How far a resistor's implants reach past the ends of its body."""
+    return head_length(model) + resistor_rule("implant", model)
+
+
+def model_gap(before, model):
+    """Space between the implants of two lane neighbours: none between two of one model, whose
+    implants merge, and pSD.b and EXTB.b between an rppd and an rhigh, whose pSD must equal its nSD."""
+    if before is None or before == model:
+        return 0.0
+    return snap_up(max(rules.rule("pSD.b"), rules.rule("EXTB.b")))
 
 
 def lane_body(lane="lower"):
@@ -1059,13 +1097,13 @@ def lane_body(lane="lower"):
     if lane != "upper":
         raise PlaceError(f"no resistor lane {lane}")
     above = TEMPLATE.height - (TEMPLATE.psd[1] - TEMPLATE.height)
-    top = min(above - rules.rule("EXTB.c") - block_reach(), above - rules.rule("pSD.b") - rules.rule("Rhi.c"))
+    top = min(above - rules.rule("EXTB.c") - block_reach(), above - rules.rule("pSD.b") - resistor_rule("implant"))
     return snap(top)
 
 
 def block_reach():
     """How far a resistor's SalBlock and EXTBlock reach past its body across the lane."""
-    return max(rules.rule("Sal.c"), rules.rule("Rhi.e"))
+    return max(rules.rule("Sal.c"), resistor_rule("block"))
 
 
 def vss_keepout(bottom=None):
@@ -1073,9 +1111,9 @@ def vss_keepout(bottom=None):
     keeps EXTB.c from its EXTBlock and pSD.b from its implants across the shared edge. Without a
     body bottom, that of the least-width body."""
     if bottom is None:
-        bottom = lane_body("lower") - rules.rule("Rhi.a")
+        bottom = lane_body("lower") - min(resistor_rule("width", model) for model in RESISTOR_RULES)
     return snap_up(max(rules.rule("EXTB.c") - (bottom - block_reach()),
-                       rules.rule("pSD.b") - (bottom - rules.rule("Rhi.c"))))
+                       rules.rule("pSD.b") - (bottom - resistor_rule("implant"))))
 
 
 def psd_floor():
@@ -1095,11 +1133,11 @@ def lane_span(lane, width):
     if lane == "upper":
         # the kit states no NWell enclosure of rhigh, but LVS takes the body from the well under
         # the resistor, so every layer of the resistor stays over the NWell
-        lowest = bottom - max(block_reach(), rules.rule("Rhi.c"))
+        lowest = bottom - max(block_reach(), resistor_rule("implant"))
         if lowest < TEMPLATE.well_edge - 1e-9:
             raise PlaceError(f"a {width:g} um body in the upper lane reaches {lowest:.3f} um, below the NWell "
                              f"at {TEMPLATE.well_edge} um")
-        lower = lane_body("lower") + max(block_reach(), rules.rule("Rhi.c"))
+        lower = lane_body("lower") + max(block_reach(), resistor_rule("implant"))
         space = max(rules.rule("Sal.b"), rules.rule("EXTB.b"), rules.rule("EXTB.c"), rules.rule("pSD.b"))
         if lowest < lower + space - 1e-9:
             raise PlaceError(f"a {width:g} um body in the upper lane comes {lowest - lower:.3f} um from the "
@@ -1109,7 +1147,7 @@ def lane_span(lane, width):
 
 def resistor_span(item):
     """Left and right ends of a laid resistor's implants."""
-    reach = head_length() + rules.rule("Rhi.c")
+    reach = resistor_reach(item.resistor.model)
     return round(item.x0 - reach, 4), round(item.x1 + reach, 4)
 
 
@@ -1150,11 +1188,11 @@ def aim_of(resistor, strips, pads):
 
 def lay_resistors(schematic, rows, strips, pads, cursor):
     """Lay every lower-lane resistor along the lower half where no NMOS stands, in the order of their
-    nets' places, each in the first free stretch right of the last; implants of neighbours abut."""
+    nets' places, each in the first free stretch right of the last; implants of neighbours of one
+    model abut."""
     resistors = [item for item in schematic.resistors if lane_of(item) == "lower"]
     if not resistors:
         return []
-    reach = head_length() + rules.rule("Rhi.c")
     clear = lane_clearance()
     blocked = []
     for finger in rows["n"]:
@@ -1164,11 +1202,12 @@ def lay_resistors(schematic, rows, strips, pads, cursor):
 
     laid = []
     for resistor in sorted(resistors, key=lambda item: (aim_of(item, strips, pads), item.line)):
+        reach = resistor_reach(resistor.model)
         span = resistor.l + 2 * reach
         bottom, top = lane_span("lower", resistor.w)
 
         # take the first free stretch of the lane right of the last resistor that holds it
-        start = snap_up(cursor)
+        start = snap_up(cursor + model_gap(laid[-1].resistor.model if laid else None, resistor.model))
         moved = True
         while moved:
             moved = False
@@ -1204,7 +1243,7 @@ def upper_blocked(rows, pads, body_bottom, ties=()):
     # an NMOS finger contacted at its outer end may stand under the lane if its poly, active and
     # gate keep Sal.d, pSD.d and pSD.j from the lane's blocks and implants
     salblock = body_bottom - rules.rule("Sal.c")
-    implant = body_bottom - rules.rule("Rhi.c")
+    implant = body_bottom - resistor_rule("implant")
     for finger in rows["n"]:
         fits = (finger.contact == "outer"
                 and finger.y1 + rules.rule("Gat.c") + rules.rule("Sal.d") <= salblock + 1e-9
@@ -1234,10 +1273,11 @@ def lay_upper(schematic, rows, strips, pads, side, ties=()):
     resistors = [item for item in schematic.resistors if lane_of(item) == "upper"]
     if not resistors:
         return []
-    reach = head_length() + rules.rule("Rhi.c")
     laid = []
     cursor = side
     for resistor in sorted(resistors, key=lambda item: (aim_of(item, strips, pads), item.line)):
+        reach = resistor_reach(resistor.model)
+        cursor = round(cursor + model_gap(laid[-1].resistor.model if laid else None, resistor.model), 4)
         span = resistor.l + 2 * reach
         bottom, top = lane_span("upper", resistor.w)
         blocked = upper_blocked(rows, pads, bottom, ties)
@@ -1337,6 +1377,12 @@ def tie_candidates(fingers):
         + [len(fingers)]
 
 
+def rail_splits(fingers, row):
+    """Where a row can take a tie by splitting a strip that two fingers share on the row's rail."""
+    return [index for index in range(1, len(fingers))
+            if fingers[index - 1].right == fingers[index].left == RAILS[row] and not fingers[index].apart]
+
+
 def active_boxes(placement, row):
     """Each finger's active with its strips, as (x0, y0, x1, y1), in the row's order."""
     reach = rules.rule("Cnt.a") / 2 + rules.rule("Cnt.c")
@@ -1423,19 +1469,26 @@ def choose_ties(schematic, limit=SEARCH_LIMIT, spread=0.0, groups=()):
             return frozenset(slots)
         row, index, offset = missing[0]
         chosen = None
-        for candidate in reversed(tie_candidates(placement.rows[row])):
-            if (row, candidate) in slots:
-                continue
-            # a slot that a later resistor of the lower lane would crowd is no candidate
-            try:
-                trial = place(schematic, None, limit, 0.0, spread, groups, slots=frozenset(slots | {(row, candidate)}))
-            except PlaceError:
-                continue
-            if reaches(trial, row, index, offset):
-                chosen = candidate
+
+        # split a shared rail strip only where no start, break or end reaches
+        fingers = placement.rows[row]
+        for candidates in (tie_candidates(fingers), rail_splits(fingers, row)):
+            for candidate in reversed(candidates):
+                if (row, candidate) in slots:
+                    continue
+                # a slot that a later resistor of the lower lane would crowd is no candidate
+                try:
+                    trial = place(schematic, None, limit, 0.0, spread, groups,
+                                  slots=frozenset(slots | {(row, candidate)}))
+                except PlaceError:
+                    continue
+                if reaches(trial, row, index, offset):
+                    chosen = candidate
+                    break
+            if chosen is not None:
                 break
         if chosen is None:
-            finger = placement.rows[row][index]
-            raise PlaceError(f"{schematic.name}: no start, break or end of the {row} row puts a tie within "
-                             f"{tie_reach(row)} um of {finger.device.name}")
+            finger = fingers[index]
+            raise PlaceError(f"{schematic.name}: no start, break or end of the {row} row, and no split of a "
+                             f"{RAILS[row]} strip, puts a tie within {tie_reach(row)} um of {finger.device.name}")
         slots.add((row, chosen))

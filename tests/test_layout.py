@@ -5,6 +5,7 @@ import re
 import time
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from blocksynth import build as build_step
@@ -333,3 +334,24 @@ def test_landing_exactly_the_space_from_its_own_net_is_allowed():
     print(f"landing at {at[0] - 0.56:.3f} and {closer[0] - 0.56:.3f} um from its own strip, M1.b {space}")
     assert router.legal("A", [("Metal1", at, "landing")])
     assert not router.legal("A", [("Metal1", closer, "landing")])
+
+
+def test_rppd_draws_pSD_without_nSD_and_rhigh_both():
+    cases = Path(__file__).parent / "cases" / "place"
+    recipe = Recipe("rppd_mixed", schematic_path=str(cases / "rppd_mixed.spice"))
+    print("building rppd_mixed")
+    drawing, cell = build(recipe)
+    placement = layout.plan(recipe).placement
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(drawing.layer(*layout.LAYERS[name]))).merged()
+
+    nsd, psd, polyres = region("nSD"), region("pSD"), region("PolyRes")
+    for item in placement.resistors:
+        body = db.Region(db.Box(layout.um(item.x0), layout.um(item.y0), layout.um(item.x1), layout.um(item.y1)))
+        print(f"{item.resistor.name} ({item.resistor.model}): nSD over the body {not (body & nsd).is_empty()}")
+        assert (body - psd).is_empty() and not (body & polyres).is_empty()
+        if item.resistor.model == "rppd":
+            assert (body & nsd).is_empty() and nsd.interacting(body).is_empty()
+        else:
+            assert (body - nsd).is_empty()

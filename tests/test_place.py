@@ -178,7 +178,9 @@ def test_search_limit_fails():
     ("tgate", r"tgate.spice:4: tgate: XMN and XMP form a transmission gate"),
     ("case_nets", r"case_nets.spice:4: case_nets: nets n and N differ only in case"),
     ("multiplier", r"multiplier.spice:3: multiplier: XMN has m=2"),
-    ("resistor", r"resistor.spice:4: resistor: XR is a rppd"),
+    ("resistor", r"resistor.spice:4: resistor: XR is a rsil"),
+    ("rppd_short", r"rppd_short.spice:4: rppd_short: XR of w=0.5 um and l=0.495 um is under Rppd.a or Rppd.e"),
+    ("rppd_garbled", r"rppd_garbled.spice:4: rppd_garbled: unread value 19.6uu"),
     ("bent", r"bent.spice:4: bent: XR has b=1"),
     ("resistor_bulk", r"resistor_bulk.spice:4: resistor_bulk: XR has its bulk on VRFN; a resistor lane lies on VSS or VDD"),
 ])
@@ -285,6 +287,36 @@ def test_no_library_cell_draws_psd_in_the_vss_keepout():
                      default=None)
         print(f"{name}: lowest pSD at {lowest} um")
         assert lowest is None or lowest >= keepout - 1e-9
+
+
+def test_rppd_at_the_least_length_is_read():
+    print("an rppd of exactly Rppd.e is taken, as an rhigh of Rhi.f is")
+    line = f"XR m Y VSS rppd w=0.5u l={rules.rule('Rppd.e')}u b=0".split()
+    resistor = place.read_resistor(line, [word for word in line[1:] if "=" not in word], "case", 1)
+    assert (resistor.model, resistor.l) == ("rppd", rules.rule("Rppd.e"))
+
+
+def test_rppd_and_rhigh_in_one_lane_keep_their_implants_apart():
+    placement = placed("rppd_mixed")
+    laid = sorted(placement.resistors, key=lambda item: item.x0)
+    for item in laid:
+        print(f"{item.resistor.name} ({item.resistor.model}): implants {place.resistor_span(item)}")
+    assert [item.resistor.model for item in laid] in (["rppd", "rhigh"], ["rhigh", "rppd"])
+    gap = place.resistor_span(laid[1])[0] - place.resistor_span(laid[0])[1]
+    assert gap >= max(rules.rule("pSD.b"), rules.rule("EXTB.b")) - 1e-9
+    print("two of one model abut, an rppd beside an rhigh keeps pSD.b and EXTB.b, in both orders")
+    assert place.model_gap("rhigh", "rhigh") == 0 and place.model_gap("rppd", "rppd") == 0
+    assert place.model_gap("rppd", "rhigh") == place.model_gap("rhigh", "rppd") == 0.31
+    assert place.model_gap(None, "rppd") == 0
+
+
+def test_rppd_heads_keep_rppd_c_exactly():
+    placement = placed("rppd_upper")
+    (item,) = placement.resistors
+    spaces = [round(abs(x - end) - rules.rule("Cnt.a") / 2, 4)
+              for (_, x, _), end in zip(item.heads(), (item.x0, item.x1))]
+    print(f"head contacts {spaces} um from the SalBlock, Rppd.c {rules.rule('Rppd.c')} um (a minimum and a maximum)")
+    assert spaces == [rules.rule("Rppd.c")] * 2
 
 
 def test_two_lanes_case_places_each_resistor_by_its_body():

@@ -91,8 +91,37 @@ def test_gap_does_not_depend_on_the_order_of_the_ties():
 
 
 def test_unreachable_middle_fails():
-    with pytest.raises(PlaceError, match="no start, break or end of the n row puts a tie within"):
+    with pytest.raises(PlaceError, match="no start, break or end of the n row, and no split of a VSS strip, puts a tie"):
         place.place(schematic("tie_unreached"), ties=True)
+
+
+def test_long_device_takes_ties_in_split_rail_strips():
+    placement = place.place(schematic("tie_split"), ties=True)
+    wells = sorted(tie.x0 for tie in placement.ties if tie.row == "p")
+    fingers = placement.rows["p"]
+    print(f"tie_split: {len(fingers)} PMOS fingers over {placement.width} um, well ties at {wells}")
+    assert place.uncovered(placement) == []
+    assert len(wells) >= 2
+
+    # each tie inside the row stands between two fingers whose VDD strips are apart
+    for x0 in wells:
+        before = [finger for finger in fingers if finger.x < x0]
+        after = [finger for finger in fingers if finger.x > x0]
+        if before and after:
+            assert after[0].apart and before[-1].right == after[0].left == "VDD"
+            assert before[-1].x + place.finger_reach(before[-1]) + place.tie_gap("p") <= x0 + 1e-9
+
+
+def test_long_device_without_rail_strips_fails():
+    with pytest.raises(PlaceError, match="no start, break or end of the n row, and no split of a VSS strip, puts a tie"):
+        place.place(schematic("tie_nosplit"), ties=True)
+
+
+def test_tie_splits_only_a_rail_strip():
+    print("a slot inside tie_split's PMOS splits a VDD strip; one inside tie_nosplit's NMOS stops")
+    place.place(schematic("tie_split"), slots=frozenset({("p", 0), ("p", 20), ("p", 45)}))
+    with pytest.raises(PlaceError, match="cannot split the shared strip of [YZ] before XMN"):
+        place.place(schematic("tie_nosplit"), slots=frozenset({("n", 0), ("n", 20)}))
 
 
 def test_tie_cannot_split_a_shared_strip():

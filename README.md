@@ -68,11 +68,11 @@ A recipe names what the schematic cannot say: the function, the kit counterpart,
 - Every active of a row is aligned to the row's band-side edge. At a width step the wider active is cut back to Gat.d from the narrower gate, and the shared contacts stay inside the narrower active. A junction between two equal fingers on a net that nothing else touches gets no contact. Two fingers that the search lets share a strip get strips of their own where the other row's columns or the lane push them as far apart as a break would stand.
 - A strip whose narrower active cannot hold a contact inside the row's contact zone gets a dogbone. That is every device narrower than 0.30 um (Cnt.a plus twice Cnt.c), such as the mux's weak paths. Its active runs on from the row's band-side edge towards the rail until one contact fits Cnt.c inside it, and it steps out Gat.d from the poly of the finger that it widens past, so the column beside a dogbone is 0.03 um wider.
 - The gate-contact band (y = 1.30 to 1.64) holds one run of poly per gate net and one pad per run, at least 0.48 um apart. A VRFN or VRFP gate of a device narrow enough is contacted below or above its active and dropped onto its bias track with Via1. Each pad slides along its poly away from the columns where other nets cross the band or where a strip of a net with other strips must leave.
-- Straight `rhigh` resistors lie along x in one of two lanes, and the resistor's body terminal picks the lane. A body on VSS puts it in the lower lane (body from y = 0.42 to 0.92 um), under PMOS columns or beyond the NMOS, where its SalBlock keeps Sal.d below the band's poly and its EXTBlock keeps EXTB.c below the PMOS pSD. A body on VDD puts it in the upper lane over the NWell (body from y = 1.77 to 2.27 um), where its EXTBlock keeps EXTB.c from the pSD that a flipped row above draws 0.16 um past the shared VDD edge. The upper lane lies only where no PMOS, well tie, band pad or NMOS poly that rises into the band stands within the clearances, and the p row's pSD is cut back EXTB.c around it. Each head carries one contact 0.2 um from the SalBlock (Rhi.d), its Metal1 covers any track wire that would pass within M1.b, the implants (pSD and nSD alike) reach Rhi.c past the poly, and neighbours' implants abut. A group's lower-lane resistors are laid before the next group's NMOS, and the upper lane is laid last, each resistor as near its nets as a free stretch allows.
+- Straight `rhigh` and `rppd` resistors lie along x in one of two lanes, and the resistor's body terminal picks the lane. A body on VSS puts it in the lower lane (body from y = 0.42 to 0.92 um), under PMOS columns or beyond the NMOS, where its SalBlock keeps Sal.d below the band's poly and its EXTBlock keeps EXTB.c below the PMOS pSD. A body on VDD puts it in the upper lane over the NWell (body from y = 1.77 to 2.27 um), where its EXTBlock keeps EXTB.c from the pSD that a flipped row above draws 0.16 um past the shared VDD edge. The upper lane lies only where no PMOS, well tie, band pad or NMOS poly that rises into the band stands within the clearances, and the p row's pSD is cut back EXTB.c around it. Each head carries one contact 0.2 um from the SalBlock (Rhi.d, Rppd.c), its Metal1 covers any track wire that would pass within M1.b, and the implants reach Rhi.c (Rppd.b) past the poly: pSD and an equal nSD for an `rhigh`, pSD alone for an `rppd`. Neighbours of one model abut their implants; an `rppd` beside an `rhigh` keeps pSD.b and EXTB.b, because over an `rhigh` pSD must equal nSD (Rhi.b). Each model's least width and length come from its own rules (Rhi.a and Rhi.f, Rppd.a and Rppd.e). A group's lower-lane resistors are laid before the next group's NMOS, and the upper lane is laid last, each resistor as near its nets as a free stretch allows.
 - No cell draws pSD within 0.09 um of its VSS edge, so that a flipped row's lower-lane EXTBlock, 0.22 um above the shared edge, keeps EXTB.c. `bs_tap` keeps its substrate tie's pSD 0.155 um above the rail's centre.
 - The cell takes the fewest sites that hold its actives, pads, resistors and ties.
 
-A recipe of the SRMCML family carries its own ties, because signoff judges such a cell between two taps of its own row only. The placer stands one-contact tie columns in the row of their own kind: a P+ substrate tie with its own pSD in the NMOS row, joined to VSS on Metal1, and an N+ well tie in the PMOS row, where the row's pSD is cut around it, joined to VDD. A tie goes at a row's start, at a break between fingers or at its end, never inside a shared strip, and clear of the lower lane's resistors. The placer takes the fewest ties that bring every point of every active within LU.b (NMOS) or LU.a (PMOS) of a tie, both read from the rule table, and it stops with a message that names the device when a run of shared strips is too long for one tie.
+A recipe of the SRMCML family carries its own ties, because signoff judges such a cell between two taps of its own row only. The placer stands one-contact tie columns in the row of their own kind: a P+ substrate tie with its own pSD in the NMOS row, joined to VSS on Metal1, and an N+ well tie in the PMOS row, where the row's pSD is cut around it, joined to VDD. A tie goes at a row's start, at a break between fingers or at its end, and clear of the lower lane's resistors. Where none of those reaches, it splits a strip that two fingers share on the row's own rail (VSS in the NMOS row, VDD in the PMOS row), so that each side keeps a contacted strip and the tie stands between; it never splits a strip of another net. The placer takes the fewest ties that bring every point of every active within LU.b (NMOS) or LU.a (PMOS) of a tie, both read from the rule table, and it stops with a message that names the device when a run of shared strips with no rail strip is too long for one tie.
 
 `blocksynth/route.py` wires the strips, pads and resistor heads with a maze router on the Metal1 tracks, the Metal2 tracks and every strip and pad column, with Via1 between the two. A step is taken only where its wire and landings keep the rule table's spacing from every shape of another net, and Metal2 stays off every input pad so that a block router can drop a via onto it. A wire that meets a shape of its own net must lie within that shape's width or pass its whole length, and a path takes a second via only after a run long enough for V1.b and the metal's least area. A strip on VRFN or VRFP reaches its bias track by a Via1 drop. At the least width the synthesiser routes the content centred and at either side of the cell, each with the pads slid and with the pads at their fingers, and keeps the layout with the least Metal2, then the fewest vias. Where none routes it tries one to three more sites, then more room between the band's runs. `bs_buf_1` keeps only X on Metal2, in one vertical run at its strip column, and its own Metal2 is part of the X pin.
 
@@ -80,7 +80,7 @@ A recipe of the SRMCML family (`family="srmcml"`) also wires on Metal3, along al
 
 The router is built in stages: `Grid` holds the columns, rows and shapes and decides whether a step is legal, `Search` finds the cheapest path under the via rules, `Access` finds each pin's access point, `Negotiation` rips up and routes again the nets that cross, and `Mend` closes gaps and grows small pieces. The search keeps one state for a node once the run since the last via is as long as any via off that layer needs, and it drops a state when one already taken at the node cost no more, counting a possible bend, and allows every via that it allows. History is charged to a node and to the nodes of its column on rows less than a wire away, such as a Metal1 track and the Via1 row beside it. The search never steps straight back, which would lengthen a run without drawing metal, and a later path of a net starts from its earlier paths with the run that each stretch reached between vias, so that a via taken there finds metal of its least area. The price of crossing grows by 1.25 each round, for at most 100 rounds, and once ten or fewer nets cross, every step within 0.9 um of a crossing gains history too. `Mend` fills a gap between two boxes in line with the box between them, or else with one run over both. On a 185-site placement of `bs_mcml_mux2` one round of negotiation took about 12 s on one core, against about 57 s before these changes (2026-12-24, the same placement replayed with each router).
 
-The placer stops with the file, the line and the cell for a model that is not a MOS device or an `rhigh` of the kit, a resistor that is bent or whose body is on a net other than VSS or VDD, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, a group that names a device the schematic lacks or names one twice, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
+The placer stops with the file, the line and the cell for a model that is not a MOS device, an `rhigh` or an `rppd` of the kit, a resistor under its model's least width or length, a resistor that is bent or whose body is on a net other than VSS or VDD, a missing `.ends`, a port that no device touches, `m=`, two nets that differ only in case, a group that names a device the schematic lacks or names one twice, and a kit with no device list. It refuses a transmission gate (an NMOS and a PMOS across the same two nets), because it orders pull-up and pull-down networks only.
 
 `make cells` (`python3 -m blocksynth.build`) prints a line per cell with its time. On 2026-12-23 on this machine each library cell was drawn in 0.2 s or less, and signoff's `drc` of the four cells together took 6 s, well under the minute that one cell may take.
 
@@ -121,8 +121,11 @@ The schematics in `tests/cases/place/` that `signoff/cases.toml` lists are drawn
 | `tie_past` | the same with its NMOS ending 20.0045 um away, so it gets two substrate ties | 46 | 0.1 s |
 | `lane_tie` | `two_lanes` as an SRMCML-family case, whose well tie stands between its PMOS and its upper-lane resistor (drawn at 5f4f9d3) | 14 | 0.0 s |
 | `folded_series` | a two-high NMOS stack of folded devices, whose internal net lies on five strips, each contacted (drawn at af275f0) | 12 | 1.1 s |
+| `rppd_mixed` | an inverter whose pull-down reaches Y through a 3 um `rppd` and a 1 um `rhigh` in the lower lane, their implants kept pSD.b apart | 18 | 0.1 s |
+| `rppd_upper` | an inverter whose pull-up reaches Y through a 3 um `rppd` on VDD in the upper lane | 13 | 0.1 s |
+| `tie_split` | an SRMCML-family case with a 40/1 um PMOS capacitor on VDD, shaped like the bias cell's compensation, in 45 fingers over 62 um; a well tie stands in a split VDD strip inside it | 136 | 0.3 s |
 
-All eighteen are clean in signoff's `drc` and `lvs` at af275f0. `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. The machine was shared with other runs, so the times are a guide only.
+The first eighteen are clean in signoff's `drc` and `lvs` at af275f0, and `rppd_mixed`, `rppd_upper` and `tie_split` were clean in both on 2026-12-24 (drawn from the working tree after eec9239, a signoff configuration that listed only them and `lane_rows`). `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. The machine was shared with other runs, so the times are a guide only.
 
 `pin_stack` is drawn shape by shape by `blocksynth/stack_case.py` instead of being placed from its schematic, which has ports and no devices. `tests/test_pin_stack.py` checks its widths, spaces, via enclosures and least areas against the rule table. `via2_rows` and `metal3_jog` are drawn by `blocksynth/metal_cases.py`, and the jog is found by the router itself. `tests/test_metal_cases.py` checks their widths, spaces, least areas and via enclosures. `lane_rows` is composed by `blocksynth/lane_case.py` of cells that the synthesiser draws, placed flipped about the shared rails at multiples of each cell's own width and then flattened, and signoff judges it as a block (`row = false`).
 
