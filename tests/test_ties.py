@@ -95,21 +95,24 @@ def test_unreachable_middle_fails():
         place.place(schematic("tie_unreached"), ties=True)
 
 
-def test_long_device_takes_ties_in_split_rail_strips():
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_long_device_takes_ties_in_split_rail_strips(row):
     placement = place.place(schematic("tie_split"), ties=True)
-    wells = sorted(tie.x0 for tie in placement.ties if tie.row == "p")
-    fingers = placement.rows["p"]
-    print(f"tie_split: {len(fingers)} PMOS fingers over {placement.width} um, well ties at {wells}")
+    ties = sorted(tie.x0 for tie in placement.ties if tie.row == row)
+    fingers = placement.rows[row]
+    print(f"tie_split: {len(fingers)} {row} fingers over {placement.width} um, ties at {ties}")
     assert place.uncovered(placement) == []
-    assert len(wells) >= 2
 
-    # each tie inside the row stands between two fingers whose VDD strips are apart
-    for x0 in wells:
+    # a tie inside the row stands between two fingers whose rail strips are apart
+    inside = 0
+    for x0 in ties:
         before = [finger for finger in fingers if finger.x < x0]
         after = [finger for finger in fingers if finger.x > x0]
         if before and after:
-            assert after[0].apart and before[-1].right == after[0].left == "VDD"
-            assert before[-1].x + place.finger_reach(before[-1]) + place.tie_gap("p") <= x0 + 1e-9
+            inside += 1
+            assert after[0].apart and before[-1].right == after[0].left == place.RAILS[row]
+            assert before[-1].x + place.finger_reach(before[-1]) + place.tie_gap(row) <= x0 + 1e-9
+    assert inside >= 1
 
 
 def test_long_device_without_rail_strips_fails():

@@ -97,6 +97,17 @@ The width breakdown, from `python3 studies/mux_breakdown.py` at af275f0 (each fi
 
 The mux does not route yet either. With the faster search, the jogs, the six Metal3 tracks and the router's present constants, a 193-site placement routed in 74 rounds at 75b7d9a (743 s on one core); on scratch runs its drawing was clean in signoff's `drc`, `lef`, `original`, `abutment` and `pex` at 5f4f9d3, but `lvs` showed that a well tie's cut took the upper-lane resistors' implant and that an internal net of folded devices lay on uncontacted strips (design review F16 and F17). With both fixed (af275f0) the mux takes 195 sites, and 100 rounds left 11 nets crossing (design review M1 gives the runs, all of 2026-12-24). `tests/test_mux_layout.py` places the mux, checks its lanes, ties and strips, and keeps its width and its routing (8 rounds) as listed misses, so the mux is not built by `make cells`, and its signoff items stay in `signoff/pending`. `studies/mux_route.py` places the groups in another order and negotiates, and lists where nets still cross.
 
+### The bias cell
+
+`bs_mcml_bias` has a recipe in `blocksynth/cells/mcml.py` with no groups, and the synthesiser places it from `cells/bs_mcml_bias.spice` as sized. Its six `rhigh` and the two 19.6 um `rppd` segments of R_ref have their bodies on VSS and lie in the lower lane. The compensation capacitor XMC, a 40/1 um PMOS, folds into 45 fingers of 0.89 um, which share VDD strips over about 62 um. No start, break or end of the PMOS row reaches its middle, so two of the cell's five well ties stand in split VDD strips inside it. With four substrate and five well ties the cell is placed in 380 sites (182.40 um), against the architecture's estimate of about 130 um. That estimate had one lane and counted neither XMC nor the eight output copies on each mirror side. The width breakdown, from `python3 studies/mux_breakdown.py bs_mcml_bias` at ea16b4b, is:
+
+| half | MOS | resistors | ties | empty |
+|---|---|---|---|---|
+| lower (NMOS row and lower lane) | 140.7 sites | 135.5 sites (8 in the lower lane) | 2.5 sites (4) | 101.3 sites |
+| upper (PMOS row and upper lane) | 233.9 sites | 0.0 sites | 3.1 sites (5) | 143.0 sites |
+
+The lower half's content alone is 279 sites, so one row with one gate band cannot hold the cell in much under 280 sites. The cell is a block with its wells tied inside, so its width costs area but needs no free run between taps: 182.40 x 2.94 um is 536 um2, or 33.5 um2 for each of 16 muxes.
+
 ### Placement test cases
 
 The schematics in `tests/cases/place/` that `signoff/cases.toml` lists are drawn by `make cases` (`python3 -m blocksynth.cases`) and judged by `signoff run signoff/cases.toml --only drc,lvs`, which `make test` runs as well. The other schematics there (`long_gate`, `driven`, `widest`, `outer_same`, `outer_two`, `mos_caps`, `lane_pair`, `p_row`, `tie_unreached` and the refused inputs under `errors/`) serve the tests only, and `lane_pair` and `p_row` are the cells that `lane_rows` is composed of. `tests/test_place.py` checks their column order, shared strips, finger counts and pad slots.
@@ -123,7 +134,7 @@ The schematics in `tests/cases/place/` that `signoff/cases.toml` lists are drawn
 | `folded_series` | a two-high NMOS stack of folded devices, whose internal net lies on five strips, each contacted (drawn at af275f0) | 12 | 1.1 s |
 | `rppd_mixed` | an inverter whose pull-down reaches Y through a 3 um `rppd` and a 1 um `rhigh` in the lower lane, their implants kept pSD.b apart | 18 | 0.1 s |
 | `rppd_upper` | an inverter whose pull-up reaches Y through a 3 um `rppd` on VDD in the upper lane | 13 | 0.1 s |
-| `tie_split` | an SRMCML-family case with a 40/1 um PMOS capacitor on VDD, shaped like the bias cell's compensation, in 45 fingers over 62 um; a well tie stands in a split VDD strip inside it | 136 | 0.3 s |
+| `tie_split` | an SRMCML-family case with a 40/1 um PMOS capacitor on VDD, shaped like the bias cell's compensation, in 45 fingers over 62 um, and a 30/1 um NMOS capacitor on VSS under it; a well tie stands in a split VDD strip and a substrate tie in a split VSS strip | 136 | 0.3 s |
 
 The first eighteen are clean in signoff's `drc` and `lvs` at af275f0, and `rppd_mixed`, `rppd_upper` and `tie_split` were clean in both on 2026-12-24 (drawn from the working tree after eec9239, a signoff configuration that listed only them and `lane_rows`). `diffpair` and `stage2` share no gate net between their rows, so their pad runs keep the rows apart, and they routed only after several tries, which is where their time goes. The machine was shared with other runs, so the times are a guide only.
 
