@@ -40,9 +40,10 @@ NEIGHBOUR_REACH = 0.9
 
 
 class RouteError(RuntimeError):
-    def __init__(self, message, net=None):
+    def __init__(self, message, net=None, box=None):
         super().__init__(message)
         self.net = net
+        self.box = box
 
 
 @dataclass(frozen=True)
@@ -179,8 +180,11 @@ class Grid:
         self.width = width
         self.m1_half = rules.rule("M1.a") / 2
         self.m2_half = rules.rule("Mn.a") / 2
+        # Magic reads the kit's Via1 and Via2 with a closing of 0.11 um (ihp-sg13g2-cifin.tech: grow 5, grow 105,
+        # shrink 105), which joins cuts up to V1.b and Vn.b apart into one contact whatever their nets, so that
+        # signoff's extraction shorts two nets whose cuts stand at the least space; keep one grid step more
         self.space = {"Metal1": rules.rule("M1.b"), "Metal2": rules.rule("Mn.b"), "Metal3": rules.rule("Mn.b"),
-                      "Via1": rules.rule("V1.b"), "Via2": rules.rule("Vn.b")}
+                      "Via1": rules.rule("V1.b") + rules.grid(), "Via2": rules.rule("Vn.b") + rules.grid()}
         self.via_half = rules.rule("V1.a") / 2
         self.via_m1 = (self.via_half + rules.rule("V1.c1"), self.via_half + rules.rule("V1.c"))
         # the kit's default deck states no Metal2 endcap over Via1; take Metal1's, as its maximal deck asks
@@ -370,7 +374,9 @@ class Grid:
                 if layer in VIAS and fixed == box:
                     continue
                 if separation(box, fixed) < space - EPSILON:
-                    if crossed is not None and self.shapes[layer].is_wire(item):
+                    # a via too near another of its own net, or of its access stack, is no crossing to price
+                    own = layer in VIAS and net_of(other) == net_of(net)
+                    if crossed is not None and self.shapes[layer].is_wire(item) and not own:
                         crossed.add(other)
                         continue
                     return False
@@ -784,11 +790,32 @@ class Negotiation:
             print(f"  round {index + 1}: {len(crossing)} nets cross"
                   + (f" ({', '.join(sorted(crossing))})" if 0 < len(crossing) <= 8 else ""), flush=True)
             if not crossing:
-                self.finish()
-                return self.drawn
+                try:
+                    self.finish()
+                    return self.drawn
+                except RouteError as error:
+                    if error.box is None:
+                        raise
+                    # leave a gap or piece that no mend can close to the next round, as a crossing
+                    crossing = self.unmended(error)
+                    print(f"  round {index + 1}: {error}; routing again", flush=True)
             order = [net for net in order if net in crossing] + [net for net in order if net not in crossing]
             self.present *= PRESENT_GROWTH
-        raise RouteError(f"{', '.join(sorted(crossing))} still cross after {rounds} rounds", sorted(crossing)[0])
+        raise RouteError(f"{', '.join(sorted(crossing))} still cross or stay unmended after {rounds} rounds",
+                         sorted(crossing)[0])
+
+    def unmended(self, error):
+        """Charge every step within reach of a mend that failed, and return its net with the nets of
+        those steps, which go first in the next round."""
+        x0, y0, x1, y1 = error.box
+        nets = {error.net}
+        for net, steps in self.paths.items():
+            for _, other in steps:
+                x, y = self.point(other)
+                if x0 - NEIGHBOUR_REACH <= x <= x1 + NEIGHBOUR_REACH and y0 - NEIGHBOUR_REACH <= y <= y1 + NEIGHBOUR_REACH:
+                    self.charge(other)
+                    nets.add(net)
+        return nets
 
 
 class Mend:
@@ -840,8 +867,9 @@ class Mend:
     def mend(self, net, layer, *boxes):
         for box in boxes:
             if not self.legal(net, [(layer, box)]):
-                raise RouteError(f"{net}: no room to mend {layer} at ({box[0]:.3f}, {box[1]:.3f})", net)
-            self.shapes[layer].add(net, box)
+                raise RouteError(f"{net}: no room to mend {layer} at ({box[0]:.3f}, {box[1]:.3f})", net, box)
+            # draw the mend as a wire of its net, so that a rip-up takes it with the rest
+            self.shapes[layer].add(net, box, wire=True)
             self.drawn[net].append((layer, box))
 
     def growth(self, net, layer, piece, missing):
@@ -864,7 +892,8 @@ class Mend:
             boxes = [tuple(round(value, 4) for value in box) for box in boxes]
             if all(self.legal(net, [(layer, box)]) for box in boxes):
                 return boxes
-        raise RouteError(f"{net}: no room to grow {layer} at ({x0:.3f}, {y0:.3f}) to its least area", net)
+        raise RouteError(f"{net}: no room to grow {layer} at ({x0:.3f}, {y0:.3f}) to its least area", net,
+                         (x0, y0, x1, y1))
 
 
 class Router(Negotiation, Mend, Access, Search, Grid):

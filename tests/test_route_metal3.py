@@ -258,6 +258,61 @@ def test_negotiation_fails_after_its_rounds():
         router.negotiate(["A"], rounds=2)
 
 
+def test_a_gap_no_mend_closes_is_routed_again():
+    # the first finish fails as an unmendable gap over A's first strip would, the second passes
+    terminals = [strip("A", 0.48, 0.40, 1.00), strip("A", 4.32, 0.40, 1.00),
+                 strip("B", 0.96, 0.40, 1.00), strip("B", 3.84, 0.40, 1.00)]
+    router = Router(WIDTH, terminals, metal3=True)
+    finish = router.finish
+    calls = []
+
+    def failing_once():
+        calls.append(len(calls))
+        if len(calls) == 1:
+            raise RouteError("A: no room to mend Metal1 at (0.400, 1.160)", "A", (0.40, 1.16, 0.60, 1.36))
+        finish()
+
+    router.finish = failing_once
+    drawn = router.negotiate(["A", "B"], rounds=6)
+    charged = [router.point(node) for node in router.history if len(node) == 3]
+    print(f"finish ran {len(calls)} times; charged near the gap: {sorted(charged)[:4]}")
+    assert len(calls) == 2 and set(drawn) == {"A", "B"}
+    assert any(abs(x - 0.5) <= 1.0 and abs(y - 1.26) <= 1.0 for x, y in charged)
+
+
+def test_a_gap_no_mend_closes_in_the_last_round_fails():
+    terminals = [strip("A", 0.48, 0.40, 1.00), strip("A", 4.32, 0.40, 1.00)]
+    router = Router(WIDTH, terminals, metal3=True)
+
+    def failing():
+        raise RouteError("A: no room to mend Metal1 at (0.400, 1.160)", "A", (0.40, 1.16, 0.60, 1.36))
+
+    router.finish = failing
+    with pytest.raises(RouteError, match="A still cross or stay unmended after 2 rounds"):
+        router.negotiate(["A"], rounds=2)
+
+
+def test_a_finish_error_without_a_place_stops_at_once():
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00), strip("A", 4.32, 0.40, 1.00)], metal3=True)
+
+    def failing():
+        raise RouteError("boxes stop under the space apart at a corner")
+
+    router.finish = failing
+    with pytest.raises(RouteError, match="at a corner"):
+        router.negotiate(["A"], rounds=6)
+
+
+def test_a_mend_goes_with_its_net_on_rip_up():
+    space = rules.rule("Mn.b")
+    router = mended([("A", "Metal3", (0.5, 1.58, 2.0, 1.78)), ("A", "Metal3", (2.0 + space - 0.01, 1.58, 3.5, 1.78))])
+    assert len(router.drawn["A"]) == 3
+    router.rip_up("A")
+    left = {item[1] for item in router.shapes["Metal3"].close((0.5, 1.58, 3.5, 1.78), 0.0) if item[0] == "A"}
+    print(f"Metal3 of A after the rip-up: {sorted(left)}")
+    assert left == {(0.5, 1.58, 2.0, 1.78), (2.0 + space - 0.01, 1.58, 3.5, 1.78)}
+
+
 def crossed_run(verticals):
     """A router after one round on A's Metal1 run along track 1.26, crossed by `verticals` nets.
 
@@ -272,7 +327,7 @@ def crossed_run(verticals):
     for net, x in zip(nets[1:], columns):
         terminals += [strip(net, x, 0.40, 1.00), strip(net, x, 1.52, 2.40)]
     router = Router(end + 0.48, terminals, metal3=True)
-    with pytest.raises(RouteError, match="still cross after 1 rounds"):
+    with pytest.raises(RouteError, match="still cross or stay unmended after 1 rounds"):
         router.negotiate(nets, rounds=1)
     return router, columns
 
@@ -439,3 +494,29 @@ def test_history_charges_the_rows_within_a_wire():
     for row, twins in enumerate(router.twins[0]):
         assert all(abs(rows[twin] - rows[row]) < width for twin in twins)
         assert all(abs(rows[other] - rows[row]) >= width - 1e-9 for other in range(len(rows)) if other not in twins)
+
+
+@pytest.mark.parametrize("owner, legal", [("A", False), (access_name("A"), False), ("B", True)],
+                         ids=["own_net", "own_access_stack", "other_net"])
+def test_a_via_over_its_own_nets_via_is_no_crossing(owner, legal):
+    # a Via1 wire of `owner`, and one of A that overlaps it by 0.07 um, as two vias once merged into 0.31 um
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
+    side = rules.rule("V1.a")
+    router.shapes["Via1"].add(owner, (2.0, 0.755, 2.0 + side, 0.755 + side), wire=True)
+    crossed = set()
+    result = router.legal("A", [("Via1", (2.12, 0.755, 2.12 + side, 0.755 + side))], crossed)
+    print(f"Via1 of A over a Via1 of {owner}: {'priced as a crossing' if result else 'refused'}")
+    assert result == legal and crossed == ({owner} if legal else set())
+
+
+@pytest.mark.parametrize("layer, rule", [("Via1", "V1.b"), ("Via2", "Vn.b")])
+def test_cuts_of_two_nets_keep_a_step_past_the_least_space(layer, rule):
+    # Magic's reading of the kit's via layers joins cuts at the least space into one contact
+    router = Router(WIDTH, [strip("A", 0.48, 0.40, 1.00)], metal3=True)
+    side = rules.rule("V1.a") if layer == "Via1" else rules.rule("Vn.a")
+    router.shapes[layer].add("B", (2.0, 0.755, 2.0 + side, 0.755 + side))
+    for gap, legal in ((rules.rule(rule), False), (rules.rule(rule) + rules.grid(), True)):
+        x = 2.0 + side + gap
+        result = router.legal("A", [(layer, (round(x, 4), 0.755, round(x + side, 4), 0.755 + side))])
+        print(f"{layer} of A {gap:.3f} um from one of B: {'kept' if result else 'refused'}")
+        assert result == legal
