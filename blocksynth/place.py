@@ -866,7 +866,9 @@ def place(schematic, sites=None, limit=SEARCH_LIMIT, align=0.5, spread=0.0, grou
         visited += group[2]
 
         # lay the group's lower-lane resistors before the next group's NMOS
-        more = lay_resistors(part, rows, row_strips(rows, inner), band_pads(rows), lane)
+        # the lane's last resistor so far stands at its right end
+        last = max(laid, key=lambda item: resistor_span(item)[1]).resistor.model if laid else None
+        more = lay_resistors(part, rows, row_strips(rows, inner), band_pads(rows), lane, last)
         if more:
             laid += more
             lane = max(resistor_span(item)[1] for item in more)
@@ -1186,10 +1188,10 @@ def aim_of(resistor, strips, pads):
     return sum(xs) / len(xs) if xs else 0.0
 
 
-def lay_resistors(schematic, rows, strips, pads, cursor):
+def lay_resistors(schematic, rows, strips, pads, cursor, before=None):
     """Lay every lower-lane resistor along the lower half where no NMOS stands, in the order of their
-    nets' places, each in the first free stretch right of the last; implants of neighbours of one
-    model abut."""
+    nets' places, each in the first free stretch right of the last, which is of model `before` for
+    the first; implants of neighbours of one model abut."""
     resistors = [item for item in schematic.resistors if lane_of(item) == "lower"]
     if not resistors:
         return []
@@ -1207,7 +1209,7 @@ def lay_resistors(schematic, rows, strips, pads, cursor):
         bottom, top = lane_span("lower", resistor.w)
 
         # take the first free stretch of the lane right of the last resistor that holds it
-        start = snap_up(cursor + model_gap(laid[-1].resistor.model if laid else None, resistor.model))
+        start = snap_up(cursor + model_gap(laid[-1].resistor.model if laid else before, resistor.model))
         moved = True
         while moved:
             moved = False

@@ -310,6 +310,17 @@ def test_rppd_and_rhigh_in_one_lane_keep_their_implants_apart():
     assert place.model_gap(None, "rppd") == 0
 
 
+@pytest.mark.parametrize("groups", [(("XMN", "XRP"), ("XMP", "XRH")), (("XMN", "XRH"), ("XMP", "XRP"))],
+                         ids=["rppd_first", "rhigh_first"])
+def test_rppd_and_rhigh_of_two_groups_keep_their_implants_apart(groups):
+    placement = place.place(place.read_schematic(CASES / "rppd_mixed.spice"), groups=groups)
+    laid = sorted(placement.resistors, key=lambda item: item.x0)
+    spans = [place.resistor_span(item) for item in laid]
+    print(f"{[item.resistor.model for item in laid]}: implants {spans}")
+    assert laid[0].resistor.model != laid[1].resistor.model
+    assert spans[1][0] - spans[0][1] >= max(rules.rule("pSD.b"), rules.rule("EXTB.b")) - 1e-9
+
+
 def test_rppd_heads_keep_rppd_c_exactly():
     placement = placed("rppd_upper")
     (item,) = placement.resistors
