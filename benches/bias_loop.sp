@@ -1,6 +1,7 @@
 * bias_loop: power-up, late IREF and small-step response of the replica loop, with no load and the full load
+* the bias cell as signoff extracts it from its layout (make extract), the muxes on their schematic
 .include ../cells/bs_mcml_mux2.spice
-.include ../cells/bs_mcml_bias.spice
+.include ../build/extracted/bs_mcml_bias.spice
 
 * supply ramp at power-up
 vdd VDD 0 pwl(0 0 10n {vdd})

@@ -6,7 +6,10 @@ import time
 from pathlib import Path
 
 from blocksynth import lef, layout
-from blocksynth.cells.static import RECIPES, chosen
+from blocksynth.cells import mcml, static
+
+# every static cell, and the SRMCML cells that route: the mux does not yet (signoff/pending)
+RECIPES = {**static.RECIPES, mcml.BS_MCML_BIAS.name: mcml.BS_MCML_BIAS}
 
 
 def write_gds(drawing, gds):
@@ -36,7 +39,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", default="build", help="build folder")
     args = parser.parse_args(argv)
-    names = chosen(parser, args.cells)
+    names = static.chosen(parser, args.cells, RECIPES)
     build_dir = Path(args.build)
 
     # write the site once, then each cell

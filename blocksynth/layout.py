@@ -44,6 +44,8 @@ class Recipe:
     schematic_path: str = ""
     kit: str = KIT
     family: str = "static"
+    # the ports the cell drives, where the schematic cannot tell: a current input reaches a drain
+    outputs: tuple = ()
 
     @property
     def metal3(self):

@@ -1,5 +1,6 @@
-"""Mux width by half."""
+"""SRMCML cell width by half."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from blocksynth import place, route  # noqa: E402
-from blocksynth.cells.mcml import BS_MCML_MUX2  # noqa: E402
+from blocksynth.cells.mcml import BS_MCML_BIAS, BS_MCML_MUX2  # noqa: E402
 from blocksynth.template import TEMPLATE  # noqa: E402
 
 # each half: its MOS row and its resistor lane
@@ -48,8 +49,15 @@ def breakdown(placement):
     return result
 
 
-def main():
-    recipe = BS_MCML_MUX2
+# the SRMCML cells whose placement the study can break down
+CELLS = {recipe.name: recipe for recipe in (BS_MCML_MUX2, BS_MCML_BIAS)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Break an SRMCML cell's placed width down by half.")
+    parser.add_argument("cell", nargs="?", default=BS_MCML_MUX2.name, choices=sorted(CELLS),
+                        help="the cell to place (default: %(default)s)")
+    recipe = CELLS[parser.parse_args(argv).cell]
     print(f"placing {recipe.name}", flush=True)
     placement = place.place(recipe.schematic(), recipe.sites, groups=recipe.groups, ties=recipe.own_ties)
     print(f"{placement.sites} sites, {placement.width:.2f} um")

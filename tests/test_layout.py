@@ -355,3 +355,32 @@ def test_rppd_draws_pSD_without_nSD_and_rhigh_both():
             assert (body & nsd).is_empty() and nsd.interacting(body).is_empty()
         else:
             assert (body - nsd).is_empty()
+
+
+def test_block_abstract_takes_the_recipes_outputs_and_no_site():
+    drawing, cell = build(RECIPES["bs_inv_1"])
+    block = dataclasses.replace(RECIPES["bs_inv_1"], role="block", outputs=("A",))
+    text = lef.write(block, cell)
+    print("bs_inv_1 drawn, abstracted as a block whose output is A")
+    assert "CLASS BLOCK ;" in text and "SITE" not in text
+    assert "PIN A\n    DIRECTION OUTPUT" in text and "PIN Y\n    DIRECTION INPUT" in text
+
+
+def test_block_abstract_with_an_unknown_output_fails():
+    drawing, cell = build(RECIPES["bs_inv_1"])
+    block = dataclasses.replace(RECIPES["bs_inv_1"], role="block", outputs=("Q",))
+    with pytest.raises(lef.AbstractError, match="outputs Q are no ports"):
+        lef.write(block, cell)
+
+
+def test_bias_abstract_drives_its_bias_pins_over_the_full_width():
+    text = (Path(__file__).parents[1] / "lef" / "bs_mcml_bias.lef").read_text()
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    width = float(size.group(1))
+    print(f"bs_mcml_bias abstract: {width} x {size.group(2)} um")
+    assert "CLASS BLOCK ;" in text and "\n  SITE" not in text
+    for port, direction in (("IREF", "INPUT"), ("VRFN", "OUTPUT"), ("VRFP", "OUTPUT")):
+        assert f"PIN {port}\n    DIRECTION {direction}" in text
+    for port in ("VRFN", "VRFP"):
+        block = text.split(f"PIN {port}\n")[1].split(f"END {port}")[0]
+        assert f"RECT 0.000" in block and f"{width:.3f}" in block

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from blocksynth import place
-from blocksynth.cells.mcml import BS_MCML_MUX2
+from blocksynth.cells.mcml import BS_MCML_BIAS, BS_MCML_MUX2
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("mux_breakdown", ROOT / "studies" / "mux_breakdown.py")
@@ -46,3 +46,31 @@ def test_upper_lane_holds_the_four_load_resistor_bodies():
     assert figures["upper"]["resistor_count"] == 4
     assert figures["upper"]["resistors"] == pytest.approx(4 * 4.9 / 0.48, abs=0.01)
     assert figures["lower"]["resistors"] == pytest.approx((6.0 + 5.0 + 5.0) / 0.48, abs=0.01)
+
+
+@pytest.fixture(scope="module")
+def bias():
+    print("placing bs_mcml_bias with its own ties")
+    return place.place(BS_MCML_BIAS.schematic(), BS_MCML_BIAS.sites, groups=BS_MCML_BIAS.groups, ties=True)
+
+
+def test_bias_lower_lane_holds_its_eight_resistor_bodies(bias):
+    # hand figure: 5 + 0.96 + 4.9 + 5 + 5 + 5 um of rhigh and 2 x 19.6 um of rppd are 65.06 um, or 135.54 sites
+    figures = study.breakdown(bias)
+    print(f"{bias.sites} sites: {figures}")
+    assert figures["lower"]["resistor_count"] == 8 and figures["upper"]["resistor_count"] == 0
+    assert figures["lower"]["resistors"] == pytest.approx(65.06 / 0.48, abs=0.01)
+    models = sorted(item.resistor.model for item in bias.resistors)
+    assert models == ["rhigh"] * 6 + ["rppd"] * 2
+
+
+def test_bias_places_with_every_active_in_reach_of_a_tie(bias):
+    ties = sorted((tie.row, tie.x0) for tie in bias.ties)
+    print(f"ties: {ties}")
+    assert place.uncovered(bias) == []
+    assert {tie.row for tie in bias.ties} == {"n", "p"}
+
+
+def test_breakdown_names_an_unknown_cell():
+    with pytest.raises(SystemExit):
+        study.main(["nokit"])

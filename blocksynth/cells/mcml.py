@@ -19,4 +19,22 @@ BS_MCML_MUX2 = Recipe(
     ),
 )
 
+BS_MCML_BIAS = Recipe(
+    name="bs_mcml_bias",
+    footprint="mcml_bias",
+    function="VRFN and VRFP for up to 32 SRMCML tails from a 20 uA IREF",
+    family="srmcml",
+    role="block",
+    outputs=("VRFN", "VRFP"),
+    # the reference slice with R_ref, its tail and the reference diode, under the compensation capacitor's
+    # PMOS; the replica of stage 2 with its resistors; the amplifier's tail bias and input pair; then its
+    # output mirrors, the cascode and the sixteen output copies
+    groups=(
+        ("XMHF", "XRF1", "XRF2", "XMTF", "XRTF", "XMD", "XRD", "XRN", "XMC"),
+        ("XMHR", "XMLR", "XRLR", "XMUR", "XMSR", "XMTR", "XRTR"),
+        ("XMB1", "XRB1", "XMB2", "XMB3", "XMB4", "XMTA", "XMA1", "XMA2", "XMA3", "XMA4"),
+        ("XMA7", "XMA8", "XMA9", "XMS1", "XMB5") + tuple(f"XMO{index}" for index in range(1, 17)),
+    ),
+)
+
 RECIPES = {recipe.name: recipe for recipe in (BS_MCML_MUX2,)}

@@ -41,9 +41,9 @@ BS_BUF_1 = Recipe(
 RECIPES = {recipe.name: recipe for recipe in (BS_TAP, BS_FILL_1, BS_INV_1, BS_BUF_1)}
 
 
-def chosen(parser, names):
-    """The named cells, or every cell; an unknown name stops the command."""
-    unknown = [name for name in names if name not in RECIPES]
+def chosen(parser, names, recipes=RECIPES):
+    """The named cells, or every cell of the recipes; an unknown name stops the command."""
+    unknown = [name for name in names if name not in recipes]
     if unknown:
         parser.error(f"no recipe for {', '.join(unknown)}")
-    return list(names) or sorted(RECIPES)
+    return list(names) or sorted(recipes)
