@@ -793,6 +793,16 @@ def fingers_of(schematic):
     return fingers
 
 
+def unstated_folds(schematic):
+    """Devices folded into more or fewer fingers than their ng states, each as (name, ng, fingers). The
+    kit's model takes ng as the finger count, so such a schematic simulates other fingers than are drawn."""
+    counts = {}
+    for finger in fingers_of(schematic):
+        counts[finger.device.name] = counts.get(finger.device.name, 0) + 1
+    return [(device.name, device.ng, counts[device.name]) for device in schematic.devices
+            if device.ng != counts[device.name]]
+
+
 def split_width(w, count):
     """Widths of count fingers on the grid that add up to w, the wider ones in the middle."""
     steps = w / grid()

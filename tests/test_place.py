@@ -588,3 +588,26 @@ def test_mux_weak_paths_get_dogbones():
     assert sorted(weak) == ["XMWN", "XMWP"]
     assert all(len(heights) == 2 for heights in weak.values())
     assert min(min(heights) for heights in weak.values()) >= rules.rule("Cnt.a") + 2 * rules.rule("Cnt.c") - 1e-9
+
+
+def test_every_library_schematic_states_the_fingers_it_is_drawn_with():
+    # a device folded into more fingers than its ng simulates as one wide finger, and the model's
+    # narrow-width effect then parts the schematic from the extracted layout (design review F26)
+    from blocksynth.cells.mcml import BS_MCML_BIAS
+    from blocksynth.cells.mcml import RECIPES as MCML
+    from blocksynth.cells.static import RECIPES as STATIC
+
+    recipes = {**STATIC, **MCML, BS_MCML_BIAS.name: BS_MCML_BIAS}
+    unstated = {name: place.unstated_folds(recipe.schematic()) for name, recipe in sorted(recipes.items())}
+    print(f"{len(recipes)} cells read; unstated folds: {unstated}")
+    assert all(not folds for folds in unstated.values())
+
+
+@pytest.mark.parametrize("ng, folds", [(1, [("XMN", 1, 3)]), (3, []), (4, [])], ids=["unstated", "stated", "more"])
+def test_an_unstated_fold_is_found(tmp_path, ng, folds):
+    path = tmp_path / "wide.spice"
+    path.write_text(f".subckt wide A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=2u l=1u ng={ng}\n"
+                    "XMP Y A VDD VDD sg13_lv_pmos w=0.89u l=0.13u ng=1\n.ends wide\n")
+    found = place.unstated_folds(place.read_schematic(path))
+    print(f"a 2 um NMOS with ng={ng}: {found}")
+    assert found == folds
