@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the five rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third, rows Q1 to Q5 from the fourth and rows U1 to U5 from the fifth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, rows F14 and F15 while it was laid out in two resistor lanes, rows F16 and F17 when it was first routed and drawn in them, row F18 when the block's taps moved to 35 um, and rows S1 to S7 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the five rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third, rows Q1 to Q5 from the fourth and rows U1 to U5 from the fifth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, rows F14 and F15 while it was laid out in two resistor lanes, rows F16 and F17 when it was first routed and drawn in them, row F18 when the block's taps moved to 35 um, rows F19 to F26 when the bias cell was first placed, routed and signed off, and rows S1 to S7 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,43 @@ This table keeps the findings of the five rounds of the architecture's design re
      - medium
      - Not fixed. The block leaves the row under the bias cell to static cells. A core that keeps an SRMCML row needs one row more than it would without the bias cell.
      - ``tests/test_wide_block.py::test_block_in_the_last_row_costs_no_row_its_free_run``, a listed miss (strict xfail), from the run of ``studies/wide_block_rows.py`` (``doc/block.md``, "Wide blocks").
+   * - F19
+     - The bias cell's compensation capacitor XMC, a 40/1 um PMOS, folds into 45 fingers of 0.89 um that share VDD strips over about 62 um. A tie could stand only at a row's start, at a break or at its end, and none of these brings the middle of XMC within LU.a, so the placer stopped with "no start, break or end of the p row puts a tie within 20.0 um of XMC".
+     - high
+     - Where no start, break or end reaches, a tie splits a strip that two fingers share on the row's own rail, VSS in the NMOS row and VDD in the PMOS row, and each side keeps a contacted strip of its own. A strip of any other net is never split. The fallback runs only where the old slots do not reach, so the mux, the static cells and the other placement cases keep their placements.
+     - ``tests/test_ties.py::test_long_device_takes_ties_in_split_rail_strips`` (both rows), ``test_long_device_without_rail_strips_fails`` and ``test_tie_splits_only_a_rail_strip``, and signoff ``drc`` and ``lvs`` of ``tie_split`` through ``signoff/cases.toml``.
+   * - F20
+     - The negotiation router walked a path's own run on its layer back to the via that entered the layer by recursion, a step a call. On the bias cell, 380 sites wide, a straight run took more steps than Python's recursion limit, and the first round stopped with a RecursionError.
+     - high
+     - The walk is a loop: it goes back to a state whose run is known, then builds the run forward.
+     - ``tests/test_route_search.py::test_a_run_longer_than_the_recursion_limit_is_walked``, which fails on the recursive walk.
+   * - F21
+     - A negotiation whose nets no longer crossed still stopped the cell when its last pass found a gap under the space, or a piece under the least area, that no legal box could close. The bias cell reached no crossing in 11 rounds with the recipe's groups and 24 rounds with another grouping, and both runs stopped there ("nb: no room to mend Metal1 at (102.530, 1.575)").
+     - high
+     - Such a gap counts as a crossing: the steps of every net within reach of it gain history, its net goes first, and the next round routes every net again. A mend is drawn as a wire of its net, so the rip-up takes it. The bias cell then routed in 13 rounds, and in 17 rounds on its final placement.
+     - ``tests/test_route_metal3.py::test_a_gap_no_mend_closes_is_routed_again``, ``test_a_gap_no_mend_closes_in_the_last_round_fails``, ``test_a_finish_error_without_a_place_stops_at_once`` and ``test_a_mend_goes_with_its_net_on_rip_up`` (which fails on a mend drawn as a fixed shape).
+   * - F22
+     - Resistors of one model abut their implants, and an ``rppd`` keeps pSD.b from an ``rhigh``, but the gap was kept only between neighbours of one group. In the bias cell the last ``rppd`` of R_ref (group 1) and the replica's ``rhigh`` (group 2) abutted, their EXTBlock and implants merged, and the kit's deck read the ``rppd`` heads as ``rhigh`` heads: Rhi.d at three heads and Rppd.c at two.
+     - high
+     - The lane's last resistor so far, across groups, decides the gap before the next one.
+     - ``tests/test_place.py::test_rppd_and_rhigh_of_two_groups_keep_their_implants_apart`` in both orders, and signoff ``drc`` of ``bs_mcml_bias``.
+   * - F23
+     - The router priced a via that overlapped another via of its own net as a crossing of its own net, which no round counts, so two Via1 cuts of one net stood 0.12 um apart and drew one 0.31 um cut (V1.a) in the bias cell.
+     - high
+     - A via within the space of another via of its own net or its access stack is refused, not priced.
+     - ``tests/test_route_metal3.py::test_a_via_over_its_own_nets_via_is_no_crossing`` for its own net, its access stack and another net, and signoff ``drc`` of ``bs_mcml_bias``.
+   * - F24
+     - Two Via1 cuts of different nets stood exactly V1.b (0.22 um) apart, one on the VRFP track and one on the Metal2 row below it. The kit's deck passes that, but Magic reads the kit's via layers with a closing of 0.11 um (``ihp-sg13g2-cifin.tech``: grow 5, grow 105, shrink 105), which joins cuts up to 0.22 um apart into one contact. signoff's extraction then joined R_ref's two ends to VRFP, and ``lvs`` failed with 21 nets against 24. The kit's KLayout LVS extracted the same drawing with every net apart. ``magic`` ``select short`` found the path.
+     - high
+     - The router keeps Via1 and Via2 cuts one grid step past V1.b and Vn.b, from cuts of its own net too. This is stricter than the deck, and no check was changed. The static cells' routes and LEFs are unchanged.
+     - ``tests/test_route_metal3.py::test_cuts_of_two_nets_keep_a_step_past_the_least_space`` for Via1 and Via2, and signoff ``lvs`` of ``bs_mcml_bias`` (47 devices and 5 ports match).
+   * - F25
+     - The bias cell places in 386 sites (185.28 um) with ten ties of its own, against the architecture's estimate of about 130 um. Its lower half holds 139.4 sites of NMOS and 135.5 sites of resistor bodies (six ``rhigh`` and R_ref's two 19.6 um ``rppd`` segments), and its upper half 233.9 sites of PMOS, of which XMC's 45 fingers take about 62 um. The estimate counted neither XMC nor the eight output copies on each mirror side that the second sizing pass added.
+     - low
+     - Not fixed. The cell is a block with its wells tied inside, so its width costs area only: 545 um2, or 34.0 um2 a mux for 16 muxes, against the 24 um2 of the estimate. One row with one gate band cannot hold it in much under 280 sites, because its lower half alone holds about 277 sites of content.
+     - ``tests/test_mux_breakdown.py::test_bias_lower_lane_holds_its_eight_resistor_bodies`` (hand figure 65.06 um of bodies) and ``test_bias_places_with_every_active_in_reach_of_a_tie``; README, "The bias cell".
+   * - F26
+     - The kit's MOS model takes ``ng`` as the finger count, and a narrow finger carries less current for its width. The schematics stated no fingers, so the benches ran each device as one wide finger while the layout folds it. The extracted bias cell gave VRFN 0.924 V and VRFP 0.243 V at ss against 0.912 and 0.210 V on the schematic. With the fingers stated, the loop's phase margin at ss with no load fell from 48.7 to 39.5 degrees on the schematic and to 33.6 degrees after extraction, against 45, and the swing's sensitivity at ss rose from 1.38 to 1.64 V/V, against 1.5.
+     - high
+     - Each schematic device of the SRMCML cells states ``ng`` as the fingers it is drawn with, and the placer lists a device drawn in more fingers than its stated ``ng``. The extracted bias cell's VRFN and VRFP then equal the schematic's. The compensation and the replica are not yet sized again for the narrow fingers, so the two rows stay open.
+     - ``tests/test_place.py::test_every_library_schematic_states_the_fingers_it_is_drawn_with`` and ``test_an_unstated_fold_is_found``; ``blocksynth:spec:bias_phase_margin/schematic`` and ``blocksynth:spec:mcml_swing_sensitivity/schematic`` in ``signoff/pending``, from signoff's spec check of 2026-12-24 on the schematics as committed at 1f8417d (``studies/mcml_sizing.md``, "After the bias cell's extraction").

@@ -2,7 +2,7 @@
 
 blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a recipe of a few lines in `blocksynth/cells/`. The synthesiser derives the placement from the schematic, draws the kit's devices and wires them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
 
-Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` and its bias cell `bs_mcml_bias` exist as sized schematics with their benches, but not yet as layouts. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
+Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` exists as a sized schematic with its benches, but not yet as a layout. Its bias cell `bs_mcml_bias` is drawn as a block with its LEF and passes signoff's layout checks, and has no Liberty or datasheet yet. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -61,7 +61,7 @@ The sizes below are read from the committed LEF in `lef/` and from the kit's `sg
 
 A recipe names what the schematic cannot say: the function, the kit counterpart, the role, the footprint, the sites of a cell with no devices, and groups of device names that stay together. It holds no coordinate. `blocksynth/place.py` reads `cells/CELL.spice` and places the devices:
 
-- Each device is split into fingers no wider than its row allows (0.86 um of NMOS, 0.89 um of PMOS), and never into fewer than its `ng`. A PMOS finger stops where its gate's end cap keeps half of Gat.b from the VDD edge, because the row above is flipped about that edge and its end caps stand at the same height. pSD.i alone would allow 1.02 um. Where the width does not divide on the 0.005 um grid, the middle fingers are one grid step wider (2 um in three fingers is 0.665, 0.67 and 0.665 um).
+- Each device is split into fingers no wider than its row allows (0.86 um of NMOS, 0.89 um of PMOS), and never into fewer than its `ng`. A schematic states as `ng` the fingers its device is drawn with, because the kit's model takes `ng` as the finger count and narrow fingers carry less current for their width (design review F26); `place.unstated_folds` lists a device drawn in more fingers than its `ng`, and a test holds every library schematic to none. A PMOS finger stops where its gate's end cap keeps half of Gat.b from the VDD edge, because the row above is flipped about that edge and its end caps stand at the same height. pSD.i alone would allow 1.02 um. Where the width does not divide on the 0.005 um grid, the middle fingers are one grid step wider (2 um in three fingers is 0.665, 0.67 and 0.665 um).
 - Each NMOS finger is paired with a PMOS finger on the same gate net, so that both sit in one column.
 - A search orders both rows so that neighbours share a source or drain strip, with the fewest breaks. A quick pass that tries the cheapest move first sets a bound, and a second pass visits the schematic's devices in order and keeps the first order within that bound, so a rebuild is byte-equal.
 - The recipe's groups are placed left to right, each ordered on its own. Devices that no group names come last.
@@ -99,14 +99,16 @@ The mux does not route yet either. With the faster search, the jogs, the six Met
 
 ### The bias cell
 
-`bs_mcml_bias` has a recipe in `blocksynth/cells/mcml.py` with no groups, and the synthesiser places it from `cells/bs_mcml_bias.spice` as sized. Its six `rhigh` and the two 19.6 um `rppd` segments of R_ref have their bodies on VSS and lie in the lower lane. The compensation capacitor XMC, a 40/1 um PMOS, folds into 45 fingers of 0.89 um, which share VDD strips over about 62 um. No start, break or end of the PMOS row reaches its middle, so two of the cell's five well ties stand in split VDD strips inside it. With four substrate and five well ties the cell is placed in 380 sites (182.40 um), against the architecture's estimate of about 130 um. That estimate had one lane and counted neither XMC nor the eight output copies on each mirror side. The width breakdown, from `python3 studies/mux_breakdown.py bs_mcml_bias` at ea16b4b, is:
+`bs_mcml_bias` has a recipe in `blocksynth/cells/mcml.py` whose four groups run, from the left, the reference slice (R_ref, its tail and the reference diode) under the compensation capacitor XMC, the replica of stage 2 with its resistors, the amplifier's tail bias and input pair, and then its output mirrors, the cascode and the sixteen output copies. The synthesiser places it from `cells/bs_mcml_bias.spice` as sized. Its six `rhigh` and the two 19.6 um `rppd` segments of R_ref have their bodies on VSS and lie in the lower lane. XMC, a 40/1 um PMOS, folds into 45 fingers of 0.89 um, which share VDD strips over about 62 um. No start, break or end of the PMOS row reaches the middle of XMC, so a well tie stands in a split VDD strip inside it. With four substrate and six well ties the cell is placed in 386 sites (185.28 um), against the architecture's estimate of about 130 um. That estimate had one lane and counted neither XMC nor the eight output copies on each mirror side. The width breakdown, from `python3 studies/mux_breakdown.py bs_mcml_bias` at ca8ad22, is:
 
 | half | MOS | resistors | ties | empty |
 |---|---|---|---|---|
-| lower (NMOS row and lower lane) | 140.7 sites | 135.5 sites (8 in the lower lane) | 2.5 sites (4) | 101.3 sites |
-| upper (PMOS row and upper lane) | 233.9 sites | 0.0 sites | 3.1 sites (5) | 143.0 sites |
+| lower (NMOS row and lower lane) | 139.4 sites | 135.5 sites (8 in the lower lane) | 2.5 sites (4) | 108.6 sites |
+| upper (PMOS row and upper lane) | 233.9 sites | 0.0 sites | 3.7 sites (6) | 148.3 sites |
 
-The lower half's content alone is 279 sites, so one row with one gate band cannot hold the cell in much under 280 sites. The cell is a block with its wells tied inside, so its width costs area but needs no free run between taps: 182.40 x 2.94 um is 536 um2, or 33.5 um2 for each of 16 muxes.
+The lower half's content alone is about 277 sites, so one row with one gate band cannot hold the cell in much under 280 sites. The cell is a block with its wells tied inside, so its width costs area but needs no free run between taps: 185.28 x 2.94 um is 545 um2, or 34.0 um2 for each of 16 muxes.
+
+It routes on Metal1 to Metal3 by negotiation in 17 rounds, in 374 s on one core (a build on 2026-12-24 of the working tree that ca8ad22 committed). Without groups the placement takes 380 sites, and 46 rounds left 20 nets crossing before the run was stopped; with the recipe's groups the nets cross each other over shorter spans. `make cells` builds the cell with the library, and `lef/bs_mcml_bias.lef` is its abstract: CLASS BLOCK with no site, IREF an input on Metal1 and Metal2, VRFN and VRFP outputs on their Metal2 tracks over the full width. signoff judges it as a block (`row = false`): `drc` finds no violation, `lvs` matches 47 devices and 5 ports, `pex` finds 213 fF of wiring, and `lef` and `original` pass (2026-12-24, on the drawing built from the working tree that ca8ad22 committed). It has no logic, so the `bias_loop` bench stands in for `logic` and `arcs`, and that bench now runs on the netlist that `signoff extract` writes from the layout, with the 16 muxes still on their schematic. The block does not yet place the bias cell, and its Liberty, with `max_capacitance` on VRFN and VRFP, and its datasheet are not built yet (`signoff/pending`).
 
 ### Placement test cases
 

@@ -226,12 +226,31 @@ Both runs took 1067 samples (571 in case `sleep`, 248 each in `steady` and `powe
 
 `dv_min_v` and `dv_max_v` equal the figures of the 15 instances at 193e527 (section "Load resistors on VDD") to the millivolt at every corner, within 0.35 mV of the rounded table. Each run took 1.5 to 1.8 minutes on one core. The case rows of the table under Figures come from 0d79417, before the load resistors' bodies moved to VDD and the deck to `reltol` 1e-4, and they differ from these by up to 4.4 mV (`sleep` and `steady` at ss, 0.450 against 0.4456 V).
 
+## After the bias cell's extraction
+
+The bias cell now has a layout (README, "The bias cell"), and the `bias_loop`, swing and neighbour benches run on the netlist that `signoff extract` writes from it, with the 16 muxes still on their schematic. The kit's MOS model takes `ng` as the finger count, and narrow fingers carry less current for their width. The first extraction gave VRFN 0.924 V and VRFP 0.243 V at ss, against 0.912 and 0.210 V on the schematic, which stated no fingers. Once each schematic device stated the fingers it is drawn with (1f8417d), the schematic gave the extracted figures again, so the difference came from the fingers and not from the wiring (design review F26).
+
+signoff's spec check of 2026-12-24 on the schematics as committed at 1f8417d (`signoff run --only spec`, 542 s) read these rows:
+
+| row | tt | ss | ff | limit | before `ng` was stated |
+|---|---|---|---|---|---|
+| `bias_phase_margin`, no load (degrees) | 72.4 | 33.6 | 71.7 | at least 45 | 48.7 at ss |
+| `bias_phase_margin`, full load (degrees) | | 71.3 | | at least 45 | |
+| `bias_settle` (ns) | 160.2 | 223.5 | 141.0 | at most 200 | 218.9 at tt, 229.4 at ss |
+| `mcml_swing_sensitivity` (V/V) | 0.93 | 1.64 | 1.02 | at most 1.5 | 1.38 at ss |
+| `mcml_swing_min` (V) | | | 0.347 | at least 0.32 | 0.349 |
+| `mcml_swing_max` (V) | | 0.469 | | at most 0.48 | 0.470 |
+| `header_drop` (mV) | | 17.2 | | at most 30 | 17.7 |
+
+On the bias cell's schematic with its drawn fingers the ss margin with no load is 39.5 degrees and the ss settle 214.8 ns (`signoff sim --schematic`, the same day), so the narrow fingers take about 9 degrees and the cell's 213 fF of wiring about 6 more. The margin, the settle at ss and the sensitivity at ss now miss, and each is a row in `signoff/pending`. The compensation and the replica are not yet sized again for the narrow fingers.
+
 ## Still open
 
-- `bias_settle` misses at tt (218.9 ns) and ss (229.4 ns) since the tail dummies were added, and it is a row in `signoff/pending`.
+- `bias_phase_margin` misses at ss with no load after extraction (33.6 degrees), and `mcml_swing_sensitivity` at ss (1.64 V/V), since the schematics state their fingers (section "After the bias cell's extraction").
+- `bias_settle` misses at ss (223.5 ns after extraction), and it is a row in `signoff/pending`.
 - The loop's error is cut, not removed: -7.6 mV at tt, -3.7 mV at ss and +0.2 mV at ff. An exact hold of the mirror diode's drain makes the settling miss further.
-- The mux grows to 180 sites (86.4 um), past the block's tap gap of 126 sites (design review S7). The bias cell's width was not placed again.
+- The mux grows to 180 sites (86.4 um), past the block's tap gap of 126 sites (design review S7). The bias cell is placed in 386 sites (design review F25).
 - IREF sits at 0.914 V at ss, which leaves the current reference 0.17 V of VDD. No row checks that headroom.
 - The current line to each cell (section "Second pass: the sensitivity") is a proposal only.
-- Every row is held to the schematic only. The layouts, extraction and the swing after extraction come with the layout of each cell.
+- The mux is held to its schematic only. Its extraction and the swing after it come with its layout.
 - The energy-model proof (`eav`), the header study and the ebuf are not part of this study.
