@@ -52,9 +52,10 @@ cases: $(VENV)/installed | tools
 	$(PYTHON) -m blocksynth.cases
 	signoff run signoff/cases.toml --only drc,lvs
 
-# simulate every arc, capacitance and leakage state at the three corners
+# simulate every arc, capacitance and leakage state at the three corners, and the bias cell at its full load
 characterise: extract
 	$(PYTHON) -m blocksynth.characterise --jobs $(JOBS)
+	$(PYTHON) -m blocksynth.bias --jobs $(JOBS)
 
 # write the corner libraries and the Verilog models into build/
 libs: characterise

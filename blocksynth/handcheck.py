@@ -4,9 +4,10 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass
+from types import SimpleNamespace
 from pathlib import Path
 
-from blocksynth import characterise, liberty
+from blocksynth import bias, characterise, liberty, place
 from blocksynth.cells.static import RECIPES
 from blocksynth.rules import kit_root
 
@@ -25,6 +26,16 @@ ENTRY = (2, 2)
 CAPACITANCE_BAND = (0.67, 1.5)
 ENERGY_TOLERANCE = 0.10
 LEAKAGE_TOLERANCE = 0.02
+
+
+# the bias cell's figures: its supply current by hand, its voltages and its load's pin charge in second decks
+BIAS_SCHEMATIC = Path("cells", f"{bias.CELL}.spice")
+SUPPLY_BAND = (0.67, 1.5)
+BIAS_VOLTAGE_TOLERANCE = 0.02
+PIN_TOLERANCE = 0.10
+STEP_V = 0.01
+STEP_AT_NS = 10.0
+SETTLE_NS = 300.0
 
 
 class HandCheckError(RuntimeError):
@@ -192,6 +203,157 @@ def checks(lib_folder, build, netlist, kit_model=None):
     return results
 
 
+def mirror_branches(schematic, iref):
+    """VDD current of each branch of the bias cell by hand, as copies of IREF by W/L with every mirror saturated, in A."""
+    devices = {device.name: device for device in schematic.devices}
+
+    def ratio(copy, reference):
+        for name in (copy, reference):
+            if name not in devices:
+                raise HandCheckError(f"{schematic.name}: no device {name} for the hand sum")
+        return (devices[copy].w / devices[copy].l) / (devices[reference].w / devices[reference].l)
+
+    # the replica, reference and tail-bias branches copy the diode XMD
+    replica = iref * ratio("XMTR", "XMD")
+    reference = iref * ratio("XMTF", "XMD")
+    tail_bias = iref * ratio("XMB1", "XMD")
+
+    # XMB2 carries XMB1's current and feeds the amplifier's tail and the cascode's shift
+    amplifier_bias = tail_bias * ratio("XMB3", "XMB2")
+    tail = amplifier_bias * ratio("XMTA", "XMB4")
+    shift = tail_bias * ratio("XMB5", "XMB2")
+
+    # each side of the pair carries half the tail; XMA7 copies XMA3, the PMOS output copies copy XMA4
+    output_copies = [device for device in schematic.devices if device.name.startswith("XMO") and device.gate == "pr"]
+    if not output_copies:
+        raise HandCheckError(f"{schematic.name}: no PMOS output copy on pr for the hand sum")
+    output = sum(tail / 2 * ratio(device.name, "XMA4") for device in output_copies)
+    return [
+        ("replica XMTR", replica), ("reference XMTF", reference), ("tail bias XMB1", tail_bias),
+        ("amplifier bias XMB3", amplifier_bias), ("amplifier tail XMTA", tail), ("cascode shift XMB5", shift),
+        ("mirror XMA7", tail / 2 * ratio("XMA7", "XMA3")), (f"{len(output_copies)} output copies", output),
+    ]
+
+
+def bias_voltage_deck(corner, netlist, ports):
+    """Operating point of the extracted bias cell alone with IREF; the load's gates draw no current."""
+    lines = [
+        f"* {bias.CELL} voltages without a load, second simulation at {corner.name}",
+        *corner.model_lines(),
+        f".temp {corner.temp:g}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"x1 {' '.join(ports)} {bias.CELL}",
+        f"vsupply VDD 0 {corner.vdd:g}",
+        "vground VSS 0 0",
+        f"vref REF 0 {corner.vdd:g}",
+        f"iref REF IREF {bias.IREF_A:g}",
+        ".control",
+        "set numdgt=10",
+        "op",
+        "let vrfn = v(VRFN)",
+        "let vrfp = v(VRFP)",
+        'echo "VRFN $&vrfn"',
+        'echo "VRFP $&vrfp"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pin_charge_deck(corner, schematic, net, state, voltages):
+    """Charge into one bias pin of a mux schematic over a small step, the other pin held at its bias voltage."""
+    vdd = corner.vdd
+    start, end = STEP_AT_NS * 1e-9, (STEP_AT_NS + 1) * 1e-9
+    active = "VDD" if state == "awake" else "0"
+    held = {name: f"v{name.lower()} {name} 0 {voltages[name]:g}" for name in bias.BIAS_NETS}
+    held[net] = (f"vstep {net} 0 pwl(0 {voltages[net]:g} {start:g} {voltages[net]:g} "
+                 f"{end:g} {voltages[net] + STEP_V:g})")
+    lines = [
+        f"* {bias.LOAD_CELL} {net} charge over a {STEP_V * 1e3:g} mV step, {state}, second simulation at {corner.name}",
+        *corner.model_lines(),
+        f".temp {corner.temp:g}",
+        f'.include "{Path(schematic).resolve()}"',
+        f"vsupply VDD 0 {vdd:g}",
+        "vground VSS 0 0",
+        f"vhigh hi 0 {vdd - bias.HIGH_BELOW_VDD:g}",
+        f"vlow lo 0 {vdd - bias.LOW_BELOW_VDD:g}",
+        *held.values(),
+        f"x1 lo hi hi {active} Z ZN VRFN VRFP VDD VSS {bias.LOAD_CELL}",
+        ".control",
+        "set numdgt=10",
+        f"tran 0.02n {SETTLE_NS:g}n",
+        f"meas tran idle avg i(vstep) from=1n to={STEP_AT_NS - 1:g}n",
+        f"meas tran moved integ i(vstep) from={STEP_AT_NS - 5:g}n to={SETTLE_NS:g}n",
+        f"let charge = -(moved - idle * {(SETTLE_NS - STEP_AT_NS + 5) * 1e-9:g})",
+        'echo "CHARGE $&charge"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bias_checks(lib_folder, build, netlist, schematic=bias.SCHEMATIC, bias_schematic=BIAS_SCHEMATIC, kit_model=None):
+    """The typical bias library's supply current by hand, and its voltages and load pin capacitance by second decks."""
+    corner = next(entry for entry in characterise.read_corners() if entry.process == "tt")
+    name = f"{bias.library_name(corner)}.lib"
+    cell = liberty.read(Path(lib_folder) / name).one("cell", bias.CELL)
+    folder = Path(build) / "handcheck"
+    results = []
+
+    # supply current from the library's power against the mirror copies of IREF
+    try:
+        drawn = place.read_schematic(bias_schematic)
+    except place.PlaceError as error:
+        raise HandCheckError(str(error)) from error
+    branches = mirror_branches(drawn, bias.IREF_A)
+    supply = float(cell.attributes["cell_leakage_power"]) / corner.vdd * 1e-6
+    results.append(Check(
+        "bias cell VDD current", supply, sum(amps for _, amps in branches) * 1e6, "uA",
+        "copies of IREF by W/L with every mirror saturated: "
+        + ", ".join(f"{label} {amps * 1e6:.3g}" for label, amps in branches), *SUPPLY_BAND,
+    ))
+
+    # IREF's capacitance against the wire, the muxes and the cell's own gates on VRFN, which XRN joins to IREF
+    gates = SimpleNamespace(name=bias.CELL, devices=[device for device in drawn.devices if device.gate == "VRFN"])
+    own = gate_capacitance(gates, oxide_thickness(kit_model))
+    wire = float(cell.attributes["load_wire_capacitance"])
+    muxes = float(cell.attributes["load_muxes"]) * float(cell.one("pin", "VRFN").attributes["load_pin_capacitance"])
+    results.append(Check(
+        "IREF capacitance", float(cell.one("pin", "IREF").attributes["capacitance"]), wire + muxes + own, "pF",
+        f"the load on VRFN through XRN: {wire:g} pF of wire, {muxes:.3g} pF of muxes and {own:.3g} pF of the gate "
+        f"area of {', '.join(device.name for device in gates.devices)} times the oxide capacitance", *SUPPLY_BAND,
+    ))
+
+    # voltages against the cell alone
+    ports = characterise.subckt_ports(netlist, bias.CELL)
+    where = f"{bias.CELL} voltages second simulation"
+    log = characterise.run_deck(bias_voltage_deck(corner, netlist, ports), folder / "bias_voltages", where)
+    voltages = {}
+    for net in bias.BIAS_NETS:
+        voltages[net] = float(cell.one("pin", net).attributes["bias_voltage"])
+        results.append(Check(
+            f"{net} bias voltage", voltages[net], printed(log, net, where), "V",
+            "operating point of the extracted cell with IREF and no load",
+            1 - BIAS_VOLTAGE_TOLERANCE, 1 + BIAS_VOLTAGE_TOLERANCE,
+        ))
+
+    # load pin capacitance against the charge of a step, the greater of the two states as the library takes it
+    for net in bias.BIAS_NETS:
+        charges = {}
+        for state in bias.STATES:
+            where = f"{bias.LOAD_CELL} {net} {state} charge second simulation"
+            deck = pin_charge_deck(corner, schematic, net, state, voltages)
+            log = characterise.run_deck(deck, folder / f"charge_{net.lower()}_{state}", where)
+            charges[state] = printed(log, "CHARGE", where)
+        results.append(Check(
+            f"{net} load pin capacitance", float(cell.one("pin", net).attributes["load_pin_capacitance"]) * 1e3,
+            charges[bias.worst_state(charges)] / STEP_V * 1e15, "fF",
+            f"charge over a {STEP_V * 1e3:g} mV step into a mux schematic, the greater of awake and asleep",
+            1 - PIN_TOLERANCE, 1 + PIN_TOLERANCE,
+        ))
+    return results
+
+
 def report(results, date):
     lines = [
         "| figure | library | reference | ratio | band | method |",
@@ -212,9 +374,11 @@ def main(argv=None):
     parser.add_argument("--lib", default="lib", help="folder of the corner libraries")
     parser.add_argument("--build", default="build", help="build folder")
     parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice", help="signoff extract's netlist")
+    parser.add_argument("--bias-netlist", default=f"build/extracted/{bias.CELL}.spice", help="the bias cell's")
     args = parser.parse_args(argv)
     try:
         results = checks(args.lib, args.build, args.netlist)
+        results += bias_checks(args.lib, args.build, args.bias_netlist)
     except (HandCheckError, characterise.CharacteriseError, liberty.LibertyError, KeyError, ValueError) as error:
         print(f"hand checks failed to run: {error}", file=sys.stderr)
         return 1

@@ -357,3 +357,13 @@ This table keeps the findings of the five rounds of the architecture's design re
      - high
      - Each schematic device of the SRMCML cells states ``ng`` as the fingers it is drawn with, and the placer lists a device drawn in more fingers than its stated ``ng``. The extracted bias cell's VRFN and VRFP then equal the schematic's. The compensation and the replica are not yet sized again for the narrow fingers, so the two rows stay open.
      - ``tests/test_place.py::test_every_library_schematic_states_the_fingers_it_is_drawn_with`` and ``test_an_unstated_fold_is_found``; ``blocksynth:spec:bias_phase_margin/schematic`` and ``blocksynth:spec:mcml_swing_sensitivity/schematic`` in ``signoff/pending``, from signoff's spec check of 2026-12-24 on the schematics as committed at 1f8417d (``studies/mcml_sizing.md``, "After the bias cell's extraction").
+   * - F27
+     - The bias cell's tail-bias copy XMB1 is not saturated. XMB2's diode drop leaves it little drain voltage, and at tt it carries 14.3 uA where its W/L copies 20 uA from XMD, so the amplifier's tail, the cascode shift and the output copies run at 0.716 of their sizing. The cell draws 101.3 uA from VDD where the hand sum of its mirror copies gives 127.5 uA.
+     - medium
+     - Not fixed. The lower tail current lowers the amplifier's gain-bandwidth, which bears on ``bias_settle`` at ss; XMB2 and XMB1 are to be sized again with the compensation (F26). The library's figures are the simulated ones, so they are right for the cell as drawn.
+     - ``make handcheck`` (``tests/test_handcheck.py::test_bias_library_meets_hand_checks``, VDD current at 0.794 of the hand sum, band 0.67 to 1.5), and the branch currents from the drops across XRB1 and XRD in an operating point of the cell alone at tt (2026-12-24); README, "Hand checks".
+   * - F28
+     - In the bias cell's characteriser the asleep probe muxes had ACTIVE and S exchanged: they were awake with S low, so the asleep pin capacitance was that of another awake state. It was found by reading the deck, before any library written from it was committed.
+     - high
+     - The probe muxes take S high and ACTIVE from the load's supply when awake and from ground when asleep, as the load muxes do.
+     - ``tests/test_bias.py::test_deck_puts_probes_to_sleep_by_active``.

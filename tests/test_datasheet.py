@@ -125,7 +125,7 @@ def test_missing_gds_fails_after_writing(tmp_path, capsys):
     print("asking for pictures without any GDS")
     assert datasheet.main(arguments) == 1
     assert "is missing" in capsys.readouterr().err
-    assert sorted(path.stem for path in out.glob("*.md")) == sorted(RECIPES)
+    assert sorted(path.stem for path in out.glob("*.md")) == sorted([*RECIPES, "bs_mcml_bias"])
 
 
 def test_picture_of_inverter(tmp_path):
@@ -142,8 +142,53 @@ def test_committed_datasheets_are_current(tmp_path, capsys):
     out = tmp_path / "doc" / "datasheets"
     assert datasheet.main(["--no-pictures", "--out", str(out), "--pictures", str(tmp_path / "build" / "datasheets")]) == 0
     assert "skipped the pictures" in capsys.readouterr().out
-    assert sorted(path.name for path in DOCS.glob("*.md")) == sorted(f"{name}.md" for name in RECIPES)
-    for name in sorted(RECIPES):
+    names = sorted([*RECIPES, "bs_mcml_bias"])
+    assert sorted(path.name for path in DOCS.glob("*.md")) == [f"{name}.md" for name in names]
+    for name in names:
         print(f"comparing doc/datasheets/{name}.md")
         committed = (DOCS / f"{name}.md").read_text(encoding="utf-8")
         assert committed == (out / f"{name}.md").read_text(encoding="utf-8"), "run make views to renew the datasheets"
+
+
+# the bias cell's datasheet
+
+BIAS_TYPICAL = "bs_mcml_bias_typ_1p20V_25C.lib"
+
+
+def test_bias_datasheet_states_load_and_estimate():
+    print("writing the datasheet of bs_mcml_bias from lib/ and lef/")
+    text = datasheet.bias_text()
+    assert "0.500 pF of wire and 16 muxes" in text
+    assert "about 130 um of width" in text
+    assert "| lower (NMOS row and lower lane) |" in text
+    for title in ("Typical", "Slow", "Fast"):
+        assert f"| {title}, " in text
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda lines: lines[: len(lines) // 2], "not closed"),
+    (lambda lines: [line.replace("direction : output", "direction : input", 1) for line in lines], "pins"),
+    (lambda lines: [line for line in lines if "bias_voltage :" not in line], "has no bias_voltage"),
+    (lambda lines: [re.sub(r"supply_current : [0-9.]+", "supply_current : 1.0.1", line) for line in lines],
+     "supply_current"),
+], ids=["cut short", "VRFN an input", "no bias voltage", "bad number"])
+def test_garbled_bias_library_fails(tmp_path, garble, message):
+    folder = copy_libraries(tmp_path)
+    edit(folder / BIAS_TYPICAL, garble)
+    print(f"reading a garbled copy of {BIAS_TYPICAL}")
+    with pytest.raises(DatasheetError, match=rf"{BIAS_TYPICAL}, cell bs_mcml_bias: .*({message})"):
+        datasheet.bias_text(lib_folder=folder)
+
+
+def test_missing_bias_library_fails(tmp_path):
+    folder = copy_libraries(tmp_path)
+    (folder / "bs_mcml_bias_fast_1p32V_m40C.lib").unlink()
+    with pytest.raises(DatasheetError, match=r"bs_mcml_bias_fast_1p32V_m40C.lib, cell bs_mcml_bias: cannot read"):
+        datasheet.bias_text(lib_folder=folder)
+
+
+def test_bias_library_of_other_area_fails(tmp_path):
+    folder = copy_libraries(tmp_path)
+    edit(folder / BIAS_TYPICAL, lambda lines: [re.sub(r"area : [0-9.]+", "area : 500", line) for line in lines])
+    with pytest.raises(DatasheetError, match=r"area 500 um2, the LEF gives"):
+        datasheet.bias_text(lib_folder=folder)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from blocksynth import characterise, liberty, sizes, verilog
+from blocksynth import bias, characterise, liberty, sizes, verilog
 from blocksynth.characterise import Arc
 from blocksynth.liberty import LibertyError
 
@@ -171,7 +171,8 @@ def corners():
 
 
 def test_committed_libraries_hold_cells():
-    expected = sorted(f"{corner.library}.lib" for corner in corners())
+    expected = sorted([f"{corner.library}.lib" for corner in corners()]
+                      + [f"{bias.library_name(corner)}.lib" for corner in corners()])
     assert sorted(path.name for path in LIB.glob("*.lib")) == expected
     for corner in corners():
         print(f"reading lib/{corner.library}.lib")
@@ -202,3 +203,13 @@ def test_committed_specify_is_typical_entry():
 
     # a swap would show only if the two differ
     assert round(rise, 3) != round(fall, 3)
+
+
+def test_committed_bias_libraries_hold_the_bias_cell_alone():
+    for corner in corners():
+        name = bias.library_name(corner)
+        print(f"reading lib/{name}.lib")
+        library = liberty.read(LIB / f"{name}.lib")
+        assert library.name == name
+        assert [cell.name for cell in library.find("cell")] == [bias.CELL]
+        assert float(library.attributes["nom_voltage"]) == corner.vdd

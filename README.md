@@ -2,7 +2,7 @@
 
 blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a recipe of a few lines in `blocksynth/cells/`. The synthesiser derives the placement from the schematic, draws the kit's devices and wires them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
 
-Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` exists as a sized schematic with its benches, but not yet as a layout. Its bias cell `bs_mcml_bias` is drawn as a block with its LEF and passes signoff's layout checks, and has no Liberty or datasheet yet. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
+Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` exists as a sized schematic with its benches, but not yet as a layout. Its bias cell `bs_mcml_bias` is drawn as a block with its LEF, passes signoff's layout checks, and has Liberty at three corners, in files of its own, and a datasheet. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -108,7 +108,7 @@ The mux does not route yet either. With the faster search, the jogs, the six Met
 
 The lower half's content alone is about 277 sites, so one row with one gate band cannot hold the cell in much under 280 sites. The cell is a block with its wells tied inside, so its width costs area but needs no free run between taps: 185.28 x 2.94 um is 545 um2, or 34.0 um2 for each of 16 muxes.
 
-It routes on Metal1 to Metal3 by negotiation in 17 rounds, in 374 s on one core (a build on 2026-12-24 of the working tree that ca8ad22 committed). Without groups the placement takes 380 sites, and 46 rounds left 20 nets crossing before the run was stopped; with the recipe's groups the nets cross each other over shorter spans. `make cells` builds the cell with the library, and `lef/bs_mcml_bias.lef` is its abstract: CLASS BLOCK with no site, IREF an input on Metal1 and Metal2, VRFN and VRFP outputs on their Metal2 tracks over the full width. signoff judges it as a block (`row = false`): `drc` finds no violation, `lvs` matches 47 devices and 5 ports, `pex` finds 213 fF of wiring, and `lef` and `original` pass (2026-12-24, on the drawing built from the working tree that ca8ad22 committed). It has no logic, so the `bias_loop` bench stands in for `logic` and `arcs`, and that bench now runs on the netlist that `signoff extract` writes from the layout, with the 16 muxes still on their schematic. The block does not yet place the bias cell, and its Liberty, with `max_capacitance` on VRFN and VRFP, and its datasheet are not built yet (`signoff/pending`).
+It routes on Metal1 to Metal3 by negotiation in 17 rounds, in 374 s on one core (a build on 2026-12-24 of the working tree that ca8ad22 committed). Without groups the placement takes 380 sites, and 46 rounds left 20 nets crossing before the run was stopped; with the recipe's groups the nets cross each other over shorter spans. `make cells` builds the cell with the library, and `lef/bs_mcml_bias.lef` is its abstract: CLASS BLOCK with no site, IREF an input on Metal1 and Metal2, VRFN and VRFP outputs on their Metal2 tracks over the full width. signoff judges it as a block (`row = false`): `drc` finds no violation, `lvs` matches 47 devices and 5 ports, `pex` finds 213 fF of wiring, and `lef` and `original` pass (2026-12-24, on the drawing built from the working tree that ca8ad22 committed). It has no logic, so the `bias_loop` bench stands in for `logic` and `arcs`, and that bench now runs on the netlist that `signoff extract` writes from the layout, with the 16 muxes still on their schematic. Its Liberty and datasheet are described under "The bias cell's views" below. The block does not yet place the bias cell (`signoff/pending`).
 
 ### Placement test cases
 
@@ -215,6 +215,22 @@ Leakage is taken out of both energies. Two operating points give the VDD current
 
 Characterising the four cells at three corners takes 30 ngspice runs. On 2026-12-22 on this machine, `python3 -m blocksynth.characterise --jobs 2` under `taskset -c 0,1` (2 cores) took 36.7 s, and `make views` with 8 workers on 8 cores characterised them in 14.9 s. The budget for the whole library at three corners is 15 minutes on 2 cores.
 
+### The bias cell's views
+
+`make` also runs `python3 -m blocksynth.bias`, which simulates the extracted `bs_mcml_bias` at its full load at each corner and writes `build/char/bias.json`. The load is the one that design review R3 sets: 0.5 pF of wire on each of VRFN and VRFP and 16 awake muxes (32 tails), with data at the weakest stated levels (a 1 at VDD - 0.03 V, a 0 at VDD - 0.35 V). The muxes are their schematic, `cells/bs_mcml_mux2.spice`, because the mux has no extracted netlist yet. IREF takes 20 uA from a supply of its own, so the VDD current is the cell's alone. Each corner takes two ngspice runs:
+
+| figure | how it is found |
+|---|---|
+| VRFN, VRFP and IREF voltages, VDD current | operating point at the full load |
+| load pin capacitance of VRFN and VRFP | four more muxes, one for each pin awake and asleep, whose bias pins copy the bias nets through a voltage-controlled source and a series source with the AC stimulus; the imaginary part of that source's current at 1 MHz, over 2 pi f |
+| `max_capacitance` of VRFN and VRFP | 0.5 pF plus 16 times the larger of the two states' pin capacitance |
+| IREF capacitance | an AC current into IREF at 1 MHz: the imaginary part of the admittance over 2 pi f. XRN joins IREF to VRFN, so this is mostly VRFN's load |
+| `cell_leakage_power` | VDD times the VDD current, IREF's own power left out |
+
+`python3 -m blocksynth.liberty` writes them into `build/lib/bs_mcml_bias_typ_1p20V_25C.lib`, `bs_mcml_bias_slow_1p08V_125C.lib` and `bs_mcml_bias_fast_1p32V_m40C.lib`, one library a corner with only this cell. The cell has no timing, so these libraries carry no delay thresholds, driver waveform or table templates, and they define attributes of their own (`bias_voltage` and `load_pin_capacitance` on VRFN and VRFP, `supply_current`, `iref_current`, `iref_voltage`, `load_wire_capacitance` and `load_muxes` on the cell) that the static cells' libraries lack. That is why the cell has files of its own; `signoff/blocksynth.toml` lists both libraries at each corner. The cell is marked `dont_touch` and `dont_use`, IREF is an input with a capacitance, and VRFN and VRFP are outputs. signoff's `liberty` check passed for `bs_mcml_bias` at tt, ss and ff (`signoff run signoff/blocksynth.toml --only liberty` on 2026-12-24, on the working tree before these files were committed); its logic and arcs are judged by the `bias_loop` bench instead. `doc/datasheets/bs_mcml_bias.md` gives the figures, the load and the width breakdown.
+
+On 2026-12-24 on this machine, `python3 -m blocksynth.bias --jobs 2 --force` under `taskset -c 6,7` (2 cores, with a CI run on the other cores) took 22.0 s for its six runs.
+
 ## Hand checks
 
 signoff simulates the tables again, and `make handcheck` checks the libraries against figures found another way: the input capacitance and one internal energy at the typical corner, and every leakage state at every corner. The factor in each band is tight enough that a doubled or halved figure, or the rise and fall energies exchanged, falls outside it, which `tests/test_handcheck.py` shows.
@@ -231,3 +247,16 @@ signoff simulates the tables again, and `make handcheck` checks the libraries ag
 | leakage at ff when A | 147.3 pW | 147.3 pW | 1.000 | 0.98 to 1.02 | operating point, power of every source |
 
 These figures come from `make handcheck` on 2026-12-23. The gate capacitance by hand leaves out the overlap and Miller charge and counts the whole gate area as oxide capacitance over the whole swing, so a ratio under 1 is expected.
+
+`make handcheck` checks the bias cell's typical library too. Its VRFN and VRFP voltages come from a second deck with the extracted cell alone, since the load's gates draw no current. Its load pin capacitance comes from the charge that a 10 mV step of VRFN or VRFP, over 1 ns and held for 290 ns, puts into one mux schematic, awake and asleep, with the other bias pin held at its library voltage; the larger state is compared, as the library takes it. The supply current and IREF's capacitance are compared with hand sums.
+
+| figure of `bs_mcml_bias` | library | found another way | ratio | band | method |
+|---|---|---|---|---|---|
+| VDD current | 101.3 uA | 127.5 uA | 0.794 | 0.67 to 1.5 | copies of IREF by W/L with every mirror saturated: XMTR, XMTF and XMB1 20 uA each, XMB3 and the amplifier's tail 10 uA each, XMB5 2.5 uA, XMA7 5 uA and eight output copies 40 uA |
+| IREF capacitance | 1.330 pF | 1.589 pF | 0.837 | 0.67 to 1.5 | VRFN's load through XRN: 0.5 pF of wire, 16 muxes at the library's VRFN pin capacitance, and the gate area of XMD, XMTR, XMTF and XMB1 times the oxide capacitance |
+| VRFN | 0.8735 V | 0.8736 V | 1.000 | 0.98 to 1.02 | operating point of the extracted cell with IREF and no load |
+| VRFP | 0.1768 V | 0.1767 V | 1.001 | 0.98 to 1.02 | the same operating point |
+| VRFN load pin capacitance | 60.36 fF | 62.65 fF | 0.963 | 0.9 to 1.1 | charge over a 10 mV step into a mux schematic |
+| VRFP load pin capacitance | 100.9 fF | 101.9 fF | 0.991 | 0.9 to 1.1 | charge over a 10 mV step into a mux schematic |
+
+These figures come from `python3 -m blocksynth.handcheck` on 2026-12-24, against the libraries that this change commits. The hand sum of the supply current assumes every mirror in saturation. XMB1 is not: XMB2's diode drop leaves it little drain voltage, and the drop across its source resistor, against that of XMD's, shows that it carries 14.3 uA, not 20 uA (an operating point of the cell alone at tt). Scaling the XMB1 branch and all that copies it by that 0.716 gives 102.7 uA, near the simulated 101.3 uA (design review F27). `tests/test_handcheck.py` shows that each figure doubled or halved, and VRFN and VRFP exchanged, falls outside its band.
