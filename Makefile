@@ -39,9 +39,14 @@ $(VENV)/installed: pyproject.toml | tools
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# draw every cell and its abstract into build/
-cells: $(VENV)/installed | tools
+# draw every cell and its abstract into build/, again only when a source has changed
+CELL_SOURCES := $(shell find blocksynth cells -type f \( -name '*.py' -o -name '*.json' -o -name '*.spice' \) -not -path '*/__pycache__/*')
+
+cells: build/cells.done
+
+build/cells.done: $(VENV)/installed $(CELL_SOURCES) | tools
 	$(PYTHON) -m blocksynth.build
+	touch $@
 
 # extract every cell with signoff, which writes the netlists that are characterised
 extract: cells

@@ -98,9 +98,9 @@ def cells():
     return "\n".join(parts)
 
 
-def start(name, lumped, corner, build):
-    """Write one run's folder and start ngspice in it on one thread."""
-    folder = Path(build) / name
+def launch(folder, deck, text):
+    """Write a run folder with `deck` as run.sp and `text` as cells.spice, and start ngspice in it on one thread."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -110,15 +110,21 @@ def start(name, lumped, corner, build):
     if not init.is_file():
         raise LumpError(f"no {init}")
     (folder / ".spiceinit").write_text(init.read_text(encoding="utf-8") + "\nset num_threads=1\n")
-    (folder / "cells.spice").write_text(cells())
-    (folder / "run.sp").write_text(wrapped(decks.neighbour_deck(lumped=lumped), corner))
+    (folder / "cells.spice").write_text(text)
+    (folder / "run.sp").write_text(deck)
 
     # start ngspice; stdbuf keeps a message on stderr out of a printed number
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
     environment.pop("SPICE_USERINIT_DIR", None)
     with open(folder / LOG, "wb") as log:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        return subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+
+
+def start(name, lumped, corner, build):
+    """Write one run's folder and start ngspice in it on one thread."""
+    folder = Path(build) / name
+    process = launch(folder, wrapped(decks.neighbour_deck(lumped=lumped), corner), cells())
     print(f"{name}: started ngspice in {folder}", flush=True)
     return process
 

@@ -46,7 +46,7 @@ def source(deck, name):
 # committed decks
 
 def test_committed_decks_are_generated():
-    print("decks: committed swing.sp and neighbour.sp equal the generator's output")
+    print("decks: every committed deck equals the generator's output")
     for name, make in decks.DECKS.items():
         assert (ROOT / "benches" / name).read_text() == make(), f"run python3 benches/decks.py: {name} differs"
 
@@ -256,3 +256,68 @@ def test_neighbour_powerup_ramps_asleep():
     for name in ("vhi_powerup", "vlo_powerup"):
         assert pwl_points(source(deck, name))[0] == (0, "0")
     assert pwl_points(source(deck, "vactive_powerup")) == [(0, "0"), (600, "0"), (600.1, "{vdd}")]
+
+
+# bias loop
+
+LOADS = ("full", "late")
+
+
+def load_tails(deck, group):
+    """Tails on the bias nets of a load group: two a mux, each instance counted with its F copies."""
+    tails = 0
+    for line in re.findall(rf"^x\S+ .* VDD 0 bs_mcml_mux2$", deck, re.M):
+        words = line.split()
+        ports = dict(zip(decks.MUX_PORTS.split(), words[1:-1]))
+        if ports["VRFN"] == f"vrfn_{group}":
+            tails += 2
+            continue
+        sense = {net: re.findall(rf"^(vsense_\S+) {net}_{group} {ports[net.upper()]} 0$", deck, re.M) for net in ("vrfn", "vrfp")}
+        if not all(sense.values()):
+            continue
+        gains = {net: [float(gain) for gain in re.findall(rf"^f\S+ {net}_{group} 0 {sense[net][0]} (\S+)$", deck, re.M)]
+                 for net in sense}
+        assert gains["vrfn"] == gains["vrfp"] and len(gains["vrfn"]) == 1
+        tails += 2 * (1 + gains["vrfn"][0])
+    return tails
+
+
+@pytest.mark.parametrize("lumped", (True, False))
+@pytest.mark.parametrize("group", LOADS)
+def test_bias_loop_full_load(group, lumped):
+    print(f"bias_loop: group {group} carries 32 tails and 0.5 pF on each bias net, lumped={lumped}")
+    deck = decks.bias_loop_deck(lumped=lumped)
+    assert load_tails(deck, group) == 32
+    assert f"cwn_{group} vrfn_{group} 0 0.5p" in deck and f"cwp_{group} vrfp_{group} 0 0.5p" in deck
+
+
+@pytest.mark.parametrize("group", LOADS)
+def test_bias_loop_lumped_halves_keep_both_data_levels(group):
+    print(f"bias_loop: the lumped group {group} has one awake mux with Z high and one with Z low, S high")
+    deck = decks.bias_loop_deck()
+    muxes = [dict(zip(decks.MUX_PORTS.split(), line.split()[1:-1]))
+             for line in re.findall(rf"^x{group[0]}\d+ .* bs_mcml_mux2$", deck, re.M)]
+    assert sorted((ports["D0"], ports["D1"]) for ports in muxes) == [("hi", "lo"), ("lo", "hi")]
+    assert all(ports["S"] == "hi" and ports["ACTIVE"] == "VDD" for ports in muxes)
+
+
+def test_bias_loop_lumped_load_misses_a_wrong_gain():
+    print("bias_loop: a copy gain of 8 in place of 7 gives 34 tails, which the load count finds")
+    deck = decks.bias_loop_deck().replace("vsense_vrfn_full0 7", "vsense_vrfn_full0 8").replace(
+        "vsense_vrfp_full0 7", "vsense_vrfp_full0 8")
+    assert load_tails(deck, "full") == 34
+
+
+def test_bias_loop_decks_differ_only_in_the_load():
+    print("bias_loop: the lumped deck and the deck with instances differ only in the load muxes and their comments")
+    load = re.compile(r"^(\*|x[fl]\d+ |vsense_|fcopies_)")
+    lumped, instances = ([line for line in deck.splitlines() if not load.match(line)]
+                         for deck in (decks.bias_loop_deck(), decks.bias_loop_deck(lumped=False)))
+    assert lumped == instances
+
+
+def test_bias_loop_deck_names_every_waveform_case():
+    print("bias_loop: every waveform the deck writes has its start time echoed for blocksynth.figures")
+    deck = decks.bias_loop_deck()
+    for case in re.findall(r"^wrdata (\w+)\.txt ", deck, re.M):
+        assert f'echo "t0_{case} = ' in deck

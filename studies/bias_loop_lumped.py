@@ -1,0 +1,155 @@
+"""Lumped bias loop load against instances."""
+
+import argparse
+import importlib.util
+import math
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from blocksynth import characterise, figures  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("neighbour_lumped", ROOT / "studies" / "neighbour_lumped.py")
+runs = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(runs)
+decks = runs.decks
+
+# ss, where the phase margin and the settling time miss their rows
+CORNER = "ss"
+
+# largest difference of each kind of figure between the two runs
+TOLERANCE = {"_ns": 0.5, "_deg": 0.2, "_pct": 0.2}
+
+# the deck with instances takes about 10 minutes on one core
+HANG_GUARD_S = 3600
+
+RUNS = {"lumped": True, "instances": False}
+EXTRACTED = ROOT / "build" / "extracted" / "bs_mcml_bias.spice"
+LOG = figures.LOG
+LumpError = runs.LumpError
+
+
+# write and start the runs
+
+def cells(extracted=EXTRACTED):
+    """The extracted bias cell and the mux schematic, as signoff writes them into cells.spice."""
+    try:
+        bias = Path(extracted).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LumpError(f"cannot read {extracted}: {error}; run make extract") from None
+    if ".subckt bs_mcml_bias " not in bias:
+        raise LumpError(f"{extracted} holds no subcircuit bs_mcml_bias")
+    lines = (ROOT / "cells" / "bs_mcml_mux2.spice").read_text(encoding="utf-8").splitlines()
+    mux = "\n".join(["* bs_mcml_mux2", *(line for line in lines if line.strip() and not line.startswith("*"))])
+    return "\n".join(["* The cells of bench bias_loop", bias, mux]) + "\n"
+
+
+def start(name, lumped, corner, build, text):
+    """Write one run's folder and start ngspice in it on one thread."""
+    folder = Path(build) / name
+    deck = runs.wrapped(decks.bias_loop_deck(lumped=lumped), corner)
+    process = runs.launch(folder, deck, text)
+    print(f"{name}: started ngspice in {folder}", flush=True)
+    return process
+
+
+# read and compare
+
+def figures_of(folder):
+    """Figures of a bias_loop run folder; an ngspice error or a missing or garbled waveform fails."""
+    folder = Path(folder)
+    try:
+        log = (folder / LOG).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LumpError(f"cannot read {folder / LOG}: {error}") from None
+    for line in log.splitlines():
+        if runs.ERROR.search(line):
+            raise LumpError(f"{folder / LOG}: ngspice says {line.strip()[:200]!r}")
+    try:
+        return dict(figures.compute("bias_loop", folder))
+    except figures.FigureError as error:
+        raise LumpError(f"{folder}: {error}") from None
+
+
+def tolerance_of(name):
+    for ending, allowed in TOLERANCE.items():
+        if name.endswith(ending):
+            return allowed
+    raise LumpError(f"figure {name} has no tolerance")
+
+
+def compare(lumped, instances):
+    """Rows of (figure, lumped, instances, difference) and the faults."""
+    rows, faults = [], []
+    for name in sorted(set(lumped) | set(instances)):
+        if name not in lumped or name not in instances:
+            faults.append(f"{name} is missing from the {'lumped' if name not in lumped else 'instances'} run")
+            continue
+        difference = lumped[name] - instances[name]
+        rows.append((name, lumped[name], instances[name], difference))
+        allowed = tolerance_of(name)
+        if not math.isfinite(difference) or abs(difference) > allowed:
+            faults.append(f"{name} differs by {difference:+.6g}, more than {allowed:g}")
+    return rows, faults
+
+
+def table(rows):
+    lines = [f"{'figure':<28} {'lumped':>10} {'instances':>10} {'difference':>11}"]
+    lines += [f"{name:<28} {lumped:>10.4f} {instances:>10.4f} {difference:>+11.4f}"
+              for name, lumped, instances, difference in rows]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default=str(ROOT / "build" / "studies" / "bias_loop_lumped"), help="run folders")
+    parser.add_argument("--compare", action="store_true", help="compare the runs of an earlier call, running nothing")
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+
+    processes = {}
+    try:
+        # run both decks side by side
+        if not args.compare:
+            corner = runs.corner_of(CORNER)
+            text = cells()
+            print(f"bias_loop decks at {corner.name} ({runs.corner_title(corner)}), lumped and with "
+                  f"{decks.LOAD_MUXES} instances a load", flush=True)
+            began = time.monotonic()
+            for name, lumped in RUNS.items():
+                processes[name] = start(name, lumped, corner, build, text)
+            for name, process in processes.items():
+                try:
+                    code = process.wait(max(1, HANG_GUARD_S - (time.monotonic() - began)))
+                except subprocess.TimeoutExpired:
+                    raise LumpError(f"{name}: ngspice still running after {HANG_GUARD_S} s") from None
+                print(f"{name}: ngspice ended with {code} after {(time.monotonic() - began) / 60:.1f} minutes", flush=True)
+                if code != 0:
+                    raise LumpError(f"{name}: ngspice exited with {code}, see {build / name / LOG}")
+
+        # compare every figure
+        found = {name: figures_of(build / name) for name in RUNS}
+        rows, faults = compare(found["lumped"], found["instances"])
+    except (LumpError, characterise.CharacteriseError) as error:
+        print(f"FAIL: {error}", flush=True)
+        return 1
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+    print("\n".join(table(rows)))
+    for fault in faults:
+        print(f"FAIL: {fault}")
+    if faults:
+        return 1
+    limits = ", ".join(f"{allowed:g} ({ending.strip('_')})" for ending, allowed in TOLERANCE.items())
+    print(f"PASS: every figure of the lumped run lies within {limits} of the run with instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -172,7 +172,7 @@ The kit-width version does not fit in three sites: its two fingers need 1.56 um.
 
 One bias cell serves at most 32 SRMCML tails (16 muxes) and 0.5 pF of wire on each of VRFN and VRFP. Keep the VDD and VSS of every mux within 15 mV of the bias cell's rails.
 
-The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth.toml`: `swing`, `neighbour`, `header` and `bias_loop`. `python3 -m blocksynth.figures` reads each run's log and waveforms and prints the figures. `benches/decks.py` writes `swing.sp` and `neighbour.sp`, and a test fails when a committed deck differs from its output. While a cell has no layout, run a bench on the schematics with
+The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth.toml`: `swing`, `neighbour`, `header` and `bias_loop`. `python3 -m blocksynth.figures` reads each run's log and waveforms and prints the figures. `benches/decks.py` writes `swing.sp`, `neighbour.sp` and `bias_loop.sp`, and a test fails when a committed deck differs from its output. While a cell has no layout, run a bench on the schematics with
 
     signoff sim signoff/blocksynth.toml swing --schematic
 

@@ -244,6 +244,24 @@ signoff's spec check of 2026-12-24 on the schematics as committed at 1f8417d (`s
 
 On the bias cell's schematic with its drawn fingers the ss margin with no load is 39.5 degrees and the ss settle 214.8 ns (`signoff sim --schematic`, the same day), so the narrow fingers take about 9 degrees and the cell's 213 fF of wiring about 6 more. The margin, the settle at ss and the sensitivity at ss now miss, and each is a row in `signoff/pending`. The compensation and the replica are not yet sized again for the narrow fingers.
 
+### Lumped load of the bias loop
+
+On the extracted bias cell, the `bias_loop` deck with its 32 mux instances took 8.5 minutes a corner on one core, and signoff runs it in both `logic` and `spec`. Its 16 load muxes in each loaded fixture are identical and all awake, half with Z high and half with Z low, so the deck now holds one instance for each half, as the neighbour deck does (section "Lumped neighbours"). A 0 V source sits in series with each instance's VRFN and VRFP pins, and an F element of gain 7 (`LOAD_MUXES / 2 - 1` in `benches/decks.py`) draws 7 times that source's current from the bias net, so that the net carries the current of 8 muxes for each instance. `bias_loop_deck(lumped=False)` writes the deck with the 16 instances, which is the committed deck of 2f889dc with one comment line more.
+
+`python3 studies/bias_loop_lumped.py` runs both decks side by side at ss, one ngspice thread each, in `build/studies/bias_loop_lumped/`, wrapped as signoff wraps them, with the extracted bias cell and the mux schematic in `cells.spice`. The run with instances has `run.sp` and `cells.spice` byte-equal to those of signoff's spec check at ss at 2f889dc. The study reads both folders with `blocksynth.figures`, and it fails when a settle time differs by more than 0.5 ns, an overshoot by more than 0.2 points or a phase margin by more than 0.2 degrees, and when a log or a waveform is missing or garbled. On 2026-12-24 on the working tree that this section was committed with, it printed:
+
+| figure | lumped | 16 instances | difference |
+|---|---|---|---|
+| `settle_powerup_none_ns` | 65.1823 | 65.1823 | +0.0000 |
+| `settle_powerup_full_ns` | 223.4074 | 223.4081 | -0.0007 |
+| `settle_late_full_ns` | 223.5161 | 223.5167 | -0.0006 |
+| `overshoot_step_none_pct` | 36.8493 | 36.8493 | +0.0000 |
+| `overshoot_step_full_pct` | 0.8457 | 0.8457 | -0.0000 |
+| `phase_margin_step_none_deg` | 33.5666 | 33.5666 | +0.0000 |
+| `phase_margin_step_full_deg` | 71.2571 | 71.2570 | +0.0000 |
+
+The lumped run took 3.0 minutes and the run with instances 8.5 minutes, each on one core of two that `taskset` gave the study. The figures at ss equal those of the spec check at 1f8417d in the table above, so the lumped deck changes no row of `signoff/pending`. The study runs at ss because both rows miss there.
+
 ## Still open
 
 - `bias_phase_margin` misses at ss with no load after extraction (33.6 degrees), and `mcml_swing_sensitivity` at ss (1.64 V/V), since the schematics state their fingers (section "After the bias cell's extraction").
