@@ -317,6 +317,20 @@ def size_section(name, recipe, lef_folder):
     return lines + [""], width * height
 
 
+def picture(name, pictures, out):
+    """The layout section, linking the picture that make views draws."""
+    link = Path(os.path.relpath(Path(pictures) / f"{name}.png", out)).as_posix()
+    return [
+        "## Layout",
+        "",
+        f"![{name} layout]({link})",
+        "",
+        "`make views` draws this picture into build/datasheets/, which git does not track. "
+        "Run it before you follow the link.",
+        "",
+    ]
+
+
 def text(name, lib_folder=ROOT / "lib", lef_folder=ROOT / "lef", out=ROOT / "doc" / "datasheets",
          pictures=ROOT / "build" / "datasheets"):
     """Markdown of one cell's datasheet."""
@@ -367,16 +381,7 @@ def text(name, lib_folder=ROOT / "lib", lef_folder=ROOT / "lef", out=ROOT / "doc
     lines += ["", *size]
 
     # picture
-    link = Path(os.path.relpath(Path(pictures) / f"{name}.png", out)).as_posix()
-    lines += [
-        "## Layout",
-        "",
-        f"![{name} layout]({link})",
-        "",
-        "`make views` draws this picture into build/datasheets/, which git does not track. "
-        "Run it before you follow the link.",
-        "",
-    ]
+    lines += picture(name, pictures, out)
 
     # corners
     first_title = CORNERS[0][0]
@@ -508,16 +513,8 @@ def bias_text(lib_folder=ROOT / "lib", lef_folder=ROOT / "lef", out=ROOT / "doc"
                      f"| {figures['empty']:.1f} sites |")
 
     # picture
-    link = Path(os.path.relpath(Path(pictures) / f"{name}.png", out)).as_posix()
+    lines += ["", *picture(name, pictures, out)]
     lines += [
-        "",
-        "## Layout",
-        "",
-        f"![{name} layout]({link})",
-        "",
-        "`make views` draws this picture into build/datasheets/, which git does not track. "
-        "Run it before you follow the link.",
-        "",
         "## Corners",
         "",
         "| corner | VRFN (V) | VRFP (V) | IREF (V) | VDD current (uA) | power from VDD (uW) "

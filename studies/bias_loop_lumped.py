@@ -3,7 +3,6 @@
 import argparse
 import importlib.util
 import math
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -122,14 +121,7 @@ def main(argv=None):
             began = time.monotonic()
             for name, lumped in RUNS.items():
                 processes[name] = start(name, lumped, corner, build, text)
-            for name, process in processes.items():
-                try:
-                    code = process.wait(max(1, HANG_GUARD_S - (time.monotonic() - began)))
-                except subprocess.TimeoutExpired:
-                    raise LumpError(f"{name}: ngspice still running after {HANG_GUARD_S} s") from None
-                print(f"{name}: ngspice ended with {code} after {(time.monotonic() - began) / 60:.1f} minutes", flush=True)
-                if code != 0:
-                    raise LumpError(f"{name}: ngspice exited with {code}, see {build / name / LOG}")
+            runs.wait_all(processes, build, began, HANG_GUARD_S)
 
         # compare every figure
         found = {name: figures_of(build / name) for name in RUNS}

@@ -129,6 +129,18 @@ def start(name, lumped, corner, build):
     return process
 
 
+def wait_all(processes, build, began, guard):
+    """Wait for every run, each given what is left of `guard` seconds; a time-out or an exit code but 0 fails."""
+    for name, process in processes.items():
+        try:
+            code = process.wait(max(1, guard - (time.monotonic() - began)))
+        except subprocess.TimeoutExpired:
+            raise LumpError(f"{name}: ngspice still running after {guard} s") from None
+        print(f"{name}: ngspice ended with {code} after {(time.monotonic() - began) / 60:.1f} minutes", flush=True)
+        if code != 0:
+            raise LumpError(f"{name}: ngspice exited with {code}, see {Path(build) / name / LOG}")
+
+
 # read and compare
 
 def figures_of(log):
@@ -197,14 +209,7 @@ def main(argv=None):
             began = time.monotonic()
             for name, lumped in RUNS.items():
                 processes[name] = start(name, lumped, corner, build)
-            for name, process in processes.items():
-                try:
-                    code = process.wait(max(1, HANG_GUARD_S - (time.monotonic() - began)))
-                except subprocess.TimeoutExpired:
-                    raise LumpError(f"{name}: ngspice still running after {HANG_GUARD_S} s") from None
-                print(f"{name}: ngspice ended with {code} after {(time.monotonic() - began) / 60:.1f} minutes", flush=True)
-                if code != 0:
-                    raise LumpError(f"{name}: ngspice exited with {code}, see {build / name / LOG}")
+            wait_all(processes, build, began, HANG_GUARD_S)
 
         # compare every figure
         found = {name: read(build / name) for name in RUNS}
