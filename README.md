@@ -180,16 +180,16 @@ The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth
 
 At 159641b on 2026-12-24, `taskset -c 0,1 signoff run signoff/blocksynth.toml --only spec` took 19.2 minutes (1153 s), against the 25 minutes of a whole signoff run. It printed `OPEN spec 8 of 23 items passed` and `SIGNOFF PARTIAL`, with every row that has a bench met on the schematics except `bias_settle`, as `signoff/pending` lists. Read from the times of the run folders' files, its ngspice runs took about 16 core-minutes in `bias_loop` (3 runs), 14 in `swing` (33 runs, 30 of them mismatch samples), 4 in `neighbour` and under 1 in `header`. The machine's 8 cores were shared with other runs. Its load average was 4.2 at the start, about 2 for most of the check, which was the check's own two runs, and 1.0 at the end.
 
-The committed decks hold these elements outside their `.control` blocks (159641b):
+The committed decks hold these elements outside their `.control` blocks (ae03650):
 
 | deck | bias cells | muxes | sources | capacitors | devices in the cells |
 |---|---|---|---|---|---|
 | `swing.sp` | 1 | 12 | 16 (15 V, 1 I) | 0 | 443 |
 | `neighbour.sp` | 3 | 6 | 34 (19 V, 3 I, 6 B, 6 F) | 9 | 339 |
 | `header.sp` | 1 | 1 | 4 (3 V, 1 I) | 0 | 80 |
-| `bias_loop.sp` | 3 | 32 | 8 (3 V, 5 I) | 4 | 1197 |
+| `bias_loop.sp` | 3 | 4 | 24 (11 V, 5 I, 8 F) | 4 | 273 |
 
-A mux holds 33 devices (26 MOS and 7 resistors) and a bias cell 47 (39 MOS and 8 resistors). With its 15 neighbour instances the neighbour deck held 48 muxes, 22 sources and 1725 devices.
+A mux holds 33 devices (26 MOS and 7 resistors) and a bias cell 47 (39 MOS and 8 resistors). With its 15 neighbour instances the neighbour deck held 48 muxes, 22 sources and 1725 devices, and with its 16 muxes on each of two bias cells the `bias_loop` deck held 32 muxes, 8 sources and 1197 devices.
 
 ## Test block
 
