@@ -2,7 +2,6 @@
 
 import argparse
 import importlib.util
-import math
 import sys
 import time
 from pathlib import Path
@@ -83,17 +82,7 @@ def tolerance_of(name):
 
 def compare(lumped, instances):
     """Rows of (figure, lumped, instances, difference) and the faults."""
-    rows, faults = [], []
-    for name in sorted(set(lumped) | set(instances)):
-        if name not in lumped or name not in instances:
-            faults.append(f"{name} is missing from the {'lumped' if name not in lumped else 'instances'} run")
-            continue
-        difference = lumped[name] - instances[name]
-        rows.append((name, lumped[name], instances[name], difference))
-        allowed = tolerance_of(name)
-        if not math.isfinite(difference) or abs(difference) > allowed:
-            faults.append(f"{name} differs by {difference:+.6g}, more than {allowed:g}")
-    return rows, faults
+    return runs.compare_with(lumped, instances, tolerance_of)
 
 
 def table(rows):
@@ -133,14 +122,8 @@ def main(argv=None):
         for process in processes.values():
             if process.poll() is None:
                 process.kill()
-    print("\n".join(table(rows)))
-    for fault in faults:
-        print(f"FAIL: {fault}")
-    if faults:
-        return 1
     limits = ", ".join(f"{allowed:g} ({ending.strip('_')})" for ending, allowed in TOLERANCE.items())
-    print(f"PASS: every figure of the lumped run lies within {limits} of the run with instances")
-    return 0
+    return runs.report(table(rows), faults, limits)
 
 
 if __name__ == "__main__":

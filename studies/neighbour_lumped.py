@@ -167,8 +167,8 @@ def read(folder):
         raise LumpError(f"{path}: {error}") from None
 
 
-def compare(lumped, instances, tolerance=TOLERANCE_V):
-    """Rows of (figure, lumped, instances, difference) and the faults. Swings may differ by `tolerance`, counts not at all."""
+def compare_with(lumped, instances, allowed_of):
+    """Rows of (figure, lumped, instances, difference) and the faults, each figure allowed `allowed_of(name)`."""
     rows, faults = [], []
     for name in sorted(set(lumped) | set(instances)):
         if name not in lumped or name not in instances:
@@ -176,10 +176,15 @@ def compare(lumped, instances, tolerance=TOLERANCE_V):
             continue
         difference = lumped[name] - instances[name]
         rows.append((name, lumped[name], instances[name], difference))
-        allowed = tolerance if name.endswith("_v") else 0
+        allowed = allowed_of(name)
         if not math.isfinite(difference) or abs(difference) > allowed:
             faults.append(f"{name} differs by {difference:+.6g}, more than {allowed:g}")
     return rows, faults
+
+
+def compare(lumped, instances, tolerance=TOLERANCE_V):
+    """Rows and faults of the neighbour figures. Swings may differ by `tolerance`, counts not at all."""
+    return compare_with(lumped, instances, lambda name: tolerance if name.endswith("_v") else 0)
 
 
 def table(rows):
@@ -221,12 +226,17 @@ def main(argv=None):
             if process.poll() is None:
                 process.kill()
     rows, faults = compare(found["lumped"], found["instances"])
-    print("\n".join(table(rows)))
+    return report(table(rows), faults, f"{1000 * TOLERANCE_V:g} mV")
+
+
+def report(lines, faults, limits):
+    """Print the table and each fault; 0 when there is none."""
+    print("\n".join(lines))
     for fault in faults:
         print(f"FAIL: {fault}")
     if faults:
         return 1
-    print(f"PASS: every figure of the lumped run lies within {1000 * TOLERANCE_V:g} mV of the run with instances")
+    print(f"PASS: every figure of the lumped run lies within {limits} of the run with instances")
     return 0
 
 
