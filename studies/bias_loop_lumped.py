@@ -1,15 +1,13 @@
 """Lumped bias loop load against instances."""
 
-import argparse
 import importlib.util
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blocksynth import characterise, figures  # noqa: E402
+from blocksynth import figures  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("neighbour_lumped", ROOT / "studies" / "neighbour_lumped.py")
 runs = importlib.util.module_from_spec(SPEC)
@@ -93,35 +91,18 @@ def table(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--build", default=str(ROOT / "build" / "studies" / "bias_loop_lumped"), help="run folders")
-    parser.add_argument("--compare", action="store_true", help="compare the runs of an earlier call, running nothing")
-    args = parser.parse_args(argv)
-    build = Path(args.build)
+    def prepare():
+        corner = runs.corner_of(CORNER)
+        text = cells()
+        title = (f"bias_loop decks at {corner.name} ({runs.corner_title(corner)}), lumped and with "
+                 f"{decks.LOAD_MUXES} instances a load")
+        return title, lambda name, lumped, build: start(name, lumped, corner, build, text)
 
-    processes = {}
-    try:
-        # run both decks side by side
-        if not args.compare:
-            corner = runs.corner_of(CORNER)
-            text = cells()
-            print(f"bias_loop decks at {corner.name} ({runs.corner_title(corner)}), lumped and with "
-                  f"{decks.LOAD_MUXES} instances a load", flush=True)
-            began = time.monotonic()
-            for name, lumped in RUNS.items():
-                processes[name] = start(name, lumped, corner, build, text)
-            runs.wait_all(processes, build, began, HANG_GUARD_S)
-
-        # compare every figure
-        found = {name: figures_of(build / name) for name in RUNS}
-        rows, faults = compare(found["lumped"], found["instances"])
-    except (LumpError, characterise.CharacteriseError) as error:
-        print(f"FAIL: {error}", flush=True)
+    found = runs.run_study(argv, __doc__, ROOT / "build" / "studies" / "bias_loop_lumped", prepare, figures_of,
+                           compare, HANG_GUARD_S)
+    if found is None:
         return 1
-    finally:
-        for process in processes.values():
-            if process.poll() is None:
-                process.kill()
+    rows, faults = found
     limits = ", ".join(f"{allowed:g} ({ending.strip('_')})" for ending, allowed in TOLERANCE.items())
     return runs.report(table(rows), faults, limits)
 

@@ -198,9 +198,25 @@ def table(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--build", default=str(ROOT / "build" / "studies" / "neighbour_lumped"), help="run folders")
-    parser.add_argument("--compare", action="store_true", help="compare the logs of an earlier run, running nothing")
+    def prepare():
+        corner = corner_of()
+        title = f"neighbour decks at {corner.name} ({corner_title(corner)}), lumped and with {decks.NEIGHBOURS} instances"
+        return title, lambda name, lumped, build: start(name, lumped, corner, build)
+
+    found = run_study(argv, __doc__, ROOT / "build" / "studies" / "neighbour_lumped", prepare, read, compare, HANG_GUARD_S)
+    if found is None:
+        return 1
+    rows, faults = found
+    return report(table(rows), faults, f"{1000 * TOLERANCE_V:g} mV")
+
+
+def run_study(argv, description, build, prepare, read_folder, compare_figures, guard):
+    """Run both decks of RUNS unless --compare, read and compare their figures; (rows, faults), or None on a failure.
+
+    `prepare()` gives the title and a `start(name, lumped, build)` that returns the run's process."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--build", default=str(build), help="run folders")
+    parser.add_argument("--compare", action="store_true", help="compare the runs of an earlier call, running nothing")
     args = parser.parse_args(argv)
     build = Path(args.build)
 
@@ -208,25 +224,23 @@ def main(argv=None):
     try:
         # run both decks side by side
         if not args.compare:
-            corner = corner_of()
-            print(f"neighbour decks at {corner.name} ({corner_title(corner)}), lumped and with "
-                  f"{decks.NEIGHBOURS} instances", flush=True)
+            title, starter = prepare()
+            print(title, flush=True)
             began = time.monotonic()
             for name, lumped in RUNS.items():
-                processes[name] = start(name, lumped, corner, build)
-            wait_all(processes, build, began, HANG_GUARD_S)
+                processes[name] = starter(name, lumped, build)
+            wait_all(processes, build, began, guard)
 
         # compare every figure
-        found = {name: read(build / name) for name in RUNS}
+        found = {name: read_folder(build / name) for name in RUNS}
+        return compare_figures(found["lumped"], found["instances"])
     except (LumpError, characterise.CharacteriseError) as error:
         print(f"FAIL: {error}", flush=True)
-        return 1
+        return None
     finally:
         for process in processes.values():
             if process.poll() is None:
                 process.kill()
-    rows, faults = compare(found["lumped"], found["instances"])
-    return report(table(rows), faults, f"{1000 * TOLERANCE_V:g} mV")
 
 
 def report(lines, faults, limits):

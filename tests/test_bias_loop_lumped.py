@@ -11,7 +11,7 @@ SPEC = importlib.util.spec_from_file_location("bias_loop_lumped", ROOT / "studie
 study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)
 
-SS = study.characterise.Corner("ss", "ss", 1.08, 125, "wcs", "wcs")
+SS = study.runs.characterise.Corner("ss", "ss", 1.08, 125, "wcs", "wcs")
 NS = 1e-9
 
 FIGURES = {"settle_powerup_full_ns": 150.0, "settle_ns": 150.0, "phase_margin_step_full_deg": 60.0,
