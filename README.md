@@ -178,7 +178,7 @@ The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth
 
 `make test` runs them too, inside `signoff run`, and each row stays in `signoff/pending` until the extracted cells meet it. `python3 studies/bias_loop_ac.py` checks the bias loop's phase margin a second way, with the loop opened at the replica load, and prints the loop's error and the amplifier's offset. The benches are the slowest part of `make test`. On 2026-12-23 a fresh-clone `.ci/run` at e36d94b under `taskset` on 2 cores took 19.7 minutes, of which signoff's spec check took 16.6 minutes. The neighbour bench then grew to three fixtures and moved to `reltol` 1e-4, and with its 15 neighbour instances a corner of the deck took 12 to 17 minutes on one core (`studies/mcml_sizing.md`, "Load resistors on VDD"). Each fixture now holds one neighbour instance, and F elements draw 14 times its VRFN and VRFP currents from the bias nets. At ss this gives every figure of the 15 instances within 0.001 mV (`python3 studies/neighbour_lumped.py`, `studies/mcml_sizing.md`, "Lumped neighbours"), and a corner takes about 1.5 minutes on one core.
 
-At 159641b on 2026-12-24, `taskset -c 0,1 signoff run signoff/blocksynth.toml --only spec` took 19.2 minutes (1153 s), against the 25 minutes of a whole signoff run. It printed `OPEN spec 8 of 23 items passed` and `SIGNOFF PARTIAL`, with every row that has a bench met on the schematics except `bias_settle`, as `signoff/pending` lists. Read from the times of the run folders' files, its ngspice runs took about 16 core-minutes in `bias_loop` (3 runs), 14 in `swing` (33 runs, 30 of them mismatch samples), 4 in `neighbour` and under 1 in `header`. The machine's 8 cores were shared with other runs. Its load average was 4.2 at the start, about 2 for most of the check, which was the check's own two runs, and 1.0 at the end.
+At fee7838 on 2026-12-24, a fresh-clone `.ci/run` with an empty HOME under `taskset -c 0,1` (2 cores) took 42.6 minutes (2553 s) and ended with rc 0: `make` took 8.6 minutes (517 s) and `make test` the rest, with 750 tests passed and 3 listed misses. signoff's spec check took 25.8 minutes (1548 s), `logic` 449 s and `arcs` 449 s, as its `report.json` gives them; the spec check printed `OPEN spec 6 of 23 items passed`, with every row that has a bench met on the schematics except the three misses that `signoff/pending` lists. For its first 26 minutes the machine's other six cores ran the same head's `.ci/run` under `taskset -c 2-7`, which took 26.0 minutes (1558 s, spec check 609 s) and ended with rc 0; two studies then ran on four of them. So `.ci/run` on 2 cores ends within the hour that CI may take, with 17 minutes to spare. Before the `bias_loop` deck was lumped (2f889dc), the spec check alone took 35.9 minutes (2153 s) on 2 cores.
 
 The committed decks hold these elements outside their `.control` blocks (ae03650):
 

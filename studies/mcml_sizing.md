@@ -262,6 +262,8 @@ On the extracted bias cell, the `bias_loop` deck with its 32 mux instances took 
 
 The lumped run took 3.0 minutes and the run with instances 8.5 minutes, each on one core of two that `taskset` gave the study. The figures at ss equal those of the spec check at 1f8417d in the table above, so the lumped deck changes no row of `signoff/pending`. The study runs at ss because both rows miss there.
 
+At fee7838, where both lumped studies run their decks through `run_study` in `studies/neighbour_lumped.py`, the study ran again on 2026-12-24 in a fresh clone, after that clone's `.ci/run`, on two cores that no other run used. It printed the same nine figures to the last digit shown above and `PASS`; the lumped run took 3.4 minutes and the run with instances 9.8 minutes. `python3 studies/neighbour_lumped.py` ran beside it on two other cores and printed `PASS`, every figure within 0.001 mV, with 1.9 minutes for the lumped run and 12.6 minutes for the run with 15 instances.
+
 ## Still open
 
 - `bias_phase_margin` misses at ss with no load after extraction (33.6 degrees), and `mcml_swing_sensitivity` at ss (1.64 V/V), since the schematics state their fingers (section "After the bias cell's extraction").
