@@ -2,17 +2,22 @@
 
 // Every logic cell of the library in one small routed block, as a netlist.
 // Each bit of a passes two inverters and a buffer to y, and s is buffered
-// onto spread, which runs to the sixteen inverters that drive z. The flow
-// adds bs_tap and bs_fill_1.
+// onto spread, which runs to the sixteen inverters that drive z. The bias
+// cell takes its reference current from IREF; VRFN and VRFP have no load
+// until the block holds an SRMCML cell. The flow adds bs_tap and bs_fill_1.
 module bs_block (
   input  [15:0] a,
   input         s,
+  input         IREF,
   output [15:0] y,
   output [15:0] z
 );
 
   wire        spread;
   wire [15:0] stage1, stage2;
+
+  // hold VRFN and VRFP from the reference current
+  bs_mcml_bias bias (.IREF(IREF));
 
   // fan s out over the block
   bs_buf_1 fan (.A(s), .X(spread));

@@ -9,6 +9,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from blocksynth.build import RECIPES as BUILT
 from blocksynth.cells.static import RECIPES
 from blocksynth.template import TEMPLATE
 
@@ -82,18 +83,24 @@ def figures(def_text, lef_text):
     if unknown:
         raise BlockError(f"the LEF has no size for {', '.join(unknown)}")
 
-    # core from the rows, cell area from the LEF sizes
-    core = 0.0
-    for site, across, up, step in rows:
+    # core from the rows' bounding box, which rows cut around a block leave whole
+    for site, _, _, _ in rows:
         if site != TEMPLATE.site_name:
             raise BlockError(f"a row of site {site}, not {TEMPLATE.site_name}")
-        core += int(across) * int(up) * int(step) / units * TEMPLATE.height
+    segments = row_segments(def_text)
+    left = min(x for _, x, _, _, _ in segments)
+    right = max(x + sites * step for _, x, _, sites, step in segments)
+    bottom = min(y for _, _, y, _, _ in segments)
+    top = max(y for _, _, y, _, _ in segments) + TEMPLATE.height * units
+    core = (right - left) * (top - bottom) / units ** 2
+
+    # cell area from the LEF sizes
     area = {master: count * sizes[master][0] * sizes[master][1] for master, count in counts.items()}
     fill = sum(value for master, value in area.items() if RECIPES.get(master) and RECIPES[master].role == "fill")
     placed_area = sum(area.values()) - fill
     return {
         "counts": dict(sorted(counts.items())),
-        "rows": sum(int(up) for _, _, up, _ in rows),
+        "rows": len({y for _, _, y, _, _ in segments}),
         "core_um2": core,
         "cell_area_um2": placed_area,
         "fill_area_um2": fill,
@@ -259,7 +266,7 @@ def main(argv=None):
         roomy = longest_runs(free_runs(def_text, lef_text), TEMPLATE.free_run_sites)
         if not roomy:
             raise BlockError(f"no row of the block holds a free run of {TEMPLATE.free_run_sites} sites between taps")
-        missing = sorted(set(RECIPES) - set(data["counts"]))
+        missing = sorted(set(BUILT) - set(data["counts"]))
         if missing:
             raise BlockError(f"the block does not use {', '.join(missing)}")
         kept = dont_touch_names(CONFIG.read_text())

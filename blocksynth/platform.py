@@ -7,7 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from blocksynth.cells.static import RECIPES
+from blocksynth.build import RECIPES
+from blocksynth.cells.static import RECIPES as ROW_RECIPES
 from blocksynth.rules import kit_root
 from blocksynth.template import TEMPLATE
 
@@ -105,6 +106,14 @@ def assemble(out, lef_folder, lib_folder, gds_folder, kit=None, flow_home=None):
         raise PlatformError(f"expected three corner libraries in {lib_folder}, found {len(libs)}")
     for path in libs:
         copy(path, out / "lib" / path.name)
+
+    # a block cell's Liberty, in files of its own, at the same corners
+    for name in names:
+        if name in ROW_RECIPES:
+            continue
+        for path in libs:
+            own = path.name.replace("blocksynth_", f"{name}_", 1)
+            copy(lib_folder / own, out / "lib" / own)
     for name in names:
         copy(gds_folder / f"{name}.gds", out / "gds" / f"{name}.gds")
     print(f"wrote the platform of {len(names)} cells into {out}", flush=True)

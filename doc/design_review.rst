@@ -250,8 +250,8 @@ This table keeps the findings of the five rounds of the architecture's design re
    * - Q2
      - With the platform's taps at a distance of 15 um in a checkerboard, every row held a 0.96 um ``bs_tap`` every 30 um, so its longest free run was about 29 um, and the core was 40.32 um wide. Neither the 60 um mux nor the 130 um bias cell could be legalised, so ``routed`` and the IR-drop check could not run with them.
      - high
-     - The taps sit in a checkerboard at a distance of 35 um, which ``tapcell`` rounds to 72 sites (34.56 um), so a row's taps are 69.12 um apart and leave a run of 142 sites. With the next row's taps halfway between, the worst point of a row is (34.56² + 2.94²) / 69.12 = 17.4 um from a tie against the 20 um of LU.b. The core is 160 sites by 8 rows, and its rows 1, 3 and 5 each hold a run of 142 sites. The bias cell becomes a block with its wells tied inside, placed before tap insertion with the rows cut around it, and so does any later SRMCML cell wider than a tap gap (rows U4 and F18).
-     - ``tests/test_template.py::test_checkerboard_taps_keep_latchup_rule`` and ``test_tap_distance_rounds_to_whole_sites``, ``tests/test_platform.py::test_tapcell_spacing_and_master``, ``tests/test_block.py::test_block_has_an_inner_row_for_the_mux``, and signoff ``routed`` of ``bs_block``, whose kit DRC runs LU.b (``doc/block.md``). The mux in the routed block and the bias cell as a block are covered in the rows of ``signoff/pending`` (``blocksynth:routed:bs_mcml_mux2``, ``project:cell:bs_mcml_bias``).
+     - The taps sit in a checkerboard at a distance of 35 um, which ``tapcell`` rounds to 72 sites (34.56 um), so a row's taps are 69.12 um apart and leave a run of 142 sites. With the next row's taps halfway between, the worst point of a row is (34.56² + 2.94²) / 69.12 = 17.4 um from a tie against the 20 um of LU.b. The core is 416 sites by 8 rows, and its rows 1 to 5 each hold a run of 142 sites (``doc/block.md``, "Figures"). The bias cell becomes a block with its wells tied inside, placed before tap insertion with the rows cut around it, and so does any later SRMCML cell wider than a tap gap (rows U4 and F18).
+     - ``tests/test_template.py::test_checkerboard_taps_keep_latchup_rule`` and ``test_tap_distance_rounds_to_whole_sites``, ``tests/test_platform.py::test_tapcell_spacing_and_master``, ``tests/test_block.py::test_block_has_an_inner_row_for_the_mux``, and signoff ``routed`` of ``bs_block``, whose kit DRC runs LU.b (``doc/block.md``). The bias cell stands fixed in the middle of the routed block's last row (``tests/test_block.py::test_routed_block_holds_the_bias_cell_fixed_in_the_last_row``, and signoff ``routed``). The mux in the routed block is covered in the rows of ``signoff/pending`` (``blocksynth:routed:bs_mcml_mux2``, ``project:block:bias_cell``).
    * - Q3
      - Holding a sleeping mux's ``loadbias`` and ``tailbias`` at VRFP and VRFN makes the awake mux worse, not better. Sleep entry kicks ``loadbias`` by -0.181 V at ss and the wake kicks it back, so the charge balances only if the node still holds the kicked level. A woken mux returns 0.36 fC into VRFP after a floating 200 ns sleep, 5.5 fC after a floating 20 us sleep and 11.4 fC after a 20 us sleep held at VRFP through 20 MOhm. At the full load after 20 us the floating design keeps the awake mux at 0.450 to 0.474 V, and the held one reaches 0.635 V for 72 ns.
      - medium
@@ -286,7 +286,7 @@ This table keeps the findings of the five rounds of the architecture's design re
      - With the 75 um bias cell fixed in an inner row, tapcell's default 2 um halo cut three rows, and the rows above and below got a tap at every distance, so their free runs fell to 70 sites. The cut costs about 44 um2 per mux at 16 muxes.
      - medium
      - The bias cell goes in the first or last row, with a halo of 0 on ``cut_rows`` and ``tapcell``, which the platform's ``tapcell.tcl`` now uses. This does not make the cut free (row F18).
-     - ``studies/wide_block_rows.py`` through ``tests/test_wide_block.py``: the flow's floorplan and tap steps on a LEF-only stand-in 75.36 um wide in the middle row of seven with a halo of 2 um left rows 1, 2, 4 and 5 without a run of 142 sites. The bias cell's own placement waits for its layout (``project:cell:bs_mcml_bias``).
+     - ``studies/wide_block_rows.py`` through ``tests/test_wide_block.py``: the flow's floorplan and tap steps on a LEF-only stand-in 75.36 um wide in the middle row of seven with a halo of 2 um left rows 1, 2, 4 and 5 without a run of 142 sites. The bias cell itself is placed in the middle of the routed block's last row with a halo of 0 (``block/place_bias.tcl``, ``tests/test_block.py::test_routed_block_holds_the_bias_cell_fixed_in_the_last_row``, and signoff ``routed``).
    * - U5
      - The Metal2 tracks sat at 0.85, 1.26, 1.67 and 2.08 um and the Via2 rows at 0.85, 1.26, 1.68 and 2.09 um. A Via2 landing on row 1.68 (1.58 to 1.78 um) came 0.20 um from a wire on track 2.08, where Mn.b needs 0.21 um, and a block's access stack on a pin at track 1.68 lands the same pad.
      - medium

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import pytest
 
 from blocksynth import block
 from blocksynth.block import BlockError
-from blocksynth.cells.static import RECIPES
+from blocksynth.build import RECIPES
 
 ROOT = Path(__file__).resolve().parent.parent
 SYNTH_ODB = block.RESULTS / "1_synth.odb"
@@ -50,6 +51,21 @@ def test_figures_of_a_small_row():
     assert data["core_um2"] == pytest.approx(4.8 * 2.94)
     assert data["cell_area_um2"] == pytest.approx(1.92 * 2.94)
     assert data["utilisation"] == pytest.approx(0.4)
+
+
+def test_core_of_a_row_cut_around_a_block():
+    # the cut row's two pieces and the block in the cut make up the core, and the row counts once
+    print("a row of ten sites cut around a block of six sites, over a whole row")
+    text = ("UNITS DISTANCE MICRONS 1000 ;\n"
+            "ROW ROW_0 bs_site 0 0 N DO 10 BY 1 STEP 480 0 ;\n"
+            "ROW ROW_1_1 bs_site 0 2940 FS DO 2 BY 1 STEP 480 0 ;\n"
+            "ROW ROW_1_2 bs_site 3840 2940 FS DO 2 BY 1 STEP 480 0 ;\n"
+            "COMPONENTS 2 ;\n- block big + FIXED ( 960 2940 ) FS ;\n- c bs_fill_1 + PLACED ( 0 0 ) N ;\n"
+            "END COMPONENTS\n")
+    data = block.figures(text, FILL_LEF + "MACRO big\n  SIZE 2.880 BY 2.940 ;\nEND big\n")
+    assert data["rows"] == 2
+    assert data["core_um2"] == pytest.approx(4.8 * 2.94 * 2)
+    assert data["cell_area_um2"] == pytest.approx(2.88 * 2.94)
 
 
 def test_component_count_mismatch_fails():
@@ -203,3 +219,82 @@ def test_dont_touch_hook_stops_on_a_missing_net(tmp_path):
                             env=dict(os.environ, DONT_TOUCH_NETS="nonet"), timeout=300, stdin=subprocess.DEVNULL)
     assert result.returncode != 0
     assert "dont_touch net nonet is not in the block" in result.stdout + result.stderr
+
+
+# the bias cell's place in the last row
+
+PLACE_BIAS = ROOT / "block" / "place_bias.tcl"
+PLACE_DEF = """VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN place_case ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 300000 10000 ) ;
+{rows}
+COMPONENTS {count} ;
+{components}
+END COMPONENTS
+END DESIGN
+"""
+
+
+def place_bias(tmp_path, sites, rows_upper_first=True, biases=1):
+    """Run place_bias.tcl on rows of `sites` sites; (return code, output)."""
+    platform_lef = built(PLATFORM_LEF)
+    rows = [f"ROW ROW_1 bs_site 0 2940 FS DO {sites} BY 1 STEP 480 0 ;",
+            f"ROW ROW_0 bs_site 0 0 N DO {sites} BY 1 STEP 480 0 ;"]
+    if not rows_upper_first:
+        rows.reverse()
+    components = [f"- bias{index} bs_mcml_bias ;" for index in range(biases)] + ["- other bs_inv_1 ;"]
+    (tmp_path / "case.def").write_text(PLACE_DEF.format(rows="\n".join(rows), count=len(components),
+                                                        components="\n".join(components)))
+    script = tmp_path / "case.tcl"
+    script.write_text(f"read_lef {platform_lef.parent / 'sg13g2_tech.lef'}\n"
+                      f"read_lef {platform_lef}\n"
+                      f"read_def {tmp_path / 'case.def'}\n"
+                      f"source {PLACE_BIAS}\n")
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=300, stdin=subprocess.DEVNULL)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("upper_first", [True, False])
+def test_bias_cell_goes_to_the_middle_of_the_last_row(tmp_path, upper_first):
+    print(f"rows of 416 sites, the upper row {'first' if upper_first else 'second'} in the DEF")
+    code, output = place_bias(tmp_path, 416, upper_first)
+    print(output)
+    assert code == 0
+    assert "placed bias0 in ROW_1 at 7200 2940, 386 of its 416 sites" in output
+
+
+def test_bias_cell_in_a_row_just_wide_enough_and_one_site_short(tmp_path):
+    print("rows of 386 sites take the bias cell at their start; rows of 385 sites must fail")
+    code, output = place_bias(tmp_path, 386)
+    assert code == 0 and "placed bias0 in ROW_1 at 0 2940, 386 of its 386 sites" in output
+    code, output = place_bias(tmp_path, 385)
+    print(output)
+    assert code != 0 and "bs_mcml_bias takes 386 sites and ROW_1 holds 385" in output
+
+
+@pytest.mark.parametrize("biases, message", [(0, "the block holds no bs_mcml_bias"),
+                                             (2, "the block holds more than one bs_mcml_bias")])
+def test_bias_placement_without_one_bias_cell_fails(tmp_path, biases, message):
+    print(f"{biases} bias cells must fail")
+    code, output = place_bias(tmp_path, 416, biases=biases)
+    print(output)
+    assert code != 0 and message in output
+
+
+def test_routed_block_holds_the_bias_cell_fixed_in_the_last_row():
+    text = built(FINAL_DEF).read_text()
+    segments = block.row_segments(text)
+    top = max(y for _, _, y, _, _ in segments)
+    left = min(x for _, x, _, _, _ in segments)
+    sites = max(sites for _, _, _, sites, _ in segments)
+    line = re.search(r"^\s*-\s+bias\s+bs_mcml_bias\s+\+\s+FIXED\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)\s*;",
+                     text, re.M)
+    print(f"bias: {line.group(0).strip() if line else 'not found'}; last row at y {top}, rows of {sites} sites")
+    assert line, "the routed block has no fixed bias cell"
+    assert (int(line.group(1)), int(line.group(2))) == (left + (sites - 386) // 2 * 480, top)
+    orients = set(re.findall(rf"^ROW\s+\S+\s+\S+\s+-?\d+\s+{top}\s+(\S+)", text, re.M))
+    assert orients == {line.group(3)}, f"the bias cell stands {line.group(3)} in rows of {orients}"

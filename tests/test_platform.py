@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from blocksynth import platform
-from blocksynth.cells.static import RECIPES
+from blocksynth.build import RECIPES
 from blocksynth.platform import PlatformError
 from blocksynth.rules import kit_root
 from blocksynth.template import TEMPLATE
@@ -137,12 +137,25 @@ def test_assemble_with_two_corners_fails(tmp_path):
         platform.assemble(tmp_path / "platform", LEF, libs, GDS, kit=KIT, flow_home=FLOW)
 
 
+def test_assemble_without_a_block_cells_own_library_fails(tmp_path):
+    print("assemble: a folder without bs_mcml_bias's slow library must fail")
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    for path in sorted(LIB.glob("*.lib")):
+        if path.name != "bs_mcml_bias_slow_1p08V_125C.lib":
+            shutil.copyfile(path, libs / path.name)
+    with pytest.raises(PlatformError, match="bs_mcml_bias_slow_1p08V_125C.lib"):
+        platform.assemble(tmp_path / "platform", LEF, libs, GDS, kit=KIT, flow_home=FLOW)
+
+
 def test_assemble_writes_platform(tmp_path):
     print(f"assemble: the real kit and flow, GDS from {GDS}")
     out = tmp_path / "platform"
     platform.assemble(out, LEF, LIB, GDS, kit=KIT, flow_home=FLOW)
     expected = ["lef/blocksynth.lef", "lef/sg13g2_tech.lef", "sg13g2.lyt", "setRC.tcl", "config.mk"]
     expected += [f"gds/{name}.gds" for name in sorted(RECIPES)]
+    expected += [f"lib/{name}_{corner}.lib" for name in ("blocksynth", "bs_mcml_bias")
+                 for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")]
     for name in expected:
         print(f"  {name}")
         assert (out / name).is_file(), name

@@ -5,9 +5,10 @@
 export PROCESS = ihp-sg13g2
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/blocksynth.lef
-export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/blocksynth_typ_1p20V_25C.lib
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/blocksynth_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/blocksynth_fast_1p32V_m40C.lib
+# each corner holds the row cells' library and a block cell's own library
+export TYP_LIB_FILES = $(sort $(wildcard $(PLATFORM_DIR)/lib/*_typ_1p20V_25C.lib))
+export SLOW_LIB_FILES = $(sort $(wildcard $(PLATFORM_DIR)/lib/*_slow_1p08V_125C.lib))
+export FAST_LIB_FILES = $(sort $(wildcard $(PLATFORM_DIR)/lib/*_fast_1p32V_m40C.lib))
 export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt

@@ -2,7 +2,7 @@
 
 blocksynth draws a small IHP SG13G2 cell library from Python: power-gated single-rail MOS current-mode logic (SRMCML) multiplexers with sleep headers, their bias cell, an SRMCML-to-CMOS tri-state driver, and the static cells that a routed block needs. Each cell is a hand-written schematic in `cells/` plus a recipe of a few lines in `blocksynth/cells/`. The synthesiser derives the placement from the schematic, draws the kit's devices and wires them with klayout.db on a 2.94 um row template, and writes the LEF abstract from the layout.
 
-Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` exists as a sized schematic with its benches, but not yet as a layout. Its bias cell `bs_mcml_bias` is drawn as a block with its LEF, passes signoff's layout checks, and has Liberty at three corners, in files of its own, and a datasheet. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
+Today the library holds `bs_tap` (well and substrate ties), `bs_fill_1` (row fill), `bs_inv_1` (Y = !A) and `bs_buf_1` (X = A), each with LEF, Liberty at three corners, a Verilog model and a datasheet in `doc/datasheets/`. A small block of these cells and the bias cell is placed and routed by OpenROAD-flow-scripts on the project's own platform (`doc/block.md`). The SRMCML mux `bs_mcml_mux2` exists as a sized schematic with its benches, but not yet as a layout. Its bias cell `bs_mcml_bias` is drawn as a block with its LEF, passes signoff's layout checks, and has Liberty at three corners, in files of its own, and a datasheet. Everything else of releases 0.1 to 0.3 is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -108,7 +108,7 @@ The mux does not route yet either. With the faster search, the jogs, the six Met
 
 The lower half's content alone is about 277 sites, so one row with one gate band cannot hold the cell in much under 280 sites. The cell is a block with its wells tied inside, so its width costs area but needs no free run between taps: 185.28 x 2.94 um is 545 um2, or 34.0 um2 for each of 16 muxes.
 
-It routes on Metal1 to Metal3 by negotiation in 17 rounds, in 374 s on one core (a build on 2026-12-24 of the working tree that ca8ad22 committed). Without groups the placement takes 380 sites, and 46 rounds left 20 nets crossing before the run was stopped; with the recipe's groups the nets cross each other over shorter spans. `make cells` builds the cell with the library, and `lef/bs_mcml_bias.lef` is its abstract: CLASS BLOCK with no site, IREF an input on Metal1 and Metal2, VRFN and VRFP outputs on their Metal2 tracks over the full width. signoff judges it as a block (`row = false`): `drc` finds no violation, `lvs` matches 47 devices and 5 ports, `pex` finds 213 fF of wiring, and `lef` and `original` pass (2026-12-24, on the drawing built from the working tree that ca8ad22 committed). It has no logic, so the `bias_loop` bench stands in for `logic` and `arcs`, and that bench now runs on the netlist that `signoff extract` writes from the layout, with the 16 muxes still on their schematic. Its Liberty and datasheet are described under "The bias cell's views" below. The block does not yet place the bias cell (`signoff/pending`).
+It routes on Metal1 to Metal3 by negotiation in 17 rounds, in 374 s on one core (a build on 2026-12-24 of the working tree that ca8ad22 committed). Without groups the placement takes 380 sites, and 46 rounds left 20 nets crossing before the run was stopped; with the recipe's groups the nets cross each other over shorter spans. `make cells` builds the cell with the library, and `lef/bs_mcml_bias.lef` is its abstract: CLASS BLOCK with no site, IREF an input on Metal1 and Metal2, VRFN and VRFP outputs on their Metal2 tracks over the full width. signoff judges it as a block (`row = false`): `drc` finds no violation, `lvs` matches 47 devices and 5 ports, `pex` finds 213 fF of wiring, and `lef` and `original` pass (2026-12-24, on the drawing built from the working tree that ca8ad22 committed). It has no logic, so the `bias_loop` bench stands in for `logic` and `arcs`, and that bench now runs on the netlist that `signoff extract` writes from the layout, with the 16 muxes still on their schematic. Its Liberty and datasheet are described under "The bias cell's views" below. The test block places it in the middle of its last row, and signoff's `routed` check passes with it there (`doc/block.md`, "The bias cell in the block"). Its VRFN and VRFP have no load in the block until an SRMCML cell routes (`signoff/pending`).
 
 ### Placement test cases
 
@@ -193,7 +193,7 @@ A mux holds 33 devices (26 MOS and 7 resistors) and a bias cell 47 (39 MOS and 8
 
 ## Test block
 
-`make block` places and routes `bs_block`, a netlist that uses every logic cell, with OpenROAD-flow-scripts on the platform in `block/platform/`. The flow adds the taps and fill. signoff's `routed` check runs the kit's DRC and LVS on the result. `doc/block.md` describes the platform and the nets that are never buffered, and gives the block's figures.
+`make block` places and routes `bs_block`, a netlist that uses every logic cell and the bias cell, with OpenROAD-flow-scripts on the platform in `block/platform/`. The flow adds the taps and fill. signoff's `routed` check runs the kit's DRC and LVS on the result. `doc/block.md` describes the platform and the nets that are never buffered, and gives the block's figures.
 
 ## Timing and power views
 
