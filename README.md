@@ -108,7 +108,7 @@ The mux does not route yet either. With the faster search, the jogs, the six Met
 
 The lower half's content alone is about 277 sites, so one row with one gate band cannot hold the cell in much under 280 sites. The cell is a block with its wells tied inside, so its width costs area but needs no free run between taps: 185.28 x 2.94 um is 545 um2, or 34.0 um2 for each of 16 muxes.
 
-It routes on Metal1 to Metal3 by negotiation in 17 rounds, in 374 s on one core (a build on 2026-12-24 of the working tree that ca8ad22 committed). Without groups the placement takes 380 sites, and 46 rounds left 20 nets crossing before the run was stopped; with the recipe's groups the nets cross each other over shorter spans. `make cells` builds the cell with the library, and `lef/bs_mcml_bias.lef` is its abstract: CLASS BLOCK with no site, IREF an input on Metal1 and Metal2, VRFN and VRFP outputs on their Metal2 tracks over the full width. signoff judges it as a block (`row = false`): `drc` finds no violation, `lvs` matches 47 devices and 5 ports, `pex` finds 213 fF of wiring, and `lef` and `original` pass (2026-12-24, on the drawing built from the working tree that ca8ad22 committed). It has no logic, so the `bias_loop` bench stands in for `logic` and `arcs`, and that bench now runs on the netlist that `signoff extract` writes from the layout, with the 16 muxes still on their schematic. Its Liberty and datasheet are described under "The bias cell's views" below. The test block places it in the middle of its last row, and signoff's `routed` check passes with it there (`doc/block.md`, "The bias cell in the block"). Its VRFN and VRFP have no load in the block until an SRMCML cell routes (`signoff/pending`).
+It routes on Metal1 to Metal3 by negotiation in 17 rounds, in 374 s on one core (a build on 2026-12-24 of the working tree that ca8ad22 committed). Without groups the placement takes 380 sites, and 46 rounds left 20 nets crossing before the run was stopped; with the recipe's groups the nets cross each other over shorter spans. `make cells` builds the cell with the library, and `lef/bs_mcml_bias.lef` is its abstract: CLASS BLOCK with no site, IREF an input on Metal1 and Metal2, VRFN and VRFP outputs on their Metal2 tracks over the full width. signoff judges it as a block (`row = false`): `drc` finds no violation, `lvs` matches 47 devices and 5 ports, `pex` finds 213 fF of wiring, and `lef` and `original` pass (2026-12-24, on the drawing built from the working tree that ca8ad22 committed). The kit's own KLayout LVS (`run_lvs.py --run_mode=deep`) matches the cell as well when it is given the schematic in the CDL form that its reader takes, with each `X` line of a MOS or resistor written as an `M` or `R` line (2026-12-25, on the drawing that `make` built at fee7838). Given `cells/bs_mcml_bias.spice` as it is, its reader keeps no circuit of the schematic, and it reports that the netlists do not match. It has no logic, so the `bias_loop` bench stands in for `logic` and `arcs`, and that bench now runs on the netlist that `signoff extract` writes from the layout, with the 16 muxes still on their schematic. Its Liberty and datasheet are described under "The bias cell's views" below. The test block places it in the middle of its last row, and signoff's `routed` check passes with it there (`doc/block.md`, "The bias cell in the block"). Its VRFN and VRFP have no load in the block until an SRMCML cell routes (`signoff/pending`).
 
 ### Placement test cases
 
