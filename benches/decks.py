@@ -116,6 +116,17 @@ def toggle_windows():
     return merged
 
 
+def copied_bias_currents(tag, vrfn, vrfp, pin_n, pin_p, copies):
+    """Sense sources between the bias nets and a lumped instance's pins, and F elements that draw `copies` times
+    each pin current from its bias net, so that the net carries the current of `copies` + 1 instances."""
+    return [
+        f"vsense_vrfn_{tag} {vrfn} {pin_n} 0",
+        f"vsense_vrfp_{tag} {vrfp} {pin_p} 0",
+        f"fcopies_vrfn_{tag} {vrfn} 0 vsense_vrfn_{tag} {copies}",
+        f"fcopies_vrfp_{tag} {vrfp} 0 vsense_vrfp_{tag} {copies}",
+    ]
+
+
 def neighbour_fixture(case, spec, lumped=True):
     """Bias cell, wires, awake mux and neighbours of one case, every node named for the case."""
     ramp = case == "powerup"
@@ -184,10 +195,7 @@ def neighbour_fixture(case, spec, lumped=True):
         f"* awake mux the bias cell carries its full load of 32 tails",
         active,
         f"xn_{case} {lo} {hi} {hi} active_{case} nz_{case} nzn_{case} {pin_n} {pin_p} {vdd} 0 bs_mcml_mux2",
-        f"vsense_vrfn_{case} {vrfn} {pin_n} 0",
-        f"vsense_vrfp_{case} {vrfp} {pin_p} 0",
-        f"fcopies_vrfn_{case} {vrfn} 0 vsense_vrfn_{case} {copies}",
-        f"fcopies_vrfp_{case} {vrfp} 0 vsense_vrfp_{case} {copies}",
+        *copied_bias_currents(case, vrfn, vrfp, pin_n, pin_p, copies),
     ]
     return lines + [""]
 
@@ -266,10 +274,7 @@ def bias_loop_load(group, lumped=True):
         pin_n, pin_p = f"vrfn_{group}{index}", f"vrfp_{group}{index}"
         lines += [
             f"x{prefix}{index} {d0} {d1} hi VDD {prefix}z{index} {prefix}zn{index} {pin_n} {pin_p} VDD 0 bs_mcml_mux2",
-            f"vsense_vrfn_{group}{index} {vrfn} {pin_n} 0",
-            f"vsense_vrfp_{group}{index} {vrfp} {pin_p} 0",
-            f"fcopies_vrfn_{group}{index} {vrfn} 0 vsense_vrfn_{group}{index} {copies}",
-            f"fcopies_vrfp_{group}{index} {vrfp} 0 vsense_vrfp_{group}{index} {copies}",
+            *copied_bias_currents(f"{group}{index}", vrfn, vrfp, pin_n, pin_p, copies),
         ]
     return lines
 

@@ -9,8 +9,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from blocksynth.build import RECIPES as BUILT
-from blocksynth.cells.static import RECIPES
+from blocksynth.build import RECIPES
 from blocksynth.template import TEMPLATE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -266,7 +265,7 @@ def main(argv=None):
         roomy = longest_runs(free_runs(def_text, lef_text), TEMPLATE.free_run_sites)
         if not roomy:
             raise BlockError(f"no row of the block holds a free run of {TEMPLATE.free_run_sites} sites between taps")
-        missing = sorted(set(BUILT) - set(data["counts"]))
+        missing = sorted(set(RECIPES) - set(data["counts"]))
         if missing:
             raise BlockError(f"the block does not use {', '.join(missing)}")
         kept = dont_touch_names(CONFIG.read_text())

@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 from blocksynth.build import RECIPES
-from blocksynth.cells.static import RECIPES as ROW_RECIPES
 from blocksynth.rules import kit_root
 from blocksynth.template import TEMPLATE
 
@@ -109,7 +108,7 @@ def assemble(out, lef_folder, lib_folder, gds_folder, kit=None, flow_home=None):
 
     # a block cell's Liberty, in files of its own, at the same corners
     for name in names:
-        if name in ROW_RECIPES:
+        if RECIPES[name].role != "block":
             continue
         for path in libs:
             own = path.name.replace("blocksynth_", f"{name}_", 1)

@@ -23,7 +23,6 @@ TOLERANCE = {"_ns": 0.5, "_deg": 0.2, "_pct": 0.2}
 # the deck with instances takes about 10 minutes on one core
 HANG_GUARD_S = 3600
 
-RUNS = {"lumped": True, "instances": False}
 EXTRACTED = ROOT / "build" / "extracted" / "bs_mcml_bias.spice"
 LOG = figures.LOG
 LumpError = runs.LumpError
@@ -57,14 +56,7 @@ def start(name, lumped, corner, build, text):
 
 def figures_of(folder):
     """Figures of a bias_loop run folder; an ngspice error or a missing or garbled waveform fails."""
-    folder = Path(folder)
-    try:
-        log = (folder / LOG).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise LumpError(f"cannot read {folder / LOG}: {error}") from None
-    for line in log.splitlines():
-        if runs.ERROR.search(line):
-            raise LumpError(f"{folder / LOG}: ngspice says {line.strip()[:200]!r}")
+    runs.read_log(folder)
     try:
         return dict(figures.compute("bias_loop", folder))
     except figures.FigureError as error:

@@ -143,28 +143,44 @@ def wait_all(processes, build, began, guard):
 
 # read and compare
 
-def figures_of(log):
-    """Figures of a neighbour log; an ngspice error, a failed measure or a missing sample fails."""
+def checked(log):
+    """The log, unless a line of it is an ngspice error."""
     for line in log.splitlines():
         if ERROR.search(line):
             raise LumpError(f"ngspice says {line.strip()[:200]!r}")
+    return log
+
+
+def read_log(folder):
+    """The checked log of a run folder; an unreadable log or an ngspice error fails, naming the log."""
+    path = Path(folder) / LOG
     try:
-        found = figures.neighbour(log)
+        return checked(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError) as error:
+        raise LumpError(f"cannot read {path}: {error}") from None
+    except LumpError as error:
+        raise LumpError(f"{path}: {error}") from None
+
+
+def neighbour_figures(log):
+    try:
+        return dict(figures.neighbour(log))
     except figures.FigureError as error:
         raise LumpError(str(error)) from None
-    return dict(found)
+
+
+def figures_of(log):
+    """Figures of a neighbour log; an ngspice error, a failed measure or a missing sample fails."""
+    return neighbour_figures(checked(log))
 
 
 def read(folder):
-    path = Path(folder) / LOG
+    """Figures of a neighbour run folder."""
+    log = read_log(folder)
     try:
-        log = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise LumpError(f"cannot read {path}: {error}") from None
-    try:
-        return figures_of(log)
+        return neighbour_figures(log)
     except LumpError as error:
-        raise LumpError(f"{path}: {error}") from None
+        raise LumpError(f"{Path(folder) / LOG}: {error}") from None
 
 
 def compare_with(lumped, instances, allowed_of):
