@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the five rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third, rows Q1 to Q5 from the fourth and rows U1 to U5 from the fifth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, rows F14 and F15 while it was laid out in two resistor lanes, rows F16 and F17 when it was first routed and drawn in them, row F18 when the block's taps moved to 35 um, rows F19 to F26 when the bias cell was first placed, routed and signed off, rows F27 and F28 when it was characterised after extraction, and rows S1 to S7 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
+This table keeps the findings of the five rounds of the architecture's design review, the fix for each one and the test or signoff check that covers it. Rows O, L and B come from the first round, rows R1 to R5 from the second, rows P1 to P5 from the third, rows Q1 to Q5 from the fourth and rows U1 to U5 from the fifth. Rows F1 to F4 were found while the test block was first placed, routed and checked, rows F5 to F7 and D1 while the placement was derived from the schematics, rows F8 to F13 and M1 while the mux was laid out, rows F14 and F15 while it was laid out in two resistor lanes, rows F16 and F17 when it was first routed and drawn in them, row F18 when the block's taps moved to 35 um, rows F19 to F26 when the bias cell was first placed, routed and signed off, rows F27 and F28 when it was characterised after extraction, row F29 when the mux's speed was measured outside the project's benches, and rows S1 to S7 were found while the SRMCML mux and bias cell were sized on their schematics (``studies/mcml_sizing.md``). A bench figure that is "met on the schematic" still keeps its row open, because signoff holds every row to the extracted layout, which is not built yet. Where you read "not built yet", the covering part is still a row in ``signoff/pending``, and you will find its key in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -367,3 +367,8 @@ This table keeps the findings of the five rounds of the architecture's design re
      - high
      - The probe muxes take S high and ACTIVE from the load's supply when awake and from ground when asleep, as the load muxes do.
      - ``tests/test_bias.py::test_deck_puts_probes_to_sleep_by_active``.
+   * - F29
+     - No bench loads the mux's outputs or toggles its select input at GHz rates, so no document said that the mux then misses the stated swing.
+     - medium
+     - Stated in the README and ``signoff/pending``.
+     - ``project:study:power``.
