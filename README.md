@@ -170,7 +170,7 @@ The kit-width version does not fit in three sites: its two fingers need 1.56 um.
 | both | VRFN, VRFP | bias nets from one `bs_mcml_bias` |
 | `bs_mcml_bias` | IREF | 20 uA into the cell, which sits at about 0.92 V at ss |
 
-One bias cell serves at most 32 SRMCML tails (16 muxes) and 0.5 pF of wire on each of VRFN and VRFP. Keep the VDD and VSS of every mux within 15 mV of the bias cell's rails. bs_mcml_mux2 has no timing yet, and at its present sizing it does not reach the stated swing when its select input toggles at GHz rates.
+One bias cell serves at most 32 SRMCML tails (16 muxes) and 0.5 pF of wire on each of VRFN and VRFP. bs_mcml_mux2 has no timing yet, and at its present sizing it does not reach the stated swing when its select input toggles at GHz rates. Keep the VDD and VSS of every mux within 15 mV of the bias cell's rails.
 
 The four benches under `benches/` are `[[bench]]` entries of `signoff/blocksynth.toml`: `swing`, `neighbour`, `header` and `bias_loop`. `python3 -m blocksynth.figures` reads each run's log and waveforms and prints the figures. `benches/decks.py` writes `swing.sp`, `neighbour.sp` and `bias_loop.sp`, and a test fails when a committed deck differs from its output. While a cell has no layout, run a bench on the schematics with
 
